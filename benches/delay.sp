@@ -1,0 +1,38 @@
+lonknob delay: 10 mV beyond the DC trip point, both edges, through 1 kOhm with 1 ns edges, OUT into a driver inverter
+.param vdd=3.3 vddd=1.2 vcm=0 tail_code=4 s2_code=2
+.include fixture.sp
+
+.control
+save v(out) v(inp) v(tp) v(half)
+
+* DC TRIP, COARSE THEN FINE
+dc vtrip -0.04 0.04 0.001
+meas dc trip_coarse when v(out)=v(half)
+let lo = trip_coarse - 0.0015
+let hi = trip_coarse + 0.0015
+dc vtrip $&lo $&hi 0.00005
+meas dc trip when v(out)=v(half)
+let trip_mv = trip * 1000
+echo "trip_mv = $&trip_mv"
+
+* BOTH EDGES
+* the transient starts from its own operating point at -100 mV
+alter vtrip dc = $&trip
+alter vstep dc = -0.1
+tran 0.5n 460n
+let vin = v(inp) - v(tp)
+meas tran t_in_rise when vin=0 rise=1 from=15n to=200n
+meas tran t_out_rise when v(out)=v(half) rise=1 from=15n to=200n
+meas tran t_in_fall when vin=0 fall=1 from=275n to=460n
+meas tran t_out_fall when v(out)=v(half) fall=1 from=275n to=460n
+let delay_rise_ns = (t_out_rise - t_in_rise) * 1e9
+let delay_fall_ns = (t_out_fall - t_in_fall) * 1e9
+let delay_ns = delay_rise_ns
+if delay_fall_ns > delay_rise_ns
+  let delay_ns = delay_fall_ns
+end
+echo "delay_rise_ns = $&delay_rise_ns"
+echo "delay_fall_ns = $&delay_fall_ns"
+echo "delay_ns = $&delay_ns"
+.endc
+.end

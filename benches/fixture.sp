@@ -1,0 +1,48 @@
+* lonknob in its application: sources, code pins, meter and gate-driver load.
+* inp = vcm + trip + step, where Vtrip is set to the DC trip point and the step
+* is -100 mV, +10 mV at 20 ns, +100 mV at 200 ns and -10 mV at 280 ns.
+.param b_t0={tail_code-2*floor(tail_code/2)} b_t1={floor(tail_code/2)-2*floor(tail_code/4)} b_t2={floor(tail_code/4)}
+.param b_s0={s2_code-2*floor(s2_code/2)} b_s1={floor(s2_code/2)}
+.include ../ip/lk_core.sp
+.include ../ip/lonknob.sp
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Ibias ibias 0 5u
+
+* INPUTS
+Vcm cm 0 {vcm}
+Rinm cm inm 1k
+Vtrip tp cm dc 0
+Vstep st tp dc 0 pwl(0 -0.1 20n -0.1 21n 0.01 200n 0.01 201n 0.1 280n 0.1 281n -0.01 460n -0.01)
+Rinp st inp 1k
+
+* CODE AND SELECT PINS
+Vt0 t0s 0 {vddd*b_t0}
+Vt1 t1s 0 {vddd*b_t1}
+Vt2 t2s 0 {vddd*b_t2}
+Vs0 s0s 0 {vddd*b_s0}
+Vs1 s1s 0 {vddd*b_s1}
+Vsc scs 0 0
+Vsd sds 0 0
+Rt0 t0s t0 1k
+Rt1 t1s t1 1k
+Rt2 t2s t2 1k
+Rs0 s0s s0 1k
+Rs1 s1s s1 1k
+Rsc scs sel_cs 1k
+Rsd sds sel_dio 1k
+
+* DUT
+Xdut inp inm out test ibias t0 t1 t2 s0 s1 sel_cs sel_dio vddd vdd 0 lonknob
+
+* METER ON TEST
+Rmeter test 0 10meg
+Cmeter test 0 20p
+
+* GATE DRIVER'S FIRST INVERTER
+XLN drv out 0 0 sg13_hv_nmos w=2u l=0.45u ng=1
+XLP drv out vdd vdd sg13_hv_pmos w=4u l=0.4u ng=2
+Cdrv drv 0 20f
+Vhalf half 0 {vdd/2}

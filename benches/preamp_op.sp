@@ -1,0 +1,55 @@
+lonknob preamp operating point: input pair saturation margin at input common mode vcm, lowest and highest tail code
+.param vdd=3.3 vcm=0 s2_code=2
+.param b_s0={s2_code-2*floor(s2_code/2)} b_s1={floor(s2_code/2)}
+.include ../ip/lk_core.sp
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Ibias ibias 0 5u
+
+* INPUTS
+* both at vcm through 1 kOhm; the dio side is measured, since o1 sits within
+* tens of mV of dio at the trip point and swings with the input elsewhere
+Vcm cm 0 {vcm}
+Rinp cm inp 1k
+Rinm cm inm 1k
+
+* CODES AT VDD LEVELS
+* the core sees its codes after the level shifters; tail code 0 here, 7 by alter
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vs0 s0 0 {vdd*b_s0}
+Vs1 s1 0 {vdd*b_s1}
+
+* CORE WITH ITS OUTPUT LOAD
+Xcore inp inm o2 cs dio ibias t0 t1 t2 s0 s1 vdd 0 lk_core
+XBN o2b o2 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
+XBP o2b o2 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+
+.control
+* LOWEST TAIL CODE
+op
+let m1 = abs(@n.xcore.xpre.xpa1.nsg13_hv_pmos[vds]) - @n.xcore.xpre.xpa1.nsg13_hv_pmos[vdss]
+let m2 = abs(@n.xcore.xpre.xpa2.nsg13_hv_pmos[vds]) - @n.xcore.xpre.xpa2.nsg13_hv_pmos[vdss]
+let low_mv = 1000 * min(m1, m2)
+echo "sat_margin_low_mv = $&low_mv"
+set low = "$&low_mv"
+
+* HIGHEST TAIL CODE
+alter vt0 dc = $&vdd
+alter vt1 dc = $&vdd
+alter vt2 dc = $&vdd
+op
+let m1 = abs(@n.xcore.xpre.xpa1.nsg13_hv_pmos[vds]) - @n.xcore.xpre.xpa1.nsg13_hv_pmos[vdss]
+let m2 = abs(@n.xcore.xpre.xpa2.nsg13_hv_pmos[vds]) - @n.xcore.xpre.xpa2.nsg13_hv_pmos[vdss]
+let high_mv = 1000 * min(m1, m2)
+echo "sat_margin_high_mv = $&high_mv"
+
+let sat_margin_mv = $low
+if high_mv < sat_margin_mv
+  let sat_margin_mv = high_mv
+end
+echo "sat_margin_mv = $&sat_margin_mv"
+.endc
+.end

@@ -1,0 +1,17 @@
+* lk_core: the drawn core of lonknob: preamp, stage two and both DACs.
+* Ports: inp, inm, o2 (stage-two output), cs, dio (test nodes), ibias (5 uA sunk),
+*        t0 t1 t2, s0 s1 (codes at VDD levels), vdd, vss.
+.subckt lk_core inp inm o2 cs dio ibias t0 t1 t2 s0 s1 vdd vss
+Xtail ibias cs t0 t1 t2 vdd vss lk_tail_dac
+Xpre inp inm cs dio o1 vdd vss lk_preamp
+Xs2 o1 o2 vss lk_stage2
+Xload ibias o2 s0 s1 vdd vss lk_s2_dac
+
+* WIRE LOADS
+* estimated routes: ibias 120 um across both DACs, cs 40 um, the rest 20 um
+XC1 ibias vss cparasitic c=14f
+XC2 cs vss cparasitic c=6f
+XC3 dio vss cparasitic c=4f
+XC4 o1 vss cparasitic c=4f
+XC5 o2 vss cparasitic c=4f
+.ends lk_core

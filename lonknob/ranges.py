@@ -1,0 +1,83 @@
+"""Range status of a die's signatures against the training samples.
+
+Per signature i, with span [lo_i, hi_i] over the training samples and s_i the
+pooled within-corner standard deviation:
+
+    excess_i = max(lo_i - a_i, a_i - hi_i, 0) / s_i
+
+Process line: the corner means of the training samples, ss - tt - ff, continued
+beyond ss and ff as straight rays, i.e. the two rays from tt through ss and
+through ff. With C = pooled within-corner covariance + (1 mV)^2 I (meter error;
+vdio_0 and vdio_300 nearly repeat each other, so the raw C is nearly singular):
+
+    line = min over the polyline p of sqrt((a - p)' C^-1 (a - p))
+
+Each measure is in range up to IN_RANGE, extrapolated up to EXTRAPOLATED
+(trimmed, with a warning), beyond that reject; a die's status is the worst.
+"""
+
+import numpy as np
+
+from lonknob.codes import SIGNATURES
+
+IN_RANGE = 4.0
+EXTRAPOLATED = 8.0
+METER_ERROR_V = 1e-3
+STATUSES = ("in_range", "extrapolated", "reject")  # best to worst
+
+
+def describe(signatures, corners):
+    """Ranges of the training samples: signatures (m, 4) V, corners (m,) names."""
+    signatures = np.asarray(signatures, dtype=float)
+    corners = np.asarray(corners)
+    means, scatter, count = {}, np.zeros((4, 4)), 0
+    for corner in ("ss", "tt", "ff"):
+        group = signatures[corners == corner]
+        if len(group) < 2:
+            raise ValueError(f"corner {corner}: {len(group)} training samples, at least 2 needed")
+        means[corner] = group.mean(axis=0)
+        scatter += (group - means[corner]).T @ (group - means[corner])
+        count += len(group) - 1
+    covariance = scatter / count
+    return {"span_min": signatures.min(axis=0).tolist(), "span_max": signatures.max(axis=0).tolist(),
+            "within_sigma": np.sqrt(np.diag(covariance)).tolist(),
+            "corner_means": {corner: mean.tolist() for corner, mean in means.items()},
+            "covariance": covariance.tolist(), "meter_error_v": METER_ERROR_V}
+
+
+def grade(value):
+    return 0 if value <= IN_RANGE else 1 if value <= EXTRAPOLATED else 2
+
+
+def signature_excess(ranges, a):
+    low, high = np.array(ranges["span_min"]), np.array(ranges["span_max"])
+    beyond = np.maximum(np.maximum(low - a, a - high), 0.0)
+    return beyond / np.array(ranges["within_sigma"])
+
+
+def line_distance(ranges, a):
+    """Mahalanobis distance of a (4,) V to the process line."""
+    covariance = np.array(ranges["covariance"]) + ranges["meter_error_v"] ** 2 * np.eye(4)
+    whiten = np.linalg.cholesky(covariance)
+    z = np.linalg.solve(whiten, np.asarray(a, dtype=float))
+    means = {corner: np.linalg.solve(whiten, np.array(mean)) for corner, mean in ranges["corner_means"].items()}
+    origin, best = means["tt"], np.inf
+    for end in ("ss", "ff"):
+        direction = means[end] - origin
+        t = max(0.0, float((z - origin) @ direction / (direction @ direction)))
+        best = min(best, float(np.linalg.norm(z - origin - t * direction)))
+    return best
+
+
+def status(ranges, a):
+    """(status, notes) of one die from its signatures alone."""
+    grades, notes = [], []
+    for name, excess in zip(SIGNATURES, signature_excess(ranges, a)):
+        grades.append(grade(excess))
+        if grades[-1]:
+            notes.append(f"{name} {excess:.1f} sigma beyond the training span")
+    distance = line_distance(ranges, a)
+    grades.append(grade(distance))
+    if grades[-1]:
+        notes.append(f"process-line distance {distance:.1f} (in range up to {IN_RANGE:g})")
+    return STATUSES[max(grades)], notes

@@ -1,0 +1,212 @@
+"""The sweep bench: one die's whole trim procedure, as the raw figures of `make train`.
+
+    python -m lonknob.sweep [--score]
+
+With --score it is the heldout bench: the same sweep, then the figures of
+lonknob.heldout against the committed coefficients. Run by `signoff sim` as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_SEED and SIGNOFF_VDDD, simulates the die in
+one ngspice process, writes sample.json in SIGNOFF_DIR and prints a summary.
+Delays are timed at input common mode 0.3 V, the slower one on both edges in the
+nominal runs of runs/vcm-check.md; the chosen bench times both.
+
+    delay = t(OUT crosses VDD/2) - t(input pin crosses the trip point)
+    idd   = max over the two output states of -(I(VDD) + I(VDDD))
+"""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from lonknob.codes import DELAY_FIGURES, N_CODES, SIGNATURES, split
+from lonknob import InputError, deck, heldout, samples
+from lonknob import coefficients as coefficient_file
+
+FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|singular matrix|fatal error|"
+                   r"doAnalyses: .*failed|no such command|unable to open|could not find", re.I)
+RECORD = re.compile(r"^rec (signature|current|delay|done)\b(.*)$")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or its log lacks a record that every run must have."""
+
+
+def _fields(text):
+    fields = {}
+    for word in text.split():
+        name, equals, value = word.partition("=")
+        if not equals:
+            raise SimulationError(f"unparsed field {word!r}")
+        fields[name] = value
+    return fields
+
+
+def _number(fields, name, where):
+    value = fields.get(name, "")
+    try:
+        return float(value)
+    except ValueError:
+        raise SimulationError(f"{where}: {name} was not measured") from None
+
+
+def _optional(fields, name, where):
+    if fields.get(name, "") == "":
+        return None
+    return _number(fields, name, where)
+
+
+def parse(log):
+    """Records of an ngspice log: signatures (V), currents (uA by tag), delays (ns by tag).
+
+    A delay whose OUT crossing is missing did not resolve in its window and is None;
+    a missing trip point, input crossing or end of run is a failed simulation.
+    """
+    fatal = [line for line in log.splitlines() if FATAL.search(line)]
+    if fatal:
+        raise SimulationError(f"ngspice: {fatal[0].strip()}")
+    parts, done = {}, False
+    for line in log.splitlines():
+        match = RECORD.match(line.strip())
+        if not match:
+            continue
+        kind, rest = match.groups()
+        if kind == "done":
+            done = True
+            continue
+        tag, _, rest = rest.strip().partition(" ")
+        fields = parts.setdefault((kind, tag), {})
+        for name, value in _fields(rest).items():
+            if name in fields:
+                raise SimulationError(f"{kind} {tag}: {name} printed twice")
+            fields[name] = value
+    if not done:
+        raise SimulationError("the run stopped before its last record")
+    signatures, currents, delays = {}, {}, {}
+    for (kind, tag), fields in parts.items():
+        where = f"{kind} {tag}"
+        if kind == "signature":
+            signatures[tag] = _number(fields, "value", where)
+        elif kind == "current":
+            low = -(_number(fields, "low", where) + _number(fields, "low_d", where))
+            high = -(_number(fields, "high", where) + _number(fields, "high_d", where))
+            currents[tag] = max(low, high) * 1e6
+        else:
+            trip = _number(fields, "trip", where)
+            _number(fields, "end", where)
+            edges = {}
+            for edge in ("rise", "fall"):
+                start = _number(fields, f"in_{edge}", where)
+                stop = _optional(fields, f"out_{edge}", where)
+                if stop is not None and stop < start:
+                    raise SimulationError(f"{where}: OUT crossed before the input on the {edge} edge")
+                edges[edge] = None if stop is None else (stop - start) * 1e9
+            delays[tag] = {"trip_mv": trip * 1e3, **edges}
+    return signatures, currents, delays
+
+
+def record(signatures, currents, delays, corner, seed, seconds):
+    """The sample record of lonknob.samples from parsed sweep records."""
+    missing = [name for name in SIGNATURES if name not in signatures]
+    if missing:
+        raise SimulationError(f"signature {missing[0]} missing")
+    figures = {figure: [] for figure in DELAY_FIGURES}
+    idd = []
+    for k in range(N_CODES):
+        if f"k{k}" not in currents:
+            raise SimulationError(f"current of code {split(k)} missing")
+        idd.append(round(currents[f"k{k}"], 4))
+        for temp_name in ("cold", "hot"):
+            found = delays.get(f"k{k}_{temp_name}")
+            if found is None:
+                raise SimulationError(f"delay of code {split(k)} at {temp_name} missing")
+            for edge in ("rise", "fall"):
+                value = found[edge]
+                figures[f"{edge}_{temp_name}"].append(None if value is None else round(value, 4))
+    return {"corner": corner, "seed": seed, "view": "schematic",
+            "signatures": {name: round(signatures[name], 6) for name in SIGNATURES},
+            "delay_ns": figures, "idd_ua": idd, "seconds": round(seconds, 1)}
+
+
+def run_ngspice(text, folder, name):
+    """Write and run one deck in folder; the log goes to NAME.log, never to stdout."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode}; see {log}")
+    return text
+
+
+def required(name):
+    if not os.environ.get(name):
+        raise SimulationError(f"{name} is not set: run this through signoff sim")
+    return os.environ[name]
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDDD")
+    for name in names:
+        required(name)
+    seed = os.environ.get("SIGNOFF_SEED") or "0"
+    return {name: os.environ[name] for name in names} | {"seed": int(seed), "vddd": float(os.environ["SIGNOFF_VDDD"])}
+
+
+def simulate(env):
+    """One die's sweep; returns its sample record."""
+    start = time.monotonic()
+    text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], deck.sweep_body(env["vddd"]))
+    log = run_ngspice(text, env["SIGNOFF_DIR"], "sweep")
+    parsed = parse(log)
+    return record(*parsed, env["SIGNOFF_CORNER"], env["seed"], time.monotonic() - start)
+
+
+def print_score(sample):
+    """The heldout bench's figures; one that is undefined is left out, so its row fails."""
+    coefficients = coefficient_file.load()
+    record = samples.from_dict(sample, "this sample")
+    try:
+        print(f"delay_err_ms = {heldout.delay_error(record, coefficients):.6g}")
+    except heldout.UnresolvedDelay as error:
+        print(f"sweep: {error}", file=sys.stderr)
+    result = heldout.outcome(record, coefficients)
+    print(f"meets = {result['meets']}")
+    if result["current_ratio"] is not None:
+        print(f"current_ratio = {result['current_ratio']:.6g}")
+    code = "none" if result["code"] is None else "tail_code %d s2_code %d" % split(result["code"])
+    print(f"sweep: {result['status']}, {code}, {result['miss'] or 'meets both limits'}", file=sys.stderr)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lonknob.sweep", description="One die's whole trim procedure.")
+    parser.add_argument("--score", action="store_true", help="score it against the committed coefficients")
+    args = parser.parse_args(argv)
+    try:
+        if args.score:
+            coefficient_file.load()
+        env = environment()
+        sample = simulate(env)
+    except (SimulationError, InputError) as error:
+        print(f"sweep failed: {error}", file=sys.stderr)
+        return 1
+    Path(env["SIGNOFF_DIR"], "sample.json").write_text(json.dumps(sample, indent=1) + "\n")
+    resolved = [value for values in sample["delay_ns"].values() for value in values if value is not None]
+    unresolved = sum(value is None for values in sample["delay_ns"].values() for value in values)
+    if resolved:
+        print(f"sweep_delay_min_ns = {min(resolved):.4g}")
+    print(f"sweep_unresolved = {unresolved}")
+    print(f"sweep_idd_max_ua = {max(sample['idd_ua']):.4g}")
+    print(f"sweep_seconds = {sample['seconds']:.4g}")
+    if args.score:
+        print_score(sample)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

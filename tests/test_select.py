@@ -1,0 +1,229 @@
+import copy
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, sample_list
+from lonknob import InputError, coefficients as coefficient_file, ranges, select, signatures
+from lonknob.codes import DELAY_FIGURES, SIGNATURES
+
+
+def run(capsys, *argv):
+    code = select.main(list(argv))
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def rows(out):
+    lines = out.strip().splitlines()
+    header = lines[0].split(",")
+    return [dict(zip(header, line.split(","))) for line in lines[1:]]
+
+
+# CHOICE OF CODE
+
+def test_choose_known_answer():
+    delay = np.full(32, 30.0)
+    current = np.full(32, 20.0)
+    delay[[3, 9, 20]] = [24.0, 15.0, 10.0]
+    current[[3, 9, 20]] = [14.0, 27.0, 48.0]
+    # scores: 3 -> min(0.04, 0.767) = 0.04; 9 -> min(0.4, 0.55) = 0.4; 20 -> min(0.6, 0.2) = 0.2
+    assert select.choose(delay, current) == 9
+    assert select.score(15.0, 27.0) == pytest.approx(0.4)
+    assert select.choose(delay, current, "least_current") == 3
+    assert select.choose(delay, current, "least_current", guard=0.05) == 9  # 24 x 1.05 > 25
+
+
+def test_limits_inclusive_and_none_eligible():
+    delay, current = np.full(32, 26.0), np.full(32, 20.0)
+    assert select.choose(delay, current) is None
+    delay[4] = 25.0
+    assert select.choose(delay, current) == 4
+    current[4] = 60.5
+    assert select.choose(delay, current) is None
+
+
+@pytest.mark.parametrize("order", [(5, 6), (6, 5)])
+def test_ties_go_to_less_current(order):
+    delay, current = np.full(32, 40.0), np.full(32, 20.0)
+    low, high = order
+    delay[[low, high]] = 20.0  # score min(0.2, ...) for both
+    current[low], current[high] = 30.0, 40.0
+    assert select.choose(delay, current) == low
+
+
+@pytest.mark.parametrize("slow", DELAY_FIGURES)
+def test_worst_of_four_delays(slow):
+    predicted = {figure: np.full((1, 32), 10.0 + i) for i, figure in enumerate(DELAY_FIGURES)}
+    predicted[slow][0, 7] = 33.0
+    worst = select.worst_delay(predicted)[0]
+    assert worst[7] == 33.0
+    assert worst[0] == 13.0  # fall_hot, the last, is largest elsewhere
+
+
+def test_worst_delay_both_orders():
+    first = {"rise_cold": [[10.0, 30.0]], "fall_cold": [[20.0, 5.0]], "rise_hot": [[1.0, 1.0]], "fall_hot": [[1.0, 1.0]]}
+    second = {"rise_cold": [[20.0, 5.0]], "fall_cold": [[10.0, 30.0]], "rise_hot": [[1.0, 1.0]], "fall_hot": [[1.0, 1.0]]}
+    for predicted in (first, second):
+        predicted = {key: np.array(value) for key, value in predicted.items()}
+        assert select.worst_delay(predicted)[0].tolist() == [20.0, 30.0]
+
+
+def test_layout_ratio_applies_to_selection(case_coefficients):
+    a = np.array([1.52, 1.82, 0.80, 0.80])
+    plain = select.assign(case_coefficients, a)
+    slower = copy.deepcopy(case_coefficients)
+    for figure in DELAY_FIGURES:
+        slower["layout_ratio"][figure] = 1.3
+    drawn = select.assign(slower, a)
+    assert drawn["delay_ns"] <= 25.0
+    assert drawn["code"] != plain["code"]
+    assert drawn["idd_ua"] > plain["idd_ua"]
+
+
+def test_no_eligible_code_is_reject(case_coefficients):
+    slow = copy.deepcopy(case_coefficients)
+    slow["figures"]["rise_hot"]["b0"] += 3.0
+    row = select.assign(slow, np.array(slow["ranges"]["corner_means"]["tt"]))
+    assert row["status"] == "reject"
+    assert row["code"] is None
+    assert "no code meets" in row["note"]
+
+
+# RANGE STATUS
+
+def test_span_cases(cases, case_coefficients):
+    names, values = signatures.read(cases / "span.csv")
+    excess = [ranges.signature_excess(case_coefficients["ranges"], a).max() for a in values]
+    assert excess == pytest.approx([2.0, 6.0, 12.0], abs=0.01)
+    statuses = [ranges.status(case_coefficients["ranges"], a)[0] for a in values]
+    assert statuses == ["in_range", "extrapolated", "reject"]
+    for a in values:  # on the process line: the signature check governs
+        assert ranges.line_distance(case_coefficients["ranges"], a) < 1.0
+
+
+def test_crossed_process_die(cases, case_coefficients):
+    names, values = signatures.read(cases / "crossed.csv")
+    r = case_coefficients["ranges"]
+    assert np.all(ranges.signature_excess(r, values[0]) <= ranges.IN_RANGE)
+    assert ranges.line_distance(r, values[0]) > ranges.IN_RANGE
+    assert ranges.status(r, values[0])[0] in ("extrapolated", "reject")
+
+
+def test_line_distance_known_answer():
+    r = {"corner_means": {"ss": [1.0, 0, 0, 0], "tt": [0.0, 0, 0, 0], "ff": [-1.0, 0, 0, 0]},
+         "covariance": np.diag([0.0, 0.0, 0.0, 0.0]).tolist(), "meter_error_v": 0.5}
+    # whitened by 0.5 in every direction
+    assert ranges.line_distance(r, [0.5, 1.0, 0, 0]) == pytest.approx(2.0)
+    assert ranges.line_distance(r, [3.0, 0.0, 0, 0]) == pytest.approx(0.0)  # ray beyond ss
+    assert ranges.line_distance(r, [-2.0, 0.0, 0, 1.5]) == pytest.approx(3.0)
+
+
+def test_one_millivolt_moves_worst_delay_under_two_percent(sweep, trained):
+    coefficients, _ = trained
+    heldout = [s for s in sample_list(sweep) if 1 <= s.seed <= 10]
+    largest = 0.0
+    for sample in heldout:
+        base = select.worst_delay(coefficient_file.predict(coefficients, sample.signatures))[0]
+        for i in range(4):
+            for step in (1e-3, -1e-3):
+                a = sample.signatures.copy()
+                a[i] += step
+                moved = select.worst_delay(coefficient_file.predict(coefficients, a))[0]
+                largest = max(largest, float(np.max(np.abs(moved / base - 1.0))))
+    assert 0.0 < largest < 0.02
+
+
+# COMMAND LINE
+
+def test_good_dies_assigned(capsys, cases):
+    code, out, err = run(capsys, "--signatures", str(cases / "good.csv"),
+                         "--coefficients", str(cases / "coefficients.json"), "--csv")
+    assert code == 0, err
+    table = rows(out)
+    assert [row["die"] for row in table] == ["tt_1", "ss_2", "ff_3"]
+    assert all(row["status"] == "in_range" for row in table)
+    assert all(float(row["delay_ns"]) <= 25.0 and float(row["idd_ua"]) <= 60.0 for row in table)
+    # the slow die needs more current than the fast one
+    assert float(table[1]["idd_ua"]) > float(table[2]["idd_ua"])
+
+
+def test_column_order_free(capsys, cases):
+    reference = run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients",
+                    str(cases / "coefficients.json"), "--csv")
+    reordered = run(capsys, "--signatures", str(cases / "reordered_columns.csv"), "--coefficients",
+                    str(cases / "coefficients.json"), "--csv")
+    assert reordered == reference
+
+
+def test_extrapolated_die_trimmed_with_warning(capsys, cases):
+    code, out, err = run(capsys, "--signatures", str(cases / "extrapolated.csv"),
+                         "--coefficients", str(cases / "coefficients.json"), "--csv")
+    assert code == 0
+    row = rows(out)[1]
+    assert row["status"] == "extrapolated"
+    assert row["tail_code"] != "" and "sigma beyond" in row["note"]
+
+
+@pytest.mark.parametrize("name, bad", [("bad_first.csv", 0), ("bad_last.csv", 2)])
+def test_bad_die_among_good_ones(capsys, cases, name, bad):
+    code, out, err = run(capsys, "--signatures", str(cases / name),
+                         "--coefficients", str(cases / "coefficients.json"), "--csv")
+    assert code == 3
+    table = rows(out)
+    assert len(table) == 3
+    assert table[bad]["status"] == "reject" and table[bad]["tail_code"] == ""
+    for i, row in enumerate(table):
+        if i != bad:
+            assert row["status"] == "in_range" and row["tail_code"] in "01234567"
+
+
+@pytest.mark.parametrize("name, words", [
+    ("missing_column.csv", ["line 2", "vdio_300"]),
+    ("extra_column.csv", ["line 2", "column 6", "vout"]),
+    ("duplicated_column.csv", ["line 2", "column 6", "vcs_0"]),
+    ("not_a_number.csv", ["line 4", "vdio_0", "0.8O"]),
+    ("millivolts.csv", ["line 3", "vcs_0", "millivolts"]),
+    ("duplicated_die.csv", ["line 4", "tt_1", "line 3"]),
+    ("ragged.csv", ["line 4", "4 fields"]),
+    ("header_only.csv", ["no die rows"]),
+    ("empty.csv", ["empty file"]),
+    ("no_such_file.csv", ["no such file"]),
+])
+def test_garbled_signatures_fail(capsys, cases, name, words):
+    code, out, err = run(capsys, "--signatures", str(cases / name), "--coefficients", str(cases / "coefficients.json"))
+    assert code == 1
+    assert out == ""
+    assert name in err and len(err.strip().splitlines()) == 1
+    for word in words:
+        assert word in err
+
+
+@pytest.mark.parametrize("name", ["coefficients_garbled.json", "coefficients_no_ranges.json", "no_such.json"])
+def test_garbled_coefficients_fail(capsys, cases, name):
+    code, out, err = run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients", str(cases / name))
+    assert code == 1
+    assert out == ""
+    assert name in err
+
+
+def test_coefficients_limits_must_agree(tmp_path, case_coefficients):
+    changed = copy.deepcopy(case_coefficients)
+    changed["limits"]["delay_ns"] = 30
+    with pytest.raises(InputError, match="limits"):
+        coefficient_file.check(changed)
+
+
+def test_module_exit_codes(cases):
+    def module(*argv):
+        return subprocess.run([sys.executable, "-m", "lonknob.select", *argv], cwd=ROOT,
+                              capture_output=True, text=True)
+    usage = module()
+    assert usage.returncode == 2 and usage.stdout == ""
+    rejected = module("--signatures", str(cases / "bad_last.csv"), "--coefficients", str(cases / "coefficients.json"))
+    assert rejected.returncode == 3
+    assert "past_12_sigma" in rejected.stdout and "tt_1" in rejected.stdout
+    garbled = module("--signatures", str(cases / "millivolts.csv"), "--coefficients", str(cases / "coefficients.json"))
+    assert garbled.returncode == 1 and garbled.stdout == ""

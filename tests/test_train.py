@@ -1,0 +1,147 @@
+import copy
+import json
+
+import numpy as np
+import pytest
+
+import synthetic
+from conftest import sample_list
+from lonknob import InputError, coefficients as coefficient_file, heldout, samples, train
+from lonknob.codes import DELAY_FIGURES, FIGURES, knob_matrix
+
+
+def write(records, folder):
+    paths = []
+    for record in records:
+        path = folder / f"{record['corner']}_{record['seed']}.json"
+        path.write_text(json.dumps(record))
+        paths.append(str(path))
+    return paths
+
+
+def test_train_writes_coefficients_and_report(tmp_path, sweep):
+    out, report = tmp_path / "lonknob" / "coefficients.json", tmp_path / "runs" / "train.md"
+    code = train.main(["--out", str(out), "--report", str(report)] + write(sweep, tmp_path))
+    assert code == 0
+    coefficients = coefficient_file.load(out)
+    assert "python -m lonknob.train" in coefficients["generated_by"] and "make train" in coefficients["generated_by"]
+    assert coefficients["trained_on"]["corners"] == {"ss": 30, "tt": 30, "ff": 30}
+    assert coefficients["layout_ratio"] == {figure: 1.0 for figure in FIGURES}
+    text = report.read_text()
+    for words in ("schematic", "| ss | 30 | 10 | 1 |", "Committed: **", "nominal dies", "Fixed code",
+                  "least current", "best ratio", "Simulation time", "## Failures"):
+        assert words in text
+
+
+def test_heldout_figures_on_synthetic_sweep(sweep, trained):
+    coefficients, _ = trained
+    scores = [heldout.score(s, coefficients) for s in sample_list(sweep) if 1 <= s.seed <= 10]
+    assert len(scores) == 30
+    assert np.mean([s["delay_err_ms"] for s in scores]) < 100.0
+    assert np.mean([s["meets"] for s in scores]) >= 0.95
+
+
+def test_quadratic_committed_when_cross_validation_says_so(trained):
+    coefficients, text = trained
+    # the synthetic delays carry 0.04 (ln I1 - 2.5)^2
+    assert all(coefficients["figures"][f]["form"] == "quadratic" for f in FIGURES)
+    assert "Committed: **quadratic**" in text
+
+
+def test_linear_committed_on_linear_data(sweep):
+    rng = np.random.default_rng(3)
+    knobs = knob_matrix("linear")
+    records = copy.deepcopy(sweep)
+    for record in records:
+        a = np.array([record["signatures"][k] for k in ("vcs_0", "vcs_300", "vdio_0", "vdio_300")])
+        log_p = 3.0 + 2.0 * (a[0] - 1.52) + 3.0 * (a[2] - 0.80) + knobs @ [-0.7, -0.3, 0.02]
+        for figure in DELAY_FIGURES:
+            record["delay_ns"][figure] = np.exp(log_p + rng.normal(0.0, 0.005, 32)).tolist()
+    coefficients, text = train.train(sample_list(records))
+    assert coefficients["figures"]["rise_hot"]["form"] == "linear"
+    assert "Committed: **linear**" in text
+
+
+def test_heldout_and_nominal_never_used_in_fitting(sweep, trained):
+    poisoned = copy.deepcopy(sweep)
+    for record in poisoned:
+        if record["seed"] <= 10:
+            record["signatures"] = {"vcs_0": 3.0, "vcs_300": 0.1, "vdio_0": 3.5, "vdio_300": 0.0}
+            record["delay_ns"] = {f: [1000.0] * 16 + [None] * 16 for f in DELAY_FIGURES}
+            record["idd_ua"] = [999.0] * 32
+    coefficients, text = train.train(sample_list(poisoned))
+    assert coefficients == trained[0]
+    assert "rejected die" in text  # the poisoned dies are scored, not fitted
+
+
+def test_fixed_code_known_answer():
+    def sample(worst_by_code, idd):
+        figures = {f: np.full(32, 5.0) for f in DELAY_FIGURES}
+        for k, value in worst_by_code.items():
+            figures["fall_hot"][k] = value
+        figures["idd"] = np.array(idd, dtype=float)
+        return samples.Sample("s", "tt", 11, np.zeros(4), figures, 1.0)
+    idd = 20.0 + np.arange(32)
+    slow = {k: 30.0 for k in range(0, 6)}  # codes 0-5 miss on every sample
+    first = sample({**slow, 6: 26.0}, idd)  # code 6 misses on one sample only
+    second = sample({**slow, 7: np.nan}, idd)  # code 7 unresolved on one sample
+    fixed = train.fixed_code([first, second])
+    assert fixed["code"] == 8 and (fixed["tail_code"], fixed["s2_code"]) == (2, 0)
+    assert fixed["mean_idd_ua"] == pytest.approx(28.0)
+
+
+def test_unresolved_delays_left_out_and_listed(sweep):
+    records = [synthetic.record(r["corner"], r["seed"], window_ns=45.0) for r in sweep]
+    nulls = sum(v is None for r in records if r["seed"] >= 11 for f in DELAY_FIGURES for v in r["delay_ns"][f])
+    assert nulls > 0
+    coefficients, text = train.train(sample_list(records))
+    points = sum(coefficients["figures"][f]["points"] for f in DELAY_FIGURES)
+    assert points == 4 * 90 * 32 - nulls
+    assert "unresolved delay: ss seed" in text
+    fixed = coefficients["fixed_code"]["code"]
+    assert all(r["delay_ns"][f][fixed] is not None for r in records for f in DELAY_FIGURES)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda rs: [r for r in rs if (r["corner"], r["seed"]) != ("ss", 17)], ["ss", "training", "17"]),
+    (lambda rs: [r for r in rs if (r["corner"], r["seed"]) != ("tt", 3)], ["tt", "heldout", "3"]),
+    (lambda rs: [r for r in rs if r["corner"] != "ff" or r["seed"] != 0], ["ff", "nominal"]),
+    (lambda rs: [r for r in rs if r["corner"] != "ff"], ["ff"]),
+    (lambda rs: rs + [rs[5]], ["already given"]),
+    (lambda rs: rs + [dict(rs[5], seed=41)], ["seed 41"]),
+])
+def test_incomplete_sets_fail(tmp_path, capsys, sweep, change, words):
+    records = change(copy.deepcopy(sweep))
+    with pytest.raises(InputError) as error:
+        train.partition(sample_list(records))
+    for word in words:
+        assert word in str(error.value)
+    out = tmp_path / "coefficients.json"
+    paths = [str(tmp_path / f"record_{i}.json") for i in range(len(records))]
+    for path, record in zip(paths, records):
+        (tmp_path / path).write_text(json.dumps(record))
+    assert train.main(["--out", str(out), "--report", str(tmp_path / "train.md")] + paths) == 1
+    assert not out.exists() and not (tmp_path / "train.md").exists()
+    assert "lonknob.train:" in capsys.readouterr().err
+
+
+def test_view_mismatch_fails(sweep):
+    records = copy.deepcopy(sweep)
+    records[0]["view"] = "extracted"
+    with pytest.raises(InputError, match="view"):
+        train.train(sample_list(records))
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda r: r.pop("idd_ua"), "idd_ua"),
+    (lambda r: r["delay_ns"]["rise_hot"].pop(), "rise_hot"),
+    (lambda r: r["delay_ns"]["rise_hot"].__setitem__(3, -1.0), "rise_hot[3]"),
+    (lambda r: r["signatures"].__setitem__("vcs_0", 1520.0), "vcs_0"),
+    (lambda r: r.__setitem__("corner", "fs"), "corner"),
+    (lambda r: r.__setitem__("extra", 1), "extra"),
+])
+def test_garbled_record_fails(sweep, edit, words):
+    record = copy.deepcopy(sweep[0])
+    edit(record)
+    with pytest.raises(InputError, match=words.replace("[", r"\[").replace("]", r"\]")):
+        samples.from_dict(record, "record")
