@@ -1,4 +1,4 @@
-lshift: lk_lshift delay (input 50 % to output 50 %) and settled levels into a select inverter; lk_testmux error reading cs and dio stand-ins into the 10 MOhm || 20 pF meter
+lshift: lk_lshift delay (input 50 % to output 50 %), settled levels and VDD current into a select inverter; lk_testmux error reading cs and dio stand-ins (100 kOhm) into the 10 MOhm || 20 pF meter, and the capacitance it hangs on them
 .param vdd=3.3 vddd=1.2
 .csparam supply={vdd}
 .csparam logic_supply={vddd}
@@ -31,6 +31,8 @@ XSHIFTA in_a out_a vddd vdd_a vss lk_lshift
 XLOADN load_a out_a vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XLOADP load_a out_a vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 XCLOAD load_a vss cparasitic c=3f
+* code line to the DAC switches, 60 um
+XCOUT out_a vss cparasitic c=8f
 
 * TEST MUX AND ITS TWO SHIFTERS
 XSHIFTCS sel_cs_in sel_cs vddd vdd vss lk_lshift
@@ -38,9 +40,9 @@ XSHIFTDIO sel_dio_in sel_dio vddd vdd vss lk_lshift
 XMUX cs dio test sel_cs sel_dio vdd vss lk_testmux
 
 * cs and dio stand-ins, 100 kOhm
-VCS cs_source 0 1.6
+VCS cs_source 0 1.6 AC 1
 RCS cs_source cs 100k
-VDIO dio_source 0 0.8
+VDIO dio_source 0 0.8 AC 1
 RDIO dio_source dio 100k
 
 * meter
@@ -124,6 +126,22 @@ if dio_worst > -1
     end
     echo "mux_error_mv = $&mux_error_mv"
   end
+end
+
+* CAPACITANCE THE MUX HANGS ON cs AND dio (AC at 1 MHz through the 100 kOhm, selects low)
+save cs dio cs_source dio_source
+ac lin 1 1meg 1meg
+let mux_cs_cap_ff = -1
+let mux_dio_cap_ff = -1
+let cs_admittance = (v(cs_source) - v(cs))/(100e3*v(cs))
+let dio_admittance = (v(dio_source) - v(dio))/(100e3*v(dio))
+let mux_cs_cap_ff = imag(cs_admittance)/(2*pi*1e6)*1e15
+let mux_dio_cap_ff = imag(dio_admittance)/(2*pi*1e6)*1e15
+if mux_cs_cap_ff > 0
+  echo "mux_cs_cap_ff = $&mux_cs_cap_ff"
+end
+if mux_dio_cap_ff > 0
+  echo "mux_dio_cap_ff = $&mux_dio_cap_ff"
 end
 .endc
 .end

@@ -57,7 +57,7 @@ if cs_max > -1
   end
 end
 
-* VDD current, settled: VDDD at 0 V, then VDDD up
+* VDD current, settled, with VDDD at 0 V and then up
 let idd_off = 1
 let idd_on = 1
 meas tran idd_off avg vsupply#branch from=1.4m to=1.5m

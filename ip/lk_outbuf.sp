@@ -8,7 +8,7 @@ XP1 n1 o2 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 * taper by 2
 XN2 n2 n1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XP2 n2 n1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
-* output: drives about 15 fF of driver gate and route in under 1 ns
+* output: sized for the gate driver's first inverter (NMOS 2u, PMOS 4u) and its route
 XN3 out n2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XP3 out n2 vdd vdd sg13_hv_pmos w=4u l=0.4u ng=2
 

@@ -1,6 +1,6 @@
 * lk_s2_dac: 2-bit binary stage-two load current DAC, I2 = 3 + 3j uA, mirrored off the tail reference.
 * Ports: ibias (gate line of lk_tail_dac), o2 (stage-two output, sourced), s0 s1 (code, 0/VDD), vdd, vss.
-* Operating point (tt, 27 C, 3.3 V, code 2): I2 9.0 uA into o2 (run: benches/delay.sp by hand).
+* Operating point (tt, 27 C, 3.3 V, code 2): I2 9.04 uA into o2 (op of lk_core, inputs at 0 V, schematic).
 .subckt lk_s2_dac ibias o2 s0 s1 vdd vss
 
 * CODE INVERTERS

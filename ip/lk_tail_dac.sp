@@ -1,7 +1,7 @@
 * lk_tail_dac: 3-bit binary tail current DAC with its 5 uA reference, I1 = 4 + 4k uA.
 * Ports: ibias (5 uA sunk by the bench; also the gate line that feeds lk_s2_dac),
 *        cs (tail output), t0 t1 t2 (code, 0/VDD), vdd, vss.
-* Operating point (tt, 27 C, 3.3 V, code 4): ibias 2.25 V, I1 20.0 uA (run: benches/delay.sp by hand).
+* Operating point (tt, 27 C, 3.3 V, code 4): ibias 2.27 V, I1 20.05 uA (op of lk_core, inputs at 0 V, schematic).
 .subckt lk_tail_dac ibias cs t0 t1 t2 vdd vss
 
 * CODE INVERTERS
@@ -14,8 +14,9 @@ XI2N tb2 t2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XI2P tb2 t2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
 * SOURCE SWITCHES
-* 2 um of width per 1 uA unit keeps the drop under 5 mV; the reference and base
-* leg carry the same switch, always on, so every unit sees the same source
+* 2 um of width per 1 uA unit, so the drop is small beside a unit's 1 V of Vsg;
+* the reference and base leg carry the same switch, always on, so every unit
+* sees the same source
 XSR sr vss vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2
 XSB sb vss vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2
 XS0 s0n tb0 vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2
@@ -23,7 +24,7 @@ XS1 s1n tb1 vdd vdd sg13_hv_pmos w=16u l=0.4u ng=4
 XS2 s2n tb2 vdd vdd sg13_hv_pmos w=32u l=0.4u ng=8
 
 * REFERENCE, 5 UNITS
-* unit 2u/4u: 1 uA at Vov about 0.25 V, 8 um^2 for a 1 % unit match
+* unit 2u/4u: 1 uA at Vov about 0.25 V, 8 um^2 a unit for matching
 XR1 ibias ibias sr vdd sg13_hv_pmos w=2u l=4u ng=1
 XR2 ibias ibias sr vdd sg13_hv_pmos w=2u l=4u ng=1
 XR3 ibias ibias sr vdd sg13_hv_pmos w=2u l=4u ng=1

@@ -20,6 +20,13 @@ from lonknob import coefficients as coefficient_file
 from lonknob.codes import SIGNATURES, code_index
 
 
+def worst(delays):
+    """Largest delay of {name: ns or None}; None if any edge did not resolve."""
+    if not delays or any(value is None for value in delays.values()):
+        return None
+    return max(delays.values())
+
+
 def main():
     try:
         coefficients = coefficient_file.load()
@@ -56,11 +63,11 @@ def main():
             edges[f"{edge}_{vcm}"] = delays[f"k{k}_{vcm}"][edge]
             if edges[f"{edge}_{vcm}"] is not None:
                 print(f"delay_{edge}_{vcm}_ns = {edges[f'{edge}_{vcm}']:.4g}")
-    unresolved = [name for name, value in edges.items() if value is None]
-    if unresolved:
+    if worst(edges) is None:
+        unresolved = [name for name, value in edges.items() if value is None]
         print(f"chosen: {', '.join(unresolved)} did not resolve in its window", file=sys.stderr)
     else:
-        print(f"delay_ns = {max(edges.values()):.4g}")
+        print(f"delay_ns = {worst(edges):.4g}")
     return 0
 
 

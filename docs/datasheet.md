@@ -1,0 +1,133 @@
+# lonknob datasheet
+
+lonknob is a zero-current-detect comparator for the low-side switch of a
+synchronous buck, on IHP SG13G2 sg13_hv devices. OUT rises when the switch node
+(inp) rises above power ground (inm) by the trip point, that is when the
+inductor current reverses. Two bias knobs, a 3-bit tail code and a 2-bit
+stage-two code, are set per die by midpoint alternate-test calibration, so each
+die draws only the current it needs for 25 ns.
+
+Every figure names its view. This release has no drawn layout and no model, so
+all figures are from the schematic (hand-written SPICE with estimated wire
+loads) in ngspice 45.
+
+## Pins
+
+| pin | kind | function |
+|---|---|---|
+| inp | analog in | switch-node sense, common mode 0 to 0.3 V |
+| inm | analog in | power-ground reference |
+| out | digital out | high when inp > inm + trip; drives the gate driver's first sg13_hv inverter |
+| test | analog out | DC signature pin, read by a 10 MOhm, 20 pF meter |
+| ibias | analog | 5 uA sunk from this pin; sets every current |
+| t2, t1, t0 | digital in (0/VDDD) | tail code, msb t2; I1 = 4 + 4 t uA |
+| s1, s0 | digital in (0/VDDD) | stage-two code, msb s1; I2 = 3 + 3 s uA |
+| sel_cs | digital in (0/VDDD) | puts the pair's common source (cs) on test |
+| sel_dio | digital in (0/VDDD) | puts the load mirror's diode node (dio) on test |
+| vddd | supply | trim logic supply, 1.08 to 1.32 V; with vddd at 0 V all code and select lines read low |
+| vdd | supply | 2.5 to 3.6 V; may rise before vddd |
+| vss | supply | ground |
+
+## Default conditions
+
+27 C, VDD 3.3 V, VDDD 1.2 V, ibias 5 uA, code (4,2), both inputs through
+1 kOhm with 1 ns edges, OUT loaded by an sg13_hv inverter (NMOS 2u/0.45u,
+PMOS 4u/0.4u) and 20 fF. Delay is measured from the input pin crossing the DC
+trip point to OUT crossing VDD/2, for a step from 100 mV below the trip point
+to 10 mV above it (rising), and from 100 mV above to 10 mV below (falling).
+
+## Blocks
+
+| block | file | function |
+|---|---|---|
+| lk_tail_dac | ip/lk_tail_dac.sp | 5 uA PMOS reference and a tail of 4 + 4 t uA from 2u/4u units, each leg switched at its source |
+| lk_preamp | ip/lk_preamp.sp | PMOS pair, two 40u/0.5u units a side with bodies on VDD, and an NMOS 10u/2u mirror load |
+| lk_stage2 | ip/lk_stage2.sp | NMOS 6u/1u common source |
+| lk_s2_dac | ip/lk_s2_dac.sp | stage-two load of 3 + 3 s uA from the same units and gate line |
+| lk_outbuf | ip/lk_outbuf.sp | three inverters from o2 to OUT |
+| lk_testmux | ip/lk_testmux.sp | two transmission gates that put cs or dio on TEST |
+| lk_lshift | ip/lk_lshift.sp | VDDD-to-VDD level shifter, seven in lonknob, low while VDDD is 0 V |
+| lk_core | ip/lk_core.sp | preamp, stage two and both DACs: the part to be drawn |
+| lonknob | ip/lonknob.sp | the whole comparator |
+
+## Level shifters and test mux
+
+### lk_lshift (`in out vddd vdd vss`)
+
+Each of the seven code and select pins passes through one lk_lshift. A thin-oxide
+inverter on VDDD makes the complement of `in`, and two hv NMOS pull-downs (2u/0.45u)
+drive a cross-coupled pair of long hv PMOS (0.3u/4u). The hard case is ss, -40 C,
+VDDD 1.08 V, VDD 3.6 V. There a pull-down gives 69 uA against 10 uA from a PMOS with
+3.6 V of gate drive (DC operating points, schematic). `out` is taken from the
+`latch` node through two hv inverters, and the output has a 24 fF MIM cap to VSS.
+
+With VDDD at 0 V both pull-downs are off. We make the state unique as follows:
+- A leaker (a diode-connected 0.3u/10u PMOS in series with a 0.3u/10u PMOS whose
+  gate is on VDDD) lifts `outb` against nothing but the left pull-down's leakage.
+- A clamp NMOS with its gate on `outb` then pulls `latch` low, the left PMOS takes
+  `outb` to VDD, and `out` is low with no current flowing.
+- A 14 fF MIM cap from VDD to `outb` makes the latch resolve the same way in a fast
+  VDD ramp, before the leaker can act.
+
+With VDDD up the leaker conducts only while `in` is high, into the left pull-down.
+Some current there cannot be avoided. A VDD-side device that conducts while VDDD is
+0 V still conducts with VDDD up, because a PMOS gate at VDDD sits at least 1.18 V
+below VDD. The diode takes one threshold out of that headroom, so the current is
+28 nA at typical and 95 nA at most (lshift bench, schematic). The "VDDD absent"
+inverter that we planned first would draw a similar current whatever the state
+of `in`.
+
+### lk_testmux (`cs dio test sel_cs sel_dio vdd vss`)
+
+There are two hv transmission gates, each with its own select inverter. Near 2 V
+the NMOS has no overdrive at VDD 2.5 V, so the `cs` gate relies on its PMOS (10u in
+two fingers, drain on `cs`) with a 2u NMOS for the low end. The `dio` gate relies
+on its NMOS (2u) with a 1u PMOS. With the 6u/1u `cs` gate we first drew, the
+reading error at `cs` = 1.3 V, ss, -40 C, VDD 2.5 V was 0.55 mV. The 10u/2u gate
+brings it to 0.28 mV and hangs 4.2 fF on `cs` (lshift bench with the `cs`
+stand-in at 1.3 V, schematic).
+
+### Shifter and mux figures, by hand
+
+Schematic view. Both benches were run by hand in ngspice 45 with the kit's corner
+libraries (mos tt/ss/ff/sf/fs, cap typ for tt, sf and fs, wcs for ss, bcs for ff).
+Columns give process, temperature and VDD / VDDD. The `cs` and `dio` stand-ins
+are 1.6 V and 0.8 V through 100 kOhm.
+
+| figure | tt 27 C 3.3 / 1.2 V | ss -40 C 2.5 / 1.08 V | ss -40 C 3.6 / 1.08 V | ff 125 C 3.6 / 1.32 V | sf -40 C 3.6 / 1.08 V | fs -40 C 3.6 / 1.08 V |
+|---|---|---|---|---|---|---|
+| lshift_rise_ns | 4.58 | 5.91 | 4.56 | 4.89 | 4.01 | 3.64 |
+| lshift_fall_ns | 0.73 | 1.07 | 1.12 | 0.58 | 0.88 | 0.82 |
+| lshift_high_frac | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| lshift_low_frac | 2e-10 | 1e-12 | 1e-12 | 2e-7 | 2e-10 | 4e-12 |
+| lshift_idd_high_na (in high) | 27.7 | 0.69 | 54.6 | 73.1 | 94.5 | 66.4 |
+| lshift_idd_low_na (in low) | 0.001 | 1e-5 | 5e-6 | 0.92 | 0.001 | 3e-5 |
+| mux_error_mv | 0.154 | 0.260 | 0.131 | 0.157 | 0.111 | 0.113 |
+| mux_isolated_mv | 0.021 | 5e-5 | 8e-5 | 5.49 | 0.038 | 6e-4 |
+| mux_cs_cap_ff | 4.17 | 4.41 | 4.16 | 4.08 | 4.10 | 4.10 |
+| mux_dio_cap_ff | 1.71 | 1.77 | 1.74 | 1.68 | 1.71 | 1.69 |
+| powerup_out_max_frac | 0.023 | 0.033 | 0.022 | 0.011 | 0.027 | 0.018 |
+| powerup_idd_na | 0.004 | 8e-5 | 1e-4 | 2.51 | 0.006 | 2e-4 |
+| powerup_idd_on_na | 0.004 | 1e-4 | 1e-4 | 2.51 | 0.006 | 2e-4 |
+| powerup_test_mv | 0.76 | 0.60 | 0.83 | 5.49 | 0.80 | 0.82 |
+
+We also ran four crossings by hand: ff 125 C at 2.5 / 1.32 V, ss 125 C at 3.6 and
+2.5 V with 1.08 V, and ff -40 C at 3.6 / 1.32 V. Every shifter switched, with the
+slowest rise at 9.49 ns (ss, 125 C, 2.5 V). The largest mux error was 0.294 mV and
+the largest `powerup_out_max_frac` was 0.025.
+
+Notes on the figures:
+- `powerup_idd_na` covers two shifters and the mux with inputs low, so the leaker
+  carries no current there. The leaker current is `lshift_idd_high_na`.
+- `powerup_test_mv` is the largest TEST level over the 1.6 ms run. At most corners
+  it is the feedthrough of the stand-ins' ramp through the off gates (about
+  0.8 mV, decaying with the meter's 200 us). At ff, 125 C it is the settled
+  off-state leakage into 10 MOhm (5.5 mV).
+- Pull-down margin: with VDDD lowered in the lshift bench at VDD 3.6 V, the shifter
+  still switches at VDDD 0.85 V at ss and sf, -40 C (rise 24.9 ns and 11.8 ns), and
+  at 0.80 V at ss, 125 C. It stops at 0.80 V at -40 C.
+- VDD ramp time: with the powerup deck's ramp set to 1 us, 10 us and 1 ms,
+  `powerup_out_max_frac` stays at or below 0.036 at tt, ss -40 C 2.5 V, ff 125 C
+  3.6 and 2.5 V, sf and fs -40 C. While VDDD ramps up afterwards, the outputs stay
+  below 2e-7 of VDD (tt, ss, ff and sf).
+

@@ -1,0 +1,92 @@
+# Design notes
+
+One entry per design failure met while building lonknob: what failed, why, what
+fixed it, and the run that showed it. Figures are from the schematic.
+
+## Preamp too slow at 10 mV of overdrive
+
+- **Failed:** the first preamp (pair of two 10u/2u PMOS a side, stage two 4.5u/1u)
+  took 34.7 ns on the rising and 39.5 ns on the falling edge at tt, 27 C, 3.3 V,
+  code (4,2), vcm 0 (benches/delay.sp run by hand).
+- **Why:** at W/L 10 the pair sits in moderate inversion, so 10 mV buys only about
+  1 uA into o1, which must swing about 0.85 V. An AC probe put 29 fF on o1, so the
+  node is current-starved rather than heavily loaded.
+- **Fix:** the same 40 um^2 a side drawn as two 40u/0.5u units (W/L 160), which keeps
+  the pair near weak inversion, and stage two at 6u/1u to even the two edges.
+  The delay bench then gave 22.1 ns rise and 18.1 ns fall at vcm 0, and 23.3 ns
+  worst at vcm 0.3 V (`signoff sim signoff/lonknob.toml delay --corner tt`).
+- **Tried and dropped:** an NMOS clamp from o1 to cs with its gate on dio (to start
+  o1 nearer stage two's threshold) changed the delay by under 1 ns. A longer
+  stage-two device or a stronger one moved delay from one edge to the other.
+- The stretch row (15 ns at the top codes, ss, 125 C, 2.5 V) is missed at 19.1 ns
+  (tt) and 20.5 ns (ss nominal, sweep bench). The o1 swing, not the load, sets the
+  delay, and the tail current is capped by the 60 uA supply limit.
+
+## Transient started from the trip point
+
+- **Failed:** the first delay deck let the transient start from the operating
+  point of the step source's DC value (0 V), which is the trip point itself, so
+  the preamp began the -100 mV interval from its metastable balance.
+- **Why:** ngspice takes a PWL source's `dc` value, not its value at t = 0, for the
+  transient's operating point ("vstep: dc value used for op").
+- **Fix:** the deck sets the step source's DC value to -100 mV before the
+  transient (`alter vstep dc = -0.1`), so each edge starts from the settled
+  pre-step state.
+
+## Measures lost between analyses
+
+- **Failed:** the first trim deck printed its trip points and currents after the
+  next analysis had run, and ngspice reported the vectors as missing.
+- **Why:** a `meas` result lives in the plot of its analysis; the next analysis
+  makes a new current plot.
+- **Fix:** each record is printed right after its own measure, with the measure's
+  name tagged by code and condition, so a failed measure leaves an empty field
+  (read as unresolved or as a failed run), never an older value.
+
+## Sweep time per die above the 3 minute budget
+
+- **Failed:** one die's sweep (4 signatures, 32 currents, 64 trip searches and 64
+  two-edge transients) took 231 s on one core, nominal ss die
+  (`signoff sim signoff/lonknob.toml sweep --schematic --samples 0 --corner ss`),
+  against a budget of 3 minutes.
+- **Why:** each transient must hold 180 ns windows for the slowest code at 125 C
+  (90 ns at code (0,0), ss), and the 64 trip searches cost about 0.9 s each.
+- **Fix so far:** coarser trip search (2 mV, then 0.1 mV steps with interpolation)
+  and a 1 ns output step, which moved the delay by under 1.1 %; only the slower
+  input common mode is timed (runs/vcm-check.md). The budget is still missed by
+  about 30 %; the held-out bench takes about 16 minutes of CI on 8 cores.
+
+
+## Shifter output followed the VDD ramp
+
+- **Failed:** the first cut had no MIM caps, and its output inverter read `outb`.
+  With a 10 us VDD ramp at tt, `out` rose to 0.27 of VDD and TEST to 112 mV before
+  the latch resolved near VDD = 1 V (powerup bench, schematic).
+- **Why:** below the thresholds the two 10 um leaker devices cannot keep up with
+  the ramp, so `outb` lagged at 0.4 of VDD and the inverter's PMOS won. Once the
+  latch resolved, `out` was still a capacitive divider tied towards VDD by its PMOS
+  junction and the load's PMOS gates (0.07 of VDD with the first cap alone).
+- **Fix:** a 14 fF MIM cap from VDD to `outb` so the latch resolves with `outb`
+  high, and a 24 fF MIM cap from `out` to VSS. With these `powerup_out_max_frac`
+  was 0.013 at tt.
+
+## Slow ramp at ff, 125 C
+
+- **Failed:** with a 1 ms VDD ramp at ff, 125 C, 3.6 V, `out` reached 0.26 V while
+  VDD was below 0.3 V. That is 0.072 of 3.6 V and 0.10 of a 2.5 V supply
+  (powerup deck with the ramp time changed, schematic).
+- **Why:** below 0.3 V the wide left pull-down's leakage beats the PMOS pull-ups,
+  so `outb` stays near 0 V and the output inverter follows VDD.
+- **Fix:** the buffer reads `latch` through two inverters. In that regime both
+  latch nodes sit near 0 V, so the first stage is high and `out` is low. The worst
+  case over 1 us to 1 ms ramps is now 0.036.
+
+## Leaker as a long stack
+
+- **Failed:** the first leaker was sixteen 0.3u/10u PMOS in series with their gates
+  on VDDD (63 nA at typical, 140 nA at most, DC operating points). The lshift
+  bench with three shifters took 1.75 ms per time step, and the full comparator
+  would have carried 112 extra devices.
+- **Fix:** one diode-connected device and one gated device (28 nA at typical,
+  95 nA at most), together with the clamp that the leaker needs to define `latch`.
+  Each shifter has 13 MOS, two MIM caps and five wire loads.
