@@ -26,7 +26,7 @@ from lonknob.codes import DELAY_FIGURES, N_CODES, SIGNATURES, split
 from lonknob import InputError, deck, heldout, samples
 from lonknob import coefficients as coefficient_file
 
-FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|singular matrix|fatal error|"
+FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|fatal error|"
                    r"doAnalyses: .*failed|no such command|unable to open|could not find", re.I)
 RECORD = re.compile(r"^rec (signature|current|delay|done)\b(.*)$")
 

@@ -90,3 +90,31 @@ fixed it, and the run that showed it. Figures are from the schematic.
 - **Fix:** one diode-connected device and one gated device (28 nA at typical,
   95 nA at most), together with the clamp that the leaker needs to define `latch`.
   Each shifter has 13 MOS, two MIM caps and five wire loads.
+
+## Operating points that did not converge
+
+- **Failed:** in the first `make train`, 14 of 40 tt samples and the nominal tt die
+  stopped with "Transient op failed, timestep too small" (trouble at node ibias),
+  in the short current transients of codes with DAC legs switched off. Raising
+  the iteration limits (itl1, itl6 at 500) still left seed 3 failing at code (0,2).
+- **Why:** a DAC leg that is off has its switch open, so the sources of its unit
+  devices float, held only by junction leakage. Direct iteration, gmin stepping
+  and source stepping all failed on that nearly singular matrix before the
+  transient fallback gave up.
+- **Fix:** `rshunt=1e12` in the [spice] options: 1 TOhm from every node to ground,
+  at most 3.6 pA, far below the leakage of the off switches at 125 C. Both failing
+  cases (nominal tt code (1,0), seed 3 code (0,2)) then converged. Gate switching
+  of the legs, which leaves no node floating, is the circuit fix to weigh when
+  the DACs are drawn.
+
+## A recovered warning read as a failed run
+
+- **Failed:** in `make train`, ff seed 29 was dropped: the sweep bench stopped on
+  "Warning: singular matrix: check node drv", which ngspice prints during gmin
+  stepping and then recovers from.
+- **Why:** the bench's list of fatal log lines held "singular matrix" as well as
+  the messages that end a run.
+- **Fix:** the bench now fails on the messages that end a run and on any missing
+  record, not on recovered warnings. Seed 29 was then run once with the same
+  header that signoff writes (ff mismatch models, seed 29) and the same cells,
+  and its record joined the others.
