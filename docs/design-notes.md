@@ -118,3 +118,28 @@ fixed it, and the run that showed it. Figures are from the schematic.
   record, not on recovered warnings. Seed 29 was then run once with the same
   header that signoff writes (ff mismatch models, seed 29) and the same cells,
   and its record joined the others.
+
+## Crossed-process dies are rejected, not trimmed
+
+- **Seen:** nominal sf and fs dies at -40 C, 2.5 V sit 26.8 and 27.6 within-corner
+  sigmas from the ss-tt-ff line, so the chosen bench rejects them and times
+  nothing (`make crossings`, runs/crossings.md). Their pair saturation margins
+  are 150 mV (sf) and 259 mV (fs), and their level shifters switch.
+- **Why:** the regression is trained on tt, ss and ff dies only, and the status
+  refuses dies off that line by design, since its coefficients say nothing about
+  that direction.
+- **Open:** rejecting every crossed die is a yield loss. Training with sf and fs
+  samples as well would let the range cover them; that needs the locked corners'
+  owner to weigh it, since the held-out rows name tt, ss and ff.
+
+## 2.5 V is not the slowest supply for the falling edge
+
+- **Seen:** at the code chosen for the ss nominal die, (7,3), the falling edge at
+  vcm 0.3 V and 125 C takes 21.15 ns at 3.6 V against 15.92 ns at 2.5 V
+  (`signoff sim signoff/lonknob.toml chosen --corner ss`), so the prediction at
+  2.5 V (20.51 ns, from the rising edge) is exceeded by 3 %.
+- **Why:** on the falling edge o2 is pulled up by the stage-two current alone and
+  must reach the output inverters' threshold, which rises with VDD.
+- **Open:** delay_chosen is still met (21.15 ns against 25 ns). The trim's
+  figures are the specification's (delay at 2.5 V); adding a 3.6 V falling-edge
+  figure to the sweep would close the gap at about 30 % more time per die.

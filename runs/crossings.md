@@ -10,3 +10,9 @@ preamp_op fs_cold: sat_margin_low_mv=393.04, sat_margin_high_mv=258.99, sat_marg
 lshift fs_cold: lshift_rise_s=5.0144e-09, lshift_fall_s=8.1118e-10, lshift_rise_ns=5.0144, lshift_fall_ns=0.81118, high_level=2.5, low_level=3.4298e-12, lshift_high_v=2.5, lshift_high_frac=1, lshift_low_frac=1.3719e-12, idd_high=-7.7136e-10, idd_low=-8.7493e-11, lshift_idd_high_na=0.77136, lshift_idd_low_na=0.087493, isolated=6.4685e-08, mux_isolated_mv=6.4685e-05, dio_worst=7.8115e-05, cs_worst=0.00021949, mux_error_mv=0.21949, mux_cs_cap_ff=4.3353, mux_dio_cap_ff=1.7194
 chosen fs_cold: the command of bench chosen exited with 1: chosen: die rejected (process-line distance 27.6 (in range up to 4)), so nothing is timed; see build/signoff/crossings.sim.chosen/spec/chosen/fs_cold/command.log
 preamp_op ff_hot_low: sat_margin_low_mv=279.76, sat_margin_high_mv=114.96, sat_margin_mv=114.96
+lshift ff_hot_low: lshift_rise_s=7.2293e-09, lshift_fall_s=6.1664e-10, lshift_rise_ns=7.2293, lshift_fall_ns=0.61664, high_level=2.5, low_level=7.2225e-07, lshift_high_v=2.5, lshift_high_frac=1, lshift_low_frac=2.889e-07, idd_high=-3.3322e-09, idd_low=-7.3676e-10, lshift_idd_high_na=3.3322, lshift_idd_low_na=0.73676, isolated=0.0037252, mux_isolated_mv=3.7252, dio_worst=0.00014955, cs_worst=0.00019877, mux_error_mv=0.19877, mux_cs_cap_ff=4.3344, mux_dio_cap_ff=1.7102
+chosen ff_hot_low: tail_code=7, s2_code=1, predicted_delay_ns=18.98, idd_ua=43.24, delay_rise_vcm0_ns=19.08, delay_fall_vcm0_ns=13.47, delay_rise_vcm300_ns=19.06, delay_fall_vcm300_ns=18.38, delay_ns=19.08
+preamp_op ss_hot_high: sat_margin_low_mv=561.06, sat_margin_high_mv=385.83, sat_margin_mv=385.83
+lshift ss_hot_high: lshift_rise_s=7.087e-09, lshift_fall_s=1.3468e-09, lshift_rise_ns=7.087, lshift_fall_ns=1.3468, high_level=3.6, low_level=9.2239e-08, lshift_high_v=3.6, lshift_high_frac=1, lshift_low_frac=2.5622e-08, idd_high=-6.5196e-08, idd_low=-2.015e-10, lshift_idd_high_na=65.196, lshift_idd_low_na=0.2015, isolated=0.00097286, mux_isolated_mv=0.97286, dio_worst=0.00010124, cs_worst=0.00021772, mux_error_mv=0.21772, mux_cs_cap_ff=4.2149, mux_dio_cap_ff=1.7688
+chosen ss_hot_high: tail_code=7, s2_code=3, predicted_delay_ns=20.51, idd_ua=49.25, delay_rise_vcm0_ns=19.37, delay_fall_vcm0_ns=16.95, delay_rise_vcm300_ns=19.69, delay_fall_vcm300_ns=21.15, delay_ns=21.15
+```
