@@ -34,28 +34,35 @@ docs/review.md.
 ## Results
 
 Every figure below is from the schematic (hand-written SPICE with estimated wire
-loads) in ngspice 45; there is no drawn layout or model yet. The run that made
-each figure is named; `signoff run signoff/lonknob.toml` in CI repeats them all.
+loads) in ngspice 45; there is no drawn layout or model yet. Unless another run
+is named, the figure is from `signoff run signoff/lonknob.toml` as `.ci/run`
+runs it in a clean clone (whole run 805 s on 8 cores; verdict SIGNOFF OPEN, with
+only the rows of signoff/pending open).
 
-| figure | limit | value | view | run |
+| row | limit | value | view | run |
 |---|---|---|---|---|
-| delay at code (4,2), tt, 27 C, 3.3 V, vcm 0 and 0.3 V (function_tt) | <= 25 ns | 23.3 ns (vcm 0.3 V, falling) | schematic | `signoff sim signoff/lonknob.toml delay --corner tt` |
-| delay at the chosen code, ss die, -40 and 125 C, 2.5 and 3.6 V (delay_chosen) | <= 25 ns | 21.2 ns (code (7,3), 125 C, 3.6 V) | schematic | `signoff sim signoff/lonknob.toml chosen --corner ss` |
-| supply current at the chosen code (current_chosen) | <= 60 uA | 49.3 uA (ss die, code (7,3)) | schematic | the same run |
-| input offset sigma, code (4,2), 30 seeds (offset_sigma) | <= 4 mV | 2.08 mV | schematic | `signoff sim signoff/lonknob.toml offset --corner tt --samples 30` |
-| pair saturation margin, ss, -40 C, 2.5 V, vcm 0 (pair_saturation) | >= 0 mV | 212 mV | schematic | `signoff sim signoff/lonknob.toml preamp_op --corner ss` |
-| held-out RMS error of predicted delay (heldout_delay_rms) | <= 10 % (100 %^2) | 0.86 % (0.7 %^2) | schematic | `make train`, runs/train.md |
-| held-out dies whose chosen code meets both limits (heldout_meets) | >= 95 % | 30 of 30 | schematic | `make train`, runs/train.md |
-| model delay against extracted transistors (model_agreement) | within 15 % | not built | - | signoff/pending |
-| stretch: delay at code (7,3), ss, 125 C, 2.5 V (delay_top_codes) | <= 15 ns | 20.5 ns (ss nominal die, sweep bench) | schematic | `make train` |
-| stretch: held-out current over the fixed code (current_saving) | <= 0.70 | 1.18 (0.93 under a least-current rule) | schematic | `make train`, runs/train.md |
-| level shifter rise, ss, -40 C, VDDD 1.08 V, VDD 2.5 and 3.6 V (lshift_switches) | <= 50 ns | 5.9 ns | schematic | `signoff sim signoff/lonknob.toml lshift --corner ss` |
-| shifter output with VDDD at 0 V during a VDD ramp (powerup_out_low) | <= 0.1 VDD | 0.016 VDD (ff, 125 C) | schematic | `signoff sim signoff/lonknob.toml powerup --corner ff` |
+| function_tt: delay at code (4,2), tt, 27 C, 3.3 V, vcm 0 and 0.3 V | <= 25 ns | 23.32 ns (vcm 0.3 V, falling) | schematic | CI |
+| delay_chosen: delay at the chosen code, every corner, -40 and 125 C, 2.5 and 3.6 V | <= 25 ns | 23.39 ns (ff die, code (7,1), 125 C, 3.6 V) | schematic | CI |
+| current_chosen: supply current at the chosen code, tt | <= 60 uA | 46.23 uA (code (7,2)) | schematic | CI |
+| offset_sigma: input offset sigma, code (4,2), 30 seeds | <= 4 mV | 2.08 mV | schematic | CI |
+| pair_saturation: pair margin, ss, -40 C, 2.5 V, vcm 0 | >= 0 mV | 211.6 mV | schematic | CI |
+| heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 0.79 %^2 (0.89 % RMS), mean of 10 at the worst corner | schematic | CI; 0.86 % RMS over all 30 in runs/train.md |
+| heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
+| model_agreement: model against extracted transistors | within 15 % | not built | - | signoff/pending |
+| logic_bench, logic_slack, logic_violations | 0, >= 0 ns, 0 | not built | - | signoff/pending |
+| stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 | <= 15 ns | 20.26 ns (missed) | schematic | CI |
+| stretch current_saving: held-out current over the fixed code | <= 0.70 | 1.257 at ss, 1.18 over all (missed) | schematic | CI; runs/train.md |
+| lshift_switches, lshift_returns: shifter edges, every corner, VDD 2.5 and 3.6 V | <= 50 ns | 7.23 ns, 1.12 ns | schematic | CI |
+| powerup_out_low: shifter output during a VDD ramp with VDDD at 0 V | <= 0.1 VDD | 0.033 VDD | schematic | CI |
+| powerup_idle_current: VDD current with VDDD at 0 V | <= 100 nA | 2.8 nA | schematic | CI |
+| mux_reading: TEST against the selected node | <= 1 mV | 0.26 mV | schematic | CI |
 
-One die's whole trim procedure (the sweep bench: 4 signatures, 32 currents, 64
-trip searches and 64 two-edge transients) took 241 s on one core on average
-(runs/train.md), above the plan's 3 minutes. Not yet built: the drawn core, the
-Verilog-A model and the trim register with its flow (signoff/pending).
+The planted fault (pair bodies on their common source) fails pair_saturation,
+as the faults check of the same run shows. One die's whole trim procedure (the
+sweep bench: 4 signatures, 32 currents, 64 trip searches and 64 two-edge
+transients) took 241 s on one core on average (runs/train.md), above the
+plan's 3 minutes. Not yet built: the drawn core, the Verilog-A model and the
+trim register with its flow (signoff/pending).
 
 ## Use
 

@@ -36,6 +36,18 @@ PMOS 4u/0.4u) and 20 fF. Delay is measured from the input pin crossing the DC
 trip point to OUT crossing VDD/2, for a step from 100 mV below the trip point
 to 10 mV above it (rising), and from 100 mV above to 10 mV below (falling).
 
+## Delay against code
+
+![Worst delay against tail code at 2.5 V](delay-vs-code.png)
+
+Worst of both edges at 10 mV and vcm 0.3 V against tail code, one line per
+stage-two code, for the nominal ss, tt and ff dies at -40 C and 125 C, 2.5 V
+(schematic, sweep bench records of `make train`, drawn by `make plots`). The
+tail code buys most of the speed; the stage-two code matters for the falling
+edge. Code (0,0) misses 25 ns on every die and the top codes meet it at 125 C,
+so the trim has room on both sides. The figures of every specification row are
+in the README's results table, with the run that made each one.
+
 ## Blocks
 
 | block | file | function |

@@ -140,6 +140,9 @@ fixed it, and the run that showed it. Figures are from the schematic.
   2.5 V (20.51 ns, from the rising edge) is exceeded by 3 %.
 - **Why:** on the falling edge o2 is pulled up by the stage-two current alone and
   must reach the output inverters' threshold, which rises with VDD.
-- **Open:** delay_chosen is still met (21.15 ns against 25 ns). The trim's
+- **Worse at ff:** the ff die chooses (7,1), predicted 18.98 ns at 2.5 V, and its
+  falling edge at 125 C, 3.6 V takes 23.39 ns (CI's delay_chosen), 23 % over the
+  prediction and 1.6 ns inside the limit.
+- **Open:** delay_chosen is still met (23.39 ns against 25 ns). The trim's
   figures are the specification's (delay at 2.5 V); adding a 3.6 V falling-edge
   figure to the sweep would close the gap at about 30 % more time per die.
