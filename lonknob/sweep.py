@@ -3,9 +3,10 @@
     python -m lonknob.sweep [--score]
 
 With --score it is the heldout bench: the same sweep, then the figures of
-lonknob.heldout against the committed coefficients. Run by `signoff sim` as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_SEED and SIGNOFF_VDDD, simulates the die in
-one ngspice process, writes sample.json in SIGNOFF_DIR and prints a summary.
+lonknob.heldout against the committed coefficients. Run by `signoff sim` as a
+command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+SIGNOFF_CORNER, SIGNOFF_SEED and SIGNOFF_VDDD, simulates the die in one ngspice
+process, writes sample.json in SIGNOFF_DIR and prints a summary.
 Delays are timed at input common mode 0.3 V, the slower one on both edges in the
 nominal runs of runs/vcm-check.md; the chosen bench times both.
 
@@ -170,12 +171,12 @@ def simulate(env):
 def print_score(sample):
     """The heldout bench's figures; one that is undefined is left out, so its row fails."""
     coefficients = coefficient_file.load()
-    record = samples.from_dict(sample, "this sample")
+    die = samples.from_dict(sample, "this sample")
     try:
-        print(f"delay_err_ms = {heldout.delay_error(record, coefficients):.6g}")
+        print(f"delay_err_ms = {heldout.delay_error(die, coefficients):.6g}")
     except heldout.UnresolvedDelay as error:
         print(f"sweep: {error}", file=sys.stderr)
-    result = heldout.outcome(record, coefficients)
+    result = heldout.outcome(die, coefficients)
     print(f"meets = {result['meets']}")
     if result["current_ratio"] is not None:
         print(f"current_ratio = {result['current_ratio']:.6g}")

@@ -98,3 +98,8 @@ def test_environment_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(sweep.SimulationError, match="signoff sim"):
         sweep.environment()
+
+
+def test_recovered_warning_is_not_a_failure():
+    signatures, _, _ = parse("recovered.log")
+    assert signatures == {"vcs_0": 1.31209}
