@@ -36,7 +36,7 @@ docs/review.md.
 Every figure below is from the schematic (hand-written SPICE with estimated wire
 loads) in ngspice 45; there is no drawn layout or model yet. Unless another run
 is named, the figure is from `signoff run signoff/lonknob.toml` as `.ci/run`
-runs it in a clean clone (whole run 805 s on 8 cores; verdict SIGNOFF OPEN, with
+runs it in a clean clone (`make test` took 805 s and 849 s on 8 cores in two runs with the same figures; verdict SIGNOFF OPEN, with
 only the rows of signoff/pending open).
 
 | row | limit | value | view | run |
