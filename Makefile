@@ -1,23 +1,39 @@
 # lonknob: build, test, train
 PYTHON ?= python3
 SIGNOFF ?= signoff
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/lonknob.toml
+CORE := signoff/lk_core.toml
 CORNERS := tt ss ff
 SAMPLES := 40
 TRAIN := build/train
 
-.PHONY: all test pytest signoff demo train vcm-check crossings plots clean
+.PHONY: all test pytest signoff layout layout-plot demo train vcm-check crossings plots clean
 
 all:
 	$(SIGNOFF) validate $(CONFIG)
+	$(SIGNOFF) validate $(CORE)
 
 test: all pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
+
+# the drawn core, and the schematic that LVS compares it with: its leaves
+# without their estimated wire loads, which are ideal capacitors
+CORE_LEAVES = $(shell awk 'tolower($$1) ~ /^x/ && !/cparasitic/ {print "ip/" $$NF ".sp"}' ip/lk_core.sp)
+layout:
+	mkdir -p build
+	$(LAYOUT_PYTHON) layout/lk_core.py build/lk_core.gds
+	sed '/cparasitic/d' $(CORE_LEAVES) ip/lk_core.sp > build/lk_core.sp
+
+layout-plot:
+	mkdir -p build
+	$(LAYOUT_PYTHON) layout/lk_core.py build/lk_core.gds docs/lk_core.png
 
 # trim one simulated typical die, then an example signature file
 demo:
