@@ -266,16 +266,23 @@ class Core:
 
 
 def plot(gds, png):
-    """A picture of the drawn core, 4 pixels a micron."""
+    """A picture of the drawn core, 6 pixels a micron, the kit's colours, no device names."""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp"))
+    it = view.begin_layers()
+    while not it.at_end():
+        if it.current().source_layer in (51, 63):  # HeatTrans and TEXT
+            props = it.current().dup()
+            props.visible = False
+            view.set_layer_properties(it, props)
+        it.next()
     view.max_hier()
     view.zoom_fit()
     size = view.active_cellview().layout().top_cell().dbbox()
-    view.save_image(png, int(4 * size.width()), int(4 * size.height()))
+    view.save_image(png, int(6 * size.width()), int(6 * size.height()))
 
 
 def main(out, png=None):
