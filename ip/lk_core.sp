@@ -1,10 +1,8 @@
-* lk_core: the drawn core of lonknob: preamp, stage two and both DACs.
-* Ports: inp, inm, o2 (stage-two output), cs, dio (test nodes), ibias (5 uA sunk),
-*        t0 t1 t2, s0 s1 (codes at VDD levels), vdd, vss.
 .subckt lk_core inp inm o2 cs dio ibias t0 t1 t2 s0 s1 vdd vss
 Xtail ibias cs t0 t1 t2 vdd vss lk_tail_dac
 Xpre inp inm cs dio o1 vdd vss lk_preamp
 Xs2 o1 o2 vss lk_stage2
+Xclamp o1 o2 cs vss lk_clamp
 Xload ibias o2 s0 s1 vdd vss lk_s2_dac
 
 * WIRE LOADS

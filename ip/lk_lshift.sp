@@ -1,11 +1,3 @@
-* lk_lshift: level shifter from the 1.2 V trim logic (VDDD) to VDD, same polarity, buffered.
-* Ports: in (0/VDDD), out (0/VDD), vddd, vdd, vss.
-* Cross-coupled long-L PMOS over hv NMOS pull-downs and a two-stage buffer. A
-* weak leaker, a clamp and two MIM caps make out low while VDDD is 0 V.
-* Operating point at tt, 27 C, VDD 3.3 V, VDDD 1.2 V (benches/lshift.sp, schematic):
-* in to out 4.6 ns rising and 0.7 ns falling, VDD current 28 nA with in high and
-* 1 pA with in low. With VDDD at 0 V two shifters and the mux draw 4 pA
-* (benches/powerup.sp).
 .subckt lk_lshift in out vddd vdd vss
 
 * INPUT INVERTER (VDDD)

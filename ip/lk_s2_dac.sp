@@ -1,6 +1,3 @@
-* lk_s2_dac: 2-bit binary stage-two load current DAC, I2 = 3 + 3j uA, mirrored off the tail reference.
-* Ports: ibias (gate line of lk_tail_dac), o2 (stage-two output, sourced), s0 s1 (code, 0/VDD), vdd, vss.
-* Operating point (tt, 27 C, 3.3 V, code 2): I2 9.04 uA into o2 (op of lk_core, inputs at 0 V, schematic).
 .subckt lk_s2_dac ibias o2 s0 s1 vdd vss
 
 * CODE INVERTERS
@@ -14,6 +11,12 @@ XI1P sb1 s1 vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 XSB sb vss vdd vdd sg13_hv_pmos w=6u l=0.4u ng=2
 XS0 s0n sb0 vdd vdd sg13_hv_pmos w=6u l=0.4u ng=2
 XS1 s1n sb1 vdd vdd sg13_hv_pmos w=12u l=0.4u ng=4
+
+* KEEPERS
+* an off leg's source node is tied to the gate line, so its units sit at
+* Vsg = 0 with every node defined
+XK0 s0n s0 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XK1 s1n s1 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
 * BASE LEG, 3 UNITS
 * the tail DAC's 2u/4u unit: 1 uA each

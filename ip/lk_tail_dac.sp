@@ -1,7 +1,3 @@
-* lk_tail_dac: 3-bit binary tail current DAC with its 5 uA reference, I1 = 4 + 4k uA.
-* Ports: ibias (5 uA sunk by the bench; also the gate line that feeds lk_s2_dac),
-*        cs (tail output), t0 t1 t2 (code, 0/VDD), vdd, vss.
-* Operating point (tt, 27 C, 3.3 V, code 4): ibias 2.27 V, I1 20.05 uA (op of lk_core, inputs at 0 V, schematic).
 .subckt lk_tail_dac ibias cs t0 t1 t2 vdd vss
 
 * CODE INVERTERS
@@ -22,6 +18,13 @@ XSB sb vss vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2
 XS0 s0n tb0 vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2
 XS1 s1n tb1 vdd vdd sg13_hv_pmos w=16u l=0.4u ng=4
 XS2 s2n tb2 vdd vdd sg13_hv_pmos w=32u l=0.4u ng=8
+
+* KEEPERS
+* an off leg's source node is tied to the gate line, so its units sit at
+* Vsg = 0 with every node defined
+XK0 s0n t0 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XK1 s1n t1 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XK2 s2n t2 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
 * REFERENCE, 5 UNITS
 * unit 2u/4u: 1 uA at Vov about 0.25 V, 8 um^2 a unit for matching

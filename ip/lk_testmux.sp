@@ -1,8 +1,3 @@
-* lk_testmux: puts cs or dio on the TEST pin for DC signature reads; both selects low isolates TEST.
-* Ports: cs, dio, test, sel_cs, sel_dio (0/VDD, from lk_lshift), vdd, vss.
-* Operating point at tt, 27 C, VDD 3.3 V (benches/lshift.sp, schematic): reading
-* error 0.15 mV with cs at 1.6 V and dio at 0.8 V into the 10 MOhm meter, 4.2 fF
-* on cs and 1.7 fF on dio with the mux off, TEST at 0.02 mV with both selects low.
 .subckt lk_testmux cs dio test sel_cs sel_dio vdd vss
 
 * CS GATE (1.3 to 2.0 V)

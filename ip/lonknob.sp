@@ -1,7 +1,3 @@
-* lonknob: zero-current-detect comparator with two trimmed bias knobs; OUT rises when inp > inm + trip.
-* Ports: inp, inm (switch node and power ground, common mode 0 to 0.3 V), out, test (signature pin),
-*        ibias (5 uA sunk), t0 t1 t2, s0 s1, sel_cs, sel_dio (0/VDDD from the trim register),
-*        vddd (1.08 to 1.32 V), vdd (2.5 to 3.6 V), vss.
 .subckt lonknob inp inm out test ibias t0 t1 t2 s0 s1 sel_cs sel_dio vddd vdd vss
 
 * LEVEL SHIFTERS
@@ -15,7 +11,7 @@ XLSD sel_dio seldh vddd vdd vss lk_lshift
 
 * COMPARATOR
 Xcore inp inm o2 cs dio ibias t0h t1h t2h s0h s1h vdd vss lk_core
-Xbuf o2 out vdd vss lk_outbuf
+Xbuf o2 out ibias vdd vss lk_outbuf
 Xmux cs dio test selch seldh vdd vss lk_testmux
 
 * WIRE LOADS
