@@ -25,8 +25,8 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), 
 PAIR_WELL = "vdd"  # the pair's own n-well island, its ntaps and its dummies
 PAIR = "A B/B A"  # 2-D common centroid, a row a line
 PAIR_UNITS = {"A": "Xpre.XPA", "B": "Xpre.XPB"}
-MIRROR = "A B N B A"  # interdigitated about stage two, so that o1 stays short
-MIRROR_UNITS = {"A": "Xpre.XND", "B": "Xpre.XNO", "N": "Xs2.XN1"}
+MIRROR = "A B L N H B A"  # interdigitated about stage two and the clamps, so that o1 stays short
+MIRROR_UNITS = {"A": "Xpre.XND", "B": "Xpre.XNO", "N": "Xs2.XN1", "L": "Xclamp.XMLOW", "H": "Xclamp.XMHIGH"}
 CODE_NMOS = ["Xtail.XI0N", "Xtail.XI1N", "Xtail.XI2N", "Xload.XI0N", "Xload.XI1N"]
 DAC = """
 y x y S y x y
@@ -42,6 +42,7 @@ DAC_UNITS = {"R": "Xtail.XR", "B": "Xtail.XB", "0": "Xtail.XL0", "1": "Xtail.XL1
              "S": "Xload.XB", "x": "Xload.XL0", "y": "Xload.XL1"}
 NEAR = ["o1", "dio", "o2", "inp", "inm"]  # tracks next to their devices, in this order; the rest by name
 SWITCHES = ["Xtail.XSR", "Xtail.XSB", "Xtail.XS0", "Xtail.XS1", "Xtail.XS2", "Xload.XSB", "Xload.XS0", "Xload.XS1",
+            "Xtail.XK0", "Xtail.XK1", "Xtail.XK2", "Xload.XK0", "Xload.XK1",  # keepers
             "Xtail.XI0P", "Xtail.XI1P", "Xtail.XI2P", "Xload.XI0P", "Xload.XI1P"]
 
 
