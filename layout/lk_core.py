@@ -40,7 +40,8 @@ y x y S y x y
 # the tail legs (B base, 0-2) about the reference R
 DAC_UNITS = {"R": "Xtail.XR", "B": "Xtail.XB", "0": "Xtail.XL0", "1": "Xtail.XL1", "2": "Xtail.XL2",
              "S": "Xload.XB", "x": "Xload.XL0", "y": "Xload.XL1"}
-NEAR = ["o1", "dio", "o2", "inp", "inm"]  # tracks next to their devices, in this order; the rest by name
+NEAR = ["o1", "dio", "o2", "inp", "inm"]  # tracks next to their devices, in this order, each with a free
+# slot beside it against coupling; the rest by name
 SWITCHES = ["Xtail.XSR", "Xtail.XSB", "Xtail.XS0", "Xtail.XS1", "Xtail.XS2", "Xload.XSB", "Xload.XS0", "Xload.XS1",
             "Xtail.XK0", "Xtail.XK1", "Xtail.XK2", "Xload.XK0", "Xload.XK1",  # keepers
             "Xtail.XI0P", "Xtail.XI1P", "Xtail.XI2P", "Xload.XI0P", "Xload.XI1P"]
@@ -190,10 +191,17 @@ class Core:
         pad = self.shapes(cell, "Metal1")[0]
         pins.setdefault(net, []).append((x + pad.center().x, y + pad.bottom))
 
+    @staticmethod
+    def slots(nets):
+        """Track slots of a channel: one a net, and a free one after each net of NEAR."""
+        return len(nets) + len(set(nets) & set(NEAR))
+
     def channel(self, pins, y0, step):
         """Metal2 tracks from y0 (step < 0: downwards), one a net, with a Metal1 strap from each pin."""
-        for k, net in enumerate(sorted(pins, key=lambda n: (NEAR.index(n) if n in NEAR else len(NEAR), n))):
+        k = 0
+        for net in sorted(pins, key=lambda n: (NEAR.index(n) if n in NEAR else len(NEAR), n)):
             ty = y0 + k * step
+            k += 2 if net in NEAR else 1
             xs = [x for x, _ in pins[net]]
             self.tracks.append([net, ty, min(xs) - 0.2, max(xs) + 0.2])
             self.pins.setdefault(net, []).extend(xs)
@@ -207,7 +215,7 @@ class Core:
         items = self.resolve(tokens, body)
         mos = [dev for _, dev in items if isinstance(dev, dict)]
         height = max(d["w"] / d["ng"] for d in mos) * 1e6
-        y = cursor - (len({d["g"] for d in mos}) - 1) * TRACK - 0.95 - height
+        y = cursor - (self.slots({d["g"] for d in mos}) - 1) * TRACK - 0.95 - height
         widths = [max(self.shapes(cell, "Activ"), key=lambda b: b.area()).width() for cell, _ in items]
         x = left = -(sum(widths) + GAP * (len(items) - 1)) / 2
         gates, pins = {}, {}
@@ -222,7 +230,7 @@ class Core:
         if well:
             area = db.DBox(left - 0.62, y - 0.62, x - GAP + 0.62, y + height + 0.62)
             self.wells[well] = [body, self.wells[well][1] + area if well in self.wells else area]
-        return y - 0.6 - len(pins) * TRACK
+        return y - 0.6 - self.slots(pins) * TRACK
 
     def trunks(self):
         """Metal3 trunks at the mean of their pins, for every net in two channels and every port; port labels."""
