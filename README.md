@@ -34,7 +34,7 @@ docs/review.md.
 ## Results
 
 Every figure below is from the schematic (hand-written SPICE with estimated wire
-loads) in ngspice 45; there is no drawn layout or model yet. Unless another run
+loads) in ngspice 45; the run predates the drawn core, and there is no model yet. Unless another run
 is named, the figure is from `signoff run signoff/lonknob.toml` as `.ci/run`
 runs it in a clean clone (`make test` took 805 s and 849 s on 8 cores in two runs with the same figures; verdict SIGNOFF OPEN, with
 only the rows of signoff/pending open).
@@ -61,15 +61,28 @@ The planted fault (pair bodies on their common source) fails pair_saturation,
 as the faults check of the same run shows. One die's whole trim procedure (the
 sweep bench: 4 signatures, 32 currents, 64 trip searches and 64 two-edge
 transients) took 241 s on one core on average (runs/train.md), above the
-plan's 3 minutes. Not yet built: the drawn core, the Verilog-A model and the
-trim register with its flow (signoff/pending).
+plan's 3 minutes. Not yet built: the Verilog-A model and the trim register
+with its flow (signoff/pending).
+
+## Drawn core
+
+lk_core (preamp, clamps, stage two and both DACs) is drawn by layout/lk_core.py
+from the kit's sg13_hv PCells; docs/datasheet.md shows it. Its own configuration,
+signoff/lk_core.toml, holds DRC, LVS against the core's SPICE and one row on the
+extracted core alone. `signoff run signoff/lk_core.toml` (after `make layout`)
+ended with SIGNOFF PASS: no DRC violation, 83 devices and 13 ports matched,
+7270 um^2, pair_headroom 450 mV at its worst corner (ss; at least 300 mV), and
+both planted faults caught (a pair gate on the other input by LVS; fault B,
+which now also straps the pair's n-well to cs, by pair_headroom). In
+signoff/lonknob.toml every bench but heldout now simulates the extracted core;
+the table above was run before that.
 
 ## Use
 
 Two commands set it up and run it:
 
     make demo    # trims a simulated typical die, then prints the codes for tests/cases/demo/dies.csv
-    make test    # pytest, then `signoff run signoff/lonknob.toml`
+    make test    # pytest, make layout, then `signoff run` on signoff/lk_core.toml and signoff/lonknob.toml
 
 `python -m lonknob.select --signatures die.csv` prints, for each die, its status
 (in range, extrapolated or reject), the chosen tail and stage-two codes, and
@@ -91,4 +104,6 @@ lonknob/coefficients.json and runs/train.md), `make vcm-check`
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2).
 - Python 3.11 with numpy and pytest (`.ci/run` installs both from PyPI), and
   matplotlib for `make plots` only.
+- KLayout's Python module (`klayout`, 0.30) with the kit's PCell library, for
+  `make layout`; the Makefile runs it with $PYTHON_EXE.
 - GNU make.

@@ -7,8 +7,9 @@ inductor current reverses. Two bias knobs, a 3-bit tail code and a 2-bit
 stage-two code, are set per die by midpoint alternate-test calibration, so each
 die draws only the current it needs for 25 ns.
 
-Every figure names its view. This release has no drawn layout and no model, so
-all figures are from the schematic (hand-written SPICE with estimated wire
+Every figure names its view. The core is drawn, and the section "Drawn core"
+gives its figures from the extracted view. There is no model yet, and every
+other figure is from the schematic (hand-written SPICE with estimated wire
 loads) in ngspice 45.
 
 ## Pins
@@ -59,8 +60,45 @@ in the README's results table, with the run that made each one.
 | lk_outbuf | ip/lk_outbuf.sp | three inverters from o2 to OUT |
 | lk_testmux | ip/lk_testmux.sp | two transmission gates that put cs or dio on TEST |
 | lk_lshift | ip/lk_lshift.sp | VDDD-to-VDD level shifter, seven in lonknob, low while VDDD is 0 V |
-| lk_core | ip/lk_core.sp | preamp, stage two and both DACs: the part to be drawn |
+| lk_core | ip/lk_core.sp | preamp, clamps, stage two and both DACs: the drawn core (layout/lk_core.py) |
 | lonknob | ip/lonknob.sp | the whole comparator |
+
+## Drawn core
+
+![lk_core as drawn](lk_core.png)
+
+layout/lk_core.py draws lk_core in KLayout from the kit's sg13_hv PCells, one
+device at a time, with the sizes read from ip/. `make layout` writes
+build/lk_core.gds, and `make layout-plot` also draws the picture above from it
+(no device names, 6 pixels a micron). From the top:
+- the input pair as a 2-D common centroid (AB/BA, one 20u/1u unit of each side
+  in each row), a dummy at each row end, in its own n-well island with its own
+  ntaps, strapped to vdd;
+- the mirror, interdigitated about stage two and the two clamps (A B L N H B A,
+  dummies at the ends), so that o1 stays in the middle of the row;
+- one array of all 49 2u/4u DAC units: the stage-two legs in the two rows
+  nearest stage two, so that o2 stays short, and the tail legs about the
+  reference; a dummy at each row end, ntaps either side of the middle column;
+- the source switches, the keepers and the PMOS halves of the code inverters,
+  then their NMOS halves.
+
+Each row has its gate tracks (Metal2) above it and its source and drain tracks
+below, reached by Metal1 straps. A net that leaves its channel, and every port,
+has a Metal3 trunk at the mean of its pins, and each port is labelled on its
+trunk. o1, dio, o2 and the inputs take the tracks next to their devices, each
+with a free track beside it.
+
+| figure | extracted | schematic | run |
+|---|---|---|---|
+| area (bounding box) | 7270 um^2 (58.2 x 125.0 um) | - | `signoff run signoff/lk_core.toml` (LVS) |
+| wiring capacitance on o1, dio, o2 | 11.2, 19.5, 15.4 fF | 4, 4, 4 fF estimated | same run (Magic, capacitance only) |
+| wiring capacitance on cs, inp, inm | 90.5, 11.4, 11.7 fF | 6 fF on cs estimated | same run |
+| pair_headroom: V(cs) - V(dio), code (4,2), inputs at 0 V (at least 300 mV) | 641, 450, 702 mV at tt, ss, ff | the same | same run |
+| delay at code (4,2), tt, 27 C, 3.3 V, worse edge, vcm 0 | 10.82 ns | 9.25 ns | `signoff sim signoff/lonknob.toml delay --corner tt`, with and without `--schematic` |
+
+The wiring figures sum every capacitor that extraction puts on the net,
+couplings to other nets included. DC figures do not move with extraction, which
+gives capacitance only.
 
 ## Level shifters and test mux
 

@@ -146,3 +146,35 @@ fixed it, and the run that showed it. Figures are from the schematic.
 - **Open:** delay_chosen is still met (23.39 ns against 25 ns). The trim's
   figures are the specification's (delay at 2.5 V); adding a 3.6 V falling-edge
   figure to the sweep would close the gap at about 30 % more time per die.
+
+## First floorplan of the drawn core loaded o1, dio and o2
+
+- **Failed:** the first drawing of lk_core (a Metal3 trunk for every net at the
+  right edge, the stage-two DAC units spread through the unit array, the code
+  inverters in the mirror's row) put 85 fF of wiring on o1, 87 fF on dio and
+  115 fF on o2 (`signoff extract signoff/lk_core.toml`). On the extracted core
+  the delay bench gave 61.8 ns rising (vcm 0) and 72.5 ns falling (vcm 0.3 V)
+  at tt, code (4,2)
+  (`signoff sim signoff/lonknob.toml delay --corner tt`), against 23.3 ns on the
+  schematic of that circuit, whose wire loads were 4 fF a node.
+- **Why:** every Metal2 track ran from its pins to a trunk 20 to 50 um away, and
+  o2 ran through five rows of the array, next to other tracks 0.25 um away.
+- **Fix:** trunks at the mean of their pins, stage two in the middle of the
+  mirror's row, the stage-two units in the two array rows nearest it, the code
+  inverters at the bottom, and o1, dio, o2 and the inputs on the tracks next to
+  their devices. The same circuit then had 15.8 fF on o1, 26.3 fF on dio and
+  15.2 fF on o2, and 23.15 ns at tt (falling, vcm 0.3 V). On the clamped circuit
+  a free track beside each of those nets took the delay from 11.19 ns to
+  10.82 ns (rising, vcm 0; 9.25 ns on the schematic) for 8 % more area.
+
+## First DRC of the drawn core
+
+- **Failed:** the kit's deck found 46 Gat.d and 46 Cnt.f errors, 18 LU.a errors
+  and, later, one M2.d error (`signoff run signoff/lk_core.toml --only drc,lvs`).
+- **Why:** the gate bar that joins a device's fingers started at the top edge of
+  its active area; in the 9-unit array rows the middle units lay over 20 um from
+  the ntaps at the row ends; a track with one pin under its own trunk was
+  shorter than Metal2's least area.
+- **Fix:** the gate bar starts where the PCell's fingers end (0.18 um above the
+  active area), every array row has ntaps either side of its middle column, and
+  every track is at least 0.8 um long.
