@@ -5,7 +5,8 @@ import sys
 # KIT
 # the kit's PCell library SG13_dev, loaded as its own KLayout autorun does
 KLAYOUT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-sys.path[:0] = [os.path.join(KLAYOUT_TECH, "python"), os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
+sys.path[:0] = [os.path.join(KLAYOUT_TECH, "python"),
+                os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
 import klayout.db as db
 sys.modules["pya"] = db
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
@@ -67,11 +68,13 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 
 
 def value(text):
+    """A SPICE number with its scale letter."""
     m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.lower())
     return float(m.group(1)) * SCALE.get(m.group(2), 1.0)
 
 
 def subckts(paths):
+    """Every .subckt of the files: its ports and its instance lines, split into words."""
     cells, body = {}, None
     for path in paths:
         lines = []
@@ -93,6 +96,7 @@ def subckts(paths):
 
 
 def flatten(cells, top="lk_core"):
+    """Every transistor of top's leaves by its path (Xpre.XPA1): model, terminals' nets, w, l, ng."""
     devices = {}
     for words in cells[top]["lines"]:
         if words[-1] not in cells:
@@ -244,10 +248,12 @@ class Core:
             mine = [t for t in self.tracks if t[0] == net]
             y1, y2 = min(t[1] for t in mine) - 0.2, max(t[1] for t in mine) + 0.2
             want = round(sum(self.pins[net]) / len(self.pins[net]) / 0.05) * 0.05
-            for k in range(400):
+            for k in range(400):  # the free place nearest the mean, right and left in turn
                 tx = want + (k + 1) // 2 * TRUNK * (1 if k % 2 else -1)
                 if all(abs(tx - x) >= TRUNK or y2 < a or y1 > b for x, a, b in taken):
                     break
+            else:
+                raise SystemExit(f"lk_core.py: no place for the trunk of {net}")
             taken.append((tx, y1, y2))
             for t in mine:
                 t[2], t[3] = min(t[2], tx - 0.2), max(t[3], tx + 0.2)
@@ -261,6 +267,7 @@ class Core:
             self.box("Metal2", x1 - grow, ty - 0.1, x2 + grow, ty + 0.1)
 
     def draw(self):
+        """Every row, every device placed once, the trunks, the wells and one ThickGateOx over all."""
         cursor = 0.0
         for tokens, well, body in rows():
             cursor = self.row(tokens, well, body, cursor) - TRACK
