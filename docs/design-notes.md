@@ -156,7 +156,7 @@ fixed it, and the run that showed it. Figures are from the schematic.
   the delay bench gave 61.8 ns rising (vcm 0) and 72.5 ns falling (vcm 0.3 V)
   at tt, code (4,2)
   (`signoff sim signoff/lonknob.toml delay --corner tt`), against 23.3 ns on the
-  schematic of that circuit, whose wire loads were 4 fF a node.
+  schematic of that circuit, which estimated 4 fF of wiring on each of the three.
 - **Why:** every Metal2 track ran from its pins to a trunk 20 to 50 um away, and
   o2 ran through five rows of the array, next to other tracks 0.25 um away.
 - **Fix:** trunks at the mean of their pins, stage two in the middle of the
