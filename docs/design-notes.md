@@ -103,9 +103,10 @@ fixed it, and the run that showed it. Figures are from the schematic.
   transient fallback gave up.
 - **Fix:** `rshunt=1e12` in the [spice] options: 1 TOhm from every node to ground,
   at most 3.6 pA, far below the leakage of the off switches at 125 C. Both failing
-  cases (nominal tt code (1,0), seed 3 code (0,2)) then converged. Gate switching
-  of the legs, which leaves no node floating, is the circuit fix to weigh when
-  the DACs are drawn.
+  cases (nominal tt code (1,0), seed 3 code (0,2)) then converged.
+- **Later fix:** each leg now has a keeper, a small PMOS from its switched source
+  node to the gate line with its gate on the leg's code bit, so an off leg's units
+  sit at Vsg = 0 with every node defined. rshunt left the simulator options.
 
 ## A recovered warning read as a failed run
 
@@ -146,3 +147,44 @@ fixed it, and the run that showed it. Figures are from the schematic.
 - **Open:** delay_chosen is still met (23.39 ns against 25 ns). The trim's
   figures are the specification's (delay at 2.5 V); adding a 3.6 V falling-edge
   figure to the sweep would close the gap at about 30 % more time per die.
+
+## o1 slewed from a rail, so the trim had no room
+
+- **Failed:** code (4,2) took 23.3 ns at tt, 27 C, 3.3 V, vcm 0.3 V and 26.6 ns at
+  tt, 125 C, 2.5 V. Before each step o1 rested at a rail (0.03 V or cs) and
+  ramped about 0.8 V on the 2 uA that 10 mV buys, while stage two and the
+  inverters took 2 ns.
+- **Attempt 1, kept:** a clamp cell on o1 that refers to stage two itself. A
+  follower from cs with its gate on o2 lifts a low o1 until stage two takes its
+  current back, and a diode from o1 into o2 carries the excess once stage two
+  has pulled o2 down. Both are off at the trip point. The tt delay fell to
+  12.0 ns, but trip_code_shift was 2.4 mV (the pair at L 0.5 um gave the first
+  stage a gain of about 76). All figures in this entry are from the delay and
+  trip decks on the schematic, `signoff sim ... --corner tt` or `--corner ss`
+  with `--at temp=125 --at vdd=2.5 --at vcm=0.3`, or from copies of those decks
+  with one size changed.
+- **Attempt 2, kept:** pair length 1 um. trip_code_shift 0.95 mV, but at ss,
+  125 C, 2.5 V the edge on which o1 leaves the diode clamp took 17.3 ns: o1
+  rested 0.3 V above the switching point, because stage two in triode sank
+  I1 + I2 with o2 at 0.09 V.
+- **Attempt 3, dropped:** a 10 um diode rested o1 0.2 V higher instead of
+  0.3 V but added Miller capacitance (17.6 ns). A wider stage two (12u/0.5u,
+  24u/0.5u) was slower (17.7 and 22.6 ns), for the same reason.
+- **Attempt 4, kept:** stage two at 3u/0.5u (the same W/L, a quarter of the
+  gate) and the threshold device at 1u/0.45u: 13.3 ns at ss, 125 C, 2.5 V.
+- **Attempt 5, kept:** the pair at 20u/1u a unit (40 um^2 a side): 13.1 ns, with
+  offset sigma 1.97 mV over 30 seeds and trip_code_shift 1.05 mV.
+
+## The output stage's threshold followed VDD
+
+- **Failed:** after the clamps, the edge on which n1 rises on the 2 uA bias
+  took 0.8 to 0.9 ns longer at 3.6 V than at 2.5 V at ss (for example 8.43 ns
+  against 7.51 ns at code (7,3), -40 C), so the worse edge at 3.6 V exceeded the
+  worse edge at 2.5 V.
+- **Why:** n1 fed an inverter whose PMOS (0.5u/0.4u) was strong enough that its
+  threshold rose with VDD.
+- **Fix:** the inverter's PMOS is 0.3u/1u, so four times its current at 3.6 V moves
+  its threshold by under 0.1 V, and a small buffer follows it. To keep OUT's
+  polarity with the extra stage, o1 now sits on the inp side of the pair. The
+  edge whose o2 rises on I2 is now the slower one at every code, and it is faster
+  at 3.6 V than at 2.5 V at ss at every code and temperature run (24 cases).
