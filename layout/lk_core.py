@@ -1,6 +1,9 @@
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 # KIT
 # the kit's PCell library SG13_dev, loaded as its own KLayout autorun does
@@ -9,6 +12,8 @@ sys.path[:0] = [os.path.join(KLAYOUT_TECH, "python"),
                 os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
 import klayout.db as db
 sys.modules["pya"] = db
+tempfile.tempdir = tempfile.mkdtemp(prefix="lk_core_")  # the library writes fixed names there: no two runs share it
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
