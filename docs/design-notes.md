@@ -220,3 +220,14 @@ fixed it, and the run that showed it. Figures are from the schematic.
 - **Fix:** the gate bar starts where the PCell's fingers end (0.18 um above the
   active area), every array row has ntaps either side of its middle column, and
   every track is at least 0.8 um long.
+
+## Two layout runs at once broke the kit's PCell library
+
+- **Failed:** in one `signoff run signoff/lk_core.toml` the layout fault's build
+  stopped with `FileNotFoundError: /tmp/bondpad_code_pre.py` while loading the
+  kit's PCell library, so the fault was not caught (a failed build is no catch).
+- **Why:** the library writes preprocessed copies of its PCell code under fixed
+  names in the temporary folder and deletes them; the two faults' builds ran
+  `make layout` at the same time and deleted each other's files.
+- **Fix:** layout/lk_core.py gives each run its own temporary folder. Four runs
+  at once then all finished, and two more whole runs of lk_core.toml passed.
