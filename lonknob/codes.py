@@ -1,10 +1,11 @@
-"""Trim codes and the knob vector.
+"""Trim codes, the knob vector and the two limits that every code is judged by.
 
     k = 4 t + s,   t = 0..7 (tail code),   s = 0..3 (stage-two code)
     I1nom = 4 + 4 t  uA,   I2nom = 3 + 3 s  uA
 
     linear form:     K = (ln I1nom, ln I2nom, ln I1nom ln I2nom)
     quadratic form:  K = (ln I1nom, ln I2nom, ln I1nom ln I2nom, (ln I1nom)^2, (ln I2nom)^2)
+    a code meets the specification if  delay <= DELAY_LIMIT_NS  and  idd <= CURRENT_LIMIT_UA
 
 The main effects and their pairwise interaction follow the knob-effect model of
 "Postproduction Performance Calibration" (midpoint alternate test), section
@@ -17,6 +18,8 @@ TAIL_CODES = 8
 S2_CODES = 4
 N_CODES = TAIL_CODES * S2_CODES
 FORMS = ("linear", "quadratic")
+DELAY_LIMIT_NS = 25.0
+CURRENT_LIMIT_UA = 60.0
 
 SIGNATURES = ("vcs_0", "vcs_300", "vdio_0", "vdio_300")
 DELAY_FIGURES = ("rise_cold", "fall_cold", "rise_hot", "fall_hot")

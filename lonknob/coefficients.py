@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from lonknob import InputError
-from lonknob.codes import FIGURES, FORMS, N_CODES, SIGNATURES, knob_matrix
+from lonknob.codes import CURRENT_LIMIT_UA, DELAY_LIMIT_NS, FIGURES, FORMS, N_CODES, SIGNATURES, knob_matrix
 
 DEFAULT = Path(__file__).with_name("coefficients.json")
 KNOB_TERMS = {"linear": 3, "quadratic": 5}
@@ -41,7 +41,6 @@ def _field(mapping, key, where):
 
 def check(data, path="coefficients"):
     """Raise InputError unless data is a complete coefficients object."""
-    from lonknob.select import CURRENT_LIMIT_UA, DELAY_LIMIT_NS
     if _field(data, "signatures", path) != list(SIGNATURES):
         raise InputError(f"{path}: signatures must be {list(SIGNATURES)}")
     scale = _field(data, "standardisation", path)

@@ -22,8 +22,8 @@ import sys
 import numpy as np
 
 from lonknob import InputError, coefficients as coefficient_file, samples
-from lonknob.codes import DELAY_FIGURES, split
-from lonknob.select import CURRENT_LIMIT_UA, DELAY_LIMIT_NS, assign
+from lonknob.codes import CURRENT_LIMIT_UA, DELAY_FIGURES, DELAY_LIMIT_NS, split
+from lonknob.select import assign
 
 
 class UnresolvedDelay(ValueError):

@@ -10,7 +10,7 @@
 import numpy as np
 
 from lonknob import coefficients as coefficient_file, heldout, select
-from lonknob.codes import DELAY_FIGURES, FIGURES, FORMS, split
+from lonknob.codes import CURRENT_LIMIT_UA, DELAY_FIGURES, DELAY_LIMIT_NS, FIGURES, FORMS, split
 from lonknob.samples import CORNERS
 
 
@@ -42,7 +42,7 @@ def _spread(training):
 def _best_reachable(sample, fixed):
     worst = np.max([sample.figures[f] for f in DELAY_FIGURES], axis=0)
     current = sample.figures["idd"]
-    meets = np.isfinite(worst) & (worst <= select.DELAY_LIMIT_NS) & (current <= select.CURRENT_LIMIT_UA)
+    meets = np.isfinite(worst) & (worst <= DELAY_LIMIT_NS) & (current <= CURRENT_LIMIT_UA)
     return float(current[meets].min() / current[fixed]) if meets.any() else None
 
 

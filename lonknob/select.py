@@ -27,10 +27,8 @@ import sys
 import numpy as np
 
 from lonknob import InputError, coefficients as coefficient_file, ranges, signatures
-from lonknob.codes import DELAY_FIGURES, split
+from lonknob.codes import CURRENT_LIMIT_UA, DELAY_FIGURES, DELAY_LIMIT_NS, split
 
-DELAY_LIMIT_NS = 25.0
-CURRENT_LIMIT_UA = 60.0
 TIE = 1e-12
 COLUMNS = ("die", "status", "tail_code", "s2_code", "delay_ns", "idd_ua", "score", "note")
 

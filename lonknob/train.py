@@ -22,8 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from lonknob import InputError, coefficients as coefficient_file, fit, ranges, report, samples
-from lonknob.codes import DELAY_FIGURES, FIGURES, FORMS, N_CODES, split
-from lonknob.select import CURRENT_LIMIT_UA, DELAY_LIMIT_NS
+from lonknob.codes import CURRENT_LIMIT_UA, DELAY_FIGURES, DELAY_LIMIT_NS, FIGURES, FORMS, N_CODES, split
 
 TRAINING_SEEDS = range(11, 41)
 HELDOUT_SEEDS = range(1, 11)
