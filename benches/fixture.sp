@@ -1,6 +1,8 @@
 * lonknob in its application: sources, code pins, meter and gate-driver load.
 * inp = vcm + trip + step, where Vtrip is set to the DC trip point and the step
-* is -100 mV, +10 mV at 20 ns, +100 mV at 200 ns and -10 mV at 280 ns.
+* is -100 mV, +10 mV at 20 ns, +100 mV edge_window later and -10 mV 80 ns after that.
+* edge_window is the time each edge may take: lonknob/deck.py takes its windows
+* from it, and the windows of benches/delay.sp must match it.
 .param b_t0={tail_code-2*floor(tail_code/2)} b_t1={floor(tail_code/2)-2*floor(tail_code/4)} b_t2={floor(tail_code/4)}
 .param b_s0={s2_code-2*floor(s2_code/2)} b_s1={floor(s2_code/2)}
 .include ../ip/lk_core.sp
@@ -15,7 +17,9 @@ Ibias ibias 0 5u
 Vcm cm 0 {vcm}
 Rinm cm inm 1k
 Vtrip tp cm dc 0
-Vstep st tp dc 0 pwl(0 -0.1 20n -0.1 21n 0.01 200n 0.01 201n 0.1 280n 0.1 281n -0.01 460n -0.01)
+.param edge_window=180n
+Vstep st tp dc 0 pwl(0 -0.1 20n -0.1 21n 0.01 {20n+edge_window} 0.01 {21n+edge_window} 0.1
++ {100n+edge_window} 0.1 {101n+edge_window} -0.01 {100n+2*edge_window} -0.01)
 Rinp st inp 1k
 
 * CODE AND SELECT PINS

@@ -6,13 +6,31 @@ mismatch draw across temperature, supply and code changes.
     signatures:  V(test) with sel_cs or sel_dio high, 27 C, 3.3 V, code (4,2), vcm 0 and 0.3 V
     current:     -(I(VDD) + I(VDDD)) averaged over 9-19 ns of a transient, input at
                  -100 mV and at +100 mV, 27 C, 3.3 V; the larger state counts
-    delay:       DC trip search (2 mV, then 0.1 mV steps), then one transient with
-                 both edges: input crossing the trip point to OUT crossing VDD/2
+    trip:        DC search at the delay's code, supply and temperature. A coarse sweep
+                 over -TRIP_SPAN..+TRIP_SPAN must bracket the point where OUT crosses
+                 VDD/2 (OUT low at the first point, high at the last), or the record
+                 says bracket=0 and nothing more is done at that code; then a fine
+                 sweep of TRIP_STEP across the coarse step that holds the crossing
+    delay:       one transient with both edges: input crossing the trip point to OUT
+                 crossing VDD/2, each within its edge's window
+
+Why sweeps and not a bisection of operating points: every ngspice analysis
+starts from an operating point of its own (300 to 800 Newton iterations on this
+circuit, by gmin stepping), while a point inside a sweep starts from its
+neighbour (8 to 13). Two sweeps of 33 and 26 points cost less than ten
+separate points.
+
+Windows, from the fixture's one setting edge_window (W):
+
+    rising step at RISE_STEP; rise window  RISE_STEP - LEAD .. RISE_STEP + W
+    +100 mV at RISE_STEP + W; falling step HOLD later, at FALL_STEP
+    fall window  FALL_STEP - LEAD .. FALL_STEP + W; the transient stops there
 
 Measure names carry the block's tag, so a measure that fails leaves an empty
 field in its record instead of an older value.
 """
 
+import re
 from pathlib import Path
 
 from lonknob.codes import N_CODES, split
@@ -24,11 +42,47 @@ SIGNATURE_TEMP = 27
 SIGNATURE_VDD = 3.3
 MIDPOINT = (4, 2)
 
-# transient of benches/fixture.sp: +10 mV at 20 ns, +100 mV at 200 ns, -10 mV at 280 ns
-RISE_WINDOW = ("15n", "200n")
-FALL_WINDOW = ("275n", "460n")
-STOP = "460n"
+# TRIP SEARCH, volts
+TRIP_SPAN = 0.04
+COARSE_STEP = 0.0025
+TRIP_STEP = 0.0001
+
+# TRANSIENT, seconds: the PWL of benches/fixture.sp around its edge_window
+RISE_STEP = 20e-9
+HOLD = 80e-9
+LEAD = 5e-9
 STEP = "1n"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def seconds(text):
+    """A SPICE time such as 180n, in seconds."""
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE time")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def edge_window(fixture=FIXTURE):
+    """The fixture's edge_window: how long each edge may take, in seconds."""
+    match = re.search(r"^\.param\s+edge_window\s*=\s*(\S+)", Path(fixture).read_text(), re.M | re.I)
+    if not match:
+        raise ValueError(f"{fixture}: no '.param edge_window' line")
+    return seconds(match.group(1))
+
+
+EDGE_WINDOW = edge_window()
+
+
+def windows(window=None):
+    """(rise window, fall window, stop time) in seconds for an edge window (default: the fixture's)."""
+    window = EDGE_WINDOW if window is None else window
+    fall_step = RISE_STEP + window + HOLD
+    return (RISE_STEP - LEAD, RISE_STEP + window), (fall_step - LEAD, fall_step + window), fall_step + window
+
+
+def _ns(value):
+    return f"{value * 1e9:.6g}n"
 
 
 def _code_lines(tail_code, s2_code, vddd):
@@ -65,34 +119,48 @@ def current(tail_code, s2_code, vddd):
     return lines + ["alter vtrip dc = 0"]
 
 
+def trip_search(tag, then):
+    """Coarse sweep and bracket test; inside the bracket, the fine sweep, the trip record and then the lines given."""
+    return [
+        "alter vtrip dc = 0", "alter vstep dc = 0",
+        f"dc vtrip {-TRIP_SPAN:g} {TRIP_SPAN:g} {COARSE_STEP:g}",
+        "let last = length(v(out)) - 1",
+        "if v(out)[0] < v(half)[0] and v(out)[last] > v(half)[last]",
+        f'echo "rec delay {tag} bracket=1"',
+        f"meas dc coarse_{tag} when v(out)=v(half) cross=1",
+        f"let lo = {-TRIP_SPAN:g} + {COARSE_STEP:g} * floor((coarse_{tag} + {TRIP_SPAN:g}) / {COARSE_STEP:g})",
+        f"let hi = lo + {COARSE_STEP:g}",
+        f"dc vtrip $&lo $&hi {TRIP_STEP:g}",
+        f"meas dc trip_{tag} when v(out)=v(half) cross=1",
+        f'echo "rec delay {tag} trip=$&trip_{tag}"',
+        *then,
+        "else", f'echo "rec delay {tag} bracket=0"', "end",
+    ]
+
+
 def delay(tail_code, s2_code, vddd, label):
     tag = f"k{4 * tail_code + s2_code}_{label}"
-    return [
-        f"* DELAY, CODE ({tail_code},{s2_code}), {label}", *_code_lines(tail_code, s2_code, vddd),
-        "alter vtrip dc = 0", "alter vstep dc = 0",
-        "dc vtrip -0.04 0.04 0.002",
-        f"meas dc coarse_{tag} when v(out)=v(half)",
-        f"let lo = coarse_{tag} - 0.0025", f"let hi = coarse_{tag} + 0.0025",
-        "dc vtrip $&lo $&hi 0.0001",
-        f"meas dc trip_{tag} when v(out)=v(half)",
-        f'echo "rec delay {tag} trip=$&trip_{tag}"',
+    rise, fall, stop = windows()
+    transient = [
         f"alter vtrip dc = $&trip_{tag}", "alter vstep dc = -0.1",
-        f"tran {STEP} {STOP}",
+        f"tran {STEP} {_ns(stop)}",
         "let vin = v(inp) - v(tp)",
-        f"meas tran in_rise_{tag} when vin=0 rise=1 from={RISE_WINDOW[0]} to={RISE_WINDOW[1]}",
-        f"meas tran out_rise_{tag} when v(out)=v(half) rise=1 from={RISE_WINDOW[0]} to={RISE_WINDOW[1]}",
-        f"meas tran in_fall_{tag} when vin=0 fall=1 from={FALL_WINDOW[0]} to={FALL_WINDOW[1]}",
-        f"meas tran out_fall_{tag} when v(out)=v(half) fall=1 from={FALL_WINDOW[0]} to={FALL_WINDOW[1]}",
+        f"meas tran in_rise_{tag} when vin=0 rise=1 from={_ns(rise[0])} to={_ns(rise[1])}",
+        f"meas tran out_rise_{tag} when v(out)=v(half) rise=1 from={_ns(rise[0])} to={_ns(rise[1])}",
+        f"meas tran in_fall_{tag} when vin=0 fall=1 from={_ns(fall[0])} to={_ns(fall[1])}",
+        f"meas tran out_fall_{tag} when v(out)=v(half) fall=1 from={_ns(fall[0])} to={_ns(fall[1])}",
         f"let end_{tag} = time[length(time) - 1]",
         f'echo "rec delay {tag} in_rise=$&in_rise_{tag} out_rise=$&out_rise_{tag} '
         f'in_fall=$&in_fall_{tag} out_fall=$&out_fall_{tag} end=$&end_{tag}"',
     ]
+    return [f"* DELAY, CODE ({tail_code},{s2_code}), {label}", *_code_lines(tail_code, s2_code, vddd),
+            *trip_search(tag, transient)]
 
 
 def deck(header, netlist, vddd, body, title="lonknob trim procedure of one die"):
-    """A whole deck: the kit's header and cells, the fixture, and a control block."""
+    """A whole deck: the kit's header and cells, the fixture at this module's edge window, and a control block."""
     lines = [title, f'.include "{header}"', f'.include "{netlist}"',
-             ".param vcm=0 tail_code=4 s2_code=2", f'.include "{FIXTURE}"', "",
+             ".param vcm=0 tail_code=4 s2_code=2", f'.include "{FIXTURE}"', f".param edge_window={_ns(EDGE_WINDOW)}", "",
              ".control", "save v(out) v(inp) v(tp) v(half) v(test) i(vdd) i(vddd)", *body,
              'echo "rec done"', ".endc", ".end", ""]
     return "\n".join(lines)

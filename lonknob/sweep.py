@@ -64,7 +64,8 @@ def parse(log):
     """Records of an ngspice log: signatures (V), currents (uA by tag), delays (ns by tag).
 
     A delay whose OUT crossing is missing did not resolve in its window and is None;
-    a missing trip point, input crossing or end of run is a failed simulation.
+    a trip search that did not bracket, a missing trip point, input crossing or end
+    of run is a failed simulation.
     """
     fatal = [line for line in log.splitlines() if FATAL.search(line)]
     if fatal:
@@ -96,6 +97,12 @@ def parse(log):
             high = -(_number(fields, "high", where) + _number(fields, "high_d", where))
             currents[tag] = max(low, high) * 1e6
         else:
+            bracket = fields.get("bracket")
+            if bracket == "0":
+                raise SimulationError(f"{where}: OUT does not change between the trip search's end points, "
+                                      f"{-1e3 * deck.TRIP_SPAN:g} and {1e3 * deck.TRIP_SPAN:g} mV: no trip point")
+            if bracket != "1":
+                raise SimulationError(f"{where}: the trip search printed no bracket")
             trip = _number(fields, "trip", where)
             _number(fields, "end", where)
             edges = {}

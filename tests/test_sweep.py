@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -13,35 +14,65 @@ def parse(name):
     return sweep.parse((CASES / name).read_text())
 
 
+def without_delays(name):
+    """An earlier log with its delay records left out: what of it still applies."""
+    return sweep.parse("\n".join(line for line in (CASES / name).read_text().splitlines()
+                                 if not line.startswith("rec delay")))
+
+
+# RECORDED LOGS
+
 def test_signatures_known():
-    signatures, _, _ = parse("good.log")
-    assert signatures == {"vcs_0": 1.31209, "vdio_0": 0.79219, "vcs_300": 1.54267, "vdio_300": 0.792131}
+    signatures, _, _ = parse("window_88ns.log")
+    assert signatures == {"vcs_0": 1.37577, "vdio_0": 0.840689, "vcs_300": 1.60419, "vdio_300": 0.840627}
 
 
 def test_delays_known_answer_and_edges_apart():
-    _, _, delays = parse("good.log")
-    assert delays["k18_cold"]["rise"] == pytest.approx(20.0)
-    assert delays["k18_cold"]["fall"] == pytest.approx(5.0)
-    assert delays["k18_cold"]["trip_mv"] == pytest.approx(-0.25)
+    _, _, delays = parse("window_88ns.log")
+    assert delays["k18_hot"]["rise"] == pytest.approx(48.9979 - 20.9899)
+    assert delays["k18_hot"]["fall"] == pytest.approx(210.983 - 188.995)
+    assert delays["k18_hot"]["trip_mv"] == pytest.approx(-0.25)
+    assert delays["k0_hot"]["trip_mv"] == pytest.approx(0.55)
 
 
 def test_unresolved_edge_is_none_never_a_number():
-    _, _, delays = parse("good.log")
-    assert delays["k0_cold"]["rise"] is None
-    assert delays["k0_cold"]["fall"] == pytest.approx(59.0)
+    _, _, delays = parse("window_88ns.log")
+    assert delays["k0_hot"]["rise"] is None
+    assert delays["k0_hot"]["fall"] == pytest.approx(271.859 - 188.991)
 
 
-def test_current_takes_the_larger_state_in_both_orders():
-    _, currents, _ = parse("good.log")
-    assert currents["k18"] == pytest.approx(34.0002)
-    assert currents["k5"] == pytest.approx(25.0001)
+def test_current_takes_the_larger_state():
+    _, currents, _ = parse("window_88ns.log")
+    assert currents["k18"] == pytest.approx(34.1391 + 0.0000433576)
+    assert currents["k5"] == pytest.approx(19.1 + 0.0000433576)
+
+
+def test_no_bracket_fails_and_gives_no_number():
+    with pytest.raises(sweep.SimulationError, match="k0_hot: OUT does not change between .* -40 and 40 mV"):
+        parse("no_bracket.log")
+
+
+# EARLIER LOGS
+
+def test_earlier_records_still_read():
+    signatures, currents, _ = without_delays("good.log")
+    assert signatures == {"vcs_0": 1.31209, "vdio_0": 0.79219, "vcs_300": 1.54267, "vdio_300": 0.792131}
+    assert currents["k18"] == pytest.approx(34.0002)  # high state worse
+    assert currents["k5"] == pytest.approx(25.0001)  # low state worse
+
+
+@pytest.mark.parametrize("name", ["good.log", "no_trip.log", "out_first.log"])
+def test_delay_record_without_bracket_fails(name):
+    with pytest.raises(sweep.SimulationError, match="printed no bracket"):
+        parse(name)
 
 
 @pytest.mark.parametrize("name, words", [
     ("no_done.log", "stopped before"),
-    ("no_trip.log", "trip was not measured"),
+    ("no_trip_bracketed.log", "trip was not measured"),
     ("timestep.log", "Timestep too small"),
-    ("out_first.log", "before the input"),
+    ("out_first_bracketed.log", "before the input"),
+    ("bracket_garbled.log", "printed no bracket"),
     ("garbled.log", "unparsed field"),
     ("twice.log", "printed twice"),
 ])
@@ -98,6 +129,65 @@ def test_environment_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(sweep.SimulationError, match="signoff sim"):
         sweep.environment()
+
+
+# DECKS
+
+def test_windows_follow_the_edge_window():
+    rise, fall, stop = deck.windows(180e-9)
+    assert rise == pytest.approx((15e-9, 200e-9)) and fall == pytest.approx((275e-9, 460e-9))
+    assert stop == pytest.approx(460e-9)
+    rise, fall, stop = deck.windows(60e-9)
+    assert rise == pytest.approx((15e-9, 80e-9)) and fall == pytest.approx((155e-9, 220e-9))
+    assert stop == pytest.approx(220e-9)
+
+
+def pwl_times(window):
+    """Breakpoint times of the fixture's step source at an edge window, in seconds."""
+    text = (deck.FIXTURE).read_text().replace("\n+", " ")
+    source = re.search(r"^Vstep .*pwl\((.*)\)", text, re.M).group(1).split()
+    values = [eval(token.strip("{}").replace("edge_window", repr(window)).replace("n", "e-9")) for token in source]
+    return values[0::2]
+
+
+@pytest.mark.parametrize("window", [180e-9, 60e-9])
+def test_fixture_steps_sit_in_the_deck_windows(window):
+    times = pwl_times(window)
+    rise, fall, stop = deck.windows(window)
+    assert times[1] == pytest.approx(deck.RISE_STEP) and rise[0] < times[1] and times[3] == pytest.approx(rise[1])
+    assert times[5] == pytest.approx(deck.RISE_STEP + window + deck.HOLD) and fall[0] < times[5]
+    assert times[-1] == pytest.approx(stop) == pytest.approx(fall[1])
+
+
+def test_edge_window_is_read_from_the_fixture(tmp_path):
+    assert deck.EDGE_WINDOW == pytest.approx(180e-9)
+    assert deck.seconds("60n") == pytest.approx(60e-9) and deck.seconds("0.2u") == pytest.approx(200e-9)
+    missing = tmp_path / "fixture.sp"
+    missing.write_text("Vstep st tp dc 0\n")
+    with pytest.raises(ValueError, match="edge_window"):
+        deck.edge_window(missing)
+
+
+def test_delay_deck_stops_at_the_fall_window_and_resolves_0_1_mv():
+    lines = deck.delay(0, 0, 1.2, "hot")
+    assert "tran 1n 460n" in lines
+    assert any("from=275n to=460n" in line for line in lines)
+    coarse = next(line for line in lines if line.startswith("dc vtrip -0.04 0.04"))
+    fine = next(line for line in lines if line.startswith("dc vtrip $&lo"))
+    assert float(coarse.split()[-1]) == deck.COARSE_STEP and float(fine.split()[-1]) <= 1e-4
+    assert deck.TRIP_SPAN / deck.COARSE_STEP * 2 + 1 + deck.COARSE_STEP / deck.TRIP_STEP + 1 < 92
+
+
+def test_transient_runs_only_inside_the_bracket():
+    lines = deck.delay(4, 2, 1.2, "cold")
+    start, other, end = lines.index(next(l for l in lines if l.startswith("if "))), lines.index("else"), lines.index("end")
+    assert start < lines.index("tran 1n 460n") < other < end == len(lines) - 1
+    assert lines[other + 1] == 'echo "rec delay k18_cold bracket=0"'
+
+
+def test_deck_restates_the_edge_window():
+    text = deck.deck("h.spice", "c.spice", 1.2, [])
+    assert text.index(str(deck.FIXTURE)) < text.index(".param edge_window=180n")
 
 
 def test_recovered_warning_is_not_a_failure():

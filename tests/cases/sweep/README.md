@@ -1,4 +1,22 @@
-Hand-written ngspice logs in the shape that lonknob/deck.py makes ngspice print,
-for tests/test_sweep.py. good.log has one of each record, an unresolved rising
-edge (k0_cold) and currents whose worse state is high (k18) and low (k5).
-recovered.log holds a singular-matrix warning that ngspice recovers from.
+ngspice logs in the shape that lonknob/deck.py makes ngspice print, for
+tests/test_sweep.py.
+
+Recorded (ngspice 45, the nominal ss die of the first circuit, schematic, with
+the header and cells of `signoff sim signoff/lonknob.toml sweep --schematic
+--samples 0 --corner ss`, decks built by lonknob/deck.py):
+
+- window_88ns.log: the four signatures, the currents of codes (4,2) and (1,1),
+  and the trip search and delays of codes (4,2) and (0,0) at 125 C, 2.5 V,
+  vcm 0.3 V, with edge_window set to 88 ns, so that code (0,0)'s rising edge
+  (about 90 ns) does not resolve while its falling edge (about 83 ns) does.
+- no_bracket.log: code (0,0) at 125 C with the trip search narrowed to
+  +-0.2 mV, below its trip point of +0.55 mV: OUT is low at both ends.
+
+Hand-written, from the records above: no_trip_bracketed.log (bracketed, trip
+not measured), out_first_bracketed.log (OUT before the input),
+bracket_garbled.log, and the logs of the earlier search, whose delay records
+carry no bracket field: good.log (one of each record, an unresolved rising
+edge at k0_cold, currents whose worse state is high (k18) and low (k5)),
+no_trip.log, out_first.log. no_done.log, timestep.log, garbled.log and
+twice.log hold no delay record; recovered.log holds a singular-matrix warning
+that ngspice recovers from.
