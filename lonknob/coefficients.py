@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from lonknob import InputError
+from lonknob.samples import CORNERS, LINE_CORNERS
 from lonknob.codes import CURRENT_LIMIT_UA, DELAY_LIMIT_NS, FIGURES, FORMS, N_CODES, SIGNATURES, knob_matrix
 
 DEFAULT = Path(__file__).with_name("coefficients.json")
@@ -65,8 +66,10 @@ def check(data, path="coefficients"):
     for value in _vector(_field(ranges, "within_sigma", f"{path}: ranges"), 4, f"{path}: ranges.within_sigma"):
         _number(value, f"{path}: ranges.within_sigma", positive=True)
     means = _field(ranges, "corner_means", f"{path}: ranges")
-    for corner in ("ss", "tt", "ff"):
+    for corner in LINE_CORNERS + tuple(c for c in ("sf", "fs") if isinstance(means, dict) and ("sf" in means or "fs" in means)):
         _vector(_field(means, corner, f"{path}: ranges.corner_means"), 4, f"{path}: ranges.corner_means.{corner}")
+    if set(means) - set(CORNERS):
+        raise InputError(f"{path}: ranges.corner_means: unknown corner {sorted(set(means) - set(CORNERS))[0]!r}")
     covariance = _field(ranges, "covariance", f"{path}: ranges")
     if not isinstance(covariance, list) or len(covariance) != 4:
         raise InputError(f"{path}: ranges.covariance: expected a 4 x 4 matrix")

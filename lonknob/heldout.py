@@ -5,6 +5,8 @@
                     simulated worst of the four delays (all resolved) <= 25 ns and the
                     simulated current <= 60 uA; else 0 (0 also for a rejected die)
     current_ratio = simulated current at the chosen code / at the coefficients' fixed code
+    simulated choice = the code the same rule picks from the sample's simulated figures
+                    (each times its layout ratio), an exhaustive search over the 32 codes
 
 pred is the schematic prediction (no layout ratio), as the records are. An
 unresolved measured delay leaves delay_err_ms undefined and raises; a rejected
@@ -23,7 +25,7 @@ import numpy as np
 
 from lonknob import InputError, coefficients as coefficient_file, samples
 from lonknob.codes import CURRENT_LIMIT_UA, DELAY_FIGURES, DELAY_LIMIT_NS, split
-from lonknob.select import assign
+from lonknob.select import assign, choose
 
 
 class UnresolvedDelay(ValueError):
@@ -69,6 +71,13 @@ def outcome(sample, coefficients, rule="margin", guard=0.0):
     result["idd_ua"] = float(current)
     result["current_ratio"] = float(current / sample.figures["idd"][coefficients["fixed_code"]["code"]])
     return result
+
+
+def simulated_choice(sample, coefficients, rule="margin", guard=0.0):
+    """The code that the same rule picks from the sample's own simulated figures, searched over all 32 codes."""
+    ratio = coefficients["layout_ratio"]
+    delay = np.max([sample.figures[figure] * ratio[figure] for figure in DELAY_FIGURES], axis=0)
+    return choose(delay, sample.figures["idd"] * ratio["idd"], rule, guard)
 
 
 def score(record, coefficients):

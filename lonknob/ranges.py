@@ -5,12 +5,15 @@ pooled within-corner standard deviation:
 
     excess_i = max(lo_i - a_i, a_i - hi_i, 0) / s_i
 
-Process line: the corner means of the training samples, ss - tt - ff, continued
-beyond ss and ff as straight rays, i.e. the two rays from tt through ss and
-through ff. With C = pooled within-corner covariance + (1 mV)^2 I (meter error;
-vdio_0 and vdio_300 nearly repeat each other, so the raw C is nearly singular):
+Process plane: the corner means m_c of the training samples, whitened by
+C = pooled within-corner covariance + (1 mV)^2 I (meter error; vdio_0 and
+vdio_300 nearly repeat each other, so the raw C is nearly singular), z = L^-1 a
+with C = L L'. The plane goes through tt's mean along the two principal
+directions U of the other corners' means about it (ss, ff, sf, fs: the NMOS and
+the PMOS axis); a file trained without sf and fs has one direction, the
+ss - tt - ff line:
 
-    line = min over the polyline p of sqrt((a - p)' C^-1 (a - p))
+    plane = | (I - U U') (z - z_tt) |      the Mahalanobis distance from the plane
 
 Each measure is in range up to IN_RANGE, extrapolated up to EXTRAPOLATED
 (trimmed, with a warning), beyond that reject; a die's status is the worst.
@@ -19,6 +22,7 @@ Each measure is in range up to IN_RANGE, extrapolated up to EXTRAPOLATED
 import numpy as np
 
 from lonknob.codes import SIGNATURES
+from lonknob.samples import CORNERS
 
 IN_RANGE = 4.0
 EXTRAPOLATED = 8.0
@@ -31,7 +35,7 @@ def describe(signatures, corners):
     signatures = np.asarray(signatures, dtype=float)
     corners = np.asarray(corners)
     means, scatter, count = {}, np.zeros((4, 4)), 0
-    for corner in ("ss", "tt", "ff"):
+    for corner in CORNERS:
         group = signatures[corners == corner]
         if len(group) < 2:
             raise ValueError(f"corner {corner}: {len(group)} training samples, at least 2 needed")
@@ -55,18 +59,16 @@ def signature_excess(ranges, a):
     return beyond / np.array(ranges["within_sigma"])
 
 
-def line_distance(ranges, a):
-    """Mahalanobis distance of a (4,) V to the process line."""
+def plane_distance(ranges, a):
+    """Mahalanobis distance of a (4,) V from the process plane (the line without sf and fs)."""
     covariance = np.array(ranges["covariance"]) + ranges["meter_error_v"] ** 2 * np.eye(4)
     whiten = np.linalg.cholesky(covariance)
-    z = np.linalg.solve(whiten, np.asarray(a, dtype=float))
     means = {corner: np.linalg.solve(whiten, np.array(mean)) for corner, mean in ranges["corner_means"].items()}
-    origin, best = means["tt"], np.inf
-    for end in ("ss", "ff"):
-        direction = means[end] - origin
-        t = max(0.0, float((z - origin) @ direction / (direction @ direction)))
-        best = min(best, float(np.linalg.norm(z - origin - t * direction)))
-    return best
+    directions = np.array([mean - means["tt"] for corner, mean in means.items() if corner != "tt"])
+    rank = 2 if {"sf", "fs"} <= means.keys() else 1
+    basis = np.linalg.svd(directions, full_matrices=False)[2][:rank]
+    offset = np.linalg.solve(whiten, np.asarray(a, dtype=float)) - means["tt"]
+    return float(np.linalg.norm(offset - basis.T @ (basis @ offset)))
 
 
 def status(ranges, a):
@@ -76,8 +78,8 @@ def status(ranges, a):
         grades.append(grade(excess))
         if grades[-1]:
             notes.append(f"{name} {excess:.1f} sigma beyond the training span")
-    distance = line_distance(ranges, a)
+    distance = plane_distance(ranges, a)
     grades.append(grade(distance))
     if grades[-1]:
-        notes.append(f"process-line distance {distance:.1f} (in range up to {IN_RANGE:g})")
+        notes.append(f"process-plane distance {distance:.1f} (in range up to {IN_RANGE:g})")
     return STATUSES[max(grades)], notes

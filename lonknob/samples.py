@@ -20,7 +20,8 @@ from lonknob import InputError
 from lonknob.codes import DELAY_FIGURES, FIGURES, N_CODES, SIGNATURES
 from lonknob.signatures import VMAX, VMIN
 
-CORNERS = ("ss", "tt", "ff")  # process line order
+LINE_CORNERS = ("ss", "tt", "ff")  # the process line: held-out samples and the fixed code
+CORNERS = LINE_CORNERS + ("sf", "fs")  # with the skewed corners: the process plane
 KEYS = {"corner", "seed", "signatures", "delay_ns", "idd_ua", "seconds"}
 OPTIONAL_KEYS = {"view", "generated_by"}
 
@@ -97,6 +98,17 @@ def from_dict(record, name="record"):
         raise InputError(f"{name}: view {view!r} is not a string")
     return Sample(name, corner, seed, np.array([signatures[key] for key in SIGNATURES], dtype=float),
                   {key: figures[key] for key in FIGURES}, float(seconds), view, unresolved)
+
+
+def seed_runs(seeds):
+    """Seeds as runs: 0, 11..20."""
+    runs = []
+    for seed in seeds:
+        if runs and seed == runs[-1][1] + 1:
+            runs[-1][1] = seed
+        else:
+            runs.append([seed, seed])
+    return ", ".join(str(a) if a == b else f"{a}..{b}" for a, b in runs)
 
 
 def load(path):

@@ -77,9 +77,8 @@ def test_current_over_limit_or_unresolved_at_chosen_code_misses(cases, case_coef
 
 def test_rejected_die_does_not_meet(cases, case_coefficients):
     record, _ = record_with(case_coefficients, cases, delays=10.0)
-    means = case_coefficients["ranges"]["corner_means"]
-    record["signatures"] = {"vcs_0": means["ff"][0], "vcs_300": means["ff"][1],
-                            "vdio_0": means["ss"][2], "vdio_300": means["ss"][3]}
+    tt = case_coefficients["ranges"]["corner_means"]["tt"]
+    record["signatures"] = {"vcs_0": tt[0], "vcs_300": tt[1], "vdio_0": tt[2], "vdio_300": tt[3] + 0.05}  # off the plane
     result = heldout.score(record, case_coefficients)
     assert result["status"] == "reject"
     assert result["meets"] == 0 and result["current_ratio"] is None

@@ -100,25 +100,72 @@ def test_span_cases(cases, case_coefficients):
     assert excess == pytest.approx([2.0, 6.0, 12.0], abs=0.01)
     statuses = [ranges.status(case_coefficients["ranges"], a)[0] for a in values]
     assert statuses == ["in_range", "extrapolated", "reject"]
-    for a in values:  # on the process line: the signature check governs
-        assert ranges.line_distance(case_coefficients["ranges"], a) < 1.0
+    for a in values:  # in the process plane: the signature check governs
+        assert ranges.plane_distance(case_coefficients["ranges"], a) < 1.0
 
 
-def test_crossed_process_die(cases, case_coefficients):
+def test_crossed_process_die_lies_in_the_plane(cases, case_coefficients):
     names, values = signatures.read(cases / "crossed.csv")
     r = case_coefficients["ranges"]
     assert np.all(ranges.signature_excess(r, values[0]) <= ranges.IN_RANGE)
-    assert ranges.line_distance(r, values[0]) > ranges.IN_RANGE
-    assert ranges.status(r, values[0])[0] in ("extrapolated", "reject")
+    assert ranges.plane_distance(r, values[0]) < ranges.IN_RANGE
+    line = copy.deepcopy(r)
+    for corner in ("sf", "fs"):
+        del line["corner_means"][corner]
+    assert ranges.plane_distance(line, values[0]) > ranges.EXTRAPOLATED  # trained on the line, it was rejected
 
 
-def test_line_distance_known_answer():
-    r = {"corner_means": {"ss": [1.0, 0, 0, 0], "tt": [0.0, 0, 0, 0], "ff": [-1.0, 0, 0, 0]},
-         "covariance": np.diag([0.0, 0.0, 0.0, 0.0]).tolist(), "meter_error_v": 0.5}
-    # whitened by 0.5 in every direction
-    assert ranges.line_distance(r, [0.5, 1.0, 0, 0]) == pytest.approx(2.0)
-    assert ranges.line_distance(r, [3.0, 0.0, 0, 0]) == pytest.approx(0.0)  # ray beyond ss
-    assert ranges.line_distance(r, [-2.0, 0.0, 0, 1.5]) == pytest.approx(3.0)
+def test_skewed_dies_in_range(cases, case_coefficients):
+    names, values = signatures.read(cases / "skewed.csv")
+    for name, a in zip(names, values):
+        assert ranges.status(case_coefficients["ranges"], a) == ("in_range", []), name
+        assert select.assign(case_coefficients, a)["code"] is not None, name
+
+
+def test_off_plane_cases(cases, case_coefficients):
+    names, values = signatures.read(cases / "off_plane.csv")
+    r = case_coefficients["ranges"]
+    assert [ranges.plane_distance(r, a) for a in values] == pytest.approx([6.0, 12.0], abs=0.01)
+    assert all(ranges.signature_excess(r, a).max() == 0.0 for a in values)  # inside every span
+    statuses = [ranges.status(r, a) for a in values]
+    assert [status for status, _ in statuses] == ["extrapolated", "reject"]
+    assert "process-plane distance 12.0" in statuses[1][1][0]
+
+
+def plane_ranges(skewed=True):
+    """Whitened by 0.5 in every direction; NMOS along axis 0, PMOS along axis 1."""
+    means = {"ss": [1.0, 1.0, 0, 0], "tt": [0.0, 0, 0, 0], "ff": [-1.0, -1.0, 0, 0]}
+    if skewed:
+        means |= {"sf": [1.0, -1.0, 0, 0], "fs": [-1.0, 1.0, 0, 0]}
+    return {"corner_means": means, "covariance": np.zeros((4, 4)).tolist(), "meter_error_v": 0.5,
+            "span_min": [-1.0, -1.0, -0.5, -0.5], "span_max": [1.0, 1.0, 0.5, 0.5], "within_sigma": [0.5] * 4}
+
+
+def test_plane_distance_known_answer():
+    r = plane_ranges()
+    assert ranges.plane_distance(r, [0.7, -0.3, 0, 0]) == pytest.approx(0.0, abs=1e-12)  # in the plane
+    assert ranges.plane_distance(r, [5.0, 3.0, 0, 0]) == pytest.approx(0.0, abs=1e-12)  # beyond the corners
+    assert ranges.plane_distance(r, [0.2, 0.1, 1.5, 0]) == pytest.approx(3.0)
+    assert ranges.plane_distance(r, [0.0, 0.0, 0.3, -0.4]) == pytest.approx(1.0)
+
+
+def test_line_without_skewed_corners():
+    r = plane_ranges(skewed=False)
+    assert ranges.plane_distance(r, [0.5, 0.5, 0, 0]) == pytest.approx(0.0, abs=1e-12)
+    assert ranges.plane_distance(r, [0.5, -0.5, 0, 0]) == pytest.approx(np.sqrt(0.5) / 0.5)  # an sf die, off the line
+    assert ranges.plane_distance(r, [3.0, 3.0, 0, 1.0]) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("a, worst", [
+    ([1.0 + 6 * 0.5, 1.0, 0, 0], "extrapolated"),  # 6 sigma past the span, in the plane
+    ([1.0 + 6 * 0.5, 1.0, 12 * 0.5, 0], "reject"),  # and 12 off the plane: the plane decides
+    ([1.0 + 12 * 0.5, 1.0, 6 * 0.5, 0], "reject"),  # 12 past the span, 6 off the plane: the span decides
+    ([0.0, 0.0, 6 * 0.5, 0], "extrapolated"),
+])
+def test_status_is_the_worst_measure(a, worst):
+    r = plane_ranges()
+    r["span_max"] = [1.0, 1.0, 10.0, 10.0]
+    assert ranges.status(r, a)[0] == worst
 
 
 def test_one_millivolt_moves_worst_delay_under_two_percent(sweep, trained):
@@ -167,7 +214,8 @@ def test_extrapolated_die_trimmed_with_warning(capsys, cases):
     assert row["tail_code"] != "" and "sigma beyond" in row["note"]
 
 
-@pytest.mark.parametrize("name, bad", [("bad_first.csv", 0), ("bad_last.csv", 2)])
+@pytest.mark.parametrize("name, bad", [("bad_first.csv", 0), ("bad_last.csv", 2),
+                                       ("off_plane_first.csv", 0), ("off_plane_last.csv", 2)])
 def test_bad_die_among_good_ones(capsys, cases, name, bad):
     code, out, err = run(capsys, "--signatures", str(cases / name),
                          "--coefficients", str(cases / "coefficients.json"), "--csv")
@@ -178,6 +226,13 @@ def test_bad_die_among_good_ones(capsys, cases, name, bad):
     for i, row in enumerate(table):
         if i != bad:
             assert row["status"] == "in_range" and row["tail_code"] in "01234567"
+
+
+def test_skewed_dies_get_codes_from_the_command_line(capsys, cases):
+    code, out, err = run(capsys, "--signatures", str(cases / "skewed.csv"),
+                         "--coefficients", str(cases / "coefficients.json"), "--csv")
+    assert code == 0, err
+    assert [row["status"] for row in rows(out)] == ["in_range"] * 4
 
 
 @pytest.mark.parametrize("name, words", [

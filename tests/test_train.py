@@ -25,11 +25,14 @@ def test_train_writes_coefficients_and_report(tmp_path, sweep):
     assert code == 0
     coefficients = coefficient_file.load(out)
     assert "python -m lonknob.train" in coefficients["generated_by"] and "make train" in coefficients["generated_by"]
-    assert coefficients["trained_on"]["corners"] == {"ss": 30, "tt": 30, "ff": 30}
+    assert coefficients["trained_on"]["corners"] == {"ss": 30, "tt": 30, "ff": 30, "sf": 11, "fs": 11}
+    assert coefficients["trained_on"]["seeds"]["sf"] == "0, 11..20"
+    assert set(coefficients["ranges"]["corner_means"]) == {"ss", "tt", "ff", "sf", "fs"}
     assert coefficients["layout_ratio"] == {figure: 1.0 for figure in FIGURES}
     text = report.read_text()
-    for words in ("schematic", "| ss | 30 | 10 | 1 |", "Committed: **", "nominal dies", "Fixed code",
-                  "least current", "best ratio", "Simulation time", "## Failures"):
+    for words in ("schematic", "| ss | 30 (seeds 11..40) | 10 (seeds 1..10) | 1 (seeds 0) |",
+                  "| fs | 11 (seeds 0, 11..20) | 0 | 0 |", "Committed: **", "nominal dies", "Fixed code",
+                  "least current", "best ratio", "## Chosen codes and time per corner", "## Failures"):
         assert words in text
 
 
@@ -65,7 +68,7 @@ def test_linear_committed_on_linear_data(sweep):
 def test_heldout_and_nominal_never_used_in_fitting(sweep, trained):
     poisoned = copy.deepcopy(sweep)
     for record in poisoned:
-        if record["seed"] <= 10:
+        if record["corner"] in ("ss", "tt", "ff") and record["seed"] <= 10:
             record["signatures"] = {"vcs_0": 3.0, "vcs_300": 0.1, "vdio_0": 3.5, "vdio_300": 0.0}
             record["delay_ns"] = {f: [1000.0] * 16 + [None] * 16 for f in DELAY_FIGURES}
             record["idd_ua"] = [999.0] * 32
@@ -90,13 +93,26 @@ def test_fixed_code_known_answer():
     assert fixed["mean_idd_ua"] == pytest.approx(28.0)
 
 
+def test_fixed_code_from_ss_tt_ff_only():
+    def sample(corner, miss):
+        figures = {f: np.full(32, 5.0) for f in DELAY_FIGURES}
+        figures["fall_hot"][:miss] = 30.0  # codes below miss fail the delay limit
+        figures["idd"] = 20.0 + np.arange(32)
+        return samples.Sample(corner, corner, 11, np.zeros(4), figures, 1.0)
+    line = [sample(corner, 3) for corner in ("ss", "tt", "ff")]
+    assert train.fixed_code(line)["code"] == 3
+    assert train.fixed_code(line + [sample("sf", 9), sample("fs", 12)])["code"] == 3
+    assert train.fixed_code([sample("sf", 9)] + line)["code"] == 3
+
+
 def test_unresolved_delays_left_out_and_listed(sweep):
     records = [synthetic.record(r["corner"], r["seed"], window_ns=45.0) for r in sweep]
-    nulls = sum(v is None for r in records if r["seed"] >= 11 for f in DELAY_FIGURES for v in r["delay_ns"][f])
-    assert nulls > 0
+    training = train.partition(sample_list(records))[0]
+    nulls = sum(len(s.unresolved) for s in training)
+    assert nulls > 0 and len(training) == 112
     coefficients, text = train.train(sample_list(records))
     points = sum(coefficients["figures"][f]["points"] for f in DELAY_FIGURES)
-    assert points == 4 * 90 * 32 - nulls
+    assert points == 4 * 112 * 32 - nulls
     assert "unresolved delay: ss seed" in text
     fixed = coefficients["fixed_code"]["code"]
     assert all(r["delay_ns"][f][fixed] is not None for r in records for f in DELAY_FIGURES)
@@ -109,6 +125,9 @@ def test_unresolved_delays_left_out_and_listed(sweep):
     (lambda rs: [r for r in rs if r["corner"] != "ff"], ["ff"]),
     (lambda rs: rs + [rs[5]], ["already given"]),
     (lambda rs: rs + [dict(rs[5], seed=41)], ["seed 41"]),
+    (lambda rs: [r for r in rs if (r["corner"], r["seed"]) != ("sf", 15)], ["sf", "training", "15", "0, 11..20"]),
+    (lambda rs: [r for r in rs if (r["corner"], r["seed"]) != ("fs", 0)], ["fs", "training", "0"]),
+    (lambda rs: rs + [synthetic.record("sf", 5)], ["sf seed 5", "no role", "0, 11..20"]),
 ])
 def test_incomplete_sets_fail(tmp_path, capsys, sweep, change, words):
     records = change(copy.deepcopy(sweep))
@@ -137,7 +156,7 @@ def test_view_mismatch_fails(sweep):
     (lambda r: r["delay_ns"]["rise_hot"].pop(), "rise_hot"),
     (lambda r: r["delay_ns"]["rise_hot"].__setitem__(3, -1.0), "rise_hot[3]"),
     (lambda r: r["signatures"].__setitem__("vcs_0", 1520.0), "vcs_0"),
-    (lambda r: r.__setitem__("corner", "fs"), "corner"),
+    (lambda r: r.__setitem__("corner", "sff"), "corner"),
     (lambda r: r.__setitem__("extra", 1), "extra"),
 ])
 def test_garbled_record_fails(sweep, edit, words):

@@ -3,8 +3,10 @@
     python3 tests/cases/trim/make_cases.py        (from the repository root)
 
 Records come from synthetic.py; coefficients.json is trained on the synthetic
-sweep (seeds 0-40 at ss, tt, ff) by lonknob.train; the range cases sit on the
-ray from tt through ff, at a given number of sigma beyond the training span.
+sweep (seeds 0-40 at ss, tt, ff; 0 and 11-20 at sf, fs) by lonknob.train; the
+span cases sit on the ray from tt through ff, at a given number of sigma beyond
+the training span, and the off-plane cases at tt's mean with vdio_300 moved
+until the process-plane distance is a given number.
 """
 
 import json
@@ -34,6 +36,17 @@ def along_ff_ray(coefficients, sigma):
         excess = ranges.signature_excess(coefficients["ranges"], tt + t * (ff - tt)).max()
         low, high = (t, high) if excess < sigma else (low, t)
     return tt + t * (ff - tt)
+
+
+def off_plane(coefficients, distance):
+    """tt's mean with vdio_300 raised until the process-plane distance is the given one."""
+    tt = np.array(coefficients["ranges"]["corner_means"]["tt"])
+    low, high = 0.0, 0.1
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        a = tt + np.array([0.0, 0.0, 0.0, middle])
+        low, high = (middle, high) if ranges.plane_distance(coefficients["ranges"], a) < distance else (low, middle)
+    return a
 
 
 def row(name, values):
@@ -69,6 +82,13 @@ def main():
     write_csv("bad_first.csv", [HEADER, past[12]] + good[:2])
     write_csv("bad_last.csv", [HEADER] + good[:2] + [past[12]])
     write_csv("crossed.csv", [HEADER, row("crossed", crossed)])
+    skewed = [row(f"{c}_{s}", [synthetic.record(c, s)["signatures"][k] for k in SIGNATURES])
+              for c, s in (("sf", 0), ("fs", 0), ("sf", 31), ("fs", 31))]
+    off = {distance: row(f"off_plane_{distance}", off_plane(coefficients, distance)) for distance in (6, 12)}
+    write_csv("skewed.csv", [HEADER] + skewed)
+    write_csv("off_plane.csv", [HEADER, off[6], off[12]])
+    write_csv("off_plane_first.csv", [HEADER, off[12]] + skewed[:2])
+    write_csv("off_plane_last.csv", [HEADER] + skewed[:2] + [off[12]])
     write_csv("reordered_columns.csv", ["vdio_300,vdio_0,vcs_300,vcs_0,die"]
               + [",".join(reversed(line.split(","))) for line in good])
 

@@ -1,8 +1,9 @@
 """Synthetic sweep records for the trim tests (no simulator involved).
 
 Process: p (PMOS) and n (NMOS) in corner units, +1 slow: ss (+1, +1),
-tt (0, 0), ff (-1, -1), plus per-die mismatch N(0, MISMATCH) on each (seed 0:
-none). The input pair is PMOS, the load mirror NMOS:
+tt (0, 0), ff (-1, -1), sf (-1, +1: slow NMOS, fast PMOS), fs (+1, -1), plus
+per-die mismatch N(0, MISMATCH) on each (seed 0: none). The input pair is PMOS,
+the load mirror NMOS:
 
     vcs_0    = 1.52 + 0.080 p + 0.010 n + e        vcs_300 = vcs_0 + 0.300 + 0.004 p + e
     vdio_0   = 0.80 + 0.060 n + e                   vdio_300 = vdio_0 + 0.0005 + e
@@ -19,8 +20,9 @@ made of the corner's index and the die's seed.
 
 import numpy as np
 
-CORNER_PROCESS = {"ss": (1.0, 1.0), "tt": (0.0, 0.0), "ff": (-1.0, -1.0)}
-CORNER_INDEX = {"ss": 1, "tt": 2, "ff": 3}
+CORNER_PROCESS = {"ss": (1.0, 1.0), "tt": (0.0, 0.0), "ff": (-1.0, -1.0), "sf": (-1.0, 1.0), "fs": (1.0, -1.0)}
+CORNER_INDEX = {"ss": 1, "tt": 2, "ff": 3, "sf": 4, "fs": 5}
+SKEWED_SEEDS = (0, *range(11, 21))
 MISMATCH = 0.05
 METER_V = 0.3e-3
 DELAYS = {  # c_f ns, e_f, ap_f, an_f
@@ -60,5 +62,7 @@ def record(corner, seed, window_ns=100.0, p=None, n=None):
             "seconds": round(float(80.0 + 30.0 * rng.random()), 1)}
 
 
-def sweep(seeds=range(0, 41), corners=("ss", "tt", "ff"), window_ns=100.0):
-    return [record(corner, seed, window_ns) for corner in corners for seed in seeds]
+def sweep(seeds=range(0, 41), corners=("ss", "tt", "ff"), window_ns=100.0, skewed=SKEWED_SEEDS):
+    """The records of `make train`: seeds at ss, tt and ff, and the skewed seeds at sf and fs."""
+    return ([record(corner, seed, window_ns) for corner in corners for seed in seeds]
+            + [record(corner, seed, window_ns) for corner in ("sf", "fs") for seed in skewed])

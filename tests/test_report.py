@@ -1,0 +1,77 @@
+import copy
+
+import numpy as np
+import pytest
+
+from conftest import sample_list
+from lonknob import coefficients as coefficient_file, heldout, report, samples
+from lonknob.codes import DELAY_FIGURES
+
+
+def test_code_spread_known_answer():
+    assert report.code_spread([29, 30, 29, None, 5]) == "t1 s1: 1, t7 s1: 2, t7 s2: 1, rejected: 1"
+    assert report.code_spread([]) == ""
+
+
+def die(worst, idd, corner="tt", seed=1, seconds=50.0):
+    """A sample whose four delays are all worst (32,) and whose current is idd (32,)."""
+    figures = {f: np.array(worst, dtype=float) for f in DELAY_FIGURES}
+    figures["idd"] = np.array(idd, dtype=float)
+    return samples.Sample(f"{corner} seed {seed}", corner, seed, np.zeros(4), figures, seconds)
+
+
+def test_simulated_choice_known_answer(case_coefficients):
+    worst, idd = np.full(32, 30.0), np.full(32, 20.0)
+    worst[[3, 9, 20]] = [24.0, 15.0, 10.0]
+    idd[[3, 9, 20]] = [14.0, 27.0, 48.0]
+    assert heldout.simulated_choice(die(worst, idd), case_coefficients) == 9  # largest smaller margin
+    assert heldout.simulated_choice(die(worst, idd), case_coefficients, "least_current") == 3
+    worst[9] = np.nan  # an unresolved delay is never chosen
+    assert heldout.simulated_choice(die(worst, idd), case_coefficients) == 20
+
+
+@pytest.mark.parametrize("slow", DELAY_FIGURES)
+def test_simulated_choice_takes_the_worst_figure(case_coefficients, slow):
+    sample = die(np.full(32, 30.0), np.full(32, 20.0))
+    sample.figures = {f: v.copy() for f, v in sample.figures.items()}
+    for figure in DELAY_FIGURES:
+        sample.figures[figure][[4, 8]] = 10.0
+    sample.figures[slow][4] = 26.0  # code 4 misses on one figure only
+    assert heldout.simulated_choice(sample, case_coefficients) == 8
+
+
+def matching(case_coefficients, corner, seed, seconds):
+    """A die whose simulated figures are the prediction from its signatures, so both searches agree."""
+    a = np.array(case_coefficients["ranges"]["corner_means"][corner])
+    predicted = coefficient_file.predict(case_coefficients, a)
+    figures = {f: predicted[f][0].copy() for f in predicted}
+    return samples.Sample(f"{corner} seed {seed}", corner, seed, a, figures, seconds)
+
+
+def chosen_rows(text):
+    part = text.split("## Chosen codes and time per corner")[1].split("##")[0]
+    return {line.split(" | ")[0].strip("| "): [c.strip(" |") for c in line.split(" | ")[1:]]
+            for line in part.splitlines() if line.startswith("| ") and not line.startswith("| corner")}
+
+
+def test_chosen_codes_same_share_and_time_known_answer(sweep, trained, case_coefficients):
+    coefficients = copy.deepcopy(trained[0])
+    training = [s for s in sample_list(sweep) if s.seed >= 11 or (s.corner in ("sf", "fs"))]
+    nominal = [s for s in sample_list(sweep) if s.seed == 0 and s.corner in ("ss", "tt", "ff")]
+    heldout_set = [matching(coefficients, corner, seed, 10.0 * seed)
+                   for corner in ("ss", "tt", "ff") for seed in (1, 2)]
+    code = heldout.outcome(heldout_set[0], coefficients)["code"]
+    moved = heldout_set[1]  # its simulated figures now favour another code
+    other = (code + 1) % 32
+    for figure in DELAY_FIGURES:
+        moved.figures[figure][:] = 40.0
+        moved.figures[figure][other] = 12.0
+    text = report.render({"linear": coefficients, "quadratic": coefficients}, "quadratic", training,
+                         heldout_set, nominal, "schematic", 0.02)
+    rows = chosen_rows(text)
+    assert rows["ss"][1] == "1/2" and rows["tt"][1] == "2/2" and rows["ff"][1] == "2/2"
+    assert rows["ss"][0] == report.code_spread([code, heldout.outcome(moved, coefficients)["code"]])
+    assert sum(int(cell.split(": ")[1]) for cell in rows["tt"][0].split(", ")) == 2
+    times = [s.seconds for s in training + heldout_set + nominal if s.corner == "tt"]
+    assert rows["tt"][2:] == [f"{np.mean(times):.1f}", f"{max(times):.1f}"]
+    assert rows["sf"][:2] == ["no held-out dies", "-"]

@@ -9,13 +9,16 @@ mark, since the mark would change what it tests.
 
 | file | what it is |
 |---|---|
-| coefficients.json | trained by lonknob.train on the synthetic sweep (seeds 0-40 at ss, tt, ff) |
+| coefficients.json | trained by lonknob.train on the synthetic sweep (seeds 0-40 at ss, tt, ff; 0 and 11-20 at sf, fs) |
 | heldout_*.json | synthetic held-out records |
 | unresolved_ss_0.json | nominal ss record with a 40 ns window: low codes unresolved (null) |
 | good.csv, reordered_columns.csv | three held-out dies; the same with the columns reversed |
 | span.csv | on the ray tt -> ff, 2, 6 and 12 sigma beyond the training span |
 | extrapolated.csv, bad_first.csv, bad_last.csv | good dies with the 6 or 12 sigma die |
-| crossed.csv | vcs of the ff corner mean, vdio of the ss corner mean |
+| crossed.csv | vcs of the ff corner mean, vdio of the ss corner mean: a skewed die, in the trained plane |
+| skewed.csv | the nominal sf and fs dies (trained) and seed 31 at sf and fs (not trained) |
+| off_plane.csv | tt's mean with vdio_300 moved to 6 and 12 of process-plane distance |
+| off_plane_first.csv, off_plane_last.csv | the nominal sf and fs dies with the 12 off the plane before or after them |
 | missing_column.csv ... empty.csv | garbled signature tables |
 | coefficients_garbled.json, coefficients_no_ranges.json | garbled coefficients |
 | garbled_sample.json | truncated sample record |
