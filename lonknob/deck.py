@@ -10,14 +10,16 @@ mismatch draw across temperature, supply and code changes.
                  over -TRIP_SPAN..+TRIP_SPAN must bracket the point where OUT crosses
                  VDD/2 (OUT low at the first point, high at the last), or the record
                  says bracket=0 and nothing more is done at that code; then a fine
-                 sweep of TRIP_STEP across the coarse step that holds the crossing
+                 sweep of TRIP_STEP across the coarse step that holds the crossing,
+                 one fine step wider on each side (a DC sweep that starts at exactly
+                 0 V gives meas a wrong scale in ngspice 45, and no such sweep does)
     delay:       one transient with both edges: input crossing the trip point to OUT
                  crossing VDD/2, each within its edge's window
 
 Why sweeps and not a bisection of operating points: every ngspice analysis
 starts from an operating point of its own (300 to 800 Newton iterations on this
 circuit, by gmin stepping), while a point inside a sweep starts from its
-neighbour (8 to 13). Two sweeps of 33 and 26 points cost less than ten
+neighbour (8 to 13). Two sweeps of 33 and 28 points cost less than ten
 separate points.
 
 Windows, from the fixture's one setting edge_window (W):
@@ -128,8 +130,8 @@ def trip_search(tag, then):
         "if v(out)[0] < v(half)[0] and v(out)[last] > v(half)[last]",
         f'echo "rec delay {tag} bracket=1"',
         f"meas dc coarse_{tag} when v(out)=v(half) cross=1",
-        f"let lo = {-TRIP_SPAN:g} + {COARSE_STEP:g} * floor((coarse_{tag} + {TRIP_SPAN:g}) / {COARSE_STEP:g})",
-        f"let hi = lo + {COARSE_STEP:g}",
+        f"let lo = {-TRIP_SPAN - TRIP_STEP:g} + {COARSE_STEP:g} * floor((coarse_{tag} + {TRIP_SPAN:g}) / {COARSE_STEP:g})",
+        f"let hi = lo + {COARSE_STEP + 2 * TRIP_STEP:g}",
         f"dc vtrip $&lo $&hi {TRIP_STEP:g}",
         f"meas dc trip_{tag} when v(out)=v(half) cross=1",
         f'echo "rec delay {tag} trip=$&trip_{tag}"',

@@ -104,6 +104,9 @@ def parse(log):
             if bracket != "1":
                 raise SimulationError(f"{where}: the trip search printed no bracket")
             trip = _number(fields, "trip", where)
+            if not abs(trip) <= deck.TRIP_SPAN:
+                raise SimulationError(f"{where}: trip point {trip:g} V outside the search's "
+                                      f"+-{1e3 * deck.TRIP_SPAN:g} mV")
             _number(fields, "end", where)
             edges = {}
             for edge in ("rise", "fall"):

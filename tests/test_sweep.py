@@ -73,6 +73,7 @@ def test_delay_record_without_bracket_fails(name):
     ("timestep.log", "Timestep too small"),
     ("out_first_bracketed.log", "before the input"),
     ("bracket_garbled.log", "printed no bracket"),
+    ("trip_outside.log", "outside the search"),
     ("garbled.log", "unparsed field"),
     ("twice.log", "printed twice"),
 ])
@@ -176,6 +177,19 @@ def test_delay_deck_stops_at_the_fall_window_and_resolves_0_1_mv():
     fine = next(line for line in lines if line.startswith("dc vtrip $&lo"))
     assert float(coarse.split()[-1]) == deck.COARSE_STEP and float(fine.split()[-1]) <= 1e-4
     assert deck.TRIP_SPAN / deck.COARSE_STEP * 2 + 1 + deck.COARSE_STEP / deck.TRIP_STEP + 1 < 92
+
+
+@pytest.mark.parametrize("steps", range(0, 32))
+def test_fine_sweep_covers_its_coarse_step_and_never_starts_at_zero(steps):
+    lines = deck.delay(0, 0, 1.2, "hot")
+    low = next(line for line in lines if line.startswith("let lo = ")).split(" = ")[1]
+    high = next(line for line in lines if line.startswith("let hi = ")).split(" = ")[1]
+    crossing = -deck.TRIP_SPAN + (steps + 0.5) * deck.COARSE_STEP
+    lo = eval(low.replace(f"coarse_k0_hot", repr(crossing)), {"floor": math.floor})
+    hi = eval(high.replace("lo", repr(lo)))
+    assert lo < crossing - deck.COARSE_STEP / 2 and crossing + deck.COARSE_STEP / 2 < hi
+    assert hi - lo < deck.COARSE_STEP + 3 * deck.TRIP_STEP
+    assert abs(lo) > deck.TRIP_STEP / 2 and abs(hi) > deck.TRIP_STEP / 2
 
 
 def test_transient_runs_only_inside_the_bracket():

@@ -11,6 +11,10 @@ the header and cells of `signoff sim signoff/lonknob.toml sweep --schematic
   (about 90 ns) does not resolve while its falling edge (about 83 ns) does.
 - no_bracket.log: code (0,0) at 125 C with the trip search narrowed to
   +-0.2 mV, below its trip point of +0.55 mV: OUT is low at both ends.
+- trip_outside.log: code (3,2) at -40 C from the first full run of the search,
+  whose fine sweep started at exactly 0 V: ngspice measured the trip point as
+  8.8e9 V (and the input crossings failed). The fine sweep now starts one fine
+  step lower; the log stays, and the trip point must lie within the search.
 
 Hand-written, from the records above: no_trip_bracketed.log (bracketed, trip
 not measured), out_first_bracketed.log (OUT before the input),
