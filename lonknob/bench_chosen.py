@@ -1,23 +1,34 @@
 """The chosen bench: trim one die from its own signatures, then time and measure it.
 
-    python -m lonknob.bench_chosen
+    python -m lonknob.bench_chosen            the chosen bench
+    python -m lonknob.bench_chosen --supply   the supply bench: the supply order at the chosen code
 
 Signatures are read at 27 C, 3.3 V whatever the corner, the code is chosen by
 lonknob.select from the committed coefficients, and a second ngspice process
 with the same seed and the same instances (the same mismatch draw) times both
-edges at input common mode 0 and 0.3 V at the corner's supply and temperature,
-and measures the supply current at 27 C, 3.3 V.
+edges at input common mode 0 and 0.3 V at the chosen code:
 
-    delay_ns = worst of rise and fall at vcm 0 and 0.3 V
+    chosen:  at the corner's supply and temperature, and the supply current at 27 C, 3.3 V
+             delay_ns     = worst of rise and fall at vcm 0 and 0.3 V
+    supply:  at 2.5 V and at 3.6 V, at the run's temperature
+             supply_ratio = delay_ns at 3.6 V / delay_ns at 2.5 V
+
+The trim times every code at 2.5 V only, so a supply ratio above 1 means the
+trim's figures miss the slower supply.
 """
 
+import argparse
 import sys
+import time
 
 import numpy as np
 
 from lonknob import InputError, deck, select, sweep
 from lonknob import coefficients as coefficient_file
 from lonknob.codes import SIGNATURES, code_index
+
+SUPPLIES = (("2v5", 2.5), ("3v6", 3.6))
+VCMS = (("vcm0", 0), ("vcm300", 0.3))
 
 
 def worst(delays):
@@ -27,47 +38,93 @@ def worst(delays):
     return max(delays.values())
 
 
-def main():
+def supply_ratio(low, high):
+    """Worst delay at the highest supply over that at the lowest; None if either has an unresolved edge."""
+    low, high = worst(low), worst(high)
+    return None if low is None or high is None else high / low
+
+
+def label(name, vcm):
+    return f"{name}_{vcm}" if name else vcm
+
+
+def edges(delays, k, name):
+    """{edge_vcm: ns or None} of one code and condition from parsed delay records."""
+    return {f"{edge}_{vcm}": delays[f"k{k}_{label(name, vcm)}"][edge] for vcm, _ in VCMS for edge in ("rise", "fall")}
+
+
+def choose(env):
+    """The die's code from its own signatures, or None (the reason on stderr) if it is rejected."""
+    coefficients = coefficient_file.load()
+    text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], deck.signatures(env["vddd"]))
+    signatures = sweep.parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], "signatures"))[0]
+    row = select.assign(coefficients, np.array([signatures[name] for name in SIGNATURES]))
+    if row["code"] is None:
+        print(f"chosen: die rejected ({row['note']}), so nothing is timed", file=sys.stderr)
+    else:
+        print(f"tail_code = {row['tail_code']}")
+        print(f"s2_code = {row['s2_code']}")
+        print(f"predicted_delay_ns = {row['delay_ns']:.4g}")
+    return row
+
+
+def timing(env, tail_code, s2_code, conditions, current=False):
+    """Parsed currents and delays of the chosen code at (name, temp, vdd) conditions, both common modes."""
+    body = []
+    for name, temp, vdd in conditions:
+        for vcm_name, vcm in VCMS:
+            body += deck.conditions(temp, vdd, vcm) + deck.delay(tail_code, s2_code, env["vddd"], label(name, vcm_name))
+    if current:
+        body += deck.conditions(deck.SIGNATURE_TEMP, deck.SIGNATURE_VDD, 0) + deck.current(tail_code, s2_code, env["vddd"])
+    text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], body)
+    return sweep.parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], "chosen"))[1:]
+
+
+def report(name, delays):
+    """Print each resolved edge and the worst; the worst is left out when an edge did not resolve."""
+    for edge, value in delays.items():
+        if value is not None:
+            print(f"delay_{edge}{name}_ns = {value:.4g}")
+    if worst(delays) is None:
+        unresolved = [edge for edge, value in delays.items() if value is None]
+        print(f"chosen: {', '.join(unresolved)}{name} did not resolve in its window", file=sys.stderr)
+    else:
+        print(f"delay{name}_ns = {worst(delays):.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lonknob.bench_chosen", description=__doc__.splitlines()[0])
+    parser.add_argument("--supply", action="store_true", help="time the chosen code at 2.5 and 3.6 V")
+    args = parser.parse_args(argv)
+    start = time.monotonic()
     try:
-        coefficients = coefficient_file.load()
         env = sweep.environment()
-        vdd, temp = float(sweep.required("SIGNOFF_VDD")), float(sweep.required("SIGNOFF_TEMP"))
-        vddd = env["vddd"]
-
-        text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddd, deck.signatures(vddd))
-        signatures = sweep.parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], "signatures"))[0]
-        row = select.assign(coefficients, np.array([signatures[name] for name in SIGNATURES]))
+        temp = float(sweep.required("SIGNOFF_TEMP"))
+        row = choose(env)
         if row["code"] is None:
-            print(f"chosen: die rejected ({row['note']}), so nothing is timed", file=sys.stderr)
             return 1
-        tail_code, s2_code = row["tail_code"], row["s2_code"]
-
-        body = []
-        for vcm in (0, 0.3):
-            body += deck.conditions(temp, vdd, vcm) + deck.delay(tail_code, s2_code, vddd, f"vcm{round(vcm * 1000)}")
-        body += deck.conditions(deck.SIGNATURE_TEMP, deck.SIGNATURE_VDD, 0) + deck.current(tail_code, s2_code, vddd)
-        text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddd, body)
-        _, currents, delays = sweep.parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], "chosen"))
+        k = row["code"]
+        if args.supply:
+            _, delays = timing(env, row["tail_code"], row["s2_code"], [(name, temp, vdd) for name, vdd in SUPPLIES])
+        else:
+            vdd = float(sweep.required("SIGNOFF_VDD"))
+            currents, delays = timing(env, row["tail_code"], row["s2_code"], [("", temp, vdd)], current=True)
     except (sweep.SimulationError, InputError) as error:
         print(f"chosen failed: {error}", file=sys.stderr)
         return 1
 
-    k = code_index(tail_code, s2_code)
-    print(f"tail_code = {tail_code}")
-    print(f"s2_code = {s2_code}")
-    print(f"predicted_delay_ns = {row['delay_ns']:.4g}")
-    print(f"idd_ua = {currents[f'k{k}']:.4g}")
-    edges = {}
-    for vcm in ("vcm0", "vcm300"):
-        for edge in ("rise", "fall"):
-            edges[f"{edge}_{vcm}"] = delays[f"k{k}_{vcm}"][edge]
-            if edges[f"{edge}_{vcm}"] is not None:
-                print(f"delay_{edge}_{vcm}_ns = {edges[f'{edge}_{vcm}']:.4g}")
-    if worst(edges) is None:
-        unresolved = [name for name, value in edges.items() if value is None]
-        print(f"chosen: {', '.join(unresolved)} did not resolve in its window", file=sys.stderr)
+    if args.supply:
+        by_supply = {name: edges(delays, k, name) for name, _ in SUPPLIES}
+        for name, _ in SUPPLIES:
+            report(f"_{name}", by_supply[name])
+        ratio = supply_ratio(*by_supply.values())
+        if ratio is not None:
+            print(f"supply_ratio = {ratio:.4g}")
+        print(f"supply_seconds = {time.monotonic() - start:.4g}")
     else:
-        print(f"delay_ns = {worst(edges):.4g}")
+        print(f"idd_ua = {currents[f'k{k}']:.4g}")
+        report("", edges(delays, k, ""))
+        print(f"chosen_seconds = {time.monotonic() - start:.4g}")
     return 0
 
 
