@@ -10,6 +10,7 @@ mode.
 """
 
 import sys
+import time
 from pathlib import Path
 
 from lonknob import deck, sweep
@@ -21,6 +22,7 @@ VDD = 2.5
 
 
 def main():
+    start = time.monotonic()
     try:
         env = sweep.environment()
         vddd = env["vddd"]
@@ -53,6 +55,7 @@ def main():
                 table.append(f"| {temp_name}, code ({tail_code},{s2_code}) | {edge} | {cells[0]} | {cells[1]} | {which} |")
     Path(env["SIGNOFF_DIR"], "vcm.md").write_text("\n".join(table) + "\n")
     print(f"vcm0_slower_count = {slower}")
+    print(f"vcm_seconds = {time.monotonic() - start:.4g}")
     return 0
 
 

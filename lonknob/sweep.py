@@ -3,7 +3,8 @@
     python -m lonknob.sweep [--score]
 
 With --score it is the heldout bench: the same sweep, then the figures of
-lonknob.heldout against the committed coefficients. Run by `signoff sim` as a
+lonknob.heldout against the committed coefficients. Each prints its own time
+(sweep_seconds, heldout_seconds); the record keeps the simulation's. Run by `signoff sim` as a
 command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_CORNER, SIGNOFF_SEED and SIGNOFF_VDDD, simulates the die in one ngspice
 process, writes sample.json in SIGNOFF_DIR and prints a summary.
@@ -198,6 +199,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lonknob.sweep", description="One die's whole trim procedure.")
     parser.add_argument("--score", action="store_true", help="score it against the committed coefficients")
     args = parser.parse_args(argv)
+    start = time.monotonic()
     try:
         if args.score:
             coefficient_file.load()
@@ -213,9 +215,9 @@ def main(argv=None):
         print(f"sweep_delay_min_ns = {min(resolved):.4g}")
     print(f"sweep_unresolved = {unresolved}")
     print(f"sweep_idd_max_ua = {max(sample['idd_ua']):.4g}")
-    print(f"sweep_seconds = {sample['seconds']:.4g}")
     if args.score:
         print_score(sample)
+    print(f"{'heldout' if args.score else 'sweep'}_seconds = {time.monotonic() - start:.4g}")
     return 0
 
 
