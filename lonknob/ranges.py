@@ -81,5 +81,6 @@ def status(ranges, a):
     distance = plane_distance(ranges, a)
     grades.append(grade(distance))
     if grades[-1]:
-        notes.append(f"process-plane distance {distance:.1f} (in range up to {IN_RANGE:g})")
+        shape = "plane" if {"sf", "fs"} <= ranges["corner_means"].keys() else "line"
+        notes.append(f"process-{shape} distance {distance:.1f} (in range up to {IN_RANGE:g})")
     return STATUSES[max(grades)], notes

@@ -113,6 +113,7 @@ def test_crossed_process_die_lies_in_the_plane(cases, case_coefficients):
     for corner in ("sf", "fs"):
         del line["corner_means"][corner]
     assert ranges.plane_distance(line, values[0]) > ranges.EXTRAPOLATED  # trained on the line, it was rejected
+    assert "process-line distance" in ranges.status(line, values[0])[1][-1]
 
 
 def test_skewed_dies_in_range(cases, case_coefficients):
