@@ -55,14 +55,19 @@ only the rows of signoff/pending open).
 | lshift_switches, lshift_returns: shifter edges, every corner, VDD 2.5 and 3.6 V | <= 50 ns | 7.23 ns, 1.12 ns | schematic | CI |
 | powerup_out_low: shifter output during a VDD ramp with VDDD at 0 V | <= 0.1 VDD | 0.033 VDD | schematic | CI |
 | powerup_idle_current: VDD current with VDDD at 0 V | <= 100 nA | 2.8 nA | schematic | CI |
+| supply_order: worst delay at 3.6 V over that at 2.5 V at the chosen code, every corner, -40 and 125 C | <= 1 | 1.226 at ff, 125 C (missed; the other corners not run yet) | schematic | `signoff sim signoff/lonknob.toml supply --corner ff --at temp=125`, not CI |
 | mux_reading: TEST against the selected node | <= 1 mV | 0.26 mV | schematic | CI |
 
 The planted fault (pair bodies on their common source) fails pair_saturation,
 as the faults check of the same run shows. One die's whole trim procedure (the
 sweep bench: 4 signatures, 32 currents, 64 trip searches and 64 two-edge
-transients) took 241 s on one core on average (runs/train.md), above the
-plan's 3 minutes. Not yet built: the drawn core, the Verilog-A model and the
-trim register with its flow (signoff/pending).
+transients) takes 5 to 7 minutes on one core: the nominal ss die took 300 s
+with the first trip search and 401 s with the bracketing one on a busier
+machine, and 354 s against 356 s when both decks ran side by side
+(`signoff sim signoff/lonknob.toml sweep --schematic --samples 0 --corner ss`,
+and its deck run by ngspice directly), with the same figures. That is far above
+the plan's 2 minutes: the operating points that start each analysis and the
+180 ns windows, not the trip search, take the time (docs/design-notes.md).
 
 ## Use
 
@@ -79,7 +84,8 @@ and 3 when some dies were rejected (the others are still printed). The
 signature file has the columns `die,vcs_0,vcs_300,vdio_0,vdio_300`, in volts.
 
 Longer runs are make targets whose results are committed in runs/:
-`make train` (120 mismatch samples and 3 nominal dies, writes
+`make train` (120 mismatch samples and 3 nominal dies at tt, ss and ff, and the
+nominal die and seeds 11-20 at sf and fs, writes
 lonknob/coefficients.json and runs/train.md), `make vcm-check`
 (runs/vcm-check.md), `make crossings` (runs/crossings.md) and `make plots`.
 

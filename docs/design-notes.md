@@ -57,6 +57,47 @@ fixed it, and the run that showed it. Figures are from the schematic.
   about 30 %; the held-out bench takes about 16 minutes of CI on 8 cores.
 
 
+## Trip search by bisection slower than two sweeps
+
+- **Failed:** a bisection of the trip point (OUT read at both ends of +-40 mV,
+  then ten halvings to 0.08 mV, each an `op`) took 4,596 Newton iterations for
+  one search (code (0,0), ss nominal die, 125 C, 2.5 V, ngspice run by hand with
+  `rusage`), against 1,383 for the 92 points of the coarse and fine sweeps.
+- **Why:** every ngspice analysis starts from an operating point of its own, and
+  on this circuit that takes dynamic gmin stepping, 300 to 414 iterations at
+  codes with a DAC leg off (65 with every leg on, where Newton converges
+  directly), while a point inside a sweep starts from its neighbour, about 8.
+  The reworked circuit (o1 clamp, idle legs tied off, no rshunt) took 366 to
+  831 iterations per operating point at codes (0,0), (4,2) and (7,3), 125 C
+  (ngspice by hand with `rusage`), so the same holds there.
+- **Fix:** the search stays two sweeps, made a bracketing search: a 2.5 mV sweep
+  over +-40 mV must find OUT low at its first point and high at its last (else
+  the record says bracket=0 and the run fails), then a 0.1 mV sweep across the
+  coarse step that holds the crossing, 61 points. The trip points and every
+  delay of the nominal ss die came out the same as before (within 1e-8 V and
+  1e-4 ns).
+- **Still open:** the sweep time. With both decks side by side on one machine
+  the nominal ss die took 354 s before and 356 s after. At code (4,2), 125 C,
+  the transient and its operating point took 2,093 iterations (1,755 in the
+  460 ns transient, about 600 of them in the flat parts of the 180 ns windows),
+  the trip search about 1,300, and each of the 64 current transients about 450,
+  most of it its operating point. Windows sized to the new delays, and operating
+  points that converge without gmin stepping, are what can bring a die to
+  2 minutes.
+
+## Fine trip sweep from exactly 0 V
+
+- **Failed:** the first full run of the bracketing search stopped at code (3,2),
+  -40 C: ngspice measured the trip point as 8.8e9 V and every transient measure
+  failed (tests/cases/sweep/trip_outside.log).
+- **Why:** the coarse crossing sat in the step from 0 to 2.5 mV, so the fine
+  sweep started at exactly 0 V, and ngspice 45's `meas` on a DC sweep that
+  starts at 0 V reads a wrong scale (checked by hand: the same sweep from
+  -0.1 mV measures +0.05 mV).
+- **Fix:** the fine sweep runs one fine step beyond the coarse step on each
+  side, so it never starts or ends at 0 V, and a trip point outside the search
+  fails the run.
+
 ## Shifter output followed the VDD ramp
 
 - **Failed:** the first cut had no MIM caps, and its output inverter read `outb`.
@@ -128,9 +169,14 @@ fixed it, and the run that showed it. Figures are from the schematic.
 - **Why:** the regression is trained on tt, ss and ff dies only, and the status
   refuses dies off that line by design, since its coefficients say nothing about
   that direction.
-- **Open:** rejecting every crossed die is a yield loss. Training with sf and fs
-  samples as well would let the range cover them; that needs the locked corners'
-  owner to weigh it, since the held-out rows name tt, ss and ff.
+- **Fix:** `make train` adds the nominal die and seeds 11-20 at sf and at fs to
+  the training (signoff/crossings.toml), and the status measures the distance
+  from the plane of the trained corners, so a skewed die lies in range while a
+  die off the plane is still rejected (tests/test_select.py). Held-out rows and
+  the fixed code stay on tt, ss and ff. The committed coefficients were trained
+  on tt, ss and ff alone, so they still reject the nominal sf die (26.7 from the
+  line, `make crossings`' sf command) until `make train` runs on the final
+  circuit.
 
 ## 2.5 V is not the slowest supply for the falling edge
 
@@ -143,6 +189,8 @@ fixed it, and the run that showed it. Figures are from the schematic.
 - **Worse at ff:** the ff die chooses (7,1), predicted 18.98 ns at 2.5 V, and its
   falling edge at 125 C, 3.6 V takes 23.39 ns (CI's delay_chosen), 23 % over the
   prediction and 1.6 ns inside the limit.
-- **Open:** delay_chosen is still met (23.39 ns against 25 ns). The trim's
-  figures are the specification's (delay at 2.5 V); adding a 3.6 V falling-edge
-  figure to the sweep would close the gap at about 30 % more time per die.
+- **Open:** delay_chosen is still met (23.39 ns against 25 ns). The project row
+  supply_order (the supply bench: worst delay at 3.6 V over that at 2.5 V at the
+  chosen code, every corner, -40 and 125 C) now holds 2.5 V to be the slower
+  supply; it reads 1.226 at ff, 125 C (`signoff sim signoff/lonknob.toml supply
+  --corner ff --at temp=125`) and is pending until P5's output stage lands.

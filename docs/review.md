@@ -16,4 +16,9 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 | R9 | form of the regression uses the error budget | runs/train.md (residual on the nominal dies, both forms) | quadratic form committed; its residual on the nominal dies is 0.60 % RMS, 48 % of the held-out mean square error |
 | S1 | trim timed at 0 V common mode only | chosen bench times 0 and 0.3 V; sweep and heldout time 0.3 V, slower in all 36 nominal cases of runs/vcm-check.md | holds |
 | S2 | no judged bench switches the level shifters | rows lshift_switches, lshift_returns, powerup_out_low (project rows) | holds in signoff sim runs at ss (both supplies) and ff; CI runs every corner |
-| S3 | crossed-process die trimmed without a warning | distance from the ss-tt-ff line in the status; tests/test_select.py; runs/crossings.md | holds in the tests; nominal sf and fs dies are in runs/crossings.md |
+| S3 | crossed-process die trimmed without a warning | distance from the process plane (the ss-tt-ff line for coefficients trained without sf and fs) in the status; tests/test_select.py; runs/crossings.md | holds in the tests; nominal sf and fs dies are in runs/crossings.md |
+| F2 | 2.5 V not the slowest supply | project row supply_order on the supply bench (the chosen bench timed at 2.5 and 3.6 V), every corner, -40 and 125 C; tests/test_chosen.py | open: 1.226 at ff, 125 C on the first circuit (signoff/pending) |
+| F4 | skewed dies rejected | make train adds the nominal die and seeds 11-20 at sf and fs; plane distance in the status; tests/test_select.py (skewed dies in range, off-plane dies rejected, both orders); make crossings times the nominal sf and fs dies | holds in the tests; the committed coefficients predate it and still reject sf (make train not rerun) |
+| F8 | two modules import each other for the limits | the limits live in lonknob/codes.py; tests/test_codes.py | holds (pytest) |
+| F9, P3 | sweep time per die | each command bench prints its own time; runs/train.md gives the time per die per corner | missed: nominal ss die 354 s before and 356 s after, side by side (docs/design-notes.md) |
+| P4 | windows cut off slow dies | one edge_window setting in benches/fixture.sp sets both windows and the stop time | holds at 180 ns on the first circuit (sweep_unresolved = 0 on the nominal ss die) |
