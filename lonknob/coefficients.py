@@ -66,7 +66,8 @@ def check(data, path="coefficients"):
     for value in _vector(_field(ranges, "within_sigma", f"{path}: ranges"), 4, f"{path}: ranges.within_sigma"):
         _number(value, f"{path}: ranges.within_sigma", positive=True)
     means = _field(ranges, "corner_means", f"{path}: ranges")
-    for corner in LINE_CORNERS + tuple(c for c in ("sf", "fs") if isinstance(means, dict) and ("sf" in means or "fs" in means)):
+    skewed = ("sf", "fs") if isinstance(means, dict) and {"sf", "fs"} & means.keys() else ()
+    for corner in LINE_CORNERS + skewed:
         _vector(_field(means, corner, f"{path}: ranges.corner_means"), 4, f"{path}: ranges.corner_means.{corner}")
     if set(means) - set(CORNERS):
         raise InputError(f"{path}: ranges.corner_means: unknown corner {sorted(set(means) - set(CORNERS))[0]!r}")

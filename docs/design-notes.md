@@ -81,9 +81,12 @@ fixed it, and the run that showed it. Figures are from the schematic.
   the transient and its operating point took 2,093 iterations (1,755 in the
   460 ns transient, about 600 of them in the flat parts of the 180 ns windows),
   the trip search about 1,300, and each of the 64 current transients about 450,
-  most of it its operating point. Windows sized to the new delays, and operating
-  points that converge without gmin stepping, are what can bring a die to
-  2 minutes.
+  most of it its operating point. Windows alone will not do: the reworked
+  circuit's nominal ss die (slowest delay 31.4 ns) took 502 s with 75 ns
+  windows, its operating points being dearer. ngspice's `noopiter` with
+  `gminfactor=3` cut the first circuit's die to 276 s with the same figures, but
+  a transient's operating point failed with it on the reworked circuit, so it
+  is not used (both by hand, ngspice on the decks of lonknob/deck.py).
 
 ## Fine trip sweep from exactly 0 V
 
