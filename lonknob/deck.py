@@ -17,8 +17,8 @@ mismatch draw across temperature, supply and code changes.
                  crossing VDD/2, each within its edge's window
 
 Why sweeps and not a bisection of operating points: every ngspice analysis
-starts from an operating point of its own (300 to 800 Newton iterations on this
-circuit, by gmin stepping), while a point inside a sweep starts from its
+starts from an operating point of its own (300 to 800 Newton iterations here,
+by gmin stepping), while a point inside a sweep starts from its
 neighbour (8 to 13). Two sweeps of 33 and 28 points cost less than ten
 separate points.
 
