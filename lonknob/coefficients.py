@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from lonknob import InputError
-from lonknob.codes import FIGURES, FORMS, N_CODES, SIGNATURES, knob_matrix
+from lonknob.samples import CORNERS, LINE_CORNERS
+from lonknob.codes import CURRENT_LIMIT_UA, DELAY_LIMIT_NS, FIGURES, FORMS, N_CODES, SIGNATURES, knob_matrix
 
 DEFAULT = Path(__file__).with_name("coefficients.json")
 KNOB_TERMS = {"linear": 3, "quadratic": 5}
@@ -41,7 +42,6 @@ def _field(mapping, key, where):
 
 def check(data, path="coefficients"):
     """Raise InputError unless data is a complete coefficients object."""
-    from lonknob.select import CURRENT_LIMIT_UA, DELAY_LIMIT_NS
     if _field(data, "signatures", path) != list(SIGNATURES):
         raise InputError(f"{path}: signatures must be {list(SIGNATURES)}")
     scale = _field(data, "standardisation", path)
@@ -66,8 +66,11 @@ def check(data, path="coefficients"):
     for value in _vector(_field(ranges, "within_sigma", f"{path}: ranges"), 4, f"{path}: ranges.within_sigma"):
         _number(value, f"{path}: ranges.within_sigma", positive=True)
     means = _field(ranges, "corner_means", f"{path}: ranges")
-    for corner in ("ss", "tt", "ff"):
+    skewed = ("sf", "fs") if isinstance(means, dict) and {"sf", "fs"} & means.keys() else ()
+    for corner in LINE_CORNERS + skewed:
         _vector(_field(means, corner, f"{path}: ranges.corner_means"), 4, f"{path}: ranges.corner_means.{corner}")
+    if set(means) - set(CORNERS):
+        raise InputError(f"{path}: ranges.corner_means: unknown corner {sorted(set(means) - set(CORNERS))[0]!r}")
     covariance = _field(ranges, "covariance", f"{path}: ranges")
     if not isinstance(covariance, list) or len(covariance) != 4:
         raise InputError(f"{path}: ranges.covariance: expected a 4 x 4 matrix")

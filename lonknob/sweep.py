@@ -3,7 +3,8 @@
     python -m lonknob.sweep [--score]
 
 With --score it is the heldout bench: the same sweep, then the figures of
-lonknob.heldout against the committed coefficients. Run by `signoff sim` as a
+lonknob.heldout against the committed coefficients. Each prints its own time
+(sweep_seconds, heldout_seconds); the record keeps the simulation's. Run by `signoff sim` as a
 command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_CORNER, SIGNOFF_SEED and SIGNOFF_VDDD, simulates the die in one ngspice
 process, writes sample.json in SIGNOFF_DIR and prints a summary.
@@ -64,7 +65,8 @@ def parse(log):
     """Records of an ngspice log: signatures (V), currents (uA by tag), delays (ns by tag).
 
     A delay whose OUT crossing is missing did not resolve in its window and is None;
-    a missing trip point, input crossing or end of run is a failed simulation.
+    a trip search that did not bracket, a missing trip point, input crossing or end
+    of run is a failed simulation.
     """
     fatal = [line for line in log.splitlines() if FATAL.search(line)]
     if fatal:
@@ -96,7 +98,16 @@ def parse(log):
             high = -(_number(fields, "high", where) + _number(fields, "high_d", where))
             currents[tag] = max(low, high) * 1e6
         else:
+            bracket = fields.get("bracket")
+            if bracket == "0":
+                raise SimulationError(f"{where}: OUT does not change between the trip search's end points, "
+                                      f"{-1e3 * deck.TRIP_SPAN:g} and {1e3 * deck.TRIP_SPAN:g} mV: no trip point")
+            if bracket != "1":
+                raise SimulationError(f"{where}: the trip search printed no bracket")
             trip = _number(fields, "trip", where)
+            if not abs(trip) <= deck.TRIP_SPAN:
+                raise SimulationError(f"{where}: trip point {trip:g} V outside the search's "
+                                      f"+-{1e3 * deck.TRIP_SPAN:g} mV")
             _number(fields, "end", where)
             edges = {}
             for edge in ("rise", "fall"):
@@ -188,6 +199,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lonknob.sweep", description="One die's whole trim procedure.")
     parser.add_argument("--score", action="store_true", help="score it against the committed coefficients")
     args = parser.parse_args(argv)
+    start = time.monotonic()
     try:
         if args.score:
             coefficient_file.load()
@@ -203,9 +215,9 @@ def main(argv=None):
         print(f"sweep_delay_min_ns = {min(resolved):.4g}")
     print(f"sweep_unresolved = {unresolved}")
     print(f"sweep_idd_max_ua = {max(sample['idd_ua']):.4g}")
-    print(f"sweep_seconds = {sample['seconds']:.4g}")
     if args.score:
         print_score(sample)
+    print(f"{'heldout' if args.score else 'sweep'}_seconds = {time.monotonic() - start:.4g}")
     return 0
 
 
