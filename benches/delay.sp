@@ -19,12 +19,12 @@ echo "trip_mv = $&trip_mv"
 * the transient starts from its own operating point at -100 mV
 alter vtrip dc = $&trip
 alter vstep dc = -0.1
-tran 0.5n 460n
+tran 0.5n 240n
 let vin = v(inp) - v(tp)
-meas tran t_in_rise when vin=0 rise=1 from=15n to=200n
-meas tran t_out_rise when v(out)=v(half) rise=1 from=15n to=200n
-meas tran t_in_fall when vin=0 fall=1 from=275n to=460n
-meas tran t_out_fall when v(out)=v(half) fall=1 from=275n to=460n
+meas tran t_in_rise when vin=0 rise=1 from=15n to=90n
+meas tran t_out_rise when v(out)=v(half) rise=1 from=15n to=90n
+meas tran t_in_fall when vin=0 fall=1 from=165n to=240n
+meas tran t_out_fall when v(out)=v(half) fall=1 from=165n to=240n
 let delay_rise_ns = (t_out_rise - t_in_rise) * 1e9
 let delay_fall_ns = (t_out_fall - t_in_fall) * 1e9
 let delay_ns = delay_rise_ns

@@ -17,7 +17,7 @@ Ibias ibias 0 5u
 Vcm cm 0 {vcm}
 Rinm cm inm 1k
 Vtrip tp cm dc 0
-.param edge_window=180n
+.param edge_window=70n
 Vstep st tp dc 0 pwl(0 -0.1 20n -0.1 21n 0.01 {20n+edge_window} 0.01 {21n+edge_window} 0.1
 + {100n+edge_window} 0.1 {101n+edge_window} -0.01 {100n+2*edge_window} -0.01)
 Rinp st inp 1k

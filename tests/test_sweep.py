@@ -161,7 +161,7 @@ def test_fixture_steps_sit_in_the_deck_windows(window):
 
 
 def test_edge_window_is_read_from_the_fixture(tmp_path):
-    assert deck.EDGE_WINDOW == pytest.approx(180e-9)
+    assert deck.EDGE_WINDOW == pytest.approx(70e-9)
     assert deck.seconds("60n") == pytest.approx(60e-9) and deck.seconds("0.2u") == pytest.approx(200e-9)
     missing = tmp_path / "fixture.sp"
     missing.write_text("Vstep st tp dc 0\n")
@@ -171,8 +171,8 @@ def test_edge_window_is_read_from_the_fixture(tmp_path):
 
 def test_delay_deck_stops_at_the_fall_window_and_resolves_0_1_mv():
     lines = deck.delay(0, 0, 1.2, "hot")
-    assert "tran 1n 460n" in lines
-    assert any("from=275n to=460n" in line for line in lines)
+    assert "tran 1n 240n" in lines
+    assert any("from=165n to=240n" in line for line in lines)
     coarse = next(line for line in lines if line.startswith("dc vtrip -0.04 0.04"))
     fine = next(line for line in lines if line.startswith("dc vtrip $&lo"))
     assert float(coarse.split()[-1]) == deck.COARSE_STEP and float(fine.split()[-1]) <= 1e-4
@@ -195,13 +195,13 @@ def test_fine_sweep_covers_its_coarse_step_and_never_starts_at_zero(steps):
 def test_transient_runs_only_inside_the_bracket():
     lines = deck.delay(4, 2, 1.2, "cold")
     start, other, end = lines.index(next(l for l in lines if l.startswith("if "))), lines.index("else"), lines.index("end")
-    assert start < lines.index("tran 1n 460n") < other < end == len(lines) - 1
+    assert start < lines.index("tran 1n 240n") < other < end == len(lines) - 1
     assert lines[other + 1] == 'echo "rec delay k18_cold bracket=0"'
 
 
 def test_deck_restates_the_edge_window():
     text = deck.deck("h.spice", "c.spice", 1.2, [])
-    assert text.index(str(deck.FIXTURE)) < text.index(".param edge_window=180n")
+    assert text.index(str(deck.FIXTURE)) < text.index(".param edge_window=70n")
 
 
 def test_recovered_warning_is_not_a_failure():
