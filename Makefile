@@ -54,10 +54,12 @@ sweep = runs=build/signoff/$(basename $(notdir $(1))).sim.sweep/spec/sweep; mkdi
 	{ $(SIGNOFF) sim $(1) sweep --schematic --samples 0 --corner $(2) >> $(TRAIN)/$(2)/sim.log 2>&1; true; } && \
 	cp $$runs/$(2)/sample.json $(TRAIN)/$(2)/seed_0.json
 
+# The two configurations have their own run folders, so their sweeps share the cores.
 train:
 	rm -rf $(TRAIN)
-	for corner in $(CORNERS); do $(call sweep,$(CONFIG),$${corner},$(SAMPLES),1) || exit 1; done
-	for corner in $(SKEWED); do $(call sweep,$(SKEWED_CONFIG),$${corner},20,11) || exit 1; done
+	( for corner in $(SKEWED); do $(call sweep,$(SKEWED_CONFIG),$${corner},20,11) || exit 1; done ) & skewed=$$!; \
+	for corner in $(CORNERS); do $(call sweep,$(CONFIG),$${corner},$(SAMPLES),1) || { wait $$skewed; exit 1; }; done; \
+	wait $$skewed
 	$(PYTHON) -m lonknob.train --out lonknob/coefficients.json --report runs/train.md $(TRAIN)/*/seed_*.json
 
 # after train, which resets them: the drawn core's delay ratios, into the coefficients

@@ -6,7 +6,9 @@ mismatch draw across temperature, supply and code changes.
     signatures:  V(test) with sel_cs or sel_dio high, 27 C, 3.3 V, code (4,2), vcm 0 and 0.3 V
     current:     -(I(VDD) + I(VDDD)) averaged over 9-19 ns of a transient, input at
                  -100 mV and at +100 mV, 27 C, 3.3 V; the larger state counts
-    trip:        DC search at the delay's code, supply and temperature. A coarse sweep
+    trip:        DC search at the delay's code, supply and temperature. A fine sweep of
+                 +-GUESS_SPAN around the run's previous trip point comes first; if OUT
+                 does not cross VDD/2 inside it, a coarse sweep
                  over -TRIP_SPAN..+TRIP_SPAN must bracket the point where OUT crosses
                  VDD/2 (OUT low at the first point, high at the last), or the record
                  says bracket=0 and nothing more is done at that code; then a fine
@@ -48,6 +50,7 @@ MIDPOINT = (4, 2)
 TRIP_SPAN = 0.04
 COARSE_STEP = 0.0025
 TRIP_STEP = 0.0001
+GUESS_SPAN = 0.00205
 
 # TRANSIENT, seconds: the PWL of benches/fixture.sp around its edge_window
 RISE_STEP = 20e-9
@@ -122,19 +125,35 @@ def current(tail_code, s2_code, vddd):
 
 
 def trip_search(tag, then):
-    """Coarse sweep and bracket test; inside the bracket, the fine sweep, the trip record and then the lines given."""
+    """Guess, coarse sweep and bracket test; with a bracketed trip point, its record and then the lines given.
+
+    The guess is the previous search's trip point in the same run: a fine sweep of
+    +-GUESS_SPAN around it. Only when OUT does not cross inside it is the coarse
+    sweep run, then the fine one across the coarse step that holds the crossing.
+    """
     return [
-        "alter vtrip dc = 0", "alter vstep dc = 0",
+        "alter vtrip dc = 0", "alter vstep dc = 0", "set found = 0",
+        "if $guessed = 1",
+        f"let lo = $guess - {GUESS_SPAN:g}", f"let hi = $guess + {GUESS_SPAN:g}",
+        f"dc vtrip $&lo $&hi {TRIP_STEP:g}",
+        "let last = length(v(out)) - 1",
+        "if v(out)[0] < v(half)[0] and v(out)[last] > v(half)[last]",
+        f"meas dc trip_{tag} when v(out)=v(half) cross=1", "set found = 1",
+        "end", "end",
+        "if $found = 0",
         f"dc vtrip {-TRIP_SPAN:g} {TRIP_SPAN:g} {COARSE_STEP:g}",
         "let last = length(v(out)) - 1",
         "if v(out)[0] < v(half)[0] and v(out)[last] > v(half)[last]",
-        f'echo "rec delay {tag} bracket=1"',
         f"meas dc coarse_{tag} when v(out)=v(half) cross=1",
         f"let lo = {-TRIP_SPAN - TRIP_STEP:g} + {COARSE_STEP:g} * floor((coarse_{tag} + {TRIP_SPAN:g}) / {COARSE_STEP:g})",
         f"let hi = lo + {COARSE_STEP + 2 * TRIP_STEP:g}",
         f"dc vtrip $&lo $&hi {TRIP_STEP:g}",
-        f"meas dc trip_{tag} when v(out)=v(half) cross=1",
+        f"meas dc trip_{tag} when v(out)=v(half) cross=1", "set found = 1",
+        "end", "end",
+        "if $found = 1",
+        f'echo "rec delay {tag} bracket=1"',
         f'echo "rec delay {tag} trip=$&trip_{tag}"',
+        f'set guess = "$&trip_{tag}"', "set guessed = 1",
         *then,
         "else", f'echo "rec delay {tag} bracket=0"', "end",
     ]
@@ -159,11 +178,16 @@ def delay(tail_code, s2_code, vddd, label):
             *trip_search(tag, transient)]
 
 
+# no guess before the first search; direct Newton iteration fails on this
+# circuit's first operating point, so every analysis goes to gmin stepping at once
+START = ["set guessed = 0", "set guess = 0", "option noopiter"]
+
+
 def deck(header, netlist, vddd, body, title="lonknob trim procedure of one die"):
     """A whole deck: the kit's header and cells, the fixture at this module's edge window, and a control block."""
     lines = [title, f'.include "{header}"', f'.include "{netlist}"',
              ".param vcm=0 tail_code=4 s2_code=2", f'.include "{FIXTURE}"', f".param edge_window={_ns(EDGE_WINDOW)}", "",
-             ".control", "save v(out) v(inp) v(tp) v(half) v(test) i(vdd) i(vddd)", *body,
+             ".control", "save v(out) v(inp) v(tp) v(half) v(test) i(vdd) i(vddd)", *START, *body,
              'echo "rec done"', ".endc", ".end", ""]
     return "\n".join(lines)
 

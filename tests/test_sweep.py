@@ -182,8 +182,8 @@ def test_delay_deck_stops_at_the_fall_window_and_resolves_0_1_mv():
 @pytest.mark.parametrize("steps", range(0, 32))
 def test_fine_sweep_covers_its_coarse_step_and_never_starts_at_zero(steps):
     lines = deck.delay(0, 0, 1.2, "hot")
-    low = next(line for line in lines if line.startswith("let lo = ")).split(" = ")[1]
-    high = next(line for line in lines if line.startswith("let hi = ")).split(" = ")[1]
+    low = next(line for line in lines if line.startswith("let lo = ") and "coarse" in line).split(" = ")[1]
+    high = next(line for line in lines if line.startswith("let hi = lo")).split(" = ")[1]
     crossing = -deck.TRIP_SPAN + (steps + 0.5) * deck.COARSE_STEP
     lo = eval(low.replace(f"coarse_k0_hot", repr(crossing)), {"floor": math.floor})
     hi = eval(high.replace("lo", repr(lo)))
@@ -194,9 +194,25 @@ def test_fine_sweep_covers_its_coarse_step_and_never_starts_at_zero(steps):
 
 def test_transient_runs_only_inside_the_bracket():
     lines = deck.delay(4, 2, 1.2, "cold")
-    start, other, end = lines.index(next(l for l in lines if l.startswith("if "))), lines.index("else"), lines.index("end")
-    assert start < lines.index("tran 1n 240n") < other < end == len(lines) - 1
+    start, other = lines.index("if $found = 1"), lines.index("else")
+    assert start < lines.index("tran 1n 240n") < other < len(lines) - 1 == other + 2 and lines[-1] == "end"
     assert lines[other + 1] == 'echo "rec delay k18_cold bracket=0"'
+
+
+def test_guess_comes_before_the_coarse_sweep_and_follows_each_trip_point():
+    lines = deck.delay(4, 2, 1.2, "cold")
+    guess = lines.index("if $guessed = 1")
+    guess_sweep = next(i for i, line in enumerate(lines) if line.startswith("dc vtrip $&lo"))
+    coarse = next(i for i, line in enumerate(lines) if line.startswith("dc vtrip -0.04"))
+    assert guess < guess_sweep < lines.index("if $found = 0") < coarse
+    assert lines[guess + 1] == f"let lo = $guess - {deck.GUESS_SPAN:g}" and lines[guess + 2] == f"let hi = $guess + {deck.GUESS_SPAN:g}"
+    assert lines.index('set guess = "$&trip_k18_cold"') < lines.index("tran 1n 240n")
+    assert 2 * deck.GUESS_SPAN / deck.TRIP_STEP + 1 < 45
+
+
+def test_deck_starts_without_a_guess():
+    text = deck.deck("h.spice", "c.spice", 1.2, deck.delay(0, 0, 1.2, "hot")).splitlines()
+    assert text.index("set guessed = 0") < text.index("if $guessed = 1")
 
 
 def test_deck_restates_the_edge_window():
