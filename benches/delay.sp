@@ -3,7 +3,7 @@ lonknob delay: 10 mV beyond the DC trip point, both edges, through 1 kOhm with 1
 .include fixture.sp
 
 .control
-save v(out) v(inp) v(tp) v(half)
+save v(out) v(inp) v(tp) v(half) v(xdut.o2)
 
 * DC TRIP, COARSE THEN FINE
 dc vtrip -0.04 0.04 0.001
@@ -34,5 +34,20 @@ end
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "delay_ns = $&delay_ns"
+
+* CLAMPS HOLD STILL
+* o2 closes a loop through each clamp while the input is held; peak to peak of
+* o2 before the rising step, at +100 mV and after the falling step
+meas tran ripple_low pp v(xdut.o2) from=5n to=19n
+meas tran ripple_high pp v(xdut.o2) from=120n to=169n
+meas tran ripple_after pp v(xdut.o2) from=215n to=239n
+let clamp_ripple_mv = 1000 * ripple_low
+if ripple_high > ripple_low
+  let clamp_ripple_mv = 1000 * ripple_high
+end
+if 1000 * ripple_after > clamp_ripple_mv
+  let clamp_ripple_mv = 1000 * ripple_after
+end
+echo "clamp_ripple_mv = $&clamp_ripple_mv"
 .endc
 .end
