@@ -9,8 +9,8 @@ die draws only the current it needs for 25 ns.
 
 Every figure names its view. The core is drawn, and the section "Drawn core"
 gives its figures from the extracted view. There is no model yet, and every
-other figure is from the schematic (hand-written SPICE with estimated wire
-loads) in ngspice 45.
+other figure is from the schematic (hand-written SPICE with wire loads taken
+from the drawn core's extraction) in ngspice 45.
 
 ## Pins
 
@@ -53,15 +53,57 @@ in the README's results table, with the run that made each one.
 
 | block | file | function |
 |---|---|---|
-| lk_tail_dac | ip/lk_tail_dac.sp | 5 uA PMOS reference and a tail of 4 + 4 t uA from 2u/4u units, each leg switched at its source |
-| lk_preamp | ip/lk_preamp.sp | PMOS pair, two 40u/0.5u units a side with bodies on VDD, and an NMOS 10u/2u mirror load |
-| lk_stage2 | ip/lk_stage2.sp | NMOS 6u/1u common source |
-| lk_s2_dac | ip/lk_s2_dac.sp | stage-two load of 3 + 3 s uA from the same units and gate line |
-| lk_outbuf | ip/lk_outbuf.sp | three inverters from o2 to OUT |
+| lk_tail_dac | ip/lk_tail_dac.sp | 5 uA PMOS reference and a tail of 4 + 4 t uA from 2u/4u units; each leg switched at its source, with a keeper that ties an off leg's source node to the gate line |
+| lk_preamp | ip/lk_preamp.sp | PMOS pair, two 20u/1u units a side with bodies on VDD, and an NMOS 10u/2u mirror load; o1 is on the inp side |
+| lk_stage2 | ip/lk_stage2.sp | NMOS 3u/0.5u common source |
+| lk_clamp | ip/lk_clamp.sp | the two clamps that hold o1 at stage two's switching point |
+| lk_s2_dac | ip/lk_s2_dac.sp | stage-two load of 3 + 3 s uA from the same units and gate line, with keepers |
+| lk_outbuf | ip/lk_outbuf.sp | threshold stage (NMOS against 2 uA), skewed inverter, buffer and output inverter |
 | lk_testmux | ip/lk_testmux.sp | two transmission gates that put cs or dio on TEST |
 | lk_lshift | ip/lk_lshift.sp | VDDD-to-VDD level shifter, seven in lonknob, low while VDDD is 0 V |
 | lk_core | ip/lk_core.sp | preamp, clamps, stage two and both DACs: the drawn core (layout/lk_core.py) |
 | lonknob | ip/lonknob.sp | the whole comparator |
+
+## How the first stage settles
+
+The pair's 10 mV of overdrive gives about 2 uA into o1, so o1 must not start
+far from stage two's switching point. Two clamps in lk_clamp refer to stage two
+itself, so the band follows both codes without a replica:
+- While o1 is low, o2 is high and an NMOS follower from cs with its gate on o2
+  lifts o1 until stage two takes back its current. o1 then rests at stage two's
+  switching point and o2 at about 1.7 V. The follower's current comes from the
+  tail, so the supply current does not change.
+- While o1 is high, stage two pulls o2 down and a diode from o1 into o2 carries
+  the first stage's excess current. o1 then rests about 0.2 V above the
+  switching point (0.3 V at ss, 125 C).
+- At the trip point o2 sits above o1 less a threshold, so both clamps are off
+  and the first stage keeps its full gain (trip_code_shift).
+
+OUT's first stage is an NMOS against 2 uA from the tail reference. It switches
+at a device threshold, so the edge on which o2 rises on the stage-two current
+alone does not slow down as VDD rises. A skewed inverter with a weak PMOS
+(0.3u/1u) follows it, so that its threshold also stays near the NMOS threshold.
+
+Each clamp closes a loop through stage two while the input is held. The
+clamp_settles row checks that o2 holds still in each held state.
+
+## Operating point
+
+Schematic, tt, 27 C, VDD 3.3 V, VDDD 1.2 V, code (4,2), both inputs at 0 V
+through 1 kOhm (operating points of the delay deck's netlist,
+`signoff sim signoff/lonknob.toml delay --corner tt --schematic` with the
+analysis replaced by `op`).
+
+| node or figure | value |
+|---|---|
+| ibias (reference gate line) | 2.27 V |
+| cs (pair common source) | 1.43 V |
+| dio (mirror diode) | 0.79 V |
+| o1, inputs equal | 0.77 V |
+| o1 with inp 100 mV below inm (OUT low, high clamp) | 0.96 V, o2 at 0.07 V |
+| o1 with inp 100 mV above inm (OUT high, low clamp) | 0.73 V, o2 at 1.70 V |
+| supply current, OUT low | 34.1 uA |
+| supply current, OUT high (threshold stage's 2 uA) | 36.2 uA |
 
 ## Drawn core
 
