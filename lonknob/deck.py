@@ -178,9 +178,8 @@ def delay(tail_code, s2_code, vddd, label):
             *trip_search(tag, transient)]
 
 
-# no guess before the first search; direct Newton iteration fails on this
-# circuit's first operating point, so every analysis goes to gmin stepping at once
-START = ["set guessed = 0", "set guess = 0", "option noopiter"]
+# no guess before the first search
+START = ["set guessed = 0", "set guess = 0"]
 
 
 def deck(header, netlist, vddd, body, title="lonknob trim procedure of one die"):
