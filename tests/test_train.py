@@ -164,3 +164,22 @@ def test_garbled_record_fails(sweep, edit, words):
     edit(record)
     with pytest.raises(InputError, match=words.replace("[", r"\[").replace("]", r"\]")):
         samples.from_dict(record, "record")
+
+
+def test_seed_lists_parse_and_refuse_garbage():
+    from lonknob import train as training
+    assert training.seeds("0,11-13") == (0, 11, 12, 13)
+    assert training.seeds("5") == (5,)
+    for text in ("", "a-3", "11-", "1;2"):
+        with pytest.raises(InputError):
+            training.seeds(text)
+
+
+def test_other_training_seeds_replace_the_default_and_keep_held_out_apart():
+    from lonknob import train as training
+    chosen = training.roles(line=(11, 12), skewed=(0, 1))
+    assert chosen["training"]["tt"] == (11, 12) and chosen["training"]["sf"] == (0, 1)
+    assert chosen["heldout"] == training.ROLES["heldout"]
+    assert training.roles()["training"]["ss"] == training.LINE
+    with pytest.raises(InputError, match="held-out"):
+        training.roles(line=(10, 11))
