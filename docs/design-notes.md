@@ -88,18 +88,23 @@ fixed it, and the run that showed it. Figures are from the schematic.
   a transient's operating point failed with it on the reworked circuit, so it
   is not used (both by hand, ngspice on the decks of lonknob/deck.py).
 
-- **Later attempt, kept:** each trip search first sweeps +-2.05 mV at 0.1 mV
+- **Later attempt:** each trip search first sweeps +-2.05 mV at 0.1 mV
   around the previous search's trip point in the same run, and falls back to the
   coarse and fine sweeps only when OUT does not cross inside it; the deck also
-  sets `option noopiter`, which sends every operating point straight to gmin
+  set `option noopiter`, which sends every operating point straight to gmin
   stepping (about 480 iterations instead of about 890 at code (4,2), 125 C, ss,
   ngspice by hand with `rusage`). The nominal ss die then took 257 s, while the
   same die on the deck before took over 460 s with one other run beside it
   (`signoff sim signoff/lonknob.toml sweep --schematic --samples 0 --corner ss`
   in two worktrees side by side; the slower run was stopped at 44 of 64 codes).
   Only the first search of the run needed the coarse sweep, and the fastest
-  delay (7.416 ns) was the same as on the old deck. The plan's 120 s is still
-  missed (signoff/pending, trim_sweep_time).
+  delay (7.416 ns) was the same as on the old deck.
+- **Dropped:** `noopiter`. In the first `make train` with it, 4 of the first 8 sf
+  dies and 1 of 8 tt dies stopped with "Transient op failed, timestep too small"
+  after dynamic gmin, true gmin and source stepping had all failed, while
+  direct iteration had reached those operating points before. The guess-first
+  search stays. The plan's 120 s is still missed (signoff/pending,
+  trim_sweep_time).
 
 ## Fine trip sweep from exactly 0 V
 
