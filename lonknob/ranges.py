@@ -27,6 +27,7 @@ from lonknob.samples import CORNERS
 IN_RANGE = 4.0
 EXTRAPOLATED = 8.0
 METER_ERROR_V = 1e-3
+MIN_SPREAD_DOF = 4  # the spread is pooled, so a corner may hold a single die
 STATUSES = ("in_range", "extrapolated", "reject")  # best to worst
 
 
@@ -37,11 +38,13 @@ def describe(signatures, corners):
     means, scatter, count = {}, np.zeros((4, 4)), 0
     for corner in CORNERS:
         group = signatures[corners == corner]
-        if len(group) < 2:
-            raise ValueError(f"corner {corner}: {len(group)} training samples, at least 2 needed")
+        if len(group) < 1:
+            raise ValueError(f"corner {corner}: no training sample")
         means[corner] = group.mean(axis=0)
         scatter += (group - means[corner]).T @ (group - means[corner])
         count += len(group) - 1
+    if count < MIN_SPREAD_DOF:
+        raise ValueError(f"{count} degrees of freedom for the within-corner spread, at least {MIN_SPREAD_DOF} needed")
     covariance = scatter / count
     return {"span_min": signatures.min(axis=0).tolist(), "span_max": signatures.max(axis=0).tolist(),
             "within_sigma": np.sqrt(np.diag(covariance)).tolist(),

@@ -183,3 +183,22 @@ def test_other_training_seeds_replace_the_default_and_keep_held_out_apart():
     assert training.roles()["training"]["ss"] == training.LINE
     with pytest.raises(InputError, match="held-out"):
         training.roles(line=(10, 11))
+
+
+def test_reduced_run_without_held_out_dies():
+    records = [synthetic.record(c, seed) for c in ("ss", "tt", "ff") for seed in (0, 11)]
+    records += [synthetic.record(c, seed) for c in ("sf", "fs") for seed in (0, 1, 2, 3)]
+    chosen = train.roles(line=(0, 11), skewed=(0, 1, 2, 3), held_out=False)
+    coefficients, text = train.train(sample_list(records), roles=chosen)
+    assert coefficients["trained_on"]["corners"]["sf"] == 4 and coefficients["trained_on"]["corners"]["tt"] == 2
+    assert "no held-out dies" in text and "| sf | 4 (" in text
+    with pytest.raises(InputError, match="no role"):
+        train.partition(sample_list(records))
+
+
+def test_a_lone_die_per_corner_needs_pooled_spread():
+    from lonknob import ranges
+    import numpy as np
+    signatures = np.array([[1.4, 1.5, 0.8, 0.8]] * 5) + np.arange(5)[:, None] * 1e-3
+    with pytest.raises(ValueError, match="degrees of freedom"):
+        ranges.describe(signatures, ["ss", "tt", "ff", "sf", "fs"])
