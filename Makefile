@@ -8,7 +8,7 @@ CORNERS := tt ss ff
 SAMPLES := 40
 TRAIN := build/train
 
-.PHONY: all test pytest signoff layout layout-plot demo train ratios vcm-check crossings plots clean
+.PHONY: all test pytest signoff layout layout-plot demo train train-reduced ratios vcm-check crossings plots clean
 
 all:
 	$(SIGNOFF) validate $(CONFIG)
@@ -61,6 +61,30 @@ train:
 	for corner in $(CORNERS); do $(call sweep,$(CONFIG),$${corner},$(SAMPLES),1) || { wait $$skewed; exit 1; }; done; \
 	wait $$skewed
 	$(PYTHON) -m lonknob.train --out lonknob/coefficients.json --report runs/train.md $(TRAIN)/*/seed_*.json
+
+# The reduced set that the committed coefficients come from, while make train's
+# full set does not fit in one sitting: the nominal die at tt, ss, ff, sf and fs
+# and seeds 1-4 at sf and fs, no held-out dies (the heldout rows judge those).
+# Each run gets a configuration of its own, copied from crossings.toml, so that
+# all of them share the cores at once.
+REDUCED_SEEDS := 4
+train-reduced:
+	rm -rf $(TRAIN) build/cfg && mkdir -p build/cfg
+	for corner in $(CORNERS) $(SKEWED); do \
+	  sed 's|^include = "signoff/blocks.toml"|&\nname = "nominal_'$$corner'"|' $(SKEWED_CONFIG) > build/cfg/nominal_$$corner.toml; \
+	  ( mkdir -p $(TRAIN)/$$corner && $(SIGNOFF) sim build/cfg/nominal_$$corner.toml sweep --schematic --samples 0 --corner $$corner -j 1 \
+	      > $(TRAIN)/$$corner/sim_nominal.log 2>&1; \
+	    cp build/signoff/nominal_$$corner.sim.sweep/spec/sweep/$$corner/sample.json $(TRAIN)/$$corner/seed_0.json ) & \
+	done; \
+	for corner in $(SKEWED); do \
+	  sed 's|^include = "signoff/blocks.toml"|&\nname = "seeds_'$$corner'"|' $(SKEWED_CONFIG) > build/cfg/seeds_$$corner.toml; \
+	  ( $(SIGNOFF) sim build/cfg/seeds_$$corner.toml sweep --schematic --samples $(REDUCED_SEEDS) --corner $$corner -j $(REDUCED_SEEDS) \
+	      > $(TRAIN)/$$corner/sim.log 2>&1; \
+	    for seed in $$(seq 1 $(REDUCED_SEEDS)); do \
+	      cp build/signoff/seeds_$$corner.sim.sweep/spec/sweep/$${corner}_sample_$$seed/sample.json $(TRAIN)/$$corner/seed_$$seed.json; done ) & \
+	done; wait
+	$(PYTHON) -m lonknob.train --out lonknob/coefficients.json --report runs/train.md \
+	  --line-seeds 0 --skewed-seeds 0,1-$(REDUCED_SEEDS) --no-held-out $(TRAIN)/*/seed_*.json
 
 # after train, which resets them: the drawn core's delay ratios, into the coefficients
 RATIO := build/ratio
