@@ -67,7 +67,7 @@ train:
 # and seeds 1-4 at sf and fs, no held-out dies (the heldout rows judge those).
 # Each run gets a configuration of its own, copied from crossings.toml, so that
 # all of them share the cores at once.
-REDUCED_SEEDS := 4
+REDUCED_SEEDS := 3
 train-reduced:
 	rm -rf $(TRAIN) build/cfg && mkdir -p build/cfg
 	for corner in $(CORNERS) $(SKEWED); do \

@@ -31,6 +31,28 @@ from lonknob import coefficients as coefficient_file
 FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|fatal error|"
                    r"doAnalyses: .*failed|no such command|unable to open|could not find", re.I)
 RECORD = re.compile(r"^rec (signature|current|delay|done)\b(.*)$")
+DC_ABORTED = re.compile(r"dc simulation\(s\) aborted", re.I)
+ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
+LOOK_BACK = 12
+
+
+def excused(lines):
+    """Indices of error lines of a guess sweep that failed and was followed by the coarse sweep.
+
+    A guess sweep that fails leaves no OUT to test, so the search runs the coarse
+    sweep instead; the next analysis then has exactly the coarse sweep's rows. The
+    lines of that failure (within LOOK_BACK lines before "dc simulation(s) aborted")
+    are not a failed run. Any other failure still is.
+    """
+    coarse = round(2 * deck.TRIP_SPAN / deck.COARSE_STEP) + 1
+    result = set()
+    for index, line in enumerate(lines):
+        if not DC_ABORTED.search(line):
+            continue
+        following = next((ROWS.search(later) for later in lines[index + 1:] if ROWS.search(later)), None)
+        if following and int(following.group(1)) == coarse:
+            result.update(range(max(0, index - LOOK_BACK), index + 1))
+    return result
 
 
 class SimulationError(RuntimeError):
@@ -66,9 +88,12 @@ def parse(log):
 
     A delay whose OUT crossing is missing did not resolve in its window and is None;
     a trip search that did not bracket, a missing trip point, input crossing or end
-    of run is a failed simulation.
+    of run is a failed simulation, and so is any ngspice error but a guess sweep's
+    that the coarse sweep took over from (excused).
     """
-    fatal = [line for line in log.splitlines() if FATAL.search(line)]
+    lines = log.splitlines()
+    forgiven = excused(lines)
+    fatal = [line for index, line in enumerate(lines) if FATAL.search(line) and index not in forgiven]
     if fatal:
         raise SimulationError(f"ngspice: {fatal[0].strip()}")
     parts, done = {}, False

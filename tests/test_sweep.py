@@ -223,3 +223,19 @@ def test_deck_restates_the_edge_window():
 def test_recovered_warning_is_not_a_failure():
     signatures, _, _ = parse("recovered.log")
     assert signatures == {"vcs_0": 1.31209}
+
+
+def test_a_failed_guess_sweep_that_the_coarse_sweep_replaced_is_excused():
+    signatures, currents, delays = sweep.parse((CASES / "guess_failed.log").read_text())
+    assert delays["k18_cold"]["trip_mv"] == pytest.approx(-0.25)
+
+
+def test_a_failed_dc_sweep_not_replaced_by_the_coarse_sweep_fails():
+    with pytest.raises(sweep.SimulationError, match="timestep too small"):
+        sweep.parse((CASES / "dc_failed.log").read_text())
+
+
+def test_a_failed_transient_is_never_excused():
+    text = (CASES / "guess_failed.log").read_text().replace("dc simulation(s) aborted", "tran simulation(s) aborted")
+    with pytest.raises(sweep.SimulationError):
+        sweep.parse(text)

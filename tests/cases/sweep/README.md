@@ -24,3 +24,5 @@ edge at k0_cold, currents whose worse state is high (k18) and low (k5)),
 no_trip.log, out_first.log. no_done.log, timestep.log, garbled.log and
 twice.log hold no delay record; recovered.log holds a singular-matrix warning
 that ngspice recovers from.
+- guess_failed.log: good.log with bracket records and the lines of a guess sweep whose operating point failed (copied from the sf seed 1 sweep log, `make train-reduced`), followed by the coarse sweep's 33 rows; parses.
+- dc_failed.log: the same failure followed by a transient's rows, so no coarse sweep took over; must fail.
