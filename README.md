@@ -13,15 +13,16 @@ that it needs.
 ```
           IBIAS 5 uA
             |
-   +--------+------------------ lk_core ------------------------+
-   | lk_tail_dac: 5 uA reference, I1 = 4 + 4t uA    lk_s2_dac:  |
-   |        | cs                                    I2 = 3 + 3s |
-INP ---> lk_preamp: PMOS pair, NMOS mirror (dio)          |       |
-INM ---> o1 ---------------------> lk_stage2 ----------> o2       |
-   +---------------------------------------------------------+---+
-                                                             |
- T0-T2, S0-S1, SEL_CS, SEL_DIO (VDDD) -> lk_lshift x7        v
-        sel -> lk_testmux (cs, dio) -> TEST        lk_outbuf -> OUT
+   +--------+------------------ lk_core (drawn) --------------------+
+   | lk_tail_dac: 5 uA reference, I1 = 4 + 4t uA     lk_s2_dac:      |
+   |        | cs                                     I2 = 3 + 3s     |
+INP ---> lk_preamp: PMOS pair, NMOS mirror (dio)           |         |
+INM ---> o1 --+--------------------> lk_stage2 -----------> o2       |
+   |          +-- lk_clamp: o1 held at stage two's switching point   |
+   +-------------------------------------------------------------+---+
+                                                                 |
+ T0-T2, S0-S1, SEL_CS, SEL_DIO (VDDD) -> lk_lshift x7            v
+        sel -> lk_testmux (cs, dio) -> TEST     lk_outbuf (threshold stage) -> OUT
 ```
 
 The blocks are hand-written SPICE subcircuits in ip/, one a file. The benches in

@@ -303,3 +303,21 @@ fixed it, and the run that showed it. Figures are from the schematic.
   chosen code, every corner, -40 and 125 C) now holds 2.5 V to be the slower
   supply; it reads 1.226 at ff, 125 C (`signoff sim signoff/lonknob.toml supply
   --corner ff --at temp=125`) and is pending until P5's output stage lands.
+
+## Operating points that fail at node ibias
+
+- **Failed:** in `make train-reduced`, sf seeds 1, 2 and 4 stopped with "Transient
+  op failed, timestep too small" and "trouble with node ibias" after dynamic
+  gmin, true gmin and source stepping had failed, at codes with DAC legs off.
+  Seeds 1 and 2 failed in a guess sweep only, seed 4 in a coarse sweep and in a
+  transient as well (sweep logs of the seeds_sf runs).
+- **Why:** not found. Nodesets on ibias, cs, dio, o1 and o2 brought the first
+  operating point of the ss nominal die from 890 to 49 iterations, but the
+  next analyses in other states took 400 to 550 again (ngspice by hand with
+  `rusage`), so the bias network and the high-gain nodes are both involved.
+- **Workaround:** a guess sweep that fails leaves no OUT to test, so the search
+  runs the coarse sweep instead. The sweep bench now excuses exactly that
+  failure (the next analysis has the coarse sweep's rows) and still fails on any
+  other (tests/cases/sweep/guess_failed.log, dc_failed.log). The records of sf
+  seeds 1 and 2 were read from their logs with that rule; seed 4 is left out of
+  the training. Open in signoff/pending (sweep_convergence).
