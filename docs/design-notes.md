@@ -320,4 +320,4 @@ fixed it, and the run that showed it. Figures are from the schematic.
   failure (the next analysis has the coarse sweep's rows) and still fails on any
   other (tests/cases/sweep/guess_failed.log, dc_failed.log). The records of sf
   seeds 1 and 2 were read from their logs with that rule; seed 4 is left out of
-  the training. Open in signoff/pending (sweep_convergence).
+  the training, and fs seed 4 with it, so that both corners hold seeds 0-3. Open in signoff/pending (sweep_convergence).
