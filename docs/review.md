@@ -7,18 +7,25 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 |---|---|---|---|
 | R1 | code and select pins at 1.2 V against an hv circuit | lk_lshift on all seven lines; rows lshift_switches, lshift_returns, lshift_low_level, lshift_high_level, powerup_out_low, powerup_idle_current at every corner, VDD 2.5 and 3.6 V; every deck drives the pins at VDDD through 1 kOhm | holds at ss and ff in signoff sim runs (rise 5.9 ns at ss, -40 C, 2.5 V; 0.016 VDD at ff, 125 C); CI runs every corner |
 | R2 | tanh-into-RC model recovers too slowly | model_agreement | open: the Verilog-A model is not built (signoff/pending) |
-| R3 | held-out rows on extracted dies | heldout rows judge schematic samples; make train runs the same sweep bench through signoff sim --schematic, seeds 1-10 held out | holds: runs/train.md, 30 held-out samples, 0.86 % RMS |
+| R3 | held-out rows on extracted dies | heldout rows judge schematic samples (the heldout bench lists the leaves); the other rows judge the extracted core; layout ratios from make ratios scale the prediction (runs/layout-ratio.md) | holds for the split; the held-out figures are CI's (the reduced training has no held-out dies) |
 | R4 | ordinary dies rejected outside the training range | tests/test_select.py: just past the span (extrapolated), far past (reject), a bad die among good ones in both orders, garbled and missing columns | holds (pytest) |
-| R5 | crossed process, ill-conditioned fit | tests/test_select.py: 1 mV on each signature, crossed die; runs/crossings.md (sf and fs, cold) | holds in the tests; the crossed-process runs are in runs/crossings.md |
-| R6 | maximum-margin rule buys delay margin with current | current_saving (stretch); runs/train.md gives both rules | rule kept; stretch missed at 1.18 (0.93 under the least-current rule, 0.92 best reachable on nominal dies) |
+| R5 | crossed process, ill-conditioned fit | tests/test_select.py: 1 mV on each signature, crossed die | holds in the tests; runs/crossings.md predates this circuit (make crossings not rerun) |
+| R6 | maximum-margin rule buys delay margin with current | current_saving (stretch) | rule kept; the stretch figure is CI's; the least-current ratio of runs/train.md is not in the reduced training's report |
 | R7 | DAC-leg fault escapes model_agreement | fault A with the model's own test | open: waits for the model (signoff/pending) |
-| R8 | held-out runs overrun CI | runs/train.md (time per sample), CI log | missed: 241 s a sample on average, 326 s at most, against 180 s (docs/design-notes.md) |
-| R9 | form of the regression uses the error budget | runs/train.md (residual on the nominal dies, both forms) | quadratic form committed; its residual on the nominal dies is 0.60 % RMS, 48 % of the held-out mean square error |
+| R8 | held-out runs overrun CI | each command bench prints its time; CI log | missed: see F9, P3 |
+| R9 | form of the regression uses the error budget | runs/train.md | the quadratic form is committed (cross-validation 0.00007 against 0.00071 for the linear form, reduced training); the residual on the nominal dies against the held-out error needs the full set |
 | S1 | trim timed at 0 V common mode only | chosen bench times 0 and 0.3 V; sweep and heldout time 0.3 V, slower in all 36 nominal cases of runs/vcm-check.md | holds |
 | S2 | no judged bench switches the level shifters | rows lshift_switches, lshift_returns, powerup_out_low (project rows) | holds in signoff sim runs at ss (both supplies) and ff; CI runs every corner |
-| S3 | crossed-process die trimmed without a warning | distance from the process plane (the ss-tt-ff line for coefficients trained without sf and fs) in the status; tests/test_select.py; runs/crossings.md | holds in the tests; nominal sf and fs dies are in runs/crossings.md |
-| F2 | 2.5 V not the slowest supply | project row supply_order on the supply bench (the chosen bench timed at 2.5 and 3.6 V), every corner, -40 and 125 C; tests/test_chosen.py | open: 1.226 at ff, 125 C on the first circuit (signoff/pending) |
-| F4 | skewed dies rejected | make train adds the nominal die and seeds 11-20 at sf and fs; plane distance in the status; tests/test_select.py (skewed dies in range, off-plane dies rejected, both orders); make crossings times the nominal sf and fs dies | holds in the tests; the committed coefficients predate it and still reject sf (make train not rerun) |
-| F8 | two modules import each other for the limits | the limits live in lonknob/codes.py; tests/test_codes.py | holds (pytest) |
-| F9, P3 | sweep time per die | each command bench prints its own time; runs/train.md gives the time per die per corner | missed: nominal ss die 354 s before and 356 s after, side by side (docs/design-notes.md) |
-| P4 | windows cut off slow dies | one edge_window setting in benches/fixture.sp sets both windows and the stop time | holds at 180 ns on the first circuit (sweep_unresolved = 0 on the nominal ss die) |
+| S3 | crossed-process die trimmed without a warning | distance from the process plane in the status; tests/test_select.py | holds in the tests; runs/crossings.md predates this circuit |
+| F1 | o1 slews from a rail, no room for the trim | lk_clamp holds o1 at stage two's switching point; delay bench (function_tt, delay_top_codes), chosen bench | holds: code (4,2) 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on the schematic (target 20 ns); the chosen codes now differ by corner ((3,2) at tt and ff, (4,2) at ss, chosen bench); the spread over held-out dies is not in runs/train.md (reduced training) |
+| F2, P5 | 2.5 V not the slowest supply | threshold stage in lk_outbuf; project row supply_order on the supply bench, every corner, -40 and 125 C | holds: 0.968 to 0.988 on the extracted core (`signoff sim` of the supply bench at tt, ss and ff) |
+| F3 | an off DAC leg floats; rshunt hid it | a keeper per leg; rshunt gone from [spice] | holds: every bench runs without rshunt; sf dies still meet convergence failures at node ibias (signoff/pending, sweep_convergence) |
+| F4 | skewed dies rejected | training holds sf and fs dies; plane distance in the status; tests/test_select.py; make crossings | holds in the tests and in the reduced training (nominal sf and fs dies and seeds 1-3 trained); make crossings not rerun on this circuit |
+| F5 | delay_top_codes at vcm 0 only | the locked row runs at vcm 0 and 0.3 V | holds |
+| F6 | the specification's rule draws more than the fixed code | current_saving (stretch) | rule kept; selection modes not built |
+| F7 | block files with headers | headers removed; operating points in the datasheet | holds (reading) |
+| F8 | two modules import each other for the limits | limits in lonknob/codes.py; tests/test_codes.py | holds (pytest) |
+| F9, P3 | sweep time per die | guess-first trip search; each command bench prints its time | missed: 257 s for the nominal ss die with one other run beside it, about 750 s with eight or more at once (signoff/pending, trim_sweep_time) |
+| P1 | low-gain first stage moves the trip point | project row trip_code_shift (trip bench) | holds: 1.05 mV (at most 2) on the schematic and on the extracted core |
+| P2 | drawing breaks pair_saturation and fault B | margin from V(cs) - V(dio) against a bench device's Vdsat; fault B patches the schematic and layout/lk_core.py | holds: 344.5 mV at ss on the extracted core; fault B fails pair_saturation there (-43 mV) and pair_headroom in signoff/lk_core.toml |
+| P4 | windows cut off slow dies | one edge_window setting (70 ns) in benches/fixture.sp | holds: the slowest (0,0) delay at 125 C, 2.5 V is 34.4 ns extracted at ss; sweep_unresolved = 0 on the eleven training dies |
