@@ -43,10 +43,13 @@ to 10 mV above it (rising), and from 100 mV above to 10 mV below (falling).
 
 Worst of both edges at 10 mV and vcm 0.3 V against tail code, one line per
 stage-two code, for the nominal ss, tt and ff dies at -40 C and 125 C, 2.5 V
-(schematic, sweep bench records of `make train`, drawn by `make plots`). The
-tail code buys most of the speed; the stage-two code matters for the falling
-edge. Code (0,0) misses 25 ns on every die and the top codes meet it at 125 C,
-so the trim has room on both sides. The figures of every specification row are
+(schematic, sweep bench records of `make train-reduced`, drawn by `make plots`).
+The tail code buys most of the speed, and the stage-two code matters most at
+low tail codes, where o2 rises on I2 alone. Code (0,0) misses 25 ns on every
+nominal die at 125 C, while from tail code 2 up every code meets it, so the
+trim has room on both sides. The drawn core is faster than this schematic by
+6 to 14 % (runs/layout-ratio.md, `make ratios`), and selection scales each
+prediction by the largest of those ratios. The figures of every specification row are
 in the README's results table, with the run that made each one.
 
 ## Blocks
@@ -133,10 +136,10 @@ with a free track beside it.
 | figure | extracted | schematic | run |
 |---|---|---|---|
 | area (bounding box) | 7270 um^2 (58.2 x 125.0 um) | - | `signoff run signoff/lk_core.toml` (LVS) |
-| wiring capacitance on o1, dio, o2 | 11.2, 19.5, 15.4 fF | 4, 4, 4 fF estimated | same run (Magic, capacitance only) |
-| wiring capacitance on cs, inp, inm | 90.5, 11.4, 11.7 fF | 6 fF on cs estimated | same run |
+| wiring capacitance on o1, dio, o2 | 11.2, 19.5, 15.4 fF | 11, 20, 15 fF (taken from the extraction) | same run (Magic, capacitance only) |
+| wiring capacitance on cs, inp, inm | 90.5, 11.4, 11.7 fF | 90 fF on cs, all of it to ground | same run |
 | pair_headroom: V(cs) - V(dio), code (4,2), inputs at 0 V (at least 300 mV) | 641, 450, 702 mV at tt, ss, ff | the same | same run |
-| delay at code (4,2), tt, 27 C, 3.3 V, worse edge, vcm 0 | 10.82 ns | 9.25 ns | `signoff sim signoff/lonknob.toml delay --corner tt`, with and without `--schematic` |
+| delay, extracted over schematic, codes (0,0), (4,2), (7,3), nominal tt, ss, ff dies, 2.5 V, -40 and 125 C | 0.86 to 0.94 | 1 | `make ratios` (runs/layout-ratio.md) |
 
 The wiring figures sum every capacitor that extraction puts on the net,
 couplings to other nets included. DC figures do not move with extraction, which
