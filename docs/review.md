@@ -25,7 +25,7 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 | F6 | the specification's rule draws more than the fixed code | current_saving (stretch) | rule kept; selection modes not built |
 | F7 | block files with headers | headers removed; operating points in the datasheet | holds (reading) |
 | F8 | two modules import each other for the limits | limits in lonknob/codes.py; tests/test_codes.py | holds (pytest) |
-| F9, P3 | sweep time per die | guess-first trip search; each command bench prints its time | missed: 257 s for the nominal ss die with one other run beside it, about 750 s with eight or more at once (signoff/pending, trim_sweep_time) |
+| F9, P3 | sweep time per die | guess-first trip search; each command bench prints its time | missed: held-out dies 491 to 560 s with about 13 runs at once, the eleven training dies 700 to 800 s with 13 to 15 at once (signoff/pending, trim_sweep_time) |
 | P1 | low-gain first stage moves the trip point | project row trip_code_shift (trip bench) | holds: 1.05 mV (at most 2) on the schematic and on the extracted core |
 | P2 | drawing breaks pair_saturation and fault B | margin from V(cs) - V(dio) against a bench device's Vdsat; fault B patches the schematic and layout/lk_core.py | holds: 344.5 mV at ss on the extracted core; fault B fails pair_saturation there (-43 mV) and pair_headroom in signoff/lk_core.toml |
 | P4 | windows cut off slow dies | one edge_window setting (70 ns) in benches/fixture.sp | holds: the slowest (0,0) delay at 125 C, 2.5 V is 34.4 ns extracted at ss; sweep_unresolved = 0 on the eleven training dies |
