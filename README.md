@@ -100,11 +100,17 @@ code, 1 for a missing or garbled file (nothing is printed), 2 for a usage error
 and 3 when some dies were rejected (the others are still printed). The
 signature file has the columns `die,vcs_0,vcs_300,vdio_0,vdio_300`, in volts.
 
-Longer runs are make targets whose results are committed in runs/:
-`make train` (120 mismatch samples and 3 nominal dies at tt, ss and ff, and the
-nominal die and seeds 11-20 at sf and fs, writes
-lonknob/coefficients.json and runs/train.md), `make vcm-check`
-(runs/vcm-check.md), `make crossings` (runs/crossings.md) and `make plots`.
+Longer runs are make targets whose results are committed in runs/ and lonknob/:
+- `make train`: 120 mismatch samples and 3 nominal dies at tt, ss and ff, and the
+  nominal die and seeds 11-20 at sf and fs; writes lonknob/coefficients.json and
+  runs/train.md. It has not run on the present circuit (about 4 h on 8 cores).
+- `make train-reduced`: the nominal die at all five corners and seeds 1-3 at sf
+  and fs, with no held-out dies; the committed coefficients come from it.
+- `make ratios`, after either: the drawn core's delay ratios into the
+  coefficients and runs/layout-ratio.md.
+- `make layout` and `make layout-plot`: build/lk_core.gds and docs/lk_core.png.
+- `make vcm-check` (runs/vcm-check.md), `make crossings` (runs/crossings.md)
+  and `make plots` (docs/delay-vs-code.png).
 
 ## Tools
 

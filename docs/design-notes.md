@@ -321,3 +321,10 @@ fixed it, and the run that showed it. Figures are from the schematic.
   other (tests/cases/sweep/guess_failed.log, dc_failed.log). The records of sf
   seeds 1 and 2 were read from their logs with that rule; seed 4 is left out of
   the training, and fs seed 4 with it, so that both corners hold seeds 0-3. Open in signoff/pending (sweep_convergence).
+- **Then:** the first CI run on this circuit lost ff held-out seeds 1, 6 and 8
+  the same way, in a transient's operating point (code (2,1), -40 C, for seed 1),
+  so the failure is not only the guess sweep's. That analysis, run alone from
+  the same header and cells, failed with a 1 GOhm resistor on ibias, a nodeset
+  on ibias, gmin 1e-10, itl1 300 and trapezoidal integration, and passed with
+  `rshunt=1e12`. rshunt is back in the [spice] options; F3's keepers stay, and the
+  cause stays open (signoff/pending, rshunt_in_options).

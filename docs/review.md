@@ -19,7 +19,7 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 | S3 | crossed-process die trimmed without a warning | distance from the process plane in the status; tests/test_select.py | holds in the tests; runs/crossings.md predates this circuit |
 | F1 | o1 slews from a rail, no room for the trim | lk_clamp holds o1 at stage two's switching point; delay bench (function_tt, delay_top_codes), chosen bench | holds: code (4,2) 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on the schematic (target 20 ns); the chosen codes now differ by corner ((3,2) at tt and ff, (4,2) at ss, chosen bench); the spread over held-out dies is not in runs/train.md (reduced training) |
 | F2, P5 | 2.5 V not the slowest supply | threshold stage in lk_outbuf; project row supply_order on the supply bench, every corner, -40 and 125 C | holds: 0.968 to 0.988 on the extracted core (`signoff sim` of the supply bench at tt, ss and ff) |
-| F3 | an off DAC leg floats; rshunt hid it | a keeper per leg; rshunt gone from [spice] | holds: every bench runs without rshunt; sf dies still meet convergence failures at node ibias (signoff/pending, sweep_convergence) |
+| F3 | an off DAC leg floats; rshunt hid it | a keeper per leg; rshunt gone from [spice] | open: no node floats with a leg off, but rshunt is back in the options, because without it ff held-out dies failed their operating points at node ibias (signoff/pending, rshunt_in_options) |
 | F4 | skewed dies rejected | training holds sf and fs dies; plane distance in the status; tests/test_select.py; make crossings | holds in the tests and in the reduced training (nominal sf and fs dies and seeds 1-3 trained); make crossings not rerun on this circuit |
 | F5 | delay_top_codes at vcm 0 only | the locked row runs at vcm 0 and 0.3 V | holds |
 | F6 | the specification's rule draws more than the fixed code | current_saving (stretch) | rule kept; selection modes not built |
