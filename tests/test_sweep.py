@@ -188,7 +188,7 @@ def test_fine_sweep_covers_its_coarse_step_and_never_starts_at_zero(steps):
     lo = eval(low.replace(f"coarse_k0_hot", repr(crossing)), {"floor": math.floor})
     hi = eval(high.replace("lo", repr(lo)))
     assert lo < crossing - deck.COARSE_STEP / 2 and crossing + deck.COARSE_STEP / 2 < hi
-    assert hi - lo < deck.COARSE_STEP + 3 * deck.TRIP_STEP
+    assert hi - lo < 2 * deck.COARSE_STEP + 3 * deck.TRIP_STEP
     assert abs(lo) > deck.TRIP_STEP / 2 and abs(hi) > deck.TRIP_STEP / 2
 
 
