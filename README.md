@@ -34,57 +34,63 @@ docs/review.md.
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire
-loads) in ngspice 45; the run predates the drawn core, and there is no model yet. Unless another run
-is named, the figure is from `signoff run signoff/lonknob.toml` as `.ci/run`
-runs it in a clean clone (`make test` took 805 s and 849 s on 8 cores in two runs with the same figures; verdict SIGNOFF OPEN, with
-only the rows of signoff/pending open).
+The drawn core (lk_core) is simulated as extracted by Magic (capacitance only);
+the output buffer, test mux and level shifters are schematic, and the held-out
+rows judge schematic dies, as the specification says. There is no model yet.
+Unless another run is named, each figure is from `signoff run
+signoff/lonknob.toml` as `.ci/run` ran it in a clean clone of commit 9b727a2
+(`make test` about 38 minutes on 8 cores). That run failed delay_chosen and
+supply_order at ss, -40 C, 2.5 V only, where the chosen bench's fine trip sweep
+missed the crossing; the sweep now starts one coarse step lower, and that case
+was rerun by `signoff sim signoff/lonknob.toml chosen --corner ss --at temp=-40
+--at vdd=2.5` (10.19 ns, met). The trim's coefficients come from a reduced
+training set (see below).
 
 | row | limit | value | view | run |
 |---|---|---|---|---|
-| function_tt: delay at code (4,2), tt, 27 C, 3.3 V, vcm 0 and 0.3 V | <= 25 ns | 23.32 ns (vcm 0.3 V, falling) | schematic | CI |
-| delay_chosen: delay at the chosen code, every corner, -40 and 125 C, 2.5 and 3.6 V | <= 25 ns | 23.39 ns (ff die, code (7,1), 125 C, 3.6 V) | schematic | CI |
-| current_chosen: supply current at the chosen code, tt | <= 60 uA | 46.23 uA (code (7,2)) | schematic | CI |
-| offset_sigma: input offset sigma, code (4,2), 30 seeds | <= 4 mV | 2.08 mV | schematic | CI |
-| pair_saturation: pair margin, ss, -40 C, 2.5 V, vcm 0 | >= 0 mV | 211.6 mV | schematic | CI |
-| heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 0.79 %^2 (0.89 % RMS), mean of 10 at the worst corner | schematic | CI; 0.86 % RMS over all 30 in runs/train.md |
+| function_tt: delay at code (4,2), tt, 27 C, 3.3 V, vcm 0 and 0.3 V | <= 25 ns | 10.82 ns (vcm 0) | extracted core | CI |
+| delay_chosen: delay at the chosen code, every corner, -40 and 125 C, 2.5 and 3.6 V | <= 25 ns | 14.22 ns (tt die, code (3,2), 125 C, 2.5 V; 11 of 12 runs, the ss, -40 C, 2.5 V one from `signoff sim`, 10.19 ns) | extracted core | CI |
+| current_chosen: supply current at the chosen code, tt | <= 60 uA | 32.19 uA (code (3,2)) | extracted core | CI |
+| offset_sigma: input offset sigma, code (4,2), 30 seeds | <= 4 mV | 1.76 mV | extracted core | CI |
+| pair_saturation: pair margin, ss, -40 C, 2.5 V, vcm 0 | >= 0 mV | 344.5 mV | extracted core | CI |
+| heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 3.18 %^2 (1.8 % RMS), mean of 10 at ss, the worst corner | schematic | CI |
 | heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
 | model_agreement: model against extracted transistors | within 15 % | not built | - | signoff/pending |
 | logic_bench, logic_slack, logic_violations | 0, >= 0 ns, 0 | not built | - | signoff/pending |
-| stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 | <= 15 ns | 20.26 ns (missed) | schematic | CI |
-| stretch current_saving: held-out current over the fixed code | <= 0.70 | 1.257 at ss, 1.18 over all (missed) | schematic | CI; runs/train.md |
+| stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 and 0.3 V | <= 15 ns | 11.14 ns (vcm 0.3 V) | extracted core | CI |
+| stretch current_saving: held-out current over the fixed code | <= 0.70 | 1.486 at ss, 1.333 at tt (missed) | schematic | CI |
+| trip_code_shift: every code's trip point against code (4,2)'s, tt | <= 2 mV | 1.05 mV | extracted core | CI |
+| supply_order: worst delay at 3.6 V over that at 2.5 V, chosen code, every corner, -40 and 125 C | <= 1 | 0.988 (ff, -40 C); ss, -40 C from `signoff sim` of the supply bench, 0.976 | extracted core | CI |
+| clamp_settles: o2 peak to peak while the input is held, every corner, codes (0,0) to (7,3), 2.5 and 3.6 V, -40 and 125 C | <= 5 mV | 1.06 mV | extracted core | CI |
 | lshift_switches, lshift_returns: shifter edges, every corner, VDD 2.5 and 3.6 V | <= 50 ns | 7.23 ns, 1.12 ns | schematic | CI |
 | powerup_out_low: shifter output during a VDD ramp with VDDD at 0 V | <= 0.1 VDD | 0.033 VDD | schematic | CI |
 | powerup_idle_current: VDD current with VDDD at 0 V | <= 100 nA | 2.8 nA | schematic | CI |
-| supply_order: worst delay at 3.6 V over that at 2.5 V at the chosen code, every corner, -40 and 125 C | <= 1 | 1.226 at ff, 125 C (missed; the other corners not run yet) | schematic | `signoff sim signoff/lonknob.toml supply --corner ff --at temp=125`, not CI |
 | mux_reading: TEST against the selected node | <= 1 mV | 0.26 mV | schematic | CI |
+| lk_core: DRC, LVS, pair_headroom (signoff/lk_core.toml) | 0 errors, match, >= 300 mV | clean, 83 devices matched, 450 mV at ss | extracted core | CI |
 
-The planted fault (pair bodies on their common source) fails pair_saturation,
-as the faults check of the same run shows. One die's whole trim procedure (the
-sweep bench: 4 signatures, 32 currents, 64 trip searches and 64 two-edge
-transients) took 241 s on one core on average (runs/train.md), above the
-plan's 3 minutes. Not yet built: the Verilog-A model and the trim register
-with its flow (signoff/pending).
+The planted faults are caught in the same runs: fault B (pair bodies on their
+common source, in the schematic and the layout script) fails pair_saturation
+and pair_headroom on the extracted core, and the layout fault (one pair unit's
+gate on the other input) fails LVS.
 
-## Drawn core
+The first stage no longer slews: two clamps hold o1 at stage two's own
+switching point, so code (4,2) takes 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on
+the schematic, and the nominal dies now get different codes ((3,2) at tt and
+ff, (4,2) at ss) with about 30 % less current than before. The output's first
+stage switches at a device threshold, so 2.5 V is the slower supply at every
+corner. docs/design-notes.md keeps each attempt.
 
-lk_core (preamp, clamps, stage two and both DACs) is drawn by layout/lk_core.py
-from the kit's sg13_hv PCells; docs/datasheet.md shows it. Its own configuration,
-signoff/lk_core.toml, holds DRC, LVS against the core's SPICE and one row on the
-extracted core alone. `signoff run signoff/lk_core.toml` (after `make layout`)
-ended with SIGNOFF PASS: no DRC violation, 83 devices and 13 ports matched,
-7270 um^2, pair_headroom 450 mV at its worst corner (ss; at least 300 mV), and
-both planted faults caught (a pair gate on the other input by LVS; fault B,
-which now also straps the pair's n-well to cs, by pair_headroom). In
-signoff/lonknob.toml every bench but heldout now simulates the extracted core;
-the table above was run before that.
-transients) takes 5 to 7 minutes on one core: the nominal ss die took 300 s
-with the first trip search and 401 s with the bracketing one on a busier
-machine, and 354 s against 356 s when both decks ran side by side
-(`signoff sim signoff/lonknob.toml sweep --schematic --samples 0 --corner ss`,
-and its deck run by ngspice directly), with the same figures. That is far above
-the plan's 2 minutes: the operating points that start each analysis and the
-180 ns windows, not the trip search, take the time (docs/design-notes.md).
+What is still open (signoff/pending):
+- the coefficients come from `make train-reduced` (11 schematic dies: the nominal
+  die at five corners, seeds 1-3 at sf and fs), not the specification's 120
+  samples, because one die's sweep takes 450 to 800 s and `make train` would
+  take about 4 h on 8 cores;
+- the sweep time per die misses the plan's 120 s, and CI with it takes about
+  38 minutes against the 30 minutes aimed at;
+- operating points of some sf and ff dies fail at node ibias without rshunt, so
+  rshunt is back in the simulator options;
+- runs/crossings.md and runs/vcm-check.md are from the first circuit;
+- the Verilog-A model and the trim register with its flow are not built.
 
 ## Use
 
