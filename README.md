@@ -43,7 +43,10 @@ signoff/lonknob.toml` as `.ci/run` ran it in a clean clone of commit 9b727a2
 supply_order at ss, -40 C, 2.5 V only, where the chosen bench's fine trip sweep
 missed the crossing; the sweep now starts one coarse step lower, and that case
 was rerun by `signoff sim signoff/lonknob.toml chosen --corner ss --at temp=-40
---at vdd=2.5` (10.19 ns, met). The trim's coefficients come from a reduced
+--at vdd=2.5` (10.19 ns, met). A clean-clone run of the fixed commit (53a6b15)
+then passed: `make test` 2048 s, SIGNOFF PASS for lk_core and SIGNOFF OPEN for
+lonknob with only the pending model and logic rows open, every delay_chosen
+run giving a figure. The trim's coefficients come from a reduced
 training set (see below).
 
 | row | limit | value | view | run |
@@ -86,7 +89,7 @@ What is still open (signoff/pending):
   samples, because one die's sweep takes 450 to 800 s and `make train` would
   take about 4 h on 8 cores;
 - the sweep time per die misses the plan's 120 s, and CI with it takes about
-  38 minutes against the 30 minutes aimed at;
+  34 minutes (2048 s) against the 30 minutes aimed at;
 - operating points of some sf and ff dies fail at node ibias without rshunt, so
   rshunt is back in the simulator options;
 - runs/crossings.md and runs/vcm-check.md are from the first circuit;
