@@ -88,12 +88,21 @@ What is still open (signoff/pending):
   die at five corners, seeds 1-3 at sf and fs), not the specification's 120
   samples, because one die's sweep takes 450 to 800 s and `make train` would
   take about 4 h on 8 cores;
-- the sweep time per die misses the plan's 120 s, and CI with it takes about
-  34 minutes (2048 s) against the 30 minutes aimed at;
+- the sweep time per die misses the plan's 120 s (338 s of ngspice analysis
+  time for one held-out die run alone: every fresh operating point takes 400 to
+  1,800 Newton iterations of gmin stepping), and CI with it takes about
+  34 minutes against the 30 minutes aimed at;
 - operating points of some sf and ff dies fail at node ibias without rshunt, so
   rshunt is back in the simulator options;
-- runs/crossings.md and runs/vcm-check.md are from the first circuit;
 - the Verilog-A model and the trim register with its flow are not built.
+
+runs/train.md judges the 30 held-out dies of a CI run against the reduced
+training (`make train-heldout`): 1.60 % RMS delay error, every die meets both
+limits at its chosen code, and the code that an exhaustive search over a die's
+own simulated figures picks is the chosen one on 6 of 10 dies at ss, 5 at tt and
+10 at ff. runs/crossings.md (`make crossings`, drawn core) trims the nominal sf
+and fs dies to codes (3,3) and (3,2), 14.0 ns at most at -40 and 125 C, 2.5 and
+3.6 V, and the four crossings of the ranges to at most 13.4 ns.
 
 ## Use
 
@@ -117,6 +126,10 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
   and fs, with no held-out dies; the committed coefficients come from it.
 - `make ratios`, after either: the drawn core's delay ratios into the
   coefficients and runs/layout-ratio.md.
+- `make train-heldout`, after `make train-reduced`, `make ratios` and `make
+  test`: the reduced training again with the heldout bench's 30 dies as its
+  held-out dies; writes runs/train.md and checks that the coefficients it fits
+  are the committed ones.
 - `make layout` and `make layout-plot`: build/lk_core.gds and docs/lk_core.png.
 - `make vcm-check` (runs/vcm-check.md), `make crossings` (runs/crossings.md)
   and `make plots` (docs/delay-vs-code.png).

@@ -52,6 +52,24 @@ trim has room on both sides. The drawn core is faster than this schematic by
 prediction by the largest of those ratios. The figures of every specification row are
 in the README's results table, with the run that made each one.
 
+## Trim on held-out and crossed dies
+
+| dies | view | chosen codes | delay at the chosen code | run |
+|---|---|---|---|---|
+| 10 held-out at ss | schematic | (3,3) on 3, (4,2) on 7 | all meet 25 ns and 60 uA | heldout bench of a CI run, runs/train.md (`make train-heldout`) |
+| 10 held-out at tt | schematic | (3,2) on 7, (3,3) on 3 | all meet | same |
+| 10 held-out at ff | schematic | (3,2) on 10 | all meet | same |
+| nominal sf | extracted core | (3,3) | 10.0 to 13.7 ns at -40 and 125 C, 2.5 and 3.6 V | runs/crossings.md (`make crossings`) |
+| nominal fs | extracted core | (3,2) | 10.3 to 14.0 ns | same |
+| sf and fs at -40 C, 2.5 V; ff at 125 C, 2.5 V; ss at 125 C, 3.6 V | extracted core | (3,3), (3,2), (3,2), (4,2) | 10.2 to 13.4 ns | same |
+
+The held-out dies' predicted delays are within 1.60 % RMS of their simulated
+ones (all 32 codes, four figures). The exhaustive search over a die's own
+simulated figures picks the chosen code on 6 of 10 dies at ss, 5 at tt and 10 at
+ff; where it differs, the two codes are one step apart on each knob and the
+exhaustive code's normalized margin is larger by 0.0004 to 0.019 (both 0.40 to
+0.43), from the same held-out records.
+
 ## Blocks
 
 | block | file | function |
@@ -206,7 +224,7 @@ are 1.6 V and 0.8 V through 100 kOhm.
 | powerup_idd_on_na | 0.004 | 1e-4 | 1e-4 | 2.51 | 0.006 | 2e-4 |
 | powerup_test_mv | 0.76 | 0.60 | 0.83 | 5.49 | 0.80 | 0.82 |
 
-We also ran four crossings by hand: ff 125 C at 2.5 / 1.32 V, ss 125 C at 3.6 and
+Four crossings were also simulated outside CI: ff 125 C at 2.5 / 1.32 V, ss 125 C at 3.6 and
 2.5 V with 1.08 V, and ff -40 C at 3.6 / 1.32 V. Every shifter switched, with the
 slowest rise at 9.49 ns (ss, 125 C, 2.5 V). The largest mux error was 0.294 mV and
 the largest `powerup_out_max_frac` was 0.025.

@@ -106,6 +106,40 @@ fixed it, and the run that showed it. Figures are from the schematic.
   search stays. The plan's 120 s is still missed (signoff/pending,
   trim_sweep_time).
 
+- **Attempts on the operating point (settled circuit):** one held-out die's deck
+  (tt seed 1, from a CI run folder) run alone by ngspice with `rusage` after each
+  analysis took 338 s of analysis time and 231,419 Newton iterations: 64 delay
+  transients 178 s (1,814 iterations each), 64 current transients 74 s (868
+  each), 63 guess sweeps 77 s (869 each), the rest 9 s. Each fresh operating
+  point takes 400 to 1,800 iterations, because direct Newton iteration fails and
+  dynamic gmin stepping follows; the kit's PSP model has no voltage limiting
+  (no `$limit` in its Verilog-A source). Tried, each by hand on that deck's
+  header and cells, with the operating points of 30 states (three conditions,
+  five codes, both output states):
+  - ngspice options: `itl1` 30 or 1000, `gminfactor` 3, 30 or 100, `gminsteps`
+    0, 3, 5 or 10 (the spice3 ladder failed), `noopiter`, `reltol=1e-3`, `gmin`,
+    `abstol`, `vntol`, `pivtol`, KLU (3 to 6 times more iterations). None cut
+    the iterations by more than about 20 % on every state.
+  - Nodesets: with every node set to its own solution an operating point takes
+    13 iterations, so Newton is sound near the answer. Nodesets on the bias
+    nodes alone (ibias, cs, dio and the DAC source nodes) cut the OUT-low states
+    at 125 C to 44 to 80 iterations at every code, but did nothing for the
+    OUT-high states, nor at -40 C even with that condition's own values; a deck
+    holds one set of nodesets for all its conditions, so they are not used.
+  - Operating point by transient (`optran 0 0 0 10n 2u 0`): 1,200 to 1,800
+    iterations, and it takes the step source's value at t = 0.
+  - One DC sweep across codes instead of separate analyses: each point after a
+    code or output-state change fell back to gmin stepping (3,670 iterations
+    for four points).
+  - Isolation: the bias network alone (ideal cs and o2) needs gmin stepping once
+    an off leg's keeper is in (161 iterations against 42 to 51 without); the
+    core with ideal DACs still needs it in the OUT-high state.
+  Currents stay transients (the plan forbids currents from `.op`), and the
+  transient's output step is kept at 1 ns: 2 ns saved about 10 % of the
+  transient's iterations, and a 0.2 ns step moved delays by up to 2 %, so the
+  step already limits accuracy. The plan's 120 s a die stays missed
+  (signoff/pending, trim_sweep_time).
+
 ## Fine trip sweep from exactly 0 V
 
 - **Failed:** the first full run of the bracketing search stopped at code (3,2),

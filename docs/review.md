@@ -7,25 +7,25 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 |---|---|---|---|
 | R1 | code and select pins at 1.2 V against an hv circuit | lk_lshift on all seven lines; rows lshift_switches, lshift_returns, lshift_low_level, lshift_high_level, powerup_out_low, powerup_idle_current at every corner, VDD 2.5 and 3.6 V; every deck drives the pins at VDDD through 1 kOhm | holds at ss and ff in signoff sim runs (rise 5.9 ns at ss, -40 C, 2.5 V; 0.016 VDD at ff, 125 C); CI runs every corner |
 | R2 | tanh-into-RC model recovers too slowly | model_agreement | open: the Verilog-A model is not built (signoff/pending) |
-| R3 | held-out rows on extracted dies | heldout rows judge schematic samples (the heldout bench lists the leaves); the other rows judge the extracted core; layout ratios from make ratios scale the prediction (runs/layout-ratio.md) | holds for the split; the held-out figures are CI's (the reduced training has no held-out dies) |
+| R3 | held-out rows on extracted dies | heldout rows judge schematic samples (the heldout bench lists the leaves); the other rows judge the extracted core; layout ratios from make ratios scale the prediction (runs/layout-ratio.md) | holds for the split; the held-out figures are CI's, and runs/train.md reports the same 30 dies against the reduced training (`make train-heldout`) |
 | R4 | ordinary dies rejected outside the training range | tests/test_select.py: just past the span (extrapolated), far past (reject), a bad die among good ones in both orders, garbled and missing columns | holds (pytest) |
-| R5 | crossed process, ill-conditioned fit | tests/test_select.py: 1 mV on each signature, crossed die | holds in the tests; runs/crossings.md predates this circuit (make crossings not rerun) |
-| R6 | maximum-margin rule buys delay margin with current | current_saving (stretch) | rule kept; the stretch figure is CI's; the least-current ratio of runs/train.md is not in the reduced training's report |
+| R5 | crossed process, ill-conditioned fit | tests/test_select.py: 1 mV on each signature, crossed die | holds in the tests; runs/crossings.md (`make crossings` on the drawn core): the nominal sf and fs dies get codes (3,3) and (3,2) and take 10.0 to 14.0 ns at -40 and 125 C, 2.5 and 3.6 V; sf and fs at -40 C, 2.5 V, ff at 125 C, 2.5 V and ss at 125 C, 3.6 V are trimmed and take at most 13.4 ns |
+| R6 | maximum-margin rule buys delay margin with current | current_saving (stretch) | rule kept; the stretch figure is CI's; runs/train.md (`make train-heldout`, the 30 held-out dies of a CI run) gives 1.397 for the max-margin rule and 0.833 for the least-current rule, which meets both limits on 21 of 30 dies |
 | R7 | DAC-leg fault escapes model_agreement | fault A with the model's own test | open: waits for the model (signoff/pending) |
 | R8 | held-out runs overrun CI | each command bench prints its time; CI log | missed: see F9, P3 |
-| R9 | form of the regression uses the error budget | runs/train.md | the quadratic form is committed (cross-validation 0.00007 against 0.00071 for the linear form, reduced training); the residual on the nominal dies against the held-out error needs the full set |
-| S1 | trim timed at 0 V common mode only | chosen bench times 0 and 0.3 V; sweep and heldout time 0.3 V, slower in all 36 nominal cases of runs/vcm-check.md | holds |
+| R9 | form of the regression uses the error budget | runs/train.md | the quadratic form is committed (cross-validation 0.00007 against 0.00071 for the linear form, reduced training); in runs/train.md (`make train-heldout`) the held-out RMS error is 1.60 %, and the nominal dies' 0.87 % is in-sample there (they are training dies), so the form's share needs the full set |
+| S1 | trim timed at 0 V common mode only | chosen bench times 0 and 0.3 V; sweep and heldout time 0.3 V | holds for the edge that binds: in runs/vcm-check.md (this circuit) the rise at 125 C, the slowest of the four figures at every code, is slower at 0.3 V (by up to 3.3 %); the falls and some cold rises are slower at 0 V by up to 1.2 %, inside the held-out error |
 | S2 | no judged bench switches the level shifters | rows lshift_switches, lshift_returns, powerup_out_low (project rows) | holds in signoff sim runs at ss (both supplies) and ff; CI runs every corner |
-| S3 | crossed-process die trimmed without a warning | distance from the process plane in the status; tests/test_select.py | holds in the tests; runs/crossings.md predates this circuit |
-| F1 | o1 slews from a rail, no room for the trim | lk_clamp holds o1 at stage two's switching point; delay bench (function_tt, delay_top_codes), chosen bench | holds: code (4,2) 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on the schematic (target 20 ns); the chosen codes now differ by corner ((3,2) at tt and ff, (4,2) at ss, chosen bench); the spread over held-out dies is not in runs/train.md (reduced training) |
+| S3 | crossed-process die trimmed without a warning | distance from the process plane in the status; tests/test_select.py | holds in the tests and in runs/crossings.md: the crossed dies are trimmed, none rejected |
+| F1 | o1 slews from a rail, no room for the trim | lk_clamp holds o1 at stage two's switching point; delay bench (function_tt, delay_top_codes), chosen bench | holds: code (4,2) 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on the schematic (target 20 ns); the chosen codes now differ by corner ((3,2) at tt and ff, (4,2) at ss, chosen bench); over the 30 held-out dies of a CI run (runs/train.md, `make train-heldout`): t3 s3 on 3 and t4 s2 on 7 at ss, t3 s2 on 7 and t3 s3 on 3 at tt, t3 s2 on all 10 at ff; the exhaustive search over each die's own simulated figures picks the same code on 6, 5 and 10 of 10 |
 | F2, P5 | 2.5 V not the slowest supply | threshold stage in lk_outbuf; project row supply_order on the supply bench, every corner, -40 and 125 C | holds: 0.968 to 0.988 on the extracted core (`signoff sim` of the supply bench at tt, ss and ff) |
 | F3 | an off DAC leg floats; rshunt hid it | a keeper per leg; rshunt gone from [spice] | open: no node floats with a leg off, but rshunt is back in the options, because without it ff held-out dies failed their operating points at node ibias (signoff/pending, rshunt_in_options) |
-| F4 | skewed dies rejected | training holds sf and fs dies; plane distance in the status; tests/test_select.py; make crossings | holds in the tests and in the reduced training (nominal sf and fs dies and seeds 1-3 trained); make crossings not rerun on this circuit |
+| F4 | skewed dies rejected | training holds sf and fs dies; plane distance in the status; tests/test_select.py; make crossings | holds in the tests and in the reduced training (nominal sf and fs dies and seeds 1-3 trained); runs/crossings.md: nominal sf and fs dies trimmed and timed on the drawn core, 14.0 ns at most |
 | F5 | delay_top_codes at vcm 0 only | the locked row runs at vcm 0 and 0.3 V | holds |
 | F6 | the specification's rule draws more than the fixed code | current_saving (stretch) | rule kept; selection modes not built |
 | F7 | block files with headers | headers removed; operating points in the datasheet | holds (reading) |
 | F8 | two modules import each other for the limits | limits in lonknob/codes.py; tests/test_codes.py | holds (pytest) |
-| F9, P3 | sweep time per die | guess-first trip search; each command bench prints its time | missed: held-out dies 491 to 560 s with about 13 runs at once, the eleven training dies 700 to 800 s with 13 to 15 at once (signoff/pending, trim_sweep_time) |
+| F9, P3 | sweep time per die | guess-first trip search; each command bench prints its time | missed: a held-out die's deck run alone took 338 s of analysis time; held-out dies 464 s on average in CI (8 at once), the eleven training dies 700 to 800 s with 13 to 15 at once; CI prints each bench's runs, core-seconds and wall time (signoff/pending, trim_sweep_time, ci_time) |
 | P1 | low-gain first stage moves the trip point | project row trip_code_shift (trip bench) | holds: 1.05 mV (at most 2) on the schematic and on the extracted core |
 | P2 | drawing breaks pair_saturation and fault B | margin from V(cs) - V(dio) against a bench device's Vdsat; fault B patches the schematic and layout/lk_core.py | holds: 344.5 mV at ss on the extracted core; fault B fails pair_saturation there (-43 mV) and pair_headroom in signoff/lk_core.toml |
 | P4 | windows cut off slow dies | one edge_window setting (70 ns) in benches/fixture.sp | holds: the slowest (0,0) delay at 125 C, 2.5 V is 34.4 ns extracted at ss; sweep_unresolved = 0 on the eleven training dies |
