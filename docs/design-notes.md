@@ -134,6 +134,9 @@ fixed it, and the run that showed it. Figures are from the schematic.
   - Isolation: the bias network alone (ideal cs and o2) needs gmin stepping once
     an off leg's keeper is in (161 iterations against 42 to 51 without); the
     core with ideal DACs still needs it in the OUT-high state.
+  - Both output states in one current transient (the fixture's steps to +10 and
+    +100 mV, the high state averaged over 110 to 130 ns): 1,415 iterations
+    against 987 for the two 19 ns transients, and 0.05 % off the settled value.
   Currents stay transients (the plan forbids currents from `.op`), and the
   transient's output step is kept at 1 ns: 2 ns saved about 10 % of the
   transient's iterations, and a 0.2 ns step moved delays by up to 2 %, so the
