@@ -124,8 +124,14 @@ fixed it, and the run that showed it. Figures are from the schematic.
     13 iterations, so Newton is sound near the answer. Nodesets on the bias
     nodes alone (ibias, cs, dio and the DAC source nodes) cut the OUT-low states
     at 125 C to 44 to 80 iterations at every code, but did nothing for the
-    OUT-high states, nor at -40 C even with that condition's own values; a deck
-    holds one set of nodesets for all its conditions, so they are not used.
+    OUT-high states, nor at -40 C even with that condition's own values. At
+    -40 C the level shifters' nodes decide it: every node set gives 18
+    iterations, every node but the shifters' 515, and the shifters' leaker
+    nodes with the five core nodes 66 at codes (4,2) and (7,3) but 619 at
+    (0,0), whose shifters sit in the other state. A deck holds one set of
+    nodesets for all its codes and conditions, and one process a code and
+    condition would add about 0.7 s of parsing to each of 96 runs a die, so
+    nodesets are not used.
   - Operating point by transient (`optran 0 0 0 10n 2u 0`): 1,200 to 1,800
     iterations, and it takes the step source's value at t = 0.
   - One DC sweep across codes instead of separate analyses: each point after a
