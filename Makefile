@@ -46,21 +46,29 @@ demo:
 SKEWED := sf fs
 SKEWED_CONFIG := signoff/crossings.toml
 
-# $(call sweep,CONFIG,CORNER,SAMPLES,FIRST SEED KEPT): one corner's records in $(TRAIN)/CORNER;
-# a record that is missing stops the target
+# $(call keep,RUN FOLDER,CORNER,SEED): a die's record into $(TRAIN)/CORNER, or, when its
+# sweep failed, a line in $(TRAIN)/missing.txt with the failure; no run folder stops the target
+keep = if [ -f $(1)/sample.json ]; then cp $(1)/sample.json $(TRAIN)/$(2)/seed_$(3).json; \
+	elif [ -f $(1)/command.log ]; then \
+	  echo "$(2) $(3) $$(grep -m1 'sweep failed' $(1)/command.log || echo 'no record, no failure printed')" >> $(TRAIN)/missing.txt; \
+	else echo "$(2) seed $(3): no run folder $(1)" >&2; exit 1; fi
+
+# $(call sweep,CONFIG,CORNER,SAMPLES,FIRST SEED KEPT): one corner's records in $(TRAIN)/CORNER
 sweep = runs=build/signoff/$(basename $(notdir $(1))).sim.sweep/spec/sweep; mkdir -p $(TRAIN)/$(2) && \
 	{ $(SIGNOFF) sim $(1) sweep --schematic --samples $(3) --corner $(2) > $(TRAIN)/$(2)/sim.log 2>&1; true; } && \
-	for seed in $$(seq $(4) $(3)); do cp $$runs/$(2)_sample_$$seed/sample.json $(TRAIN)/$(2)/seed_$$seed.json || exit 1; done && \
+	for seed in $$(seq $(4) $(3)); do $(call keep,$$runs/$(2)_sample_$$seed,$(2),$$seed) || exit 1; done && \
 	{ $(SIGNOFF) sim $(1) sweep --schematic --samples 0 --corner $(2) >> $(TRAIN)/$(2)/sim.log 2>&1; true; } && \
-	cp $$runs/$(2)/sample.json $(TRAIN)/$(2)/seed_0.json
+	$(call keep,$$runs/$(2),$(2),0)
 
 # The two configurations have their own run folders, so their sweeps share the cores.
+# A die whose sweep fails is left out of the training and listed in runs/train.md.
 train:
-	rm -rf $(TRAIN)
+	rm -rf $(TRAIN) && mkdir -p $(TRAIN) && : > $(TRAIN)/missing.txt
 	( for corner in $(SKEWED); do $(call sweep,$(SKEWED_CONFIG),$${corner},20,11) || exit 1; done ) & skewed=$$!; \
 	for corner in $(CORNERS); do $(call sweep,$(CONFIG),$${corner},$(SAMPLES),1) || { wait $$skewed; exit 1; }; done; \
 	wait $$skewed
-	$(PYTHON) -m lonknob.train --out lonknob/coefficients.json --report runs/train.md $(TRAIN)/*/seed_*.json
+	$(PYTHON) -m lonknob.train --out lonknob/coefficients.json --report runs/train.md \
+	  --missing $(TRAIN)/missing.txt $(TRAIN)/*/seed_*.json
 
 # The reduced set that the committed coefficients come from, while make train's
 # full set does not fit in one sitting: the nominal die at tt, ss, ff, sf and fs

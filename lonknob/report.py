@@ -62,7 +62,7 @@ def _mean(values):
     return f"{np.mean(values):.3f}" if values else "none"
 
 
-def render(candidates, committed, training, heldout_set, nominal, view, form_tie):
+def render(candidates, committed, training, heldout_set, nominal, view, form_tie, missing=None):
     chosen = candidates[committed]
     fixed = chosen["fixed_code"]
     lines = ["# lonknob trim regression: training report", "",
@@ -154,7 +154,8 @@ def render(candidates, committed, training, heldout_set, nominal, view, form_tie
               f"largest {slowest.seconds:.1f} s ({slowest.corner} seed {slowest.seed})."]
 
     # FAILURES
-    failures = []
+    failures = [f"no record (left out): {corner} seed {seed}: {reason}"
+                for (corner, seed), reason in sorted((missing or {}).items())]
     for s in everything:
         parts = []
         for figure in DELAY_FIGURES:

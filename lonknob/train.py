@@ -61,8 +61,32 @@ def roles(line=None, skewed=None, held_out=True):
     return {**ROLES, "training": training, "heldout": ROLES["heldout"] if held_out else {}}
 
 
-def partition(records, roles=ROLES):
-    """training, heldout, nominal: lists in the order of roles, then seed; complete or an error."""
+def missing_dies(text, where="missing list"):
+    """{(corner, seed): reason} from lines "CORNER SEED REASON": dies whose sweep left no record."""
+    result = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        corner, _, rest = line.strip().partition(" ")
+        seed, _, reason = rest.strip().partition(" ")
+        if corner not in samples.CORNERS or not seed.isdigit() or not reason.strip():
+            raise InputError(f"{where}, line {number}: {line.strip()!r} is not 'CORNER SEED REASON'")
+        if (corner, int(seed)) in result:
+            raise InputError(f"{where}, line {number}: {corner} seed {seed} listed twice")
+        result[(corner, int(seed))] = reason.strip()
+    return result
+
+
+def partition(records, roles=ROLES, missing=None):
+    """training, heldout, nominal: lists in the order of roles, then seed; complete or an error.
+
+    missing names dies whose sweep failed: they are left out of their role
+    instead of making it incomplete, and the report lists them.
+    """
+    missing = missing or {}
+    for corner, seed in missing:
+        if not any(seed in seeds.get(corner, ()) for seeds in roles.values()):
+            raise InputError(f"missing list: corner {corner} seed {seed} has no role")
     by_key = {}
     for sample in records:
         key = (sample.corner, sample.seed)
@@ -72,15 +96,18 @@ def partition(records, roles=ROLES):
         if not any(sample.seed in seeds.get(sample.corner, ()) for seeds in roles.values()):
             raise InputError(f"{sample.name}: corner {sample.corner} seed {sample.seed} has no role; "
                              f"training takes seeds {samples.seed_runs(roles['training'].get(sample.corner, LINE))} there")
+        if key in missing:
+            raise InputError(f"{sample.name}: corner {sample.corner} seed {sample.seed} is on the missing list")
         by_key[key] = sample
     found = {}
     for role, corners in roles.items():
         for corner, wanted in corners.items():
-            missing = [seed for seed in wanted if (corner, seed) not in by_key]
-            if missing:
+            absent = [seed for seed in wanted if (corner, seed) not in by_key and (corner, seed) not in missing]
+            if absent:
                 raise InputError(f"corner {corner}: {role} seeds incomplete, missing "
-                                 f"{', '.join(map(str, missing))} of {samples.seed_runs(wanted)}")
-        found[role] = [by_key[(corner, seed)] for corner, wanted in corners.items() for seed in wanted]
+                                 f"{', '.join(map(str, absent))} of {samples.seed_runs(wanted)}")
+        found[role] = [by_key[(corner, seed)] for corner, wanted in corners.items() for seed in wanted
+                       if (corner, seed) in by_key]
     return found["training"], found["heldout"], found["nominal"]
 
 
@@ -111,7 +138,7 @@ def delay_cv(coefficients):
     return float(np.mean([coefficients["figures"][f]["cv_mse"] for f in DELAY_FIGURES]))
 
 
-def train(records, view="schematic", roles=ROLES, layout_ratio=None):
+def train(records, view="schematic", roles=ROLES, layout_ratio=None, missing=None):
     """(committed coefficients, report text).
 
     layout_ratio, the drawn core's ratios of an earlier `make ratios`, replaces
@@ -120,7 +147,8 @@ def train(records, view="schematic", roles=ROLES, layout_ratio=None):
     for sample in records:
         if sample.view is not None and sample.view != view:
             raise InputError(f"{sample.name}: view {sample.view!r}, training for {view!r}")
-    training, heldout, nominal = partition(records, roles)
+    missing = missing or {}
+    training, heldout, nominal = partition(records, roles, missing)
     candidates = {form: build(training, form, view, roles) for form in FORMS}
     if layout_ratio is not None:
         for candidate in candidates.values():
@@ -128,12 +156,12 @@ def train(records, view="schematic", roles=ROLES, layout_ratio=None):
     linear, quadratic = (delay_cv(candidates[form]) for form in FORMS)
     committed = "quadratic" if quadratic < (1.0 - FORM_TIE) * linear else "linear"
     if not heldout:
-        return candidates[committed], short_report(candidates, committed, training, view)
-    text = report.render(candidates, committed, training, heldout, nominal, view, FORM_TIE)
+        return candidates[committed], short_report(candidates, committed, training, view, missing)
+    text = report.render(candidates, committed, training, heldout, nominal, view, FORM_TIE, missing)
     return candidates[committed], text
 
 
-def short_report(candidates, committed, training, view):
+def short_report(candidates, committed, training, view, missing=None):
     """The report of a training run without held-out dies: what it was fitted on, nothing it was judged on."""
     counts = {c: [s.seed for s in training if s.corner == c] for c in samples.CORNERS}
     lines = ["# Trim regression training", "",
@@ -147,6 +175,9 @@ def short_report(candidates, committed, training, view):
     lines += ["", f"Fixed code: ({fixed['tail_code']},{fixed['s2_code']}), {fixed['mean_idd_ua']:.2f} uA mean.",
               "", "| corner | seed | time (s) |", "|---|---|---|"]
     lines += [f"| {s.corner} | {s.seed} | {s.seconds:.0f} |" for s in training]
+    if missing:
+        lines += ["", "Left out, no record:", ""]
+        lines += [f"- {corner} seed {seed}: {reason}" for (corner, seed), reason in sorted(missing.items())]
     return "\n".join(lines) + "\n"
 
 
@@ -161,13 +192,21 @@ def main(argv=None):
     parser.add_argument("--no-held-out", action="store_true", help="train without the held-out seeds 1-10")
     parser.add_argument("--layout-ratio", metavar="COEFFICIENTS",
                         help="take layout_ratio from this coefficients file (written by make ratios)")
+    parser.add_argument("--missing", metavar="FILE",
+                        help="dies whose sweep failed, a line each: CORNER SEED REASON (left out and listed)")
     parser.add_argument("records", nargs="+", help="sample records of the sweep bench")
     args = parser.parse_args(argv)
     try:
         chosen = roles(*(None if text is None else seeds(text) for text in (args.line_seeds, args.skewed_seeds)),
                        held_out=not args.no_held_out)
         ratio = None if args.layout_ratio is None else coefficient_file.load(args.layout_ratio)["layout_ratio"]
-        coefficients, text = train([samples.load(path) for path in args.records], args.view, chosen, ratio)
+        missing = {}
+        if args.missing is not None:
+            try:
+                missing = missing_dies(Path(args.missing).read_text(encoding="utf-8"), args.missing)
+            except (OSError, UnicodeDecodeError) as error:
+                raise InputError(f"{args.missing}: cannot read ({error})") from None
+        coefficients, text = train([samples.load(path) for path in args.records], args.view, chosen, ratio, missing)
     except (InputError, ValueError) as error:
         print(f"lonknob.train: {error}", file=sys.stderr)
         return 1

@@ -226,3 +226,63 @@ def test_layout_ratio_from_a_garbled_file_fails(tmp_path, capsys, sweep):
                       + write(sweep, tmp_path)) == 1
     assert "not JSON" in capsys.readouterr().err
     assert not out.exists() and not report.exists()
+
+
+def without(records, *keys):
+    return [r for r in records if (r["corner"], r["seed"]) not in keys]
+
+
+def test_listed_missing_dies_are_left_out_and_reported(tmp_path, sweep):
+    records = without(copy.deepcopy(sweep), ("sf", 13), ("tt", 4))
+    listing = tmp_path / "missing.txt"
+    listing.write_text("sf 13 sweep failed: ngspice: Error: Transient op failed, timestep too small\n"
+                       "tt 4 sweep failed: the run stopped before its last record\n")
+    out, report = tmp_path / "coefficients.json", tmp_path / "train.md"
+    assert train.main(["--out", str(out), "--report", str(report), "--missing", str(listing)]
+                      + write(records, tmp_path)) == 0
+    coefficients = coefficient_file.load(out)
+    assert coefficients["trained_on"]["corners"]["sf"] == 10
+    text = report.read_text()
+    assert "no record (left out): sf seed 13: sweep failed: ngspice" in text
+    assert "no record (left out): tt seed 4: sweep failed" in text
+    assert "| tt | 30 (seeds 11..40) | 9 (seeds 1..3, 5..10) |" in text
+
+
+def test_missing_list_in_both_orders_gives_the_same_training(tmp_path, sweep):
+    records = sample_list(without(copy.deepcopy(sweep), ("sf", 13), ("ss", 20)))
+    one = train.missing_dies("sf 13 failed\nss 20 failed\n")
+    two = train.missing_dies("ss 20 failed\nsf 13 failed\n")
+    assert [s.name for s in train.partition(records, missing=one)[0]] == \
+        [s.name for s in train.partition(records, missing=two)[0]]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("sf 13\n", "CORNER SEED REASON"),
+    ("nokit 13 failed\n", "CORNER SEED REASON"),
+    ("sf x failed\n", "CORNER SEED REASON"),
+    ("sf 13 failed\nsf 13 again\n", "twice"),
+])
+def test_garbled_missing_list_fails(text, words):
+    with pytest.raises(InputError, match=words):
+        train.missing_dies(text)
+
+
+def test_missing_die_with_a_record_or_no_role_fails(sweep):
+    records = sample_list(copy.deepcopy(sweep))
+    with pytest.raises(InputError, match="on the missing list"):
+        train.partition(records, missing={("sf", 13): "failed"})
+    with pytest.raises(InputError, match="no role"):
+        train.partition(records, missing={("sf", 5): "failed"})
+
+
+def test_unlisted_missing_die_still_fails(sweep):
+    records = sample_list(without(copy.deepcopy(sweep), ("sf", 13), ("tt", 4)))
+    with pytest.raises(InputError, match="tt: heldout seeds incomplete, missing 4"):
+        train.partition(records, missing={("sf", 13): "failed"})
+
+
+def test_unreadable_missing_list_fails(tmp_path, capsys, sweep):
+    out, report = tmp_path / "coefficients.json", tmp_path / "train.md"
+    assert train.main(["--out", str(out), "--report", str(report), "--missing", str(tmp_path / "none.txt")]
+                      + write(sweep, tmp_path)) == 1
+    assert "cannot read" in capsys.readouterr().err and not out.exists()
