@@ -121,7 +121,10 @@ signature file has the columns `die,vcs_0,vcs_300,vdio_0,vdio_300`, in volts.
 Longer runs are make targets whose results are committed in runs/ and lonknob/:
 - `make train`: 120 mismatch samples and 3 nominal dies at tt, ss and ff, and the
   nominal die and seeds 11-20 at sf and fs; writes lonknob/coefficients.json and
-  runs/train.md. It has not run on the present circuit (about 4 h on 8 cores).
+  runs/train.md. A die whose sweep fails (an operating point that ngspice
+  cannot find, see signoff/pending) is left out and listed in runs/train.md
+  with ngspice's error. It has not run to the end on the present circuit
+  (about 3 h on 8 cores).
 - `make train-reduced`: the nominal die at all five corners and seeds 1-3 at sf
   and fs, with no held-out dies; the committed coefficients come from it.
 - `make ratios`, after either: the drawn core's delay ratios into the
