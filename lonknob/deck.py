@@ -32,6 +32,13 @@ Windows, from the fixture's one setting edge_window (W):
 
 Measure names carry the block's tag, so a measure that fails leaves an empty
 field in its record instead of an older value.
+
+Retries: on some dies an operating point fails at one gmin stepping factor and
+passes at another (docs/design-notes.md). Every analysis but the guess sweep
+(whose failure the coarse sweep takes over) is therefore checked for v(out) in
+its plot, and run again with gminfactor 3, then 30, while it left none; each
+retry prints "rec retry NAME gminfactor=F" and the default factor comes back
+after. A retried analysis is the same analysis, so its figures are too.
 """
 
 import re
@@ -86,6 +93,21 @@ def windows(window=None):
     return (RISE_STEP - LEAD, RISE_STEP + window), (fall_step - LEAD, fall_step + window), fall_step + window
 
 
+# ngspice's default gmin stepping factor, and the ones a failed analysis is run again with
+GMIN_FACTOR = 10
+RETRY_GMIN_FACTORS = (3, 30)
+
+
+def attempt(command, name):
+    """An analysis, run again with each retry factor while its plot holds no v(out)."""
+    check = [f"let got_{name} = length(v(out))", f"if got_{name} > 0", f"set ok_{name} = 1", "end"]
+    lines = [f"set ok_{name} = 0", command, *check]
+    for factor in RETRY_GMIN_FACTORS:
+        lines += [f"if $ok_{name} = 0", f'echo "rec retry {name} gminfactor={factor}"',
+                  f"option gminfactor = {factor}", command, *check, "end"]
+    return lines + [f"option gminfactor = {GMIN_FACTOR}"]
+
+
 def _ns(value):
     return f"{value * 1e9:.6g}n"
 
@@ -107,7 +129,7 @@ def signatures(vddd):
     for vcm in (0, 0.3):
         for node, select in (("cs", "vsc"), ("dio", "vsd")):
             name = f"v{node}_{round(vcm * 1000)}"
-            lines += [f"alter vcm dc = {vcm:g}", f"alter {select} dc = {vddd:g}", "op",
+            lines += [f"alter vcm dc = {vcm:g}", f"alter {select} dc = {vddd:g}", *attempt("op", f"sig_{name}"),
                       f"let {name} = v(test)", f'echo "rec signature {name} value=$&{name}"', f"alter {select} dc = 0"]
     return lines
 
@@ -117,7 +139,7 @@ def current(tail_code, s2_code, vddd):
     tag = f"k{4 * tail_code + s2_code}"
     lines = [f"* CURRENT, CODE ({tail_code},{s2_code})", *_code_lines(tail_code, s2_code, vddd), "alter vstep dc = -0.1"]
     for state, trip in (("low", 0), ("high", 0.2)):
-        lines += [f"alter vtrip dc = {trip:g}", "tran 0.5n 19n",
+        lines += [f"alter vtrip dc = {trip:g}", *attempt("tran 0.5n 19n", f"cur_{state}_{tag}"),
                   f"meas tran idd_{state}_{tag} avg i(vdd) from=9n to=19n",
                   f"meas tran iddd_{state}_{tag} avg i(vddd) from=9n to=19n",
                   f'echo "rec current {tag} {state}=$&idd_{state}_{tag} {state}_d=$&iddd_{state}_{tag}"']
@@ -141,13 +163,14 @@ def trip_search(tag, then):
         f"meas dc trip_{tag} when v(out)=v(half) cross=1", "set found = 1",
         "end", "end",
         "if $found = 0",
-        f"dc vtrip {-TRIP_SPAN:g} {TRIP_SPAN:g} {COARSE_STEP:g}",
+        *attempt(f"dc vtrip {-TRIP_SPAN:g} {TRIP_SPAN:g} {COARSE_STEP:g}", f"coarse_{tag}"),
         "let last = length(v(out)) - 1",
         "if v(out)[0] < v(half)[0] and v(out)[last] > v(half)[last]",
         f"meas dc coarse_{tag} when v(out)=v(half) cross=1",
         f"let lo = {-TRIP_SPAN - TRIP_STEP - COARSE_STEP:g} + {COARSE_STEP:g} * floor((coarse_{tag} + {TRIP_SPAN:g}) / {COARSE_STEP:g})",
         f"let hi = lo + {2 * COARSE_STEP + 2 * TRIP_STEP:g}",
-        f"dc vtrip $&lo $&hi {TRIP_STEP:g}",
+        'set fine_lo = "$&lo"', 'set fine_hi = "$&hi"',
+        *attempt(f"dc vtrip $fine_lo $fine_hi {TRIP_STEP:g}", f"fine_{tag}"),
         f"meas dc trip_{tag} when v(out)=v(half) cross=1", "set found = 1",
         "end", "end",
         "if $found = 1",
@@ -164,7 +187,7 @@ def delay(tail_code, s2_code, vddd, label):
     rise, fall, stop = windows()
     transient = [
         f"alter vtrip dc = $&trip_{tag}", "alter vstep dc = -0.1",
-        f"tran {STEP} {_ns(stop)}",
+        *attempt(f"tran {STEP} {_ns(stop)}", f"tran_{tag}"),
         "let vin = v(inp) - v(tp)",
         f"meas tran in_rise_{tag} when vin=0 rise=1 from={_ns(rise[0])} to={_ns(rise[1])}",
         f"meas tran out_rise_{tag} when v(out)=v(half) rise=1 from={_ns(rise[0])} to={_ns(rise[1])}",

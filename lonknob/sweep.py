@@ -34,18 +34,27 @@ RECORD = re.compile(r"^rec (signature|current|delay|done)\b(.*)$")
 DC_ABORTED = re.compile(r"dc simulation\(s\) aborted", re.I)
 ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 LOOK_BACK = 12
+RETRY = re.compile(r"^rec retry \S+ gminfactor=\S+$")
+ANALYSIS = re.compile(r"^Doing analysis at TEMP")
 
 
 def excused(lines):
-    """Indices of error lines of a guess sweep that failed and was followed by the coarse sweep.
+    """Indices of error lines of an analysis that failed and was replaced.
 
     A guess sweep that fails leaves no OUT to test, so the search runs the coarse
     sweep instead; the next analysis then has exactly the coarse sweep's rows. The
     lines of that failure (within LOOK_BACK lines before "dc simulation(s) aborted")
-    are not a failed run. Any other failure still is.
+    are not a failed run. Nor are the lines of an analysis that the deck ran again
+    (lonknob.deck.attempt): from its "Doing analysis" line to the "rec retry" line
+    that follows it. Any other failure still is.
     """
     coarse = round(2 * deck.TRIP_SPAN / deck.COARSE_STEP) + 1
     result = set()
+    for index, line in enumerate(lines):
+        if RETRY.match(line.strip()):
+            start = next((before for before in range(index - 1, -1, -1) if ANALYSIS.match(lines[before])), None)
+            if start is not None:
+                result.update(range(start, index + 1))
     for index, line in enumerate(lines):
         if not DC_ABORTED.search(line):
             continue
@@ -174,7 +183,9 @@ def run_ngspice(text, folder, name):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        # line-buffered, so that ngspice's messages and the deck's records keep their order in the log
+        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                              stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode}; see {log}")

@@ -239,3 +239,42 @@ def test_a_failed_transient_is_never_excused():
     text = (CASES / "guess_failed.log").read_text().replace("dc simulation(s) aborted", "tran simulation(s) aborted")
     with pytest.raises(sweep.SimulationError):
         sweep.parse(text)
+
+
+def test_a_failed_analysis_that_the_deck_ran_again_is_excused():
+    signatures, currents, delays = sweep.parse((CASES / "retried.log").read_text())
+    assert delays["k0_cold"]["fall"] == pytest.approx(59.0)
+    assert delays["k0_cold"]["rise"] is None
+
+
+def test_an_analysis_that_failed_at_every_factor_fails_the_run():
+    with pytest.raises(sweep.SimulationError, match="timestep too small"):
+        sweep.parse((CASES / "retry_failed.log").read_text())
+
+
+def test_a_retry_line_excuses_only_its_own_analysis():
+    text = (CASES / "retried.log").read_text().replace(
+        "rec signature vcs_0 value=1.31209", "rec signature vcs_0 value=1.31209\ndc simulation(s) aborted", 1)
+    with pytest.raises(sweep.SimulationError, match="aborted"):
+        sweep.parse(text)
+
+
+def test_every_analysis_but_the_guess_sweep_is_retried_with_each_factor():
+    lines = deck.delay(4, 2, 1.2, "cold") + deck.current(4, 2, 1.2) + deck.signatures(1.2)
+    for command, count in (("tran 1n 240n", 3), ("tran 0.5n 19n", 6), ("op", 12),
+                           ("dc vtrip -0.04 0.04 0.0025", 3), ("dc vtrip $fine_lo $fine_hi 0.0001", 3),
+                           ("dc vtrip $&lo $&hi 0.0001", 1)):
+        assert lines.count(command) == count, command
+    for factor in deck.RETRY_GMIN_FACTORS:
+        assert f'echo "rec retry tran_k18_cold gminfactor={factor}"' in lines
+    # coarse, fine and delay transient; two current states; four signatures
+    assert lines.count(f"option gminfactor = {deck.GMIN_FACTOR}") == 3 + 2 + 4
+
+
+def test_a_retry_runs_only_when_the_plot_has_no_out():
+    lines = deck.attempt("tran 1n 240n", "x")
+    first = lines.index("tran 1n 240n")
+    assert lines[first + 1] == "let got_x = length(v(out))" and lines[first + 2] == "if got_x > 0"
+    assert lines[first + 3] == "set ok_x = 1"
+    retry = lines.index("if $ok_x = 0")
+    assert lines[retry + 2] == "option gminfactor = 3" and lines[-1] == "option gminfactor = 10"

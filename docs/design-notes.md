@@ -149,6 +149,29 @@ fixed it, and the run that showed it. Figures are from the schematic.
   step already limits accuracy. The plan's 120 s a die stays missed
   (signoff/pending, trim_sweep_time).
 
+## An operating point that fails at one gmin factor
+
+- **Failed:** in `make train` with rshunt in the options, sf seed 5's delay
+  transient at code (3,1), -40 C stopped with "Transient op failed, timestep
+  too small" after dynamic gmin, true gmin, source stepping and ngspice's
+  operating point by transient had all failed; the node list was NaN
+  throughout, so a device had been driven out of range on the way.
+- **Why:** the same analysis run alone (ngspice by hand, that die's header and
+  cells) failed with gminfactor 10 (the default), `noopiter` and `itl1=500`,
+  and passed with gminfactor 3 or 30, a nodeset on ibias, or `optran` (34.18 ns
+  rising delay each time, within 0.02 %). Which factor passes is chaotic: over
+  30 operating points gminfactor 3 took 13,330 iterations, 2 took 19,839, 5
+  21,336 and 10 18,280.
+- **Fix:** the deck checks each analysis' plot for v(out) and runs it again
+  with gminfactor 3, then 30, while it has none (lonknob.deck.attempt); the
+  retry prints "rec retry NAME gminfactor=F", whose failed analysis the sweep
+  bench then excuses, and a failure at every factor still fails the die
+  (tests/cases/sweep/retried.log, retry_failed.log). ngspice now runs through
+  `stdbuf -oL -eL`: its messages go to stderr unbuffered and the records to
+  stdout in blocks, and only line buffering keeps their order in the log. That
+  die's k13 cold transient, in a short deck of lonknob.deck: retried once,
+  passed. Dies whose sweep still fails are left out of `make train` and listed.
+
 ## Fine trip sweep from exactly 0 V
 
 - **Failed:** the first full run of the bracketing search stopped at code (3,2),

@@ -26,3 +26,5 @@ twice.log hold no delay record; recovered.log holds a singular-matrix warning
 that ngspice recovers from.
 - guess_failed.log: good.log with bracket records and the lines of a guess sweep whose operating point failed (copied from the sf seed 1 sweep log, `make train-reduced`), followed by the coarse sweep's 33 rows; parses.
 - dc_failed.log: the same failure followed by a transient's rows, so no coarse sweep took over; must fail.
+- retried.log: guess_failed.log up to code (0,0)'s trip point, then the lines of a delay transient whose operating point failed (copied from the sf seed 5 sweep log of `make train`, the node list cut to two lines), the deck's "rec retry" line, the lines of the transient run again with gminfactor 3 and its record; parses.
+- retry_failed.log: the same failure three times, after each retry, and the empty record that follows; must fail.
