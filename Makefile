@@ -8,7 +8,7 @@ CORNERS := tt ss ff
 SAMPLES := 40
 TRAIN := build/train
 
-.PHONY: all test pytest signoff layout layout-plot demo train train-reduced train-heldout ratios vcm-check crossings plots clean
+.PHONY: all test pytest signoff layout layout-plot demo train train-reduced ratios vcm-check crossings plots clean
 
 all:
 	$(SIGNOFF) validate $(CONFIG)
@@ -93,21 +93,6 @@ train-reduced:
 	done; wait
 	$(PYTHON) -m lonknob.train --out lonknob/coefficients.json --report runs/train.md \
 	  --line-seeds 0 --skewed-seeds 0,1-$(REDUCED_SEEDS) --no-held-out $(TRAIN)/*/seed_*.json
-
-# After train-reduced, ratios and a whole `signoff run` of lonknob.toml (make test):
-# the reduced training again, with the heldout bench's 30 schematic dies (seeds
-# 1-10 at tt, ss and ff) as its held-out dies and the committed layout ratios, so
-# that runs/train.md holds their errors, chosen codes, exhaustive-search agreement
-# and times. The coefficients fitted here must equal the committed ones.
-HELDOUT := build/signoff/lonknob/spec/heldout
-train-heldout:
-	rm -rf build/heldout && mkdir -p build/heldout
-	for corner in $(CORNERS); do for seed in $$(seq 1 10); do \
-	  cp $(HELDOUT)/$${corner}_sample_$$seed/sample.json build/heldout/$${corner}_seed_$$seed.json || exit 1; done; done
-	$(PYTHON) -m lonknob.train --out build/heldout/coefficients.json --report runs/train.md \
-	  --line-seeds 0 --skewed-seeds 0,1-$(REDUCED_SEEDS) --layout-ratio lonknob/coefficients.json \
-	  $(TRAIN)/*/seed_*.json build/heldout/*_seed_*.json
-	cmp lonknob/coefficients.json build/heldout/coefficients.json
 
 # after train, which resets them: the drawn core's delay ratios, into the coefficients
 RATIO := build/ratio

@@ -138,21 +138,14 @@ def delay_cv(coefficients):
     return float(np.mean([coefficients["figures"][f]["cv_mse"] for f in DELAY_FIGURES]))
 
 
-def train(records, view="schematic", roles=ROLES, layout_ratio=None, missing=None):
-    """(committed coefficients, report text).
-
-    layout_ratio, the drawn core's ratios of an earlier `make ratios`, replaces
-    1.0 in every candidate, so the report selects as the committed file does.
-    """
+def train(records, view="schematic", roles=ROLES, missing=None):
+    """(committed coefficients, report text)."""
     for sample in records:
         if sample.view is not None and sample.view != view:
             raise InputError(f"{sample.name}: view {sample.view!r}, training for {view!r}")
     missing = missing or {}
     training, heldout, nominal = partition(records, roles, missing)
     candidates = {form: build(training, form, view, roles) for form in FORMS}
-    if layout_ratio is not None:
-        for candidate in candidates.values():
-            candidate["layout_ratio"] = dict(layout_ratio)
     linear, quadratic = (delay_cv(candidates[form]) for form in FORMS)
     committed = "quadratic" if quadratic < (1.0 - FORM_TIE) * linear else "linear"
     if not heldout:
@@ -190,8 +183,6 @@ def main(argv=None):
     parser.add_argument("--line-seeds", help="training seeds at ss, tt and ff instead of 11-40, as 11-15")
     parser.add_argument("--skewed-seeds", help="training seeds at sf and fs instead of 0,11-20, as 0,1-4")
     parser.add_argument("--no-held-out", action="store_true", help="train without the held-out seeds 1-10")
-    parser.add_argument("--layout-ratio", metavar="COEFFICIENTS",
-                        help="take layout_ratio from this coefficients file (written by make ratios)")
     parser.add_argument("--missing", metavar="FILE",
                         help="dies whose sweep failed, a line each: CORNER SEED REASON (left out and listed)")
     parser.add_argument("records", nargs="+", help="sample records of the sweep bench")
@@ -199,14 +190,13 @@ def main(argv=None):
     try:
         chosen = roles(*(None if text is None else seeds(text) for text in (args.line_seeds, args.skewed_seeds)),
                        held_out=not args.no_held_out)
-        ratio = None if args.layout_ratio is None else coefficient_file.load(args.layout_ratio)["layout_ratio"]
         missing = {}
         if args.missing is not None:
             try:
                 missing = missing_dies(Path(args.missing).read_text(encoding="utf-8"), args.missing)
             except (OSError, UnicodeDecodeError) as error:
                 raise InputError(f"{args.missing}: cannot read ({error})") from None
-        coefficients, text = train([samples.load(path) for path in args.records], args.view, chosen, ratio, missing)
+        coefficients, text = train([samples.load(path) for path in args.records], args.view, chosen, missing)
     except (InputError, ValueError) as error:
         print(f"lonknob.train: {error}", file=sys.stderr)
         return 1

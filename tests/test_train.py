@@ -204,30 +204,6 @@ def test_a_lone_die_per_corner_needs_pooled_spread():
         ranges.describe(signatures, ["ss", "tt", "ff", "sf", "fs"])
 
 
-def test_layout_ratio_taken_from_a_coefficients_file(tmp_path, sweep):
-    first, report = tmp_path / "first.json", tmp_path / "train.md"
-    assert train.main(["--out", str(first), "--report", str(report)] + write(sweep, tmp_path)) == 0
-    data = json.loads(first.read_text())
-    data["layout_ratio"] = {figure: 0.9 if figure != "idd" else 1.0 for figure in FIGURES}
-    ratios = tmp_path / "ratios.json"
-    ratios.write_text(json.dumps(data))
-    second = tmp_path / "second.json"
-    assert train.main(["--out", str(second), "--report", str(report), "--layout-ratio", str(ratios)]
-                      + write(sweep, tmp_path)) == 0
-    assert coefficient_file.load(second)["layout_ratio"] == data["layout_ratio"]
-    assert coefficient_file.load(second)["figures"] == coefficient_file.load(first)["figures"]
-
-
-def test_layout_ratio_from_a_garbled_file_fails(tmp_path, capsys, sweep):
-    garbled = tmp_path / "ratios.json"
-    garbled.write_text('{"layout_ratio": ')
-    out, report = tmp_path / "out.json", tmp_path / "train.md"
-    assert train.main(["--out", str(out), "--report", str(report), "--layout-ratio", str(garbled)]
-                      + write(sweep, tmp_path)) == 1
-    assert "not JSON" in capsys.readouterr().err
-    assert not out.exists() and not report.exists()
-
-
 def without(records, *keys):
     return [r for r in records if (r["corner"], r["seed"]) not in keys]
 

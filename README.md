@@ -129,10 +129,6 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
   and fs, with no held-out dies; the committed coefficients come from it.
 - `make ratios`, after either: the drawn core's delay ratios into the
   coefficients and runs/layout-ratio.md.
-- `make train-heldout`, after `make train-reduced`, `make ratios` and `make
-  test`: the reduced training again with the heldout bench's 30 dies as its
-  held-out dies; writes runs/train.md and checks that the coefficients it fits
-  are the committed ones.
 - `make layout` and `make layout-plot`: build/lk_core.gds and docs/lk_core.png.
 - `make vcm-check` (runs/vcm-check.md), `make crossings` (runs/crossings.md)
   and `make plots` (docs/delay-vs-code.png).
