@@ -118,6 +118,9 @@ def render(candidates, committed, training, heldout_set, nominal, view, form_tie
     least = {s.name: heldout.outcome(s, chosen, "least_current", guard) for s in heldout_set}
     best = {s.corner: _best_reachable(s, fixed["code"]) for s in nominal}
     lines += ["", "## Trim outcome on held-out samples", "",
+              "Selection here takes the schematic prediction as it is (layout ratio 1 for every figure): "
+              "`make ratios`, after this run, writes the drawn core's ratios into the coefficients, and CI's "
+              "heldout bench selects with them, so its chosen codes can differ from these.", "",
               f"Fixed code: tail_code {fixed['tail_code']}, s2_code {fixed['s2_code']} (index {fixed['code']}), "
               f"mean simulated current {fixed['mean_idd_ua']:.2f} uA on the training samples. Least-current rule: "
               f"guard band {100 * guard:.2f} % (the held-out RMS delay error).", "",

@@ -38,32 +38,26 @@ The drawn core (lk_core) is simulated as extracted by Magic (capacitance only);
 the output buffer, test mux and level shifters are schematic, and the held-out
 rows judge schematic dies, as the specification says. There is no model yet.
 Unless another run is named, each figure is from `signoff run
-signoff/lonknob.toml` as `.ci/run` ran it in a clean clone of commit 9b727a2
-(`make test` about 38 minutes on 8 cores). That run failed delay_chosen and
-supply_order at ss, -40 C, 2.5 V only, where the chosen bench's fine trip sweep
-missed the crossing; the sweep now starts one coarse step lower, and that case
-was rerun by `signoff sim signoff/lonknob.toml chosen --corner ss --at temp=-40
---at vdd=2.5` (10.19 ns, met). A clean-clone run of the fixed commit (53a6b15)
-then passed: `make test` 2048 s, SIGNOFF PASS for lk_core and SIGNOFF OPEN for
-lonknob with only the pending model and logic rows open, every delay_chosen
-run giving a figure. The trim's coefficients come from a reduced
-training set (see below).
+signoff/lonknob.toml` as `.ci/run` ran it in a clean clone of commit fa5c6bc
+with an empty HOME: rc 0, `make test` 1827 s on 8 cores, SIGNOFF PASS for
+lk_core and SIGNOFF OPEN for lonknob with only the pending model and logic rows
+open. The trim's coefficients come from `make train` (runs/train.md).
 
 | row | limit | value | view | run |
 |---|---|---|---|---|
 | function_tt: delay at code (4,2), tt, 27 C, 3.3 V, vcm 0 and 0.3 V | <= 25 ns | 10.82 ns (vcm 0) | extracted core | CI |
-| delay_chosen: delay at the chosen code, every corner, -40 and 125 C, 2.5 and 3.6 V | <= 25 ns | 14.22 ns (tt die, code (3,2), 125 C, 2.5 V; 11 of 12 runs, the ss, -40 C, 2.5 V one from `signoff sim`, 10.19 ns) | extracted core | CI |
+| delay_chosen: delay at the chosen code, every corner, -40 and 125 C, 2.5 and 3.6 V | <= 25 ns | 14.35 ns worst of 12 runs | extracted core | CI |
 | current_chosen: supply current at the chosen code, tt | <= 60 uA | 32.19 uA (code (3,2)) | extracted core | CI |
 | offset_sigma: input offset sigma, code (4,2), 30 seeds | <= 4 mV | 1.76 mV | extracted core | CI |
 | pair_saturation: pair margin, ss, -40 C, 2.5 V, vcm 0 | >= 0 mV | 344.5 mV | extracted core | CI |
-| heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 3.18 %^2 (1.8 % RMS), mean of 10 at ss, the worst corner | schematic | CI |
+| heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 2.09 %^2 (1.4 % RMS), worst corner mean | schematic | CI |
 | heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
 | model_agreement: model against extracted transistors | within 15 % | not built | - | signoff/pending |
 | logic_bench, logic_slack, logic_violations | 0, >= 0 ns, 0 | not built | - | signoff/pending |
 | stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 and 0.3 V | <= 15 ns | 11.14 ns (vcm 0.3 V) | extracted core | CI |
-| stretch current_saving: held-out current over the fixed code | <= 0.70 | 1.486 at ss, 1.333 at tt (missed) | schematic | CI |
+| stretch current_saving: held-out current over the fixed code | <= 0.70 | 1.474 worst corner mean (missed) | schematic | CI |
 | trip_code_shift: every code's trip point against code (4,2)'s, tt | <= 2 mV | 1.05 mV | extracted core | CI |
-| supply_order: worst delay at 3.6 V over that at 2.5 V, chosen code, every corner, -40 and 125 C | <= 1 | 0.988 (ff, -40 C); ss, -40 C from `signoff sim` of the supply bench, 0.976 | extracted core | CI |
+| supply_order: worst delay at 3.6 V over that at 2.5 V, chosen code, every corner, -40 and 125 C | <= 1 | 0.988 worst | extracted core | CI |
 | clamp_settles: o2 peak to peak while the input is held, every corner, codes (0,0) to (7,3), 2.5 and 3.6 V, -40 and 125 C | <= 5 mV | 1.06 mV | extracted core | CI |
 | lshift_switches, lshift_returns: shifter edges, every corner, VDD 2.5 and 3.6 V | <= 50 ns | 7.23 ns, 1.12 ns | schematic | CI |
 | powerup_out_low: shifter output during a VDD ramp with VDDD at 0 V | <= 0.1 VDD | 0.033 VDD | schematic | CI |
@@ -84,25 +78,19 @@ stage switches at a device threshold, so 2.5 V is the slower supply at every
 corner. docs/design-notes.md keeps each attempt.
 
 What is still open (signoff/pending):
-- the coefficients come from `make train-reduced` (11 schematic dies: the nominal
-  die at five corners, seeds 1-3 at sf and fs), not the specification's 120
-  samples, because one die's sweep takes 450 to 800 s and `make train` would
-  take about 4 h on 8 cores;
 - the sweep time per die misses the plan's 120 s (338 s of ngspice analysis
   time for one held-out die run alone: every fresh operating point takes 400 to
-  1,800 Newton iterations of gmin stepping), and CI with it takes about
-  34 minutes against the 30 minutes aimed at;
-- operating points of some sf and ff dies fail at node ibias without rshunt, so
-  rshunt is back in the simulator options;
+  1,800 Newton iterations of gmin stepping), and CI with it took 1827 s, just
+  over the 30 minutes aimed at; `.ci/run` prints each bench's time;
+- some operating points fail at every ngspice fallback; the deck runs a failed
+  analysis again with gminfactor 3, then 30, and rshunt stays in the options;
 - the Verilog-A model and the trim register with its flow are not built.
 
-runs/train.md judges the 30 held-out dies of a CI run against the reduced
-training (`make train-heldout`): 1.60 % RMS delay error, every die meets both
-limits at its chosen code, and the code that an exhaustive search over a die's
-own simulated figures picks is the chosen one on 6 of 10 dies at ss, 5 at tt and
-10 at ff. runs/crossings.md (`make crossings`, drawn core) trims the nominal sf
-and fs dies to codes (3,3) and (3,2), 14.0 ns at most at -40 and 125 C, 2.5 and
-3.6 V, and the four crossings of the ranges to at most 13.4 ns.
+runs/train.md (`make train`, 120 line-corner and 22 skewed training dies, no
+die failed) gives a held-out RMS delay error of 1.33 %, and every held-out die
+meets both limits at its chosen code. runs/crossings.md (`make crossings`,
+drawn core) trims the nominal sf and fs dies to codes (3,3) and (3,2), 14.0 ns
+at most at -40 and 125 C, 2.5 and 3.6 V.
 
 ## Use
 
@@ -123,10 +111,9 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
   nominal die and seeds 11-20 at sf and fs; writes lonknob/coefficients.json and
   runs/train.md. A die whose sweep fails (an operating point that ngspice
   cannot find, see signoff/pending) is left out and listed in runs/train.md
-  with ngspice's error. It has not run to the end on the present circuit
-  (about 3 h on 8 cores).
+  with ngspice's error. About 2.5 h on 8 cores.
 - `make train-reduced`: the nominal die at all five corners and seeds 1-3 at sf
-  and fs, with no held-out dies; the committed coefficients come from it.
+  and fs, with no held-out dies, for a quick check of the fit.
 - `make ratios`, after either: the drawn core's delay ratios into the
   coefficients and runs/layout-ratio.md.
 - `make layout` and `make layout-plot`: build/lk_core.gds and docs/lk_core.png.

@@ -43,7 +43,7 @@ to 10 mV above it (rising), and from 100 mV above to 10 mV below (falling).
 
 Worst of both edges at 10 mV and vcm 0.3 V against tail code, one line per
 stage-two code, for the nominal ss, tt and ff dies at -40 C and 125 C, 2.5 V
-(schematic, sweep bench records of `make train-reduced`, drawn by `make plots`).
+(schematic, sweep bench records of `make train`, drawn by `make plots`).
 The tail code buys most of the speed, and the stage-two code matters most at
 low tail codes, where o2 rises on I2 alone. Code (0,0) misses 25 ns on every
 nominal die at 125 C, while from tail code 2 up every code meets it, so the
@@ -56,19 +56,21 @@ in the README's results table, with the run that made each one.
 
 | dies | view | chosen codes | delay at the chosen code | run |
 |---|---|---|---|---|
-| 10 held-out at ss | schematic | (3,3) on 3, (4,2) on 7 | all meet 25 ns and 60 uA | heldout bench of a CI run, runs/train.md (`make train-heldout`) |
-| 10 held-out at tt | schematic | (3,2) on 7, (3,3) on 3 | all meet | same |
-| 10 held-out at ff | schematic | (3,2) on 10 | all meet | same |
-| nominal sf | extracted core | (3,3) | 10.0 to 13.7 ns at -40 and 125 C, 2.5 and 3.6 V | runs/crossings.md (`make crossings`) |
+| 10 held-out at ss | schematic | (4,2) on 10 | all meet 25 ns and 60 uA | runs/train.md (`make train`, selection without layout ratios) |
+| 10 held-out at tt | schematic | (4,2) on 10 | all meet | same |
+| 10 held-out at ff | schematic | (3,3) on 10 | all meet | same |
+| nominal sf | extracted core | (3,3) | 10.0 to 13.7 ns at -40 and 125 C, 2.5 and 3.6 V | runs/crossings.md (`make crossings`, reduced training's coefficients) |
 | nominal fs | extracted core | (3,2) | 10.3 to 14.0 ns | same |
 | sf and fs at -40 C, 2.5 V; ff at 125 C, 2.5 V; ss at 125 C, 3.6 V | extracted core | (3,3), (3,2), (3,2), (4,2) | 10.2 to 13.4 ns | same |
 
-The held-out dies' predicted delays are within 1.60 % RMS of their simulated
-ones (all 32 codes, four figures). The exhaustive search over a die's own
-simulated figures picks the chosen code on 6 of 10 dies at ss, 5 at tt and 10 at
-ff; where it differs, the two codes are one step apart on each knob and the
-exhaustive code's normalized margin is larger by 0.0004 to 0.019 (both 0.40 to
-0.43), from the same held-out records.
+The held-out dies' predicted delays are within 1.33 % RMS of their simulated
+ones (all 32 codes, four figures; `make train`, 120 line-corner and 22 skewed
+training dies). Without layout ratios the exhaustive search over a die's own
+simulated figures picks the chosen code on 10 of 10 dies at ss, 9 at tt and 7
+at ff. With the drawn core's ratios, as CI's heldout bench selects, the chosen
+codes are (3,2) to (4,2), the worst simulated delay at the chosen code is
+16.6 ns, and where the exhaustive code differs its normalized margin is larger
+by at most 0.015 (both 0.39 to 0.43), from the same records.
 
 ## Blocks
 

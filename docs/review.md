@@ -7,17 +7,17 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 |---|---|---|---|
 | R1 | code and select pins at 1.2 V against an hv circuit | lk_lshift on all seven lines; rows lshift_switches, lshift_returns, lshift_low_level, lshift_high_level, powerup_out_low, powerup_idle_current at every corner, VDD 2.5 and 3.6 V; every deck drives the pins at VDDD through 1 kOhm | holds at ss and ff in signoff sim runs (rise 5.9 ns at ss, -40 C, 2.5 V; 0.016 VDD at ff, 125 C); CI runs every corner |
 | R2 | tanh-into-RC model recovers too slowly | model_agreement | open: the Verilog-A model is not built (signoff/pending) |
-| R3 | held-out rows on extracted dies | heldout rows judge schematic samples (the heldout bench lists the leaves); the other rows judge the extracted core; layout ratios from make ratios scale the prediction (runs/layout-ratio.md) | holds for the split; the held-out figures are CI's, and runs/train.md reports the same 30 dies against the reduced training (`make train-heldout`) |
+| R3 | held-out rows on extracted dies | heldout rows judge schematic samples (the heldout bench lists the leaves); the other rows judge the extracted core; layout ratios from make ratios scale the prediction (runs/layout-ratio.md) | holds for the split; the held-out figures are CI's (clean clone of fa5c6bc) and runs/train.md's (`make train`) |
 | R4 | ordinary dies rejected outside the training range | tests/test_select.py: just past the span (extrapolated), far past (reject), a bad die among good ones in both orders, garbled and missing columns | holds (pytest) |
 | R5 | crossed process, ill-conditioned fit | tests/test_select.py: 1 mV on each signature, crossed die | holds in the tests; runs/crossings.md (`make crossings` on the drawn core): the nominal sf and fs dies get codes (3,3) and (3,2) and take 10.0 to 14.0 ns at -40 and 125 C, 2.5 and 3.6 V; sf and fs at -40 C, 2.5 V, ff at 125 C, 2.5 V and ss at 125 C, 3.6 V are trimmed and take at most 13.4 ns |
-| R6 | maximum-margin rule buys delay margin with current | current_saving (stretch) | rule kept; the stretch figure is CI's; runs/train.md (`make train-heldout`, the 30 held-out dies of a CI run) gives 1.397 for the max-margin rule and 0.833 for the least-current rule, which meets both limits on 21 of 30 dies |
+| R6 | maximum-margin rule buys delay margin with current | current_saving (stretch) | rule kept; current_saving 1.474 in CI (missed stretch); runs/train.md: 1.485 for the max-margin rule and 0.917 for the least-current rule, which meets both limits on 30 of 30 held-out dies |
 | R7 | DAC-leg fault escapes model_agreement | fault A with the model's own test | open: waits for the model (signoff/pending) |
 | R8 | held-out runs overrun CI | each command bench prints its time; CI log | missed: see F9, P3 |
-| R9 | form of the regression uses the error budget | runs/train.md | the quadratic form is committed (cross-validation 0.00007 against 0.00071 for the linear form, reduced training); in runs/train.md (`make train-heldout`) the held-out RMS error is 1.60 %, and the nominal dies' 0.87 % is in-sample there (they are training dies), so the form's share needs the full set |
+| R9 | form of the regression uses the error budget | runs/train.md | quadratic form committed (`make train`: cross-validation 1.64e-4 against 8.04e-4); held-out RMS 1.33 %, nominal dies 0.85 %, so the form's own error is 41 % of the held-out mean square (runs/train.md) |
 | S1 | trim timed at 0 V common mode only | chosen bench times 0 and 0.3 V; sweep and heldout time 0.3 V | holds for the edge that binds: in runs/vcm-check.md (this circuit) the rise at 125 C, the slowest of the four figures at every code, is slower at 0.3 V (by up to 3.3 %); the falls and some cold rises are slower at 0 V by up to 1.2 %, inside the held-out error |
 | S2 | no judged bench switches the level shifters | rows lshift_switches, lshift_returns, powerup_out_low (project rows) | holds in signoff sim runs at ss (both supplies) and ff; CI runs every corner |
 | S3 | crossed-process die trimmed without a warning | distance from the process plane in the status; tests/test_select.py | holds in the tests and in runs/crossings.md: the crossed dies are trimmed, none rejected |
-| F1 | o1 slews from a rail, no room for the trim | lk_clamp holds o1 at stage two's switching point; delay bench (function_tt, delay_top_codes), chosen bench | holds: code (4,2) 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on the schematic (target 20 ns); the chosen codes now differ by corner ((3,2) at tt and ff, (4,2) at ss, chosen bench); over the 30 held-out dies of a CI run (runs/train.md, `make train-heldout`): t3 s3 on 3 and t4 s2 on 7 at ss, t3 s2 on 7 and t3 s3 on 3 at tt, t3 s2 on all 10 at ff; the exhaustive search over each die's own simulated figures picks the same code on 6, 5 and 10 of 10 |
+| F1 | o1 slews from a rail, no room for the trim | lk_clamp holds o1 at stage two's switching point; delay bench (function_tt, delay_top_codes), chosen bench | holds: code (4,2) 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on the schematic (target 20 ns); runs/train.md (selection without layout ratios): (4,2) on all 10 held-out dies at ss and tt, (3,3) on all 10 at ff; the exhaustive search picks the same code on 10, 9 and 7 of 10 |
 | F2, P5 | 2.5 V not the slowest supply | threshold stage in lk_outbuf; project row supply_order on the supply bench, every corner, -40 and 125 C | holds: 0.968 to 0.988 on the extracted core (`signoff sim` of the supply bench at tt, ss and ff) |
 | F3 | an off DAC leg floats; rshunt hid it | a keeper per leg; rshunt gone from [spice] | open: no node floats with a leg off, but rshunt is back in the options, because without it ff held-out dies failed their operating points at node ibias (signoff/pending, rshunt_in_options) |
 | F4 | skewed dies rejected | training holds sf and fs dies; plane distance in the status; tests/test_select.py; make crossings | holds in the tests and in the reduced training (nominal sf and fs dies and seeds 1-3 trained); runs/crossings.md: nominal sf and fs dies trimmed and timed on the drawn core, 14.0 ns at most |

@@ -42,6 +42,8 @@ Die-to-die spread of delay about its corner mean (training samples): 0.94 %. The
 
 ## Trim outcome on held-out samples
 
+Selection here takes the schematic prediction as it is (layout ratio 1 for every figure): `make ratios`, after this run, writes the drawn core's ratios into the coefficients, and CI's heldout bench selects with them, so its chosen codes can differ from these.
+
 Fixed code: tail_code 1, s2_code 2 (index 6), mean simulated current 24.15 uA on the training samples. Least-current rule: guard band 1.33 % (the held-out RMS delay error).
 
 | corner | meets, max margin | current ratio, max margin | meets, least current | current ratio, least current | best ratio, nominal die |
