@@ -70,8 +70,8 @@ train:
 	$(PYTHON) -m lonknob.train --out lonknob/coefficients.json --report runs/train.md \
 	  --missing $(TRAIN)/missing.txt $(TRAIN)/*/seed_*.json
 
-# The reduced set that the committed coefficients come from, while make train's
-# full set does not fit in one sitting: the nominal die at tt, ss, ff, sf and fs
+# A reduced set, for a quick check of the fit (the committed coefficients come
+# from make train): the nominal die at tt, ss, ff, sf and fs
 # and seeds 1-4 at sf and fs, no held-out dies (the heldout rows judge those).
 # Each run gets a configuration of its own, copied from crossings.toml, so that
 # all of them share the cores at once.
