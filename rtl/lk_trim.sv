@@ -1,0 +1,41 @@
+// Serial trim register that holds lonknob's bias codes and test-mux selects in a shadow copy.
+`timescale 1ns/1ps
+
+module lk_trim (
+    input  logic       rst_n,    // asynchronous, gives the midpoint code
+    input  logic       sclk,
+    input  logic       sdi,
+    input  logic       le,       // high: copy the shift register on the next sclk edge
+    output logic       sdo,      // for a chain
+    output logic [2:0] t,        // tail code
+    output logic [1:0] s,        // stage-two code
+    output logic       sel_cs,
+    output logic       sel_dio
+);
+
+    // word {sel_dio, sel_cs, s, t}: tail code 4, stage-two code 2, mux off
+    localparam logic [6:0] RESET_WORD = 7'b00_10_100;
+
+    logic [6:0] shift;
+    logic [6:0] shadow;
+
+    // SHIFT REGISTER
+    always_ff @(posedge sclk or negedge rst_n) begin
+        if (!rst_n)
+            shift <= RESET_WORD;
+        else if (!le)
+            shift <= {shift[5:0], sdi};
+    end
+
+    // SHADOW REGISTER
+    always_ff @(posedge sclk or negedge rst_n) begin
+        if (!rst_n)
+            shadow <= RESET_WORD;
+        else if (le)
+            shadow <= shift;
+    end
+
+    assign sdo = shift[6];
+    assign {sel_dio, sel_cs, s, t} = shadow;
+
+endmodule
