@@ -13,8 +13,8 @@ module lk_trim (
     output logic       sel_dio
 );
 
-    // word {sel_dio, sel_cs, s, t}: tail code 4, stage-two code 2, mux off
-    localparam logic [6:0] RESET_WORD = 7'b00_10_100;
+    // mux off, stage-two code 2, tail code 4
+    localparam logic [6:0] RESET_WORD = {1'b0, 1'b0, 2'd2, 3'd4};
 
     logic [6:0] shift;
     logic [6:0] shadow;
