@@ -8,7 +8,7 @@ CORNERS := tt ss ff
 SAMPLES := 40
 TRAIN := build/train
 
-.PHONY: all test pytest signoff layout layout-plot demo train train-reduced ratios vcm-check crossings plots clean
+.PHONY: all test pytest signoff layout layout-plot flow demo train train-reduced ratios vcm-check crossings plots clean
 
 all:
 	$(SIGNOFF) validate $(CONFIG)
@@ -34,6 +34,11 @@ layout:
 layout-plot:
 	mkdir -p build
 	$(LAYOUT_PYTHON) layout/lk_core.py build/lk_core.gds docs/lk_core.png
+
+# the trim register through the stock OpenROAD flow in build/flow, on 2 cores,
+# then its slack and violations from the routed database
+flow:
+	$(PYTHON) -m lonknob.bench_flow
 
 # trim one simulated typical die, then an example signature file
 demo:

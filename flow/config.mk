@@ -1,0 +1,36 @@
+export DESIGN_NAME = lk_trim
+export DESIGN_NICKNAME = lk_trim
+export PLATFORM = ihp-sg13g2
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/lk_trim.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+# the flow repairs setup at the slow corner and hold at the fast one
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+# The stock grid's TopMetal1 stripes start 13.6 um into the core at a 75.6 um
+# pitch, so a core under about 100 um gets no stripe to join the rails to the ring.
+export DIE_AREA = 0 0 140 140
+export CORE_AREA = 17.52 17.64 122.4 122.22
+export PLACE_DENSITY = 0.3
+
+# TRACKS AND ROUTING
+# the platform's tracks miss the cell grid, which slows the router threefold
+export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# CLOCK TREE
+# Liberty's fanout limit of 8 binds the tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# FILL
+# decap fillers are left out: they are not clean in this flow
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
