@@ -15,8 +15,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# The stock grid's TopMetal1 stripes start 13.6 um into the core at a 75.6 um
-# pitch, so a core under about 100 um gets no stripe to join the rails to the ring.
+# The stock power grid needs room for its TopMetal stripes and ring: a 55 um
+# core stopped pdngen (PDN-0185), so the core is about 105 um for 40 cells.
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 17.52 17.64 122.4 122.22
 export PLACE_DENSITY = 0.3

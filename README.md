@@ -53,7 +53,9 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 | heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 2.09 %^2 (1.4 % RMS), worst corner mean | schematic | CI |
 | heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
 | model_agreement: model against extracted transistors | within 15 % | not built | - | signoff/pending |
-| logic_bench, logic_slack, logic_violations | 0, >= 0 ns, 0 | not built | - | signoff/pending |
+| logic_bench: failed checks of the trim register's Icarus testbench, reset test included | 0 | 0 of 286 | RTL (Icarus) | `signoff sim` logic |
+| logic_slack: worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.175 ns (hold, fast) | routed flow | `signoff sim` flow |
+| logic_violations: routing DRC and antenna violations | 0 | 0 | routed flow | `signoff sim` flow |
 | stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 and 0.3 V | <= 15 ns | 11.14 ns (vcm 0.3 V) | extracted core | CI |
 | stretch current_saving: held-out current over the fixed code | <= 0.70 | 1.474 worst corner mean (missed) | schematic | CI |
 | trip_code_shift: every code's trip point against code (4,2)'s, tt | <= 2 mV | 1.05 mV | extracted core | CI |
@@ -70,6 +72,13 @@ common source, in the schematic and the layout script) fails pair_saturation
 and pair_headroom on the extracted core, and the layout fault (one pair unit's
 gate on the other input) fails LVS.
 
+The trim register's rows are not yet from a CI run: the logic and flow rows
+come from `signoff sim signoff/lonknob.toml logic` and `... flow`, run alone
+(the flow bench took 74 s on 2 cores). The logic fault (the tail code resets to
+3) fails logic_bench with 21 failed checks in signoff's faults check, run on a
+copy of the configuration that holds only that fault; the clean copy's half of
+that check was not run to its end.
+
 The first stage no longer slews: two clamps hold o1 at stage two's own
 switching point, so code (4,2) takes 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on
 the schematic, and the nominal dies now get different codes ((3,2) at tt and
@@ -84,7 +93,8 @@ What is still open (signoff/pending):
   over the 30 minutes aimed at; `.ci/run` prints each bench's time;
 - some operating points fail at every ngspice fallback; the deck runs a failed
   analysis again with gminfactor 3, then 30, and rshunt stays in the options;
-- the Verilog-A model and the trim register with its flow are not built.
+- the Verilog-A model and the whole-circuit run with the trim register in
+  d_cosim are not built.
 
 runs/train.md (`make train`, 120 line-corner and 22 skewed training dies, no
 die failed) gives a held-out RMS delay error of 1.33 %, and every held-out die
@@ -117,6 +127,8 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
 - `make ratios`, after either: the drawn core's delay ratios into the
   coefficients and runs/layout-ratio.md.
 - `make layout` and `make layout-plot`: build/lk_core.gds and docs/lk_core.png.
+- `make flow`: the trim register through the stock OpenROAD flow in build/flow
+  (about a minute on 2 cores), then its worst slack and violations.
 - `make vcm-check` (runs/vcm-check.md), `make crossings` (runs/crossings.md)
   and `make plots` (docs/delay-vs-code.png).
 
@@ -130,4 +142,6 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
   matplotlib for `make plots` only.
 - KLayout's Python module (`klayout`, 0.30) with the kit's PCell library, for
   `make layout`; the Makefile runs it with $PYTHON_EXE.
+- Icarus Verilog 13 (iverilog, vvp) for the trim register's testbench, and
+  OpenROAD-flow-scripts under $FLOW_HOME (OpenROAD, Yosys) for `make flow`.
 - GNU make.

@@ -84,6 +84,7 @@ by at most 0.015 (both 0.39 to 0.43), from the same records.
 | lk_outbuf | ip/lk_outbuf.sp | threshold stage (NMOS against 2 uA), skewed inverter, buffer and output inverter |
 | lk_testmux | ip/lk_testmux.sp | two transmission gates that put cs or dio on TEST |
 | lk_lshift | ip/lk_lshift.sp | VDDD-to-VDD level shifter, seven in lonknob, low while VDDD is 0 V |
+| lk_trim | rtl/lk_trim.sv | 7-bit serial trim register with a shadow copy, on the 1.2 V standard cells; drives the seven code and select pins |
 | lk_core | ip/lk_core.sp | preamp, clamps, stage two and both DACs: the drawn core (layout/lk_core.py) |
 | lonknob | ip/lonknob.sp | the whole comparator |
 
@@ -246,3 +247,43 @@ Notes on the figures:
   3.6 and 2.5 V, sf and fs -40 C. While VDDD ramps up afterwards, the outputs stay
   below 2e-7 of VDD (tt, ss, ff and sf).
 
+## Trim register
+
+lk_trim holds the codes and the mux selects in a shadow register, so the pins
+never move while a new word is shifted in. It runs on VDDD and its outputs
+reach lonknob's code and select pins, whose level shifters take them to VDD.
+
+| port | direction | function |
+|---|---|---|
+| rst_n | in | asynchronous reset, active low, of both registers |
+| sclk | in | serial clock, rising edge |
+| sdi | in | serial data, most significant bit first |
+| le | in | high: the next rising sclk edge copies the shift register into the shadow and does not shift |
+| sdo | out | most significant bit of the shift register, for a chain |
+| t[2:0], s[1:0], sel_cs, sel_dio | out | the shadow register, to lonknob's t2..t0, s1..s0, sel_cs and sel_dio |
+
+| bit | 6 | 5 | 4..3 | 2..0 |
+|---|---|---|---|---|
+| field | sel_dio | sel_cs | s | t |
+| after reset | 0 | 0 | 2 | 4 |
+
+After reset the die sits at the midpoint code (4,2) with the mux off, so the
+first signatures can be read without loading a word. A load is seven rising
+sclk edges with le low, then one with le high. A word shifted through lk_trim
+leaves sdo seven edges later.
+
+| figure | value | view and run |
+|---|---|---|
+| failed checks of the testbench (tb/lk_trim_tb.sv, 286 checks), reset test included | 0 | RTL in Icarus 13, `signoff sim signoff/lonknob.toml logic` |
+| sclk period | 20 ns | flow/constraint.sdc |
+| worst setup slack, slow corner (1.08 V, 125 C), 5 % derate | 13.81 ns | routed flow, `signoff sim signoff/lonknob.toml flow` |
+| worst hold slack, fast corner (1.32 V, -40 C), 5 % derate | 0.175 ns | same run |
+| routing DRC and antenna violations | 0 | same run |
+| cells after synthesis | 40 (14 flip-flops), 1,060 um^2 | same run (Yosys) |
+
+The die is 140 um square and the core about 105 um, far more than 40 cells
+need, because the stock power grid did not fit a 55 um core (PDN-0185 in
+pdngen, a run by hand). Both corners
+read one SPEF, since the kit's extraction rules have a single corner. The
+routed netlist (6_final.v) also passes the testbench in Icarus with the kit's
+cell models, in a run by hand outside CI.
