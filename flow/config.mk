@@ -8,7 +8,6 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# the flow repairs setup at the slow corner and hold at the fast one
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
@@ -22,7 +21,7 @@ export CORE_AREA = 17.52 17.64 122.4 122.22
 export PLACE_DENSITY = 0.3
 
 # TRACKS AND ROUTING
-# the platform's tracks miss the cell grid, which slows the router threefold
+# tracks on the cell site's grid (0.48 by 3.78 um); the platform's own miss it
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
@@ -32,5 +31,5 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # FILL
-# decap fillers are left out: they are not clean in this flow
+# fillers only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

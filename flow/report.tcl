@@ -1,6 +1,3 @@
-# Sign-off figures of the routed trim register: OpenSTA at the slow and fast
-# corners with the constraint file's derate, the router's DRC and the antenna
-# check, each written to a report in REPORT_DIR.
 set results $::env(RESULTS_DIR)
 set reports $::env(REPORT_DIR)
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# The trim register through the kit's stock OpenROAD flow into build/flow, then
-# the sign-off reports of the routed database into build/flow/final.
 set -euo pipefail
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
 
