@@ -394,3 +394,14 @@ fixed it, and the run that showed it. Figures are from the schematic.
   on ibias, gmin 1e-10, itl1 300 and trapezoidal integration, and passed with
   `rshunt=1e12`. rshunt is back in the [spice] options; F3's keepers stay, and the
   cause stays open (signoff/pending, rshunt_in_options).
+
+## A small core left no room for the stock power grid
+
+- **Failed:** a trial floorplan of the trim register with a 55 um core (90 um die)
+  stopped the stock flow at pdngen with PDN-0185: too little width for the
+  TopMetal2 straps with their 13.6 um offset (the stock flow run by hand).
+- **Why:** the platform's grid is drawn for large blocks (ring, and TopMetal1 and
+  TopMetal2 stripes at a 75.6 um pitch), and 40 cells need only about 1,060 um^2.
+- **Fix:** a 140 um die with a 105 um core at a placement density of 0.3. The
+  flow bench then routed it with no violation and 0.175 ns of worst hold slack
+  (`signoff sim signoff/lonknob.toml flow`).
