@@ -1,6 +1,7 @@
 # lonknob: build, test, train
 PYTHON ?= python3
 SIGNOFF ?= signoff
+IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/lonknob.toml
 CORE := signoff/lk_core.toml
@@ -10,9 +11,14 @@ TRAIN := build/train
 
 .PHONY: all test pytest signoff layout layout-plot demo train train-reduced ratios vcm-check crossings plots clean
 
-all:
+all: build/lk_trim.vvp
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) validate $(CORE)
+
+# the trim register as Icarus' vvp image, which benches/whole.sp runs in d_cosim
+build/lk_trim.vvp: rtl/lk_trim.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $<
 
 test: all pytest signoff
 
