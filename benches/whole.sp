@@ -32,7 +32,7 @@ Ibias ibias 0 5u
 Vcm cm 0 {vcm}
 Rinm cm inm 1k
 Vtrip tp cm dc 0
-Vstep st tp dc 0 pwl(0 -0.1 {t_search} -0.1 {t_search+1n} 0 {t_found+5n} 0 {t_found+6n} -0.1
+Vstep st tp dc -0.1 pwl(0 -0.1 {t_search} -0.1 {t_search+1n} 0 {t_found+5n} 0 {t_found+6n} -0.1
 + {t_decide} -0.1 {t_decide+1n} 0.01 {t_decide+edge_window} 0.01 {t_decide+edge_window+1n} 0.1
 + {t_decide+80n+edge_window} 0.1 {t_decide+81n+edge_window} -0.01 {t_end} -0.01)
 Rinp st inp 1k
