@@ -394,3 +394,31 @@ fixed it, and the run that showed it. Figures are from the schematic.
   on ibias, gmin 1e-10, itl1 300 and trapezoidal integration, and passed with
   `rshunt=1e12`. rshunt is back in the [spice] options; F3's keepers stay, and the
   cause stays open (signoff/pending, rshunt_in_options).
+
+## The register's simulation spent before the transient
+
+- **Failed:** the whole-circuit deck was planned as a DC sweep at the loaded
+  code, then the transient. In a probe deck (ngspice 45 by hand, the register in
+  d_cosim with simulation "ivlng"), any analysis before the transient, an `op`
+  or a `dc` sweep alike, left the transient's register dead: ngspice printed
+  "This VVP simulation has already run and can not be reused" and "mismatched
+  XSPICE/co-simulator input counts: 4/0", and the outputs stayed at 0 with no
+  error.
+- **Why:** d_cosim starts the co-simulator anew for every analysis, and Icarus'
+  libvvp runs only once in a process. In an operating point d_cosim never runs
+  the register either: its outputs are 0 there, so a DC sweep would have seen
+  code (0,0), not the loaded one.
+- **Fix:** one transient holds everything. It stops after the latch and after
+  each of 14 search steps of 200 ns (`stop when`, `alter vtrip`, `resume`), so the
+  trip point is found by bisection with the code held by the register, and both
+  edges follow at that trip point. At (6,1), tt, 27 C, 3.3 V, vcm 0 the search gave
+  0.833 mV against the delay bench's DC sweep at the same code (0.825 mV, 50 uV
+  steps), and the delays agree within 0.04 ns on the schematic (8.76 and 7.13 ns
+  against 8.72 and 7.10 ns) and within 0.11 ns on the extracted core (10.68 and
+  7.63 ns against 10.65 and 7.52 ns), from `signoff sim signoff/lonknob.toml whole
+  --corner tt` and the delay bench at `--at tail_code=6 --at s2_code=1 --at vcm=0`,
+  each with and without `--schematic`.
+- **Also:** ivlng sets every register input to 0 before the simulation starts,
+  so rst_n held low from time 0 is no falling edge and the asynchronous reset
+  never acts (the probe's outputs stayed 0 through the reset). The tester
+  pattern starts rst_n high and pulses it low from 10 to 40 ns.
