@@ -71,7 +71,6 @@ Cmeter test 0 20p
 XLN drv out 0 0 sg13_hv_nmos w=2u l=0.45u ng=1
 XLP drv out vdd vdd sg13_hv_pmos w=4u l=0.4u ng=2
 Cdrv drv 0 20f
-Vhalf half 0 {vdd/2}
 
 .control
 save v(out) v(inp) v(tp) v(t0) v(t1) v(t2) v(s0) v(s1) v(sel_cs) v(sel_dio)
