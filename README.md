@@ -54,7 +54,6 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 | heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
 | model_agreement: model against extracted transistors | within 15 % | not built | - | signoff/pending |
 | logic_bench, logic_slack, logic_violations | 0, >= 0 ns, 0 | not built | - | signoff/pending |
-| whole_code_loaded, whole_decision: the trim register in Icarus (d_cosim) loads code (6,1), then a decision 10 mV beyond the trip point searched at that code, tt, vcm 0 | word read back equal, <= 25 ns | 14 for 14 shifted in; 10.68 ns rise, 7.63 ns fall | extracted core | `signoff sim signoff/lonknob.toml whole --corner tt` |
 | stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 and 0.3 V | <= 15 ns | 11.14 ns (vcm 0.3 V) | extracted core | CI |
 | stretch current_saving: held-out current over the fixed code | <= 0.70 | 1.474 worst corner mean (missed) | schematic | CI |
 | trip_code_shift: every code's trip point against code (4,2)'s, tt | <= 2 mV | 1.05 mV | extracted core | CI |
@@ -64,6 +63,7 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 | powerup_out_low: shifter output during a VDD ramp with VDDD at 0 V | <= 0.1 VDD | 0.033 VDD | schematic | CI |
 | powerup_idle_current: VDD current with VDDD at 0 V | <= 100 nA | 2.8 nA | schematic | CI |
 | mux_reading: TEST against the selected node | <= 1 mV | 0.26 mV | schematic | CI |
+| whole_code_loaded, whole_decision: the trim register in Icarus (d_cosim) loads code (6,1), then a decision 10 mV beyond the trip point searched at that code, tt, vcm 0 | word read back equal, <= 25 ns | 14 for 14 shifted in; 10.68 ns rise, 7.63 ns fall | extracted core | `signoff sim signoff/lonknob.toml whole --corner tt` |
 | lk_core: DRC, LVS, pair_headroom (signoff/lk_core.toml) | 0 errors, match, >= 300 mV | clean, 83 devices matched, 450 mV at ss | extracted core | CI |
 
 The planted faults are caught in the same runs: fault B (pair bodies on their
