@@ -65,6 +65,7 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 | powerup_out_low: shifter output during a VDD ramp with VDDD at 0 V | <= 0.1 VDD | 0.033 VDD | schematic | CI |
 | powerup_idle_current: VDD current with VDDD at 0 V | <= 100 nA | 2.8 nA | schematic | CI |
 | mux_reading: TEST against the selected node | <= 1 mV | 0.26 mV | schematic | CI |
+| whole_code_loaded, whole_decision: the trim register in Icarus (d_cosim) loads code (6,1), then a decision 10 mV beyond the trip point searched at that code, tt, vcm 0 | word read back equal, <= 25 ns | 14 for 14 shifted in; 10.68 ns rise, 7.63 ns fall | extracted core | `signoff sim signoff/lonknob.toml whole --corner tt` |
 | lk_core: DRC, LVS, pair_headroom (signoff/lk_core.toml) | 0 errors, match, >= 300 mV | clean, 83 devices matched, 450 mV at ss | extracted core | CI |
 
 The planted faults are caught in the same runs: fault B (pair bodies on their
@@ -93,8 +94,7 @@ What is still open (signoff/pending):
   over the 30 minutes aimed at; `.ci/run` prints each bench's time;
 - some operating points fail at every ngspice fallback; the deck runs a failed
   analysis again with gminfactor 3, then 30, and rshunt stays in the options;
-- the Verilog-A model and the whole-circuit run with the trim register in
-  d_cosim are not built.
+- the Verilog-A model is not finished.
 
 runs/train.md (`make train`, 120 line-corner and 22 skewed training dies, no
 die failed) gives a held-out RMS delay error of 1.33 %, and every held-out die
@@ -142,6 +142,7 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
   matplotlib for `make plots` only.
 - KLayout's Python module (`klayout`, 0.30) with the kit's PCell library, for
   `make layout`; the Makefile runs it with $PYTHON_EXE.
-- Icarus Verilog 13 (iverilog, vvp) for the trim register's testbench, and
+- Icarus Verilog 13 (iverilog, vvp) for the trim register's testbench and,
+  through ngspice's d_cosim (ivlng), for the whole-circuit run; and
   OpenROAD-flow-scripts under $FLOW_HOME (OpenROAD, Yosys) for `make flow`.
 - GNU make.
