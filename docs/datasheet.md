@@ -52,7 +52,26 @@ trim has room on both sides. The drawn core is faster than this schematic by
 prediction by the largest of those ratios. The figures of every specification row are
 in the README's results table, with the run that made each one.
 
+## Current against code
+
+![Supply current against tail code at 27 C, 3.3 V](current-vs-code.png)
+
+Supply current at 27 C, 3.3 V, the larger of the two output states, averaged
+over a transient, against tail code, one line per stage-two code, for the
+nominal ss, tt and ff dies (schematic, sweep bench records of `make train`,
+drawn by `make plots`). The currents are set by the 5 uA bias through the DAC
+ratios, so the three dies lie on top of each other: 14 uA at code (0,0) to
+51 uA at (7,3), all under the 60 uA limit.
+
 ## Trim on held-out and crossed dies
+
+![Predicted against simulated delay of the held-out dies](heldout-prediction.png)
+
+Predicted against simulated delay of the 30 held-out dies (seeds 1-10 at ss,
+tt and ff), all 32 codes, both edges, -40 and 125 C, 2.5 V: the prediction is
+from each die's four signatures at code (4,2) and the committed coefficients
+without layout ratios, the simulation from the die's sweep (schematic, sweep
+bench records of `make train`, drawn by `make plots`).
 
 | dies | view | chosen codes | delay at the chosen code | run |
 |---|---|---|---|---|
@@ -71,6 +90,20 @@ at ff. With the drawn core's ratios, as CI's heldout bench selects, the chosen
 codes are (3,2) to (4,2), the worst simulated delay at the chosen code is
 16.6 ns, and where the exhaustive code differs its normalized margin is larger
 by at most 0.015 (both 0.39 to 0.43), from the same records.
+
+## Whole circuit with its trim register
+
+One ngspice run holds lonknob on transistors and lk_trim in d_cosim (Icarus):
+the register is reset, a word with code (6,1) is shifted in and latched, the
+code pins are read back, the trip point at that code is found by bisection
+while the register holds the code, and the comparator then decides 10 mV
+beyond it on both edges (benches/whole.sp, tt, 27 C, 3.3 V, vcm 0).
+
+| figure | extracted core | schematic | run |
+|---|---|---|---|
+| code read back from the pins (t + 8 s) | 14 (14 shifted in) | 14 | `signoff sim signoff/lonknob.toml whole --corner tt`, with and without `--schematic` |
+| trip point at (6,1) | 0.833 mV | 0.833 mV | same |
+| delay, rising and falling | 10.68, 7.63 ns | 8.76, 7.13 ns | same |
 
 ## Blocks
 
