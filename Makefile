@@ -10,11 +10,16 @@ TRAIN := build/train
 
 .PHONY: all test pytest signoff layout layout-plot demo train train-reduced ratios vcm-check crossings plots clean
 
-all:
+all: build/lk_comparator.osdi
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) validate $(CORE)
 
 test: all pytest signoff
+
+# the Verilog-A model, loaded by every simulation through the [spice] osdi setting
+build/lk_comparator.osdi: model/lk_comparator.va
+	mkdir -p build
+	openvaf $< -o $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests

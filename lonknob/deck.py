@@ -182,7 +182,8 @@ def trip_search(tag, then):
     ]
 
 
-def delay(tail_code, s2_code, vddd, label):
+def delay(tail_code, s2_code, vddd, label, before=()):
+    """Trip search, then the lines given (on the trip sweep's plot), then the delay transient."""
     tag = f"k{4 * tail_code + s2_code}_{label}"
     rise, fall, stop = windows()
     transient = [
@@ -198,18 +199,18 @@ def delay(tail_code, s2_code, vddd, label):
         f'in_fall=$&in_fall_{tag} out_fall=$&out_fall_{tag} end=$&end_{tag}"',
     ]
     return [f"* DELAY, CODE ({tail_code},{s2_code}), {label}", *_code_lines(tail_code, s2_code, vddd),
-            *trip_search(tag, transient)]
+            *trip_search(tag, [*before, *transient])]
 
 
 # no guess before the first search
 START = ["set guessed = 0", "set guess = 0"]
 
 
-def deck(header, netlist, vddd, body, title="lonknob trim procedure of one die"):
+def deck(header, netlist, vddd, body, title="lonknob trim procedure of one die", saves=()):
     """A whole deck: the kit's header and cells, the fixture at this module's edge window, and a control block."""
     lines = [title, f'.include "{header}"', f'.include "{netlist}"',
              ".param vcm=0 tail_code=4 s2_code=2", f'.include "{FIXTURE}"', f".param edge_window={_ns(EDGE_WINDOW)}", "",
-             ".control", "save v(out) v(inp) v(tp) v(half) v(test) i(vdd) i(vddd)", *START, *body,
+             ".control", " ".join(["save v(out) v(inp) v(tp) v(half) v(test) i(vdd) i(vddd)", *saves]), *START, *body,
              'echo "rec done"', ".endc", ".end", ""]
     return "\n".join(lines)
 
