@@ -8,7 +8,7 @@ CORNERS := tt ss ff
 SAMPLES := 40
 TRAIN := build/train
 
-.PHONY: all test pytest signoff layout layout-plot demo train train-reduced ratios vcm-check crossings plots clean
+.PHONY: all test pytest signoff model-check model-sweep layout layout-plot demo train train-reduced ratios vcm-check crossings plots clean
 
 all: build/lk_comparator.osdi
 	$(SIGNOFF) validate $(CONFIG)
@@ -35,6 +35,13 @@ layout:
 	mkdir -p build
 	$(LAYOUT_PYTHON) layout/lk_core.py build/lk_core.gds
 	sed '/cparasitic/d' $(CORE_LEAVES) ip/lk_core.sp > build/lk_core.sp
+
+# the model's own test of its per-code figures, at tt (fault A)
+MODEL_RUN := build/signoff/lonknob.sim.model/spec/model
+model-check: all layout
+	rm -f $(MODEL_RUN)/tt/model.json
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PYTHON) -m lonknob.model_check $(MODEL_RUN)/tt/model.json
 
 layout-plot:
 	mkdir -p build
