@@ -43,6 +43,14 @@ model-check: all layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) -m lonknob.model_check $(MODEL_RUN)/tt/model.json
 
+# the model's sweep at every corner, each run in its own folder so that they share the cores
+model-sweep: all layout
+	for corner in $(CORNERS); do \
+	  ( $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/signoff/model_$$corner > build/model-$$corner.log 2>&1 ) & \
+	done; wait
+	$(PYTHON) -m lonknob.model_sweep --report runs/model-sweep.md --plot docs/delay-vs-code-model.png \
+	  $(foreach corner,$(CORNERS),$(corner)=build/signoff/model_$(corner)/spec/model/$(corner)/model.json)
+
 layout-plot:
 	mkdir -p build
 	$(LAYOUT_PYTHON) layout/lk_core.py build/lk_core.gds docs/lk_core.png

@@ -52,7 +52,7 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 | pair_saturation: pair margin, ss, -40 C, 2.5 V, vcm 0 | >= 0 mV | 344.5 mV | extracted core | CI |
 | heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 2.09 %^2 (1.4 % RMS), worst corner mean | schematic | CI |
 | heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
-| model_agreement: model against extracted transistors | within 15 % | not built | - | signoff/pending |
+| model_agreement: model against extracted transistors, 32 codes, both edges, vcm 0.3 V | within 15 % | see runs/model-sweep.md | model against extracted core | model bench (`signoff sim ... model`), not yet in a CI run |
 | logic_bench, logic_slack, logic_violations | 0, >= 0 ns, 0 | not built | - | signoff/pending |
 | stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 and 0.3 V | <= 15 ns | 11.14 ns (vcm 0.3 V) | extracted core | CI |
 | stretch current_saving: held-out current over the fixed code | <= 0.70 | 1.474 worst corner mean (missed) | schematic | CI |
@@ -117,6 +117,9 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
 - `make ratios`, after either: the drawn core's delay ratios into the
   coefficients and runs/layout-ratio.md.
 - `make layout` and `make layout-plot`: build/lk_core.gds and docs/lk_core.png.
+- `make model-sweep`: the model bench at tt, ss and ff, runs/model-sweep.md and
+  docs/delay-vs-code-model.png. `make model-check`: the model bench at tt and
+  the model's own test of its per-code figures (fault A).
 - `make vcm-check` (runs/vcm-check.md), `make crossings` (runs/crossings.md)
   and `make plots` (docs/delay-vs-code.png).
 
@@ -126,6 +129,8 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
   verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
   failed is on the list in signoff/pending, which CI prints.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2).
+- OpenVAF, which `make` runs to compile model/lk_comparator.va into
+  build/lk_comparator.osdi; signoff/blocks.toml loads it into every simulation.
 - Python 3.11 with numpy and pytest (`.ci/run` installs both from PyPI), and
   matplotlib for `make plots` only.
 - KLayout's Python module (`klayout`, 0.30) with the kit's PCell library, for

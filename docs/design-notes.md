@@ -394,3 +394,40 @@ fixed it, and the run that showed it. Figures are from the schematic.
   on ibias, gmin 1e-10, itl1 300 and trapezoidal integration, and passed with
   `rshunt=1e12`. rshunt is back in the [spice] options; F3's keepers stay, and the
   cause stays open (signoff/pending, rshunt_in_options).
+
+## The Verilog-A model misses 15 % at some codes (open)
+
+The model bench (lonknob/characterise.py, model/lk_comparator.va, fit in
+lonknob/model_fit.py) runs and fits the midpoint code well, but the first
+32-code run at tt misses model_agreement. Run: `signoff sim
+signoff/lonknob.toml model --corner tt` on the extracted core, vcm 0.3 V, 3.3 V,
+27 C; the per-code figures below come from its block runs, fitted and each code's
+model run alone.
+
+- Code (4,2), the model test: rise 11.14 ns against 10.65 ns (4.6 %), fall 8.27
+  against 7.99 ns (3.5 %). At ss (-40 C, 2.5 V) 2.4 % and 14.7 %, at ff (125 C,
+  3.6 V) 5.4 % and 9.5 %.
+- Over all codes at tt: codes (1,0) to (7,3) lie between -36 % (code (1,3), rise)
+  and +26 % (code (7,3), fall), with one outlier of +367 % (code (7,1), fall);
+  the model run of codes (0,0) to (0,3) finds no operating point, and with
+  them in one deck the whole model run fails.
+- The bench took about 7 minutes of one core at tt with three runs sharing the
+  machine, against the 240 core-seconds aimed at.
+
+What we learned so far. Stage one's clamps are not fixed levels: the high clamp
+is a diode from o1 into o2 and the low one a follower gated by o2, both in
+strong inversion at these currents, so the model's clamps act on V(o1) - V(o2)
+with a square law, fitted from the levels at -100 and -10 mV (+100 and +10 mV).
+A fixed-level clamp held o1 at its -100 mV level and made the rising edge about
+5 ns slow at code (4,2). Stage two pulls down with a larger gm than it pulls up,
+so each side has its own gm and limit, fitted from the o2 slope at vth on the
+small (10 mV) and large (100 mV) characterisation edges. The AC response at the
+trip point was tried for o1's pole and dropped: the clamp loops and stage two's
+Miller capacitance make it ring, so the pole is taken from o1's slope halfway
+to vsw on the 10 mV characterisation edges instead.
+
+Still to do: find why the low tail codes lose their operating point (stage
+one's fit at low current, where the fitted slew limit and clamp currents are
+smallest), and why the low tail codes are fast and the high ones slow in the
+model (the halfway slope of o1 is taken while the high clamp still carries
+current, which couples gm1 to the clamp's fit).
