@@ -36,12 +36,14 @@ layout:
 	$(LAYOUT_PYTHON) layout/lk_core.py build/lk_core.gds
 	sed '/cparasitic/d' $(CORE_LEAVES) ip/lk_core.sp > build/lk_core.sp
 
-# the model's own test of its per-code figures, at tt (fault A)
+# the model's own test of its per-code figures, at tt (fault A). The bench writes the
+# transistors' per-code figures to model.json before its model test, so the check reads
+# them even when the model then misses; the target fails if either fails.
 MODEL_RUN := build/signoff/lonknob.sim.model/spec/model
 model-check: all layout
 	rm -f $(MODEL_RUN)/tt/model.json
-	$(SIGNOFF) sim $(CONFIG) model --corner tt
-	$(PYTHON) -m lonknob.model_check $(MODEL_RUN)/tt/model.json
+	$(SIGNOFF) sim $(CONFIG) model --corner tt; status=$$?; \
+	  $(PYTHON) -m lonknob.model_check $(MODEL_RUN)/tt/model.json && exit $$status
 
 # the model's sweep at every corner, each run in its own folder so that they share the cores
 model-sweep: all layout

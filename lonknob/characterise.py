@@ -1,42 +1,42 @@
 """The model bench: block runs on the extracted core fit the Verilog-A model, then model against transistors.
 
-    python -m lonknob.characterise [--codes 4,2 ...]
+    python -m lonknob.characterise
 
-Block runs (one ngspice process, the corner's supply and temperature, vcm 0.3 V),
-per code: the DC trip search of the delay bench, then on its sweep
+Block runs, one ngspice process for all 32 codes at the corner's supply and
+temperature, vcm 0.3 V. Per code, the delay bench's trip search, then on its sweep
 
-    vsw = V(o1) and vth = V(o2) at the trip point
-    a1  = -dV(o1)/dVin,  a2 = -dV(o2)/dV(o1)      over trip +- STEP_A
+    vth = V(o2) where OUT is at VDD/2: the output stage's threshold, from a fine sweep
+          (FINE_STEP) across the first code's trip point; it does not depend on the code
+    vsw = V(o1) where V(o2) = vth;  a1 = -dV(o1)/dVin over trip +- STEP_A
 
-and one transient from the delay bench's pre-step state (trip - 100 mV), whose
-input holds at -100, -10, +10, +100, +10, -10, +100, -100 mV around the trip point:
+and the delay bench's transient (trip - 100 mV to trip + 10 mV, then trip + 100 mV
+to trip - 10 mV, through 1 kOhm, 1 ns edges) with o1 and o2 saved:
 
-    levels  V(o1), V(o2) settled at -100, -10, +10 and +100 mV
-    edges   small (-10 to +10 mV and back) and large (-10 to +100, +100 to -100 mV):
-            s1 = dV(o1)/dt where o1 is halfway from its start to vsw
-            s2 = dV(o2)/dt and x1 = V(o1) where o2 crosses vth
-            d3 = OUT crossing VDD/2 after o2 crossed vth
+    levels    V(o1), V(o2) settled at -100 mV (before the rising step), +10 mV,
+              +100 mV (before the falling step) and -10 mV
+    segments  s1 = input at the trip point to o1 at vsw
+              s2 = o1 at vsw to o2 at vth
+              s3 = o2 at vth to OUT at VDD/2,   delay = s1 + s2 + s3
 
-Fit (lonknob.model_fit) and model (model/lk_comparator.va):
-
-    c1 dV1/dt = -i1 tanh(gm1 (vd - vos) / i1) - (V1 - v1q) / r1 - clamps(V1)
-    c2 dV2/dt =  pull(vsw - V1) - (V2 - v2q) / r2 - clamps(V2)
-    pull(x)   =  iup tanh(gm2 x / iup) for x > 0, idn tanh(gm2 x / idn) below
-    OUT       =  an RC state towards VDD (1 + tanh((V2 - vth) / wth)) / 2, time constant taur or tauf
-
-The transistors are then timed at every code by lonknob.deck's delay (trip - 100 mV
-to trip + 10 mV and back from +100 to -10 mV, through 1 kOhm, 1 ns edges) in
-the same process, and the model by one ngspice run with one instance a code:
+The model (model/lk_comparator.va, one instance a code in one ngspice process)
+starts each transient from the measured levels at -100 mV (.ic, uic), takes the
+same input and is timed at the same points. lonknob.model_fit sets each code's
+parameters from its levels and gains, then steps each segment's own parameter
+(stage one's gm, stage two's pull up or down, the output's tau on that edge)
+until the model's segments meet the transistors' (each code keeps its best
+step, and one more model run of those gives the model's delays):
 
     delay_err_pct = 100 max over codes and edges |model - transistors| / transistors
 
-The test code is fitted and compared first; a miss there beyond MISS_PCT stops the run.
+The test code (4,2) is fitted and compared first; a miss there beyond MISS_PCT
+stops the run. The transistors' per-code figures go to model.json before that.
 """
 
 import argparse
 import json
 import math
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -49,89 +49,73 @@ VCM = 0.3
 MISS_PCT = 15.0
 O1, O2 = "v(xdut.xcore.o1)", "v(xdut.o2)"
 STEP_A = 0.0001
-SLOPE_SPAN = 0.25  # o1's slope over this share of its way to vsw, about the halfway point
-SLOPE_O2 = 0.05  # o2's slope over vth +- this (V)
+# the fine sweep for vth, around the first code's trip point (V)
+FINE_SPAN = 0.00015
+FINE_STEP = 1e-6
+EDGES = ("rise", "fall")
+# the model's transient: its step, and the largest step, so that crossings are read finely
+MODEL_STEP = "0.05n"
+MODEL_MAX_STEP = "0.05n"
 
-# CHARACTERISATION INPUT, from the trip point: (start, volts) segments, 1 ns edges
-SEGMENTS = ((0.0, -0.1), (2e-9, -0.01), (20e-9, 0.01), (80e-9, 0.1), (100e-9, 0.01), (120e-9, -0.01),
-            (180e-9, 0.1), (210e-9, -0.1))
-CHAR_STOP = 240e-9
-EDGE = 1e-9
-# settled levels: input (mV) and the time they are read
-LEVELS = (("m100", 1.9e-9), ("m10", 19.9e-9), ("p100", 99.9e-9), ("p10", 119.9e-9))
-# edges: name, input step time, end of its window, direction of OUT, input overdrive after it (V)
-EDGES = (("sr", 20e-9, 80e-9, "rise", 0.01), ("sf", 120e-9, 180e-9, "fall", -0.01),
-         ("lr", 180e-9, 210e-9, "rise", 0.1), ("lf", 210e-9, 240e-9, "fall", -0.1))
-
-BLOCK = re.compile(r"^rec (block|char|model) (\S+)(.*)$")
-
-
-def pwl(segments=SEGMENTS, edge=EDGE):
-    """PWL points of a piecewise-constant input with edge-long ramps between segments."""
-    points = [(0.0, segments[0][1])]
-    for (_, before), (start, value) in zip(segments, segments[1:]):
-        points += [(start, before), (start + edge, value)]
-    return " ".join(f"{t * 1e9:.6g}n {v:.6g}" for t, v in points)
+BLOCK = re.compile(r"^rec (out|block|seg|model) (\S+)(.*)$")
 
 
 def _ns(value):
     return f"{value * 1e9:.6g}n"
 
 
+def level_times():
+    """(level, time) read from the delay transient: the settled levels at -100, +10, +100 and -10 mV."""
+    rise, fall, stop = deck.windows()
+    fall_step = fall[0] + deck.LEAD
+    return (("m100", deck.RISE_STEP - 0.1e-9), ("p10", rise[1] - 0.1e-9),
+            ("p100", fall_step - 0.1e-9), ("m10", stop - 0.1e-9))
+
+
+def threshold_figures(tag):
+    """Lines on the trip sweep's plot of the first code: a fine sweep across its trip point gives vth, o2 where OUT is at VDD/2."""
+    # the trip point is kept as a variable across the new plot, and made a vector on it again
+    return [f"let lo = trip_{tag} - {FINE_SPAN:g}", f"let hi = trip_{tag} + {FINE_SPAN:g}",
+            'set fine_lo = "$&lo"', 'set fine_hi = "$&hi"', f'set tripv = "$&trip_{tag}"',
+            *deck.attempt(f"dc vtrip $fine_lo $fine_hi {FINE_STEP:g}", f"vth_{tag}"),
+            f"let trip_{tag} = $tripv", f"meas dc vth find {O2} when v(out)=v(half) cross=1",
+            'set vthv = "$&vth"', f'echo "rec out {tag} vth=$&vth"']
+
+
 def trip_figures(tag):
-    """Lines on the trip sweep's plot: the switching points and both stages' gains."""
-    lines = [f"let ta_{tag} = trip_{tag} - {STEP_A:g}", f"let tb_{tag} = trip_{tag} + {STEP_A:g}"]
-    for name, node in (("vsw", O1), ("vth", O2)):
-        lines.append(f"meas dc {name}_{tag} find {node} at=$&trip_{tag}")
+    """Lines on the trip sweep's plot: vsw, o1 where o2 is at vth, and both stages' gains at the trip point."""
+    lines = [f"let ta_{tag} = trip_{tag} - {STEP_A:g}", f"let tb_{tag} = trip_{tag} + {STEP_A:g}",
+             f"meas dc vsw_{tag} find {O1} when {O2}=$vthv cross=1"]
     for side in ("a", "b"):
         lines += [f"meas dc o1{side}_{tag} find {O1} at=$&t{side}_{tag}", f"meas dc o2{side}_{tag} find {O2} at=$&t{side}_{tag}"]
-    fields = " ".join(f"{name}=$&{name}_{tag}" for name in ("vsw", "vth", "o1a", "o2a", "o1b", "o2b"))
-    # vectors die with their plot: what the characterisation transient needs is kept as variables
-    keep = [f'set {name}v_{tag} = "$&{name}_{tag}"' for name in ("trip", "vsw", "vth")]
-    return lines + keep + [f'echo "rec block {tag} trip=$&trip_{tag} {fields}"']
+    fields = " ".join(f"{name}=$&{name}_{tag}" for name in ("vsw", "o1a", "o2a", "o1b", "o2b"))
+    # vectors die with their plot: what the transient needs is kept as a variable
+    return lines + [f'set vswv_{tag} = "$&vsw_{tag}"', f'echo "rec block {tag} {fields}"']
 
 
-def char_transient(tag):
-    """The characterisation transient at the code set before, around the trip point found for tag."""
-    lines = [f"alter vtrip dc = $tripv_{tag}", "alter vstep dc = -0.1",
-             *deck.attempt(f"tran {deck.STEP} {_ns(CHAR_STOP)}", f"char_{tag}")]
-    fields = []
-    for name, at in LEVELS:
+def segment_figures(tag):
+    """Lines on the delay transient's plot: o1 and o2 at the four levels, and when each crossed its switching point."""
+    rise, fall, _ = deck.windows()
+    lines, fields = [], []
+    for name, at in level_times():
         for node_name, node in (("o1", O1), ("o2", O2)):
             lines.append(f"meas tran {node_name}_{name}_{tag} find {node} at={_ns(at)}")
             fields.append(f"{node_name}_{name}=$&{node_name}_{name}_{tag}")
-    for name, start, stop, out_edge, _ in EDGES:
-        o1_edge, o2_edge = ("fall", "rise") if out_edge == "rise" else ("rise", "fall")
+    for edge, (start, stop), o1_edge, o2_edge in (("rise", rise, "fall", "rise"), ("fall", fall, "rise", "fall")):
         window = f"from={_ns(start)} to={_ns(stop)}"
-        lines += [f"meas tran st_{name}_{tag} find {O1} at={_ns(start - 0.1e-9)}",
-                  f"let mid_{name}_{tag} = (st_{name}_{tag} + $vswv_{tag}) / 2",
-                  f"let h1_{name}_{tag} = abs($vswv_{tag} - st_{name}_{tag}) * {SLOPE_SPAN / 2:g}",
-                  f"let a1_{name}_{tag} = mid_{name}_{tag} {'+' if o1_edge == 'fall' else '-'} h1_{name}_{tag}",
-                  f"let b1_{name}_{tag} = mid_{name}_{tag} {'-' if o1_edge == 'fall' else '+'} h1_{name}_{tag}",
-                  f"meas tran ta1_{name}_{tag} when {O1}=$&a1_{name}_{tag} {o1_edge}=1 {window}",
-                  f"meas tran tb1_{name}_{tag} when {O1}=$&b1_{name}_{tag} {o1_edge}=1 {window}",
-                  f"let s1_{name}_{tag} = (b1_{name}_{tag} - a1_{name}_{tag}) / (tb1_{name}_{tag} - ta1_{name}_{tag})",
-                  f"meas tran t2_{name}_{tag} when {O2}=$vthv_{tag} {o2_edge}=1 {window}",
-                  f"let a2_{name}_{tag} = $vthv_{tag} {'-' if o2_edge == 'rise' else '+'} {SLOPE_O2:g}",
-                  f"let b2_{name}_{tag} = $vthv_{tag} {'+' if o2_edge == 'rise' else '-'} {SLOPE_O2:g}",
-                  f"meas tran ta2_{name}_{tag} when {O2}=$&a2_{name}_{tag} {o2_edge}=1 {window}",
-                  f"meas tran tb2_{name}_{tag} when {O2}=$&b2_{name}_{tag} {o2_edge}=1 {window}",
-                  f"let s2_{name}_{tag} = (b2_{name}_{tag} - a2_{name}_{tag}) / (tb2_{name}_{tag} - ta2_{name}_{tag})",
-                  f"meas tran x1_{name}_{tag} find {O1} at=$&t2_{name}_{tag}",
-                  f"meas tran t3_{name}_{tag} when v(out)=v(half) {out_edge}=1 {window}"]
-        fields += [f"{field}_{name}=$&{field}_{name}_{tag}" for field in ("mid", "s1", "t2", "s2", "x1", "t3")]
-    return lines + [f'echo "rec char {tag} {" ".join(fields)}"']
+        lines += [f"meas tran t1_{edge}_{tag} when {O1}=$vswv_{tag} {o1_edge}=1 {window}",
+                  f"meas tran t2_{edge}_{tag} when {O2}=$vthv {o2_edge}=1 {window}"]
+        fields += [f"t1_{edge}=$&t1_{edge}_{tag}", f"t2_{edge}=$&t2_{edge}_{tag}"]
+    return lines + [f'echo "rec seg {tag} {" ".join(fields)}"']
 
 
-def transistor_body(codes, vdd, temp, vddd, label="m"):
-    """Every code's trip search, block figures and delay transient, then every code's characterisation transient."""
+def transistor_body(codes, vdd, temp, vddd):
+    """Every code's trip search, block figures and delay transient with its segments, in one process."""
     body = deck.conditions(temp, vdd, VCM)
-    for k in codes:
-        tag = f"k{k}_{label}"
-        body += deck.delay(*split(k), vddd, label, before=trip_figures(tag))
-    body.append(f"alter @vstep[pwl] = [ {pwl()} ]")
-    for k in codes:
-        body += [f"* CHARACTERISATION, CODE {split(k)}", *deck._code_lines(*split(k), vddd), *char_transient(f"k{k}_{label}")]
+    for index, k in enumerate(codes):
+        tag = f"k{k}_m"
+        before = (threshold_figures(tag) if index == 0 else []) + trip_figures(tag)
+        body += deck.delay(*split(k), vddd, "m", before=before, after=segment_figures(tag))
     return body
 
 
@@ -160,53 +144,81 @@ def records(log, kind):
     return found
 
 
+def segments(seg, delay):
+    """{edge: {"s1", "s2", "s3", "delay"}} in ns from a code's crossing times (s) and its delay record."""
+    result = {}
+    for edge in EDGES:
+        start, stop = delay[f"in_{edge}"], delay[f"out_{edge}"]
+        t1, t2 = seg[f"t1_{edge}"], seg[f"t2_{edge}"]
+        result[edge] = {"s1": (t1 - start) * 1e9, "s2": (t2 - t1) * 1e9, "s3": (stop - t2) * 1e9,
+                        "delay": (stop - start) * 1e9}
+    return result
+
+
 def measure(env, codes, vdd, temp, name):
-    """Block figures and transistor delays of the codes: {k: {"block", "char", "delay"}}."""
+    """Block figures, levels and segments of the transistors at the codes: {k: {"block", "seg", "edges"}}."""
     text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"],
                      transistor_body(codes, vdd, temp, env["vddd"]), title="lonknob model characterisation",
                      saves=(O1, O2))
     log = sweep.run_ngspice(text, env["SIGNOFF_DIR"], name)
     _, _, delays = sweep.parse(log)
-    blocks, chars = records(log, "block"), records(log, "char")
+    blocks, segs, outs = records(log, "block"), records(log, "seg"), records(log, "out")
+    if len(outs) != 1 or "vth" not in next(iter(outs.values())):
+        raise sweep.SimulationError("the output stage's threshold vth was not measured once")
+    vth = next(iter(outs.values()))["vth"]
+    times = {}
+    for line in log.splitlines():
+        words = line.strip().split(" ", 3)
+        if len(words) == 4 and words[:2] == ["rec", "delay"] and words[3].startswith("in_rise="):
+            times[words[2]] = sweep._fields(words[3])
     result = {}
     for k in codes:
         tag = f"k{k}_m"
-        for what, table in (("block figures", blocks), ("characterisation", chars), ("delay", delays)):
+        for what, table in (("block figures", blocks), ("segments", segs), ("delay", delays), ("delay times", times)):
             if tag not in table:
                 raise sweep.SimulationError(f"code {split(k)}: no {what} record")
-        for edge in ("rise", "fall"):
+        for edge in EDGES:
             if delays[tag][edge] is None:
                 raise sweep.SimulationError(f"code {split(k)}: the transistors' {edge} edge did not resolve")
-        result[k] = {"block": blocks[tag], "char": chars[tag], "delay": delays[tag]}
+        crossing = {name: sweep._number(times[tag], name, f"delay {tag}") for name in
+                    ("in_rise", "out_rise", "in_fall", "out_fall")}
+        block = dict(blocks[tag], trip=delays[tag]["trip_mv"] * 1e-3, vth=vth)
+        result[k] = {"code": k, "block": block, "seg": segs[tag], "edges": segments(segs[tag], crossing)}
     return result
 
 
-def model_deck(parameters, vdd, window=deck.EDGE_WINDOW):
-    """One model instance a code, each with its own input at its own trip point, and one transient."""
-    rise, fall, stop = deck.windows(window)
+def model_deck(parameters, vdd, starts):
+    """One model instance a code, each with its own input at its own trip point, from its measured levels."""
+    rise, fall, stop = deck.windows()
+    window = deck.EDGE_WINDOW
     step = (f"pwl(0 -0.1 20n -0.1 21n 0.01 {_ns(20e-9 + window)} 0.01 {_ns(21e-9 + window)} 0.1 "
             f"{_ns(100e-9 + window)} 0.1 {_ns(101e-9 + window)} -0.01 {_ns(100e-9 + 2 * window)} -0.01)")
     lines = ["lonknob Verilog-A model, every code", f"Vdd vdd 0 {vdd:g}", f"Vhalf half 0 {vdd / 2:g}",
              f"Vcm cm 0 {VCM:g}", "Rinm cm inm 1k"]
-    control = [".control", "save all", f"tran {deck.STEP} {_ns(stop)}"]
+    initial = []
+    control = [".control", f"tran {MODEL_STEP} {_ns(stop)} 0 {MODEL_MAX_STEP} uic"]
     for k, p in sorted(parameters.items()):
-        card = " ".join(f"{name}={value:.8g}" for name, value in p.items())
-        lines += [f"Vtrip{k} tp{k} cm dc {p['vos']:.8g}", f"Vstep{k} st{k} tp{k} {step}", f"Rinp{k} st{k} inp{k} 1k",
-                  f"N{k} inp{k} inm out{k} vdd 0 lkm{k}", f".model lkm{k} lk_comparator {card}", f"Cload{k} out{k} 0 20f"]
-        control += [f"let vin{k} = v(inp{k}) - v(tp{k})"]
-        measures = []
-        for edge, (start, end) in (("rise", rise), ("fall", fall)):
+        card = " ".join(f"{name}={value:.10g}" for name, value in p.items())
+        lines += [f"Vtrip{k} tp{k} cm dc {p['vos']:.10g}", f"Vstep{k} st{k} tp{k} {step}", f"Rinp{k} st{k} inp{k} 1k",
+                  f"N{k} inp{k} inm out{k} o1_{k} o2_{k} vdd 0 lkm{k}", f".model lkm{k} lk_comparator {card}",
+                  f"Cload{k} out{k} 0 20f"]
+        initial += [f"v(o1_{k})={starts[k][0]:.8g}", f"v(o2_{k})={starts[k][1]:.8g}", f"v(out{k})=0"]
+        control.append(f"let vin{k} = v(inp{k}) - v(tp{k})")
+        fields = []
+        for edge, (start, end), o1_edge, o2_edge in (("rise", rise, "fall", "rise"), ("fall", fall, "rise", "fall")):
             window_text = f"from={_ns(start)} to={_ns(end)}"
             control += [f"meas tran in_{edge}_{k} when vin{k}=0 {edge}=1 {window_text}",
+                        f"meas tran t1_{edge}_{k} when v(o1_{k})={p['vsw']:.10g} {o1_edge}=1 {window_text}",
+                        f"meas tran t2_{edge}_{k} when v(o2_{k})={p['vth']:.10g} {o2_edge}=1 {window_text}",
                         f"meas tran out_{edge}_{k} when v(out{k})=v(half) {edge}=1 {window_text}"]
-            measures += [f"in_{edge}=$&in_{edge}_{k}", f"out_{edge}=$&out_{edge}_{k}"]
-        control.append(f'echo "rec model k{k} {" ".join(measures)}"')
-    return "\n".join(lines + control + ['echo "rec done"', ".endc", ".end", ""])
+            fields += [f"{name}_{edge}=$&{name}_{edge}_{k}" for name in ("in", "t1", "t2", "out")]
+        control.append(f'echo "rec model k{k} {" ".join(fields)}"')
+    return "\n".join(lines + [".ic " + " ".join(initial)] + control + ['echo "rec done"', ".endc", ".end", ""])
 
 
-def model_delays(env, parameters, vdd, name):
-    """{k: {"rise": ns, "fall": ns}} of the model; an edge that did not resolve is a failed run."""
-    log = sweep.run_ngspice(model_deck(parameters, vdd), env["SIGNOFF_DIR"], name)
+def model_run(env, parameters, vdd, starts, name):
+    """{k: {edge: {"s1", "s2", "s3", "delay"}}} of the model; an edge that did not resolve is a failed run."""
+    log = sweep.run_ngspice(model_deck(parameters, vdd, starts), env["SIGNOFF_DIR"], name)
     fatal = [line for line in log.splitlines() if sweep.FATAL.search(line)]
     if fatal:
         raise sweep.SimulationError(f"model run: {fatal[0].strip()}")
@@ -218,59 +230,106 @@ def model_delays(env, parameters, vdd, name):
         fields = found.get(f"k{k}")
         if fields is None:
             raise sweep.SimulationError(f"model run: code {split(k)} did not resolve")
-        result[k] = {edge: (fields[f"out_{edge}"] - fields[f"in_{edge}"]) * 1e9 for edge in ("rise", "fall")}
+        result[k] = segments({f"t{i}_{edge}": fields[f"t{i}_{edge}"] for i in (1, 2) for edge in EDGES},
+                             {f"{name}_{edge}": fields[f"{name}_{edge}"] for name in ("in", "out") for edge in EDGES})
     return result
+
+
+def fit_codes(env, runs, vdd, name):
+    """Each code's parameters, stepped until its model segments meet the transistors'; each code keeps
+    its best step, and one more run of those is the model's: (parameters, model segments, runs)."""
+    fitted = {k: model_fit.initial(runs[k], vdd) for k in runs}
+    starts = {k: (runs[k]["seg"]["o1_m100"], runs[k]["seg"]["o2_m100"]) for k in runs}
+    before, best = {}, {}
+    for iteration in range(model_fit.ITERATIONS):
+        model = model_run(env, fitted, vdd, starts, name)
+        miss = {k: model_fit.segment_miss(runs[k]["edges"], model[k]) for k in runs}
+        for k in runs:
+            if k not in best or miss[k] < best[k][0]:
+                best[k] = (miss[k], fitted[k])
+        if max(miss.values()) <= model_fit.SEGMENT_TOLERANCE:
+            return fitted, model, iteration + 1
+        updated = {k: model_fit.update(fitted[k], runs[k], model[k], before.get(k)) for k in runs}
+        before = {k: (fitted[k], model[k]) for k in runs}
+        fitted = updated
+    fitted = {k: best[k][1] for k in runs}
+    return fitted, model_run(env, fitted, vdd, starts, name), model_fit.ITERATIONS + 1
+
+
+def characterised(runs):
+    """The transistors' per-code figures, for the model's own test: {"codes": [row, ...]}."""
+    rows = []
+    for k in sorted(runs):
+        tail_code, s2_code = split(k)
+        edges, seg, block = runs[k]["edges"], runs[k]["seg"], runs[k]["block"]
+        row = {"tail_code": tail_code, "s2_code": s2_code}
+        for edge in EDGES:
+            row[f"extracted_{edge}_ns"] = round(edges[edge]["delay"], 4)
+            for name in ("s1", "s2", "s3"):
+                row[f"extracted_{edge}_{name}_ns"] = round(edges[edge][name], 4)
+        # o1's mean slew on the rising edge: from its high clamp to vsw over s1
+        row["o1_slew_v_per_ns"] = round((seg["o1_m100"] - block["vsw"]) / edges["rise"]["s1"], 5)
+        rows.append(row)
+    return {"codes": rows}
+
+
+def core_seconds():
+    """CPU time of this bench: its own and its finished ngspice runs' (user and system)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lonknob.characterise", description=__doc__.splitlines()[0])
-    parser.add_argument("--codes", help="only these codes after the test code, as t,s t,s ...", nargs="*")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     start = time.monotonic()
     try:
         env = sweep.environment()
         vdd, temp = float(sweep.required("SIGNOFF_VDD")), float(sweep.required("SIGNOFF_TEMP"))
         test = code_index(*TEST_CODE)
-        rest = [k for k in range(N_CODES) if k != test]
-        if args.codes is not None:
-            rest = [code_index(*map(int, text.split(","))) for text in args.codes]
+        out = Path(env["SIGNOFF_DIR"], "model.json")
+        runs = measure(env, [test] + [k for k in range(N_CODES) if k != test], vdd, temp, "blocks")
+        table = characterised(runs)
+        out.write_text(json.dumps(table, indent=1) + "\n")
+        transistors_seconds = time.monotonic() - start
+        print(f"model_transistor_seconds = {transistors_seconds:.4g}")
+        print(f"model_transistor_core_seconds = {core_seconds():.4g}")
 
         # MODEL TEST: one code, both edges
-        runs = measure(env, [test], vdd, temp, "blocks_test")
-        fitted = {test: model_fit.fit(runs[test], vdd)}
-        model = model_delays(env, fitted, vdd, "model_test")
-        errors = model_fit.errors({test: runs[test]["delay"]}, model)
+        fitted, model, _ = fit_codes(env, {test: runs[test]}, vdd, "model_test")
+        errors = model_fit.errors(model_fit.delays({test: runs[test]["edges"]}), model_fit.delays(model))
+        for edge in EDGES:
+            print(f"test_{edge}_model_ns = {model[test][edge]['delay']:.4g}")
+            print(f"test_{edge}_transistors_ns = {runs[test]['edges'][edge]['delay']:.4g}")
         worst_test = max(errors.values())
-        for edge in ("rise", "fall"):
-            print(f"test_{edge}_model_ns = {model[test][edge]:.4g}")
-            print(f"test_{edge}_transistors_ns = {runs[test]['delay'][edge]:.4g}")
         if worst_test > MISS_PCT:
             print(f"model: the test code {TEST_CODE} misses by {worst_test:.3g} % (limit {MISS_PCT:g} %), "
                   "so the sweep is not run", file=sys.stderr)
             return 1
 
         # EVERY CODE
-        runs |= measure(env, rest, vdd, temp, "blocks")
-        fitted |= {k: model_fit.fit(runs[k], vdd) for k in rest}
-        model = model_delays(env, fitted, vdd, "model")
+        fitted, model, iterations = fit_codes(env, runs, vdd, "model")
     except (sweep.SimulationError, InputError, model_fit.FitError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
 
-    transistors = {k: runs[k]["delay"] for k in runs}
-    errors = model_fit.errors(transistors, model)
-    table = model_fit.sweep_table(transistors, model, runs, fitted)
-    Path(env["SIGNOFF_DIR"], "model.json").write_text(json.dumps(table, indent=1) + "\n")
+    errors = model_fit.errors(model_fit.delays({k: runs[k]["edges"] for k in runs}), model_fit.delays(model))
+    table = model_fit.sweep_table(table, model, fitted)
+    out.write_text(json.dumps(table, indent=1) + "\n")
     for row in table["codes"]:
         tag = f"t{row['tail_code']}s{row['s2_code']}"
-        print(f"delay_rise_{tag}_model_ns = {row['model_rise_ns']:.4g}")
-        print(f"delay_fall_{tag}_model_ns = {row['model_fall_ns']:.4g}")
-        print(f"delay_rise_{tag}_extracted_ns = {row['extracted_rise_ns']:.4g}")
-        print(f"delay_fall_{tag}_extracted_ns = {row['extracted_fall_ns']:.4g}")
+        for edge in EDGES:
+            print(f"delay_{edge}_{tag}_model_ns = {row[f'model_{edge}_ns']:.4g}")
+            print(f"delay_{edge}_{tag}_extracted_ns = {row[f'extracted_{edge}_ns']:.4g}")
     (k, edge), worst = max(errors.items(), key=lambda item: item[1])
-    print(f"model: worst at code {split(k)}, {edge} edge", file=sys.stderr)
+    tail_code, s2_code = split(k)
+    print(f"model: worst at code ({tail_code},{s2_code}), {edge} edge, after {iterations} model runs", file=sys.stderr)
+    print(f"worst_tail_code = {tail_code}")
+    print(f"worst_s2_code = {s2_code}")
+    print(f"worst_edge_rising = {int(edge == 'rise')}")
     print(f"delay_err_pct = {worst:.4g}")
     print(f"model_seconds = {time.monotonic() - start:.4g}")
+    print(f"model_core_seconds = {core_seconds():.4g}")
     return 0
 
 

@@ -182,8 +182,8 @@ def trip_search(tag, then):
     ]
 
 
-def delay(tail_code, s2_code, vddd, label, before=()):
-    """Trip search, then the lines given (on the trip sweep's plot), then the delay transient."""
+def delay(tail_code, s2_code, vddd, label, before=(), after=()):
+    """Trip search, then the lines given (on the trip sweep's plot), the delay transient, then the lines after (on its plot)."""
     tag = f"k{4 * tail_code + s2_code}_{label}"
     rise, fall, stop = windows()
     transient = [
@@ -199,7 +199,7 @@ def delay(tail_code, s2_code, vddd, label, before=()):
         f'in_fall=$&in_fall_{tag} out_fall=$&out_fall_{tag} end=$&end_{tag}"',
     ]
     return [f"* DELAY, CODE ({tail_code},{s2_code}), {label}", *_code_lines(tail_code, s2_code, vddd),
-            *trip_search(tag, [*before, *transient])]
+            *trip_search(tag, [*before, *transient, *after])]
 
 
 # no guess before the first search

@@ -1,183 +1,264 @@
-"""Parameters of model/lk_comparator.va for one code, from the block figures of lonknob.characterise.
+"""Parameters of model/lk_comparator.va for one code, from its block figures in lonknob.characterise.
 
-Node currents of the model (into o1, into o2), as the Verilog-A writes them:
+Currents out of o1 and o2 in the settled state, as the Verilog-A writes them:
 
-    into o1 = -i1 tanh(gm1 vd / i1) - (V1 - v1q) / r1 - ih1 h^2 + il1 l^2
-    into o2 =  ih1 h^2 + pull(vsw - V1) - (V2 - v2q) / r2 - ih2 knee((V2 - o2hi) / w2) + il2 knee((o2lo - V2) / w2)
-    h = sp(V1 - V2 - vonh) / sp(o1hi - o2lo - vonh),   l = sp(V2 - V1 - vonl) / sp(o2hi - o1lo - vonl)
-    sp(x) = ws ln(1 + exp(x / ws)),   knee(x) = ln(1 + exp(x)) / ln 2
+    f1 = i1 tanh(gm1 vd / i1) + (V1 - vsw) / r1 + ih1 h^2 - il1 l^2
+    f2 = -pull(vsw - V1) + (V2 - vth) / r2 - ih1 h^2 + (ih2 sp((V2 - o2hi) / w2) - il2 sp((o2lo - V2) / w2)) / ln 2
+    h  = ramp(V1 - V2 - vonh) / ramp(dh - vonh),   l = ramp(V2 - V1 - vonl) / ramp(dl - vonl)
+    pull(x) = step(x) iup tanh(gmu x / iup) + step(-x) idn tanh(gmd x / idn)
 
-Stage one at the trip point: v1q = vsw, r1 = a1 / gm1, a1 = -dV1/dVin. With c1 fixed,
-gm1, i1, vonh and vonl are fitted (Gauss-Newton, in log gm1 and log i1) so that the
-node is at rest at the levels of -10 and +10 mV and its slope at each edge's halfway
-point is the measured one; ih1 and il1 put it at rest at the -100 and +100 mV levels.
+From the levels and gains, at every step:
 
-Stage two, each side on its own, with c2 fixed: the current at o2's crossing of vth,
-c2 |s2| = i tanh(gm |vsw - x1| / i), on the small and the large edge gives gm and i.
-r2 = a2 / sqrt(gmu gmd), v2q = vth; ih2 and il2 hold o2 at the +-100 mV levels.
+    r1 = a1 / gm1 (a1 = -dV1/dVin at the trip point),  i1 = I1nom;  dh, dl the clamps' distances at -100 and +100 mV
+    ih1, il1: o1 at rest at the -100 and +100 mV levels;  vonh, vonl: at the -10 and +10 mV levels
+    r2: o2 at rest at its +100 mV level with O2_CLAMP_SHARE of the pull in its clamp
+    ih2, il2: o2 at rest at both levels (a pull-down too weak to hold o2 at -100 mV is raised)
 
-Output: tau = (OUT crossing VDD/2 - o2 crossing vth) / ln 2 on the small edges.
+First guesses: gm1 = c1 (V1(-100 mV) - vsw) / (10 mV s1), stage two I2nom and 10 I2nom per volt,
+taur and tauf = s3 / ln 2. Then each part's own parameter is stepped until the model's part meets
+the transistors' (lonknob.characterise runs the model between the steps), by the log-log slope of
+the last two runs (the first step takes the part as inversely or directly proportional):
+
+    rising s1: gm1     rising s2: iup and gmu     falling s1 + s2: idn and gmd     s3: taur, tauf
+
+The falling edge's s1 and s2 are fitted together: o1 starts a few tens of mV from vsw there, so its
+s1 is a fraction of a ns, set as much by the step's kick through the pair as by gm1.
 """
 
 import math
 
-import numpy as np
+from lonknob.codes import i1_nom, i2_nom, split
 
 C1 = 100e-15
 C2 = 50e-15
 WS = 0.01
+WX = 0.005
 W2 = 0.02
-OVERDRIVE = {"sr": 0.01, "sf": -0.01, "lr": 0.1, "lf": -0.1}
-# o2 at the start of each edge: the level of the input held before it
-O2_START = {"sr": "o2_m10", "sf": "o2_p10", "lr": "o2_m10", "lf": "o2_p100"}
-CLAMP_FLOOR = 0.01  # o2's clamp current where o2 settles inside its levels by itself, of iup or idn
+WTH = 0.02
+O2_CLAMP_SHARE = 0.1
+PULL_DOWN = 5.0  # stage two's pull-down limit at the start, times I2nom
+GM2_PER_AMP = 10.0  # stage two's gm at the start, per ampere of its limit (1/V)
+ITERATIONS = 20
+SEGMENT_TOLERANCE = 1.0  # each segment within this share of its edge's delay (%)
+LARGEST_SCALE = 4.0  # one step scales a parameter by at most this
 
 
 class FitError(ValueError):
     """Block figures from which no model follows."""
 
 
-def _sp(x, width=WS):
-    return width * np.logaddexp(0.0, x / width)
+def _ramp(x, width=WS):
+    return width * (max(x / width, 0.0) + math.log1p(math.exp(-abs(x / width))))
 
 
-def _knee(x):
-    return np.logaddexp(0.0, x) / math.log(2.0)
+def _softplus(x):
+    return max(x, 0.0) + math.log1p(math.exp(-abs(x)))
+
+
+def _step(x, width):
+    return 0.5 * (1.0 + math.tanh(x / width))
 
 
 def pull(p, x):
     """Stage two's current into o2 for o1 at vsw - x."""
-    if x > 0:
-        return p["iup"] * math.tanh(p["gmu"] * x / p["iup"])
-    return p["idn"] * math.tanh(p["gmd"] * x / p["idn"])
+    return (_step(x, p["wx"]) * p["iup"] * math.tanh(p["gmu"] * x / p["iup"])
+            + _step(-x, p["wx"]) * p["idn"] * math.tanh(p["gmd"] * x / p["idn"]))
 
 
-def stage_one(p, vd, v1, v2):
-    """Current into o1."""
-    high = _sp(v1 - v2 - p["vonh"]) / _sp(p["o1hi"] - p["o2lo"] - p["vonh"])
-    low = _sp(v2 - v1 - p["vonl"]) / _sp(p["o2hi"] - p["o1lo"] - p["vonl"])
-    return (-p["i1"] * math.tanh(p["gm1"] * vd / p["i1"]) - (v1 - p["v1q"]) / p["r1"]
-            - p["ih1"] * high ** 2 + p["il1"] * low ** 2)
+def _pair(p, vd):
+    return p["i1"] * math.tanh(p["gm1"] * vd / p["i1"])
 
 
-def stage_two(p, v1, v2, clamps=True):
-    """Current into o2."""
-    high = _sp(v1 - v2 - p["vonh"]) / _sp(p["o1hi"] - p["o2lo"] - p["vonh"])
-    current = p["ih1"] * high ** 2 + pull(p, p["vsw"] - v1) - (v2 - p["v2q"]) / p["r2"]
-    if clamps:
-        current += -p["ih2"] * _knee((v2 - p["o2hi"]) / p["w2"]) + p["il2"] * _knee((p["o2lo"] - v2) / p["w2"])
-    return float(current)
+def _high(p, v1, v2):
+    return (_ramp(v1 - v2 - p["vonh"], p["ws"]) / _ramp(p["dh"] - p["vonh"], p["ws"])) ** 2
 
 
-def _levels(char):
-    return {"o1hi": char["o1_m100"], "o2lo": char["o2_m100"], "o1lo": char["o1_p100"], "o2hi": char["o2_p100"]}
+def _low(p, v1, v2):
+    return (_ramp(v2 - v1 - p["vonl"], p["ws"]) / _ramp(p["dl"] - p["vonl"], p["ws"])) ** 2
 
 
-def _stage_one_params(theta, base):
-    p = dict(base, gm1=math.exp(theta[0]), i1=math.exp(theta[1]), vonh=theta[2], vonl=theta[3], ih1=1.0, il1=1.0)
-    p["r1"] = base["a1"] / p["gm1"]
-    steered = p["i1"] * math.tanh(p["gm1"] * 0.1 / p["i1"])
-    p["ih1"] = steered - (p["o1hi"] - p["v1q"]) / p["r1"]
-    p["il1"] = steered + (p["o1lo"] - p["v1q"]) / p["r1"]
-    return p
+def out_of_o1(p, vd, v1, v2):
+    return _pair(p, vd) + (v1 - p["vsw"]) / p["r1"] + p["ih1"] * _high(p, v1, v2) - p["il1"] * _low(p, v1, v2)
 
 
-def _stage_one_residuals(theta, base, char):
-    p = _stage_one_params(theta, base)
-    if p["ih1"] <= 0 or p["il1"] <= 0:
-        return None
-    out = [stage_one(p, -0.01, char["o1_m10"], char["o2_m10"]) / p["ih1"],
-           stage_one(p, 0.01, char["o1_p10"], char["o2_p10"]) / p["il1"]]
-    for edge, vd in OVERDRIVE.items():
-        measured = C1 * char[f"s1_{edge}"]
-        predicted = stage_one(p, vd, char[f"mid_{edge}"], char[O2_START[edge]])
-        out.append((predicted - measured) / abs(measured))
-    return np.array(out)
+def out_of_o2(p, v1, v2):
+    clamps = (p["ih2"] * _softplus((v2 - p["o2hi"]) / p["w2"]) - p["il2"] * _softplus((p["o2lo"] - v2) / p["w2"]))
+    return -pull(p, p["vsw"] - v1) + (v2 - p["vth"]) / p["r2"] - p["ih1"] * _high(p, v1, v2) + clamps / math.log(2.0)
 
 
-def fit_stage_one(base, char):
-    """gm1, i1, vonh, vonl, r1, ih1, il1 by damped Gauss-Newton."""
-    gm1 = C1 * abs(char["s1_sr"]) / 0.01
-    i1 = 1.5 * C1 * abs(char["s1_lr"])
-    theta = np.array([math.log(gm1), math.log(i1),
-                      0.5 * (char["o1_m10"] - char["o2_m10"]), 0.5 * (char["o2_p10"] - char["o1_p10"])])
-    residuals = _stage_one_residuals(theta, base, char)
-    if residuals is None:
-        raise FitError("stage one: no clamp current at the first guess")
+def _knee_on(p, side, distance, ratio):
+    """vonh or vonl such that the clamp carries ratio of its full current at distance (bisection)."""
+    full = p["dh"] if side == "h" else p["dl"]
+    if not (0.0 < ratio < 1.0) or not distance < full:
+        return full - 0.3
+    low, high = distance - 3.0, distance + 5 * p["ws"]
     for _ in range(60):
-        jacobian = np.empty((len(residuals), len(theta)))
-        for j in range(len(theta)):
-            step = np.zeros(len(theta))
-            step[j] = 1e-4
-            moved = _stage_one_residuals(theta + step, base, char)
-            if moved is None:
-                raise FitError("stage one: the fit left the clamps without current")
-            jacobian[:, j] = (moved - residuals) / 1e-4
-        delta = np.linalg.lstsq(jacobian, -residuals, rcond=None)[0]
-        for damping in (1.0, 0.5, 0.25, 0.1, 0.03):
-            trial = theta + damping * delta
-            moved = _stage_one_residuals(trial, base, char)
-            if moved is not None and moved @ moved < residuals @ residuals:
-                theta, residuals = trial, moved
-                break
-        else:
-            break
-    return _stage_one_params(theta, base), float(np.sqrt(np.mean(residuals ** 2)))
-
-
-def fit_side(small_x, small_current, large_x, large_current):
-    """(gm, limit) with limit tanh(gm x / limit) through both points; the small point sets gm if no limit shows."""
-    small_x, large_x = max(small_x, 1e-3), max(large_x, 1e-3)
-    if not (small_current > 0 and large_current > 0):
-        raise FitError("stage two: a current at o2's crossing is not positive")
-
-    def residual(limit):
-        gm = limit * math.atanh(min(large_current / limit, 1 - 1e-12)) / large_x
-        return limit * math.tanh(gm * small_x / limit) - small_current, gm
-
-    low, high = large_current * (1 + 1e-9), large_current * 1e3
-    if residual(high)[0] >= 0 or residual(low)[0] <= 0:
-        return small_current / small_x, max(large_current, small_current) * 1.05
-    for _ in range(100):
-        middle = math.sqrt(low * high)
-        if residual(middle)[0] > 0:
+        middle = 0.5 * (low + high)
+        value = (_ramp(distance - middle, p["ws"]) / _ramp(full - middle, p["ws"])) ** 2
+        if value > ratio:
             low = middle
         else:
             high = middle
-    return residual(high)[1], high
+    return 0.5 * (low + high)
 
 
-def fit(run, vdd):
-    """The model's parameters for one code from its block figures {"block", "char"}."""
-    block, char = run["block"], run["char"]
+def _solve(matrix, rhs):
+    """x of a 2 x 2 linear system, by Cramer's rule."""
+    (a, b), (c, d) = matrix
+    det = a * d - b * c
+    if det == 0:
+        raise FitError("the clamps' levels do not fix their currents")
+    return (rhs[0] * d - b * rhs[1]) / det, (a * rhs[1] - c * rhs[0]) / det
+
+
+def balance(p, levels):
+    """The clamps' currents and knees, so that o1 and o2 rest at the measured levels."""
+    p["r1"] = p["a1"] / p["gm1"]
+    a = (levels["o1_m100"], levels["o2_m100"])
+    b = (levels["o1_p100"], levels["o2_p100"])
+    p["dh"], p["dl"] = a[0] - a[1], b[1] - b[0]
+    p.setdefault("vonh", p["dh"] - 0.3)
+    p.setdefault("vonl", p["dl"] - 0.3)
+    for _ in range(4):
+        # o1 at rest at -100 and +100 mV: ih1 h^2 - il1 l^2 = -(pair + r1 term), two equations
+        rhs_a = -(_pair(p, -0.1) + (a[0] - p["vsw"]) / p["r1"])
+        rhs_b = -(_pair(p, 0.1) + (b[0] - p["vsw"]) / p["r1"])
+        ha, la, hb, lb = _high(p, *a), _low(p, *a), _high(p, *b), _low(p, *b)
+        p["ih1"], p["il1"] = _solve(((ha, -la), (hb, -lb)), (rhs_a, rhs_b))
+        if not (p["ih1"] > 0 and p["il1"] > 0):
+            raise FitError(f"o1's clamps carry no current at the -100 and +100 mV levels "
+                           f"(ih1 {p['ih1']:.3g} A, il1 {p['il1']:.3g} A)")
+        # the knees from the -10 and +10 mV levels
+        m10 = (levels["o1_m10"], levels["o2_m10"])
+        p10 = (levels["o1_p10"], levels["o2_p10"])
+        need_h = -(_pair(p, -0.01) + (m10[0] - p["vsw"]) / p["r1"]) + p["il1"] * _low(p, *m10)
+        need_l = _pair(p, 0.01) + (p10[0] - p["vsw"]) / p["r1"] + p["ih1"] * _high(p, *p10)
+        p["vonh"] = _knee_on(p, "h", m10[0] - m10[1], need_h / p["ih1"])
+        p["vonl"] = _knee_on(p, "l", p10[1] - p10[0], need_l / p["il1"])
+    # r2: o2 rests at its +100 mV level with O2_CLAMP_SHARE of stage two's pull in its clamp
+    feed = pull(p, p["vsw"] - b[0]) + p["ih1"] * _high(p, *b)
+    if not (feed > 0 and b[1] > p["vth"]):
+        raise FitError(f"stage two does not pull o2 up at the +100 mV level (o1 {b[0]:.4g} V, vsw {p['vsw']:.4g} V)")
+    p["r2"] = (b[1] - p["vth"]) / ((1.0 - O2_CLAMP_SHARE) * feed)
+    # at the -100 mV level stage two sinks the diode's current and r2's, and o2's low clamp at
+    # least O2_CLAMP_SHARE of its pull: a pull-down too weak for that is raised
+    need = (p["ih1"] * _high(p, *a) + (p["vth"] - a[1]) / p["r2"]) / (1.0 - O2_CLAMP_SHARE)
+    sink = -pull(p, p["vsw"] - a[0])
+    if not need > 0:
+        raise FitError(f"o2 is not below vth at the -100 mV level ({a[1]:.4g} V)")
+    if not sink > 0:
+        raise FitError(f"stage two does not pull o2 down at the -100 mV level (o1 {a[0]:.4g} V, vsw {p['vsw']:.4g} V)")
+    if sink < need:
+        p["idn"] *= need / sink
+        p["gmd"] *= need / sink
+    # o2 at rest at both levels: ih2 u - il2 d = -(rest of f2) ln 2, two equations
+    p["o2lo"], p["o2hi"] = a[1], b[1]
+    rest_a = out_of_o2(dict(p, ih2=0.0, il2=0.0), *a) * math.log(2.0)
+    rest_b = out_of_o2(dict(p, ih2=0.0, il2=0.0), *b) * math.log(2.0)
+    ua, da = _softplus((a[1] - p["o2hi"]) / p["w2"]), _softplus((p["o2lo"] - a[1]) / p["w2"])
+    ub, db = _softplus((b[1] - p["o2hi"]) / p["w2"]), _softplus((p["o2lo"] - b[1]) / p["w2"])
+    p["ih2"], p["il2"] = _solve(((ua, -da), (ub, -db)), (-rest_a, -rest_b))
+    if not (p["ih2"] >= 0 and p["il2"] >= 0):
+        raise FitError(f"o2's clamps carry no current at the -100 and +100 mV levels "
+                       f"(ih2 {p['ih2']:.3g} A, il2 {p['il2']:.3g} A)")
+    return p
+
+
+def initial(run, vdd):
+    """A code's first parameters from its block figures {"block", "seg", "edges"}."""
+    block, seg, edges = run["block"], run["seg"], run["edges"]
+    tail_code, s2_code = split(run["code"])
     gain1 = (block["o1a"] - block["o1b"]) / (2 * 1e-4)
     gain2 = (block["o2b"] - block["o2a"]) / (block["o1a"] - block["o1b"]) if block["o1a"] != block["o1b"] else 0
     if not gain1 > 0 or not gain2 > 0:
         raise FitError(f"gains at the trip point are not positive (a1 {gain1:.3g}, a2 {gain2:.3g})")
-    base = dict(_levels(char), vos=block["trip"], vsw=block["vsw"], vth=block["vth"], v1q=block["vsw"],
-                a1=gain1, c1=C1, ws=WS)
-    p, _ = fit_stage_one(base, char)
+    for edge, names in (("rise", ("s1", "s2", "s3")), ("fall", ("s3",))):
+        for name in names:
+            if not edges[edge][name] > 0:
+                raise FitError(f"the transistors' {edge} segment {name} is {edges[edge][name]:.3g} ns, not positive")
+    if not _part(edges["fall"], "fall") > 0:
+        raise FitError("o2 crossed vth before the input crossed the trip point on the falling edge")
+    i1 = float(i1_nom(tail_code)) * 1e-6
+    i2 = float(i2_nom(s2_code)) * 1e-6
+    # stage one: the overdrive's current moves o1 from its high level to vsw over s1
+    gm1 = C1 * abs(seg["o1_m100"] - block["vsw"]) / (0.01 * edges["rise"]["s1"] * 1e-9)
+    p = dict(vos=block["trip"], gm1=gm1, i1=i1, r1=1.0, c1=C1, vsw=block["vsw"], ws=WS,
+             gmu=GM2_PER_AMP * i2, gmd=GM2_PER_AMP * i2, iup=i2, idn=PULL_DOWN * i2, wx=WX, r2=1.0,
+             c2=C2, vth=block["vth"], w2=W2, wth=WTH,
+             taur=edges["rise"]["s3"] * 1e-9 / math.log(2.0), tauf=edges["fall"]["s3"] * 1e-9 / math.log(2.0),
+             a1=gain1)
+    return finish(balance(p, seg))
 
-    gmu, iup = fit_side(block["vsw"] - char["x1_sr"], C2 * char["s2_sr"], block["vsw"] - char["x1_lr"], C2 * char["s2_lr"])
-    gmd, idn = fit_side(char["x1_sf"] - block["vsw"], -C2 * char["s2_sf"], char["x1_lf"] - block["vsw"], -C2 * char["s2_lf"])
-    p.update(gmu=gmu, iup=iup, gmd=gmd, idn=idn, c2=C2, v2q=block["vth"], w2=W2, ih2=0.0, il2=0.0)
-    p["r2"] = gain2 / math.sqrt(gmu * gmd)
-    high = stage_two(p, char["o1_p100"], char["o2_p100"], clamps=False)
-    low = -stage_two(p, char["o1_m100"], char["o2_m100"], clamps=False)
-    p["ih2"] = max(high, CLAMP_FLOOR * iup)
-    p["il2"] = max(low, CLAMP_FLOOR * idn)
 
-    taur = (char["t3_sr"] - char["t2_sr"]) / math.log(2)
-    tauf = (char["t3_sf"] - char["t2_sf"]) / math.log(2)
-    if not (taur > 0 and tauf > 0):
-        raise FitError("OUT switched before o2 crossed vth")
-    p.update(taur=taur, tauf=tauf)
-    del p["a1"]
-    return p
+def finish(p):
+    """The parameter card: the fit's own figure (the gain) left out."""
+    return {name: value for name, value in p.items() if name != "a1"}
+
+
+def _scale(ratio):
+    return min(max(ratio, 1.0 / LARGEST_SCALE), LARGEST_SCALE)
+
+
+def _s1(segments, edge):
+    return segments["s1"]
+
+
+def _s3(segments, edge):
+    return segments["s3"]
+
+
+# each segment's parameter: the names scaled together, its edge, the segment, and how the segment
+# follows the parameter before two runs show it (log-log slope)
+KNOBS = ((("gm1",), "rise", "_s1", -1.0), (("iup", "gmu"), "rise", "_part", -1.0), (("idn", "gmd"), "fall", "_part", -1.0),
+         (("taur",), "rise", "_s3", 1.0), (("tauf",), "fall", "_s3", 1.0))
+SLOPES = (0.05, 3.0)  # the largest and smallest |log-log slope| a step believes
+
+
+def update(p, run, model, before=None):
+    """One step: each segment's parameter moved so that its segment meets the transistors', by the
+    log-log slope of the last two runs (before = (parameters, model segments) of the run before)."""
+    q = dict(p, a1=(run["block"]["o1a"] - run["block"]["o1b"]) / (2 * 1e-4))
+    for names, edge, which, slope in KNOBS:
+        segment = globals()[which]
+        target, now = segment(run["edges"][edge], edge), segment(model[edge], edge)
+        if not (target > 0 and now > 0):
+            raise FitError(f"the {edge} edge's {which.strip('_')} segment is not positive")
+        if before is not None:
+            moved = math.log(p[names[0]] / before[0][names[0]])
+            then = segment(before[1][edge], edge)
+            if abs(moved) > 1e-4 and then > 0:
+                seen = math.log(now / then) / moved
+                if seen * slope > 0:
+                    slope = math.copysign(min(max(abs(seen), SLOPES[0]), SLOPES[1]), slope)
+        factor = _scale(math.exp(math.log(target / now) / slope))
+        for name in names:
+            q[name] *= factor
+    return finish(balance(q, run["seg"]))
+
+
+def _part(segments, edge):
+    """What stage two's pull sets: s2 on the rising edge, s1 + s2 on the falling one, where o1 starts
+    only a few tens of mV from vsw and s1 is a fraction of a ns."""
+    return segments["s2"] if edge == "rise" else segments["s1"] + segments["s2"]
+
+
+def segment_miss(transistors, model):
+    """Largest |model - transistors| of a fitted part (s1 rising, stage two's part, s3) or a delay,
+    in % of the transistors' delay on its edge."""
+    worst = 0.0
+    for edge in ("rise", "fall"):
+        delay = transistors[edge]["delay"]
+        pairs = [(model[edge]["s3"], transistors[edge]["s3"]), (model[edge]["delay"], delay),
+                 (_part(model[edge], edge), _part(transistors[edge], edge))]
+        if edge == "rise":
+            pairs.append((model[edge]["s1"], transistors[edge]["s1"]))
+        for value, reference in pairs:
+            worst = max(worst, 100 * abs(value - reference) / delay)
+    return worst
 
 
 def errors(transistors, model):
-    """{(k, edge): |model - transistors| / transistors in %} over the codes both have."""
+    """{(k, edge): |model - transistors| / transistors in %} over the codes both have; delays in ns."""
     missing = sorted(set(transistors) ^ set(model))
     if missing:
         raise FitError(f"codes {missing} are in only one of the model and the transistors")
@@ -191,17 +272,21 @@ def errors(transistors, model):
     return result
 
 
-def sweep_table(transistors, model, runs, fitted):
-    """The delay-versus-code sweep with each code's slews: {"codes": [row, ...]}, in code order."""
-    from lonknob.codes import split
+def delays(edges):
+    """{k: {edge: delay in ns}} of {k: {edge: {"delay", ...}}}."""
+    return {k: {edge: found[edge]["delay"] for edge in ("rise", "fall")} for k, found in edges.items()}
+
+
+def sweep_table(table, model, fitted):
+    """The characterised per-code rows with the model's delays, segments and parameters added."""
     rows = []
-    for k in sorted(transistors):
-        tail_code, s2_code = split(k)
-        char = runs[k]["char"]
-        rows.append({"tail_code": tail_code, "s2_code": s2_code,
-                     "model_rise_ns": round(model[k]["rise"], 4), "model_fall_ns": round(model[k]["fall"], 4),
-                     "extracted_rise_ns": round(transistors[k]["rise"], 4),
-                     "extracted_fall_ns": round(transistors[k]["fall"], 4),
-                     "o1_slew_v_per_ns": round(0.5 * (abs(char["s1_lr"]) + abs(char["s1_lf"])) * 1e-9, 5),
-                     "parameters": fitted[k]})
+    for row in table["codes"]:
+        k = 4 * row["tail_code"] + row["s2_code"]
+        row = dict(row)
+        for edge in ("rise", "fall"):
+            row[f"model_{edge}_ns"] = round(model[k][edge]["delay"], 4)
+            for name in ("s1", "s2", "s3"):
+                row[f"model_{edge}_{name}_ns"] = round(model[k][edge][name], 4)
+        row["parameters"] = fitted[k]
+        rows.append(row)
     return {"codes": rows}

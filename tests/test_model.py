@@ -1,44 +1,93 @@
+import copy
 import math
 
 import pytest
 
 from lonknob import characterise, model_fit, sweep
 
-
-def test_characterisation_input_known_points():
-    points = characterise.pwl(((0.0, -0.1), (2e-9, -0.01), (20e-9, 0.01)), 1e-9).split()
-    assert points == ["0n", "-0.1", "2n", "-0.1", "3n", "-0.01", "20n", "-0.01", "21n", "0.01"]
+# code (4,2) at tt as the model bench measured it on the extracted core
+RUN = {"code": 18,
+       "block": {"vsw": 0.754311, "o1a": 0.76628, "o2a": 0.264068, "o1b": 0.741932, "o2b": 1.29732, "trip": 0.00025,
+                 "vth": 0.697315},
+       "seg": {"o1_m100": 0.956434, "o2_m100": 0.074016, "o1_p10": 0.736893, "o2_p10": 1.54074, "o1_p100": 0.734201,
+               "o2_p100": 1.69014, "o1_m10": 0.799368, "o2_m10": 0.108124},
+       "edges": {"rise": {"s1": 5.1096, "s2": 3.3295, "s3": 2.2125, "delay": 10.6516},
+                 "fall": {"s1": 0.118, "s2": 3.392, "s3": 4.477, "delay": 7.987}}}
 
 
 def test_records_read_fields():
-    log = "rec char k18_m s1_sr=-2.9E+07 t2_sr=2.5893E-08\nrec done\n"
-    assert characterise.records(log, "char") == {"k18_m": {"s1_sr": -2.9e7, "t2_sr": 2.5893e-8}}
+    log = "rec seg k18_m t1_rise=2.5893E-08 o1_m100=0.95\nrec done\n"
+    assert characterise.records(log, "seg") == {"k18_m": {"t1_rise": 2.5893e-8, "o1_m100": 0.95}}
 
 
-@pytest.mark.parametrize("line", ["rec char k18_m s1_sr= t2_sr=1", "rec char k18_m s1_sr=abc", "rec char k18_m s1_sr",
-                                  "rec char k18_m s1_sr=nan"])
+@pytest.mark.parametrize("line", ["rec seg k18_m t1_rise= t2_rise=1", "rec seg k18_m t1_rise=abc",
+                                  "rec seg k18_m t1_rise", "rec seg k18_m t1_rise=nan"])
 def test_garbled_or_missing_field_fails(line):
     with pytest.raises(sweep.SimulationError):
-        characterise.records(line + "\n", "char")
+        characterise.records(line + "\n", "seg")
 
 
 def test_record_printed_twice_fails():
     with pytest.raises(sweep.SimulationError):
-        characterise.records("rec block k1_m trip=0\nrec block k1_m trip=0\n", "block")
+        characterise.records("rec block k1_m vsw=0\nrec block k1_m vsw=0\n", "block")
 
 
-def test_side_fit_recovers_gm_and_limit():
-    gm, limit = 150e-6, 12e-6
-    small = limit * math.tanh(gm * 0.05 / limit)
-    large = limit * math.tanh(gm * 0.4 / limit)
-    found_gm, found_limit = model_fit.fit_side(0.05, small, 0.4, large)
-    assert found_gm == pytest.approx(gm, rel=1e-3)
-    assert found_limit == pytest.approx(limit, rel=1e-3)
+def test_segments_known_answer():
+    crossings = {"t1_rise": 30e-9, "t2_rise": 34e-9, "t1_fall": 171e-9, "t2_fall": 175e-9}
+    delay = {"in_rise": 21e-9, "out_rise": 36e-9, "in_fall": 170e-9, "out_fall": 180e-9}
+    found = characterise.segments(crossings, delay)
+    assert found["rise"] == pytest.approx({"s1": 9.0, "s2": 4.0, "s3": 2.0, "delay": 15.0})
+    assert found["fall"] == pytest.approx({"s1": 1.0, "s2": 4.0, "s3": 5.0, "delay": 10.0})
 
 
-def test_side_fit_rejects_a_wrong_sign():
+def test_solve_known_answer():
+    assert model_fit._solve(((2.0, 1.0), (1.0, 3.0)), (5.0, 10.0)) == pytest.approx((1.0, 3.0))
+
+
+def test_balance_puts_both_nodes_at_rest_at_the_levels():
+    p = dict(model_fit.initial(RUN, 3.3), a1=1.0)
+    seg = RUN["seg"]
+    for vd, level in ((-0.1, "m100"), (0.1, "p100")):
+        v1, v2 = seg[f"o1_{level}"], seg[f"o2_{level}"]
+        assert abs(model_fit.out_of_o1(p, vd, v1, v2)) < 1e-3 * p["i1"]
+        assert abs(model_fit.out_of_o2(p, v1, v2)) < 1e-3 * p["i1"]
+    assert p["ih1"] > 0 and p["il1"] > 0 and p["ih2"] >= 0 and p["il2"] > 0
+
+
+def test_initial_rejects_a_negative_segment():
+    run = copy.deepcopy(RUN)
+    run["edges"]["rise"]["s2"] = -0.5
     with pytest.raises(model_fit.FitError):
-        model_fit.fit_side(0.05, -1e-6, 0.4, 2e-6)
+        model_fit.initial(run, 3.3)
+
+
+def test_update_moves_each_parameter_the_right_way_by_the_right_factor():
+    p = model_fit.initial(RUN, 3.3)
+    model = copy.deepcopy(RUN["edges"])
+    model["rise"]["s1"] *= 2  # stage one twice too slow: gm1 doubles
+    model["rise"]["s3"] *= 0.5  # output twice too fast: taur doubles
+    q = model_fit.update(p, RUN, model)
+    assert q["gm1"] / p["gm1"] == pytest.approx(2.0, rel=1e-6)
+    assert q["taur"] / p["taur"] == pytest.approx(2.0, rel=1e-6)
+    assert q["tauf"] == pytest.approx(p["tauf"])
+    assert q["iup"] == pytest.approx(p["iup"])
+
+
+def test_update_swapped_edges_move_the_other_side():
+    p = model_fit.initial(RUN, 3.3)
+    model = copy.deepcopy(RUN["edges"])
+    model["fall"]["s3"] *= 2
+    q = model_fit.update(p, RUN, model)
+    assert q["tauf"] / p["tauf"] == pytest.approx(0.5, rel=1e-6)
+    assert q["taur"] == pytest.approx(p["taur"])
+
+
+def test_segment_miss_known_answer():
+    model = copy.deepcopy(RUN["edges"])
+    assert model_fit.segment_miss(RUN["edges"], model) == pytest.approx(0.0)
+    model["fall"]["s3"] += 0.7987
+    model["fall"]["delay"] += 0.7987
+    assert model_fit.segment_miss(RUN["edges"], model) == pytest.approx(10.0)
 
 
 def test_errors_known_answer_and_factor_of_two():
@@ -65,3 +114,12 @@ def test_swapped_edges_show():
 def test_missing_code_or_edge_fails(model):
     with pytest.raises(model_fit.FitError):
         model_fit.errors({0: {"rise": 1.0, "fall": 1.0}}, model)
+
+
+def test_characterised_o1_slew_known_answer():
+    table = characterise.characterised({18: RUN})
+    row = table["codes"][0]
+    assert (row["tail_code"], row["s2_code"]) == (4, 2)
+    assert row["o1_slew_v_per_ns"] == pytest.approx((0.956434 - 0.754311) / 5.1096, abs=1e-5)
+    assert row["extracted_rise_ns"] == pytest.approx(10.6516)
+    assert math.isclose(row["extracted_fall_ns"], 7.987)
