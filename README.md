@@ -36,7 +36,8 @@ docs/review.md.
 
 The drawn core (lk_core) is simulated as extracted by Magic (capacitance only);
 the output buffer, test mux and level shifters are schematic, and the held-out
-rows judge schematic dies, as the specification says. There is no model yet.
+rows judge schematic dies, as the specification says. The Verilog-A model
+(model/lk_comparator.va) is fitted per code and corner from the extracted core.
 Unless another run is named, each figure is from `signoff run
 signoff/lonknob.toml` as `.ci/run` ran it in a clean clone of commit fa5c6bc
 with an empty HOME: rc 0, `make test` 1827 s on 8 cores, SIGNOFF PASS for
@@ -52,7 +53,7 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 | pair_saturation: pair margin, ss, -40 C, 2.5 V, vcm 0 | >= 0 mV | 344.5 mV | extracted core | CI |
 | heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 2.09 %^2 (1.4 % RMS), worst corner mean | schematic | CI |
 | heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
-| model_agreement: model against extracted transistors, 32 codes, both edges, vcm 0.3 V | within 15 % | see runs/model-sweep.md | model against extracted core | model bench (`signoff sim ... model`), not yet in a CI run |
+| model_agreement: model against extracted transistors, 32 codes, both edges, vcm 0.3 V | <= 15 % | 0.41 % tt, 3.14 % ss, 0.74 % ff (worst code (0,3) at each) | model against extracted core | `make model-sweep` (runs/model-sweep.md), not yet in a CI run |
 | logic_bench, logic_slack, logic_violations | 0, >= 0 ns, 0 | not built | - | signoff/pending |
 | stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 and 0.3 V | <= 15 ns | 11.14 ns (vcm 0.3 V) | extracted core | CI |
 | stretch current_saving: held-out current over the fixed code | <= 0.70 | 1.474 worst corner mean (missed) | schematic | CI |
@@ -68,7 +69,12 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 The planted faults are caught in the same runs: fault B (pair bodies on their
 common source, in the schematic and the layout script) fails pair_saturation
 and pair_headroom on the extracted core, and the layout fault (one pair unit's
-gate on the other input) fails LVS.
+gate on the other input) fails LVS. Fault A (tail legs t0 and t2 swapped,
+tests/faults/tail_legs_swapped.patch) was shown outside CI, in a patched copy
+of the worktree after `make layout`: `make model-check` fails there with 36
+steps "not monotonic in tail code" (delay and o1's slew, for example rise
+9.404 ns at tail code 3 and 16.07 ns at 4, s2 code 2), while the model still
+agrees with that circuit (0.51 % at tt); on the clean tree it passes.
 
 The first stage no longer slews: two clamps hold o1 at stage two's own
 switching point, so code (4,2) takes 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on
@@ -84,7 +90,7 @@ What is still open (signoff/pending):
   over the 30 minutes aimed at; `.ci/run` prints each bench's time;
 - some operating points fail at every ngspice fallback; the deck runs a failed
   analysis again with gminfactor 3, then 30, and rshunt stays in the options;
-- the Verilog-A model and the trim register with its flow are not built.
+- the trim register with its flow is not built.
 
 runs/train.md (`make train`, 120 line-corner and 22 skewed training dies, no
 die failed) gives a held-out RMS delay error of 1.33 %, and every held-out die

@@ -8,8 +8,9 @@ stage-two code, are set per die by midpoint alternate-test calibration, so each
 die draws only the current it needs for 25 ns.
 
 Every figure names its view. The core is drawn, and the section "Drawn core"
-gives its figures from the extracted view. There is no model yet, and every
-other figure is from the schematic (hand-written SPICE with wire loads taken
+gives its figures from the extracted view. The Verilog-A model is fitted per
+code and corner to the extracted core (runs/model-sweep.md, `make model-sweep`),
+and every other figure is from the schematic (hand-written SPICE with wire loads taken
 from the drawn core's extraction) in ngspice 45.
 
 ## Pins

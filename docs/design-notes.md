@@ -395,39 +395,75 @@ fixed it, and the run that showed it. Figures are from the schematic.
   `rshunt=1e12`. rshunt is back in the [spice] options; F3's keepers stay, and the
   cause stays open (signoff/pending, rshunt_in_options).
 
-## The Verilog-A model misses 15 % at some codes (open)
+## The Verilog-A model missed 15 % at some codes
 
-The model bench (lonknob/characterise.py, model/lk_comparator.va, fit in
-lonknob/model_fit.py) runs and fits the midpoint code well, but the first
-32-code run at tt misses model_agreement. Run: `signoff sim
-signoff/lonknob.toml model --corner tt` on the extracted core, vcm 0.3 V, 3.3 V,
-27 C; the per-code figures below come from its block runs, fitted and each code's
-model run alone.
-
-- Code (4,2), the model test: rise 11.14 ns against 10.65 ns (4.6 %), fall 8.27
-  against 7.99 ns (3.5 %). At ss (-40 C, 2.5 V) 2.4 % and 14.7 %, at ff (125 C,
-  3.6 V) 5.4 % and 9.5 %.
-- Over all codes at tt: codes (1,0) to (7,3) lie between -36 % (code (1,3), rise)
-  and +26 % (code (7,3), fall), with one outlier of +367 % (code (7,1), fall);
-  the model run of codes (0,0) to (0,3) finds no operating point, and with
-  them in one deck the whole model run fails.
-- The bench took about 7 minutes of one core at tt with three runs sharing the
-  machine, against the 240 core-seconds aimed at.
-
-What we learned so far. Stage one's clamps are not fixed levels: the high clamp
-is a diode from o1 into o2 and the low one a follower gated by o2, both in
-strong inversion at these currents, so the model's clamps act on V(o1) - V(o2)
-with a square law, fitted from the levels at -100 and -10 mV (+100 and +10 mV).
-A fixed-level clamp held o1 at its -100 mV level and made the rising edge about
-5 ns slow at code (4,2). Stage two pulls down with a larger gm than it pulls up,
-so each side has its own gm and limit, fitted from the o2 slope at vth on the
-small (10 mV) and large (100 mV) characterisation edges. The AC response at the
-trip point was tried for o1's pole and dropped: the clamp loops and stage two's
-Miller capacitance make it ring, so the pole is taken from o1's slope halfway
-to vsw on the 10 mV characterisation edges instead.
-
-Still to do: find why the low tail codes lose their operating point (stage
-one's fit at low current, where the fitted slew limit and clamp currents are
-smallest), and why the low tail codes are fast and the high ones slow in the
-model (the halfway slope of o1 is taken while the high clamp still carries
-current, which couples gm1 to the clamp's fit).
+- **Failed:** the first model bench (one characterisation transient a code with
+  the input held at -100, -10, +10 and +100 mV, o1's slope halfway to vsw, stage
+  two's from o2's slope at vth) fitted code (4,2) within 15 % at tt, ss and ff,
+  but over all codes at tt its errors ran from -36 % (code (1,3), rise) to
+  +26 % ((7,3), fall), with +367 % at (7,1), fall; the model of codes (0,0) to
+  (0,3) found no operating point, which stopped the 32-code model deck; and the
+  bench took about 7 minutes of a core at tt. Run: `signoff sim
+  signoff/lonknob.toml model --corner tt` on the extracted core, 3.3 V, 27 C,
+  vcm 0.3 V.
+- **Why:** a fit of slopes at single points, then applied to a whole edge, left
+  each segment of the delay to chance; and the model's clamps, a square law
+  with a softplus and an `if` in stage two, gave the operating point a kink and
+  nothing to start from at low tail current.
+- **Fix, kept:** each edge is three segments, timed in the delay bench's own
+  transient of every code with o1 and o2 saved: s1, input at the trip point to
+  o1 at vsw; s2, o1 at vsw to o2 at the output stage's threshold vth; s3, vth to
+  OUT at VDD/2. The model (model/lk_comparator.va) brings o1 and o2 out as
+  ports, starts every code's transient from the levels measured at -100 mV
+  (.ic, uic, one ngspice process for all codes) and is timed at the same
+  points. Each code's parameters come from its own levels and gains, then each
+  segment's own parameter is stepped until the model's segment meets the
+  transistors' (lonknob/model_fit.py). Stage two blends its two sides with a
+  tanh, and every softplus is written so that no exponential overflows.
+- **Attempt 1:** vth and vsw as o2 and o1 at the trip point, read from the trip
+  sweep. vth came out between 0.42 and 1.14 V from code to code at tt: o2 moves
+  0.45 V per 0.1 mV step there, so the reading is an interpolation across a
+  jump, and s2 and s3 were split at random. Kept instead: vth from one fine
+  sweep (1 uV steps) across the first code's trip point, o2 where OUT is at
+  VDD/2 (0.697 V at tt, 0.785 V at ss, 0.576 V at ff; the threshold stage does
+  not depend on the code), and vsw per code as o1 where o2 is at vth.
+- **Attempt 2:** s1 of the falling edge on its own. It is 0.0 to 0.7 ns at most
+  codes and negative at some (o1 starts 15 to 25 mV below vsw, and the input
+  step's kick through the pair carries it across within the 1 ns input edge),
+  so nothing could be fitted to it. Kept: on the falling edge s1 and s2 are
+  fitted together, by stage two's pull-down.
+- **Attempt 3:** r2 from stage two's gain at the trip point (r2 = a2 / gm2). At
+  the +100 mV level o1 sits only 20 mV below vsw, so the pull-up there is a few
+  uA, less than r2 drew at o2's 1.7 V: o2's high clamp would have had to push
+  (-4.5 uA at (4,2), tt). Kept: r2 holds o2 at its +100 mV level with 10 % of
+  the pull in the clamp.
+- **Attempt 4:** the pull-down's limit set by the -100 mV level (the diode's
+  current plus r2's). It then saturated at a few uA, o2 fell at that current
+  into c2, and the falling edge at tail code 0 missed by 21 to 84 % (tt, ss,
+  ff). Kept: the pull-down is free, and o2's low clamp takes the excess at
+  -100 mV, as the NMOS's triode region does.
+- **Attempt 5:** each parameter scaled by the ratio of its segment, model to
+  transistors. Code (4,2) converged in 10 model runs with overshoots; kept
+  instead: steps by the log-log slope of the last two runs, at most 20 runs,
+  each code keeping its best, then one run of those.
+- **Result:** delay_err_pct 0.41 % at tt (worst (0,3), rise), 3.14 % at ss
+  ((0,3), fall), 0.74 % at ff ((0,3), rise), from `make model-sweep`
+  (runs/model-sweep.md, docs/delay-vs-code-model.png). The bench took 244,
+  236 and 222 s of wall time with the three corners side by side on a shared
+  machine.
+- **What the figure shows:** the model is fitted to the segments of the same
+  transient that gives the transistors' delay, so model_agreement shows that
+  the model's equations, run by ngspice from the measured pre-step state,
+  reproduce every code's three segments; it is not a prediction at another
+  overdrive. Some fitted values are effective rather than physical: gm1 absorbs
+  the input step's kick through the tail node (o1 drops about 50 mV within 2 ns
+  of the rising step at tail code 0, which the model has no path for), so it
+  is 15 to 32 uS at tail code 0 depending on the stage-two code, and the
+  pull-up limit iup is 2 to 5 times I2.
+- **Fault A:** the model's own test reads the transistors' per-code figures,
+  which the bench writes to model.json before its model test. With
+  tests/faults/tail_legs_swapped.patch applied to a copy (`make layout`, then
+  `make model-check`) the model still agrees with the faulty circuit (0.51 % at
+  tt) and the check fails with 36 steps against the order, e.g. "rise delay is
+  not monotonic in tail code at s2 code 2: 9.404 ns at tail code 3, 16.07 ns at
+  4"; on the clean tree it passes (0 steps).
