@@ -448,9 +448,13 @@ fixed it, and the run that showed it. Figures are from the schematic.
   each code keeping its best, then one run of those.
 - **Result:** delay_err_pct 0.41 % at tt (worst (0,3), rise), 3.14 % at ss
   ((0,3), fall), 0.74 % at ff ((0,3), rise), from `make model-sweep`
-  (runs/model-sweep.md, docs/delay-vs-code-model.png). The bench took 244,
-  236 and 222 s of wall time with the three corners side by side on a shared
-  machine.
+  (runs/model-sweep.md, docs/delay-vs-code-model.png). The bench took 155,
+  147 and 143 core-seconds (tt, ss, ff; its model_core_seconds, ngspice and
+  Python) with the three corners side by side on the shared machine, against
+  244, 236 and 222 s of wall time in a first run under a heavier load: 66
+  analyses of the transistors in one process (32 trip sweeps, 32 delay
+  transients, the first code's fine sweeps) and 12 to 21 model runs of all
+  codes, each under a second.
 - **What the figure shows:** the model is fitted to the segments of the same
   transient that gives the transistors' delay, so model_agreement shows that
   the model's equations, run by ngspice from the measured pre-step state,
