@@ -9,9 +9,9 @@ CORNERS := tt ss ff
 SAMPLES := 40
 TRAIN := build/train
 
-.PHONY: all test pytest signoff layout layout-plot flow demo train train-reduced ratios vcm-check crossings plots clean
+.PHONY: all test pytest signoff model-check model-sweep layout layout-plot flow demo train train-reduced ratios vcm-check crossings plots clean
 
-all: build/lk_trim.vvp
+all: build/lk_trim.vvp build/lk_comparator.osdi
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) validate $(CORE)
 
@@ -21,6 +21,11 @@ build/lk_trim.vvp: rtl/lk_trim.sv
 	$(IVERILOG) -g2012 -o $@ $<
 
 test: all pytest signoff
+
+# the Verilog-A model, loaded by every simulation through the [spice] osdi setting
+build/lk_comparator.osdi: model/lk_comparator.va
+	mkdir -p build
+	openvaf $< -o $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -36,6 +41,23 @@ layout:
 	mkdir -p build
 	$(LAYOUT_PYTHON) layout/lk_core.py build/lk_core.gds
 	sed '/cparasitic/d' $(CORE_LEAVES) ip/lk_core.sp > build/lk_core.sp
+
+# the model's own test of its per-code figures, at tt (fault A). The bench writes the
+# transistors' per-code figures to model.json before its model test, so the check reads
+# them even when the model then misses; the target fails if either fails.
+MODEL_RUN := build/signoff/lonknob.sim.model/spec/model
+model-check: all layout
+	rm -f $(MODEL_RUN)/tt/model.json
+	$(SIGNOFF) sim $(CONFIG) model --corner tt; status=$$?; \
+	  $(PYTHON) -m lonknob.model_check $(MODEL_RUN)/tt/model.json && exit $$status
+
+# the model's sweep at every corner, each run in its own folder so that they share the cores
+model-sweep: all layout
+	for corner in $(CORNERS); do \
+	  ( $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/signoff/model_$$corner > build/model-$$corner.log 2>&1 ) & \
+	done; wait
+	$(PYTHON) -m lonknob.model_sweep --report runs/model-sweep.md --plot docs/delay-vs-code-model.png \
+	  $(foreach corner,$(CORNERS),$(corner)=build/signoff/model_$(corner)/spec/model/$(corner)/model.json)
 
 layout-plot:
 	mkdir -p build

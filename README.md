@@ -36,7 +36,8 @@ docs/review.md.
 
 The drawn core (lk_core) is simulated as extracted by Magic (capacitance only);
 the output buffer, test mux and level shifters are schematic, and the held-out
-rows judge schematic dies, as the specification says. There is no model yet.
+rows judge schematic dies, as the specification says. The Verilog-A model
+(model/lk_comparator.va) is fitted per code and corner from the extracted core.
 Unless another run is named, each figure is from `signoff run
 signoff/lonknob.toml` as `.ci/run` ran it in a clean clone of commit fa5c6bc
 with an empty HOME: rc 0, `make test` 1827 s on 8 cores, SIGNOFF PASS for
@@ -52,7 +53,7 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 | pair_saturation: pair margin, ss, -40 C, 2.5 V, vcm 0 | >= 0 mV | 344.5 mV | extracted core | CI |
 | heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 2.09 %^2 (1.4 % RMS), worst corner mean | schematic | CI |
 | heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
-| model_agreement: model against extracted transistors | within 15 % | not built | - | signoff/pending |
+| model_agreement: model against extracted transistors, 32 codes, both edges, vcm 0.3 V | <= 15 % | 0.41 % tt, 3.14 % ss, 0.74 % ff (worst code (0,3) at each) | model against extracted core | `make model-sweep` (runs/model-sweep.md), not yet in a CI run |
 | logic_bench: failed checks of the trim register's Icarus testbench, reset test included | 0 | 0 of 286 | RTL (Icarus) | `signoff sim` logic |
 | logic_slack: worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.175 ns (hold, fast) | routed flow | `signoff sim` flow |
 | logic_violations: routing DRC and antenna violations | 0 | 0 | routed flow | `signoff sim` flow |
@@ -71,7 +72,12 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 The planted faults are caught in the same runs: fault B (pair bodies on their
 common source, in the schematic and the layout script) fails pair_saturation
 and pair_headroom on the extracted core, and the layout fault (one pair unit's
-gate on the other input) fails LVS.
+gate on the other input) fails LVS. Fault A (tail legs t0 and t2 swapped,
+tests/faults/tail_legs_swapped.patch) was shown outside CI, in a patched copy
+of the worktree after `make layout`: `make model-check` fails there with 36
+steps "not monotonic in tail code" (delay and o1's slew, for example rise
+9.404 ns at tail code 3 and 16.07 ns at 4, s2 code 2), while the model still
+agrees with that circuit (0.51 % at tt); on the clean tree it passes.
 
 The trim register's rows are not yet from a CI run: the logic and flow rows
 come from `signoff sim signoff/lonknob.toml logic` and `... flow`, run alone
@@ -94,7 +100,6 @@ What is still open (signoff/pending):
   over the 30 minutes aimed at; `.ci/run` prints each bench's time;
 - some operating points fail at every ngspice fallback; the deck runs a failed
   analysis again with gminfactor 3, then 30, and rshunt stays in the options;
-- the Verilog-A model is not finished.
 
 runs/train.md (`make train`, 120 line-corner and 22 skewed training dies, no
 die failed) gives a held-out RMS delay error of 1.33 %, and every held-out die
@@ -129,6 +134,9 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
 - `make layout` and `make layout-plot`: build/lk_core.gds and docs/lk_core.png.
 - `make flow`: the trim register through the stock OpenROAD flow in build/flow
   (about a minute on 2 cores), then its worst slack and violations.
+- `make model-sweep`: the model bench at tt, ss and ff, runs/model-sweep.md and
+  docs/delay-vs-code-model.png. `make model-check`: the model bench at tt and
+  the model's own test of its per-code figures (fault A).
 - `make vcm-check` (runs/vcm-check.md), `make crossings` (runs/crossings.md)
   and `make plots` (docs/delay-vs-code.png).
 
@@ -138,6 +146,8 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
   verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
   failed is on the list in signoff/pending, which CI prints.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2).
+- OpenVAF, which `make` runs to compile model/lk_comparator.va into
+  build/lk_comparator.osdi; signoff/blocks.toml loads it into every simulation.
 - Python 3.11 with numpy and pytest (`.ci/run` installs both from PyPI), and
   matplotlib for `make plots` only.
 - KLayout's Python module (`klayout`, 0.30) with the kit's PCell library, for
