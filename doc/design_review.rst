@@ -27,7 +27,7 @@ covers it. No limit was eased.
      - A tanh-into-RC model recovers from -100 mV 2 to 5 times too slowly.
      - high
      - Per-stage clamps and separate up and down currents in the model.
-     - model_agreement (the model is not built yet).
+     - model_agreement (model bench, every corner; runs/model-sweep.md).
    * - R3
      - Held-out rows on extracted dies would be judged with schematic
        coefficients.
@@ -59,7 +59,7 @@ covers it. No limit was eased.
        circuit.
      - medium
      - The fault is caught by the model's own per-code test.
-     - fault A (waits for the model).
+     - fault A with ``make model-check``.
    * - R8
      - Held-out runs could overrun CI.
      - medium

@@ -9,24 +9,28 @@ temperature, vcm 0.3 V. Per code, the delay bench's trip search, then on its swe
           (FINE_STEP) across the first code's trip point; it does not depend on the code
     vsw = V(o1) where V(o2) = vth;  a1 = -dV(o1)/dVin over trip +- STEP_A
 
-and the delay bench's transient (trip - 100 mV to trip + 10 mV, then trip + 100 mV
-to trip - 10 mV, through 1 kOhm, 1 ns edges) with o1 and o2 saved:
+and two transients, each from trip - 100 mV to trip + OD, then from trip + 100 mV
+to trip - OD (through 1 kOhm, 1 ns edges), with o1 and o2 saved: first the delay
+bench's own at OD = 10 mV, the figure the model is judged on, then the fit
+transient at OD = FIT_OVERDRIVE (20 mV), the only one the model is fitted to:
 
-    levels    V(o1), V(o2) settled at -100 mV (before the rising step), +10 mV,
-              +100 mV (before the falling step) and -10 mV
+    levels    V(o1), V(o2) settled at -100 mV (before the rising step), +OD,
+              +100 mV (before the falling step) and -OD
     segments  s1 = input at the trip point to o1 at vsw
               s2 = o1 at vsw to o2 at vth
               s3 = o2 at vth to OUT at VDD/2,   delay = s1 + s2 + s3
 
 The model (model/lk_comparator.va, one instance a code in one ngspice process)
-starts each transient from the measured levels at -100 mV (.ic, uic), takes the
-same input and is timed at the same points. lonknob.model_fit sets each code's
-parameters from its levels and gains, then steps each segment's own parameter
-(stage one's gm, stage two's pull up or down, the output's tau on that edge)
-until the model's segments meet the transistors' (each code keeps its best
-step, and one more model run of those gives the model's delays):
+starts each transient from the measured levels at -100 mV (.ic, uic) and is
+timed at the same points. lonknob.model_fit sets each code's parameters from its
+DC figures and the fit transient's levels, then steps each segment's own
+parameter (o1's capacitance, stage two's pull up or down, the output's tau on
+that edge) until the model's segments at 20 mV meet the transistors' at 20 mV
+(each code keeps its best step). Then the model alone is run at the delay
+bench's 10 mV and compared with the transistors' 10 mV transient, which the fit
+never read:
 
-    delay_err_pct = 100 max over codes and edges |model - transistors| / transistors
+    delay_err_pct = 100 max over codes and edges |model - transistors| / transistors   (10 mV)
 
 The test code (4,2) is fitted and compared first; a miss there beyond MISS_PCT
 stops the run. The transistors' per-code figures go to model.json before that.
@@ -53,23 +57,43 @@ STEP_A = 0.0001
 FINE_SPAN = 0.00015
 FINE_STEP = 1e-6
 EDGES = ("rise", "fall")
+# the overdrive of the delay bench (the fixture's) and of the transient the model is fitted to (V)
+OVERDRIVE = 0.01
+FIT_OVERDRIVE = 0.02
 # the model's transient: its step, and the largest step, so that crossings are read finely
 MODEL_STEP = "0.05n"
 MODEL_MAX_STEP = "0.05n"
 
-BLOCK = re.compile(r"^rec (out|block|seg|model) (\S+)(.*)$")
+BLOCK = re.compile(r"^rec (out|block|seg|fit|model) (\S+)(.*)$")
 
 
 def _ns(value):
     return f"{value * 1e9:.6g}n"
 
 
-def level_times():
-    """(level, time) read from the delay transient: the settled levels at -100, +10, +100 and -10 mV."""
+def level_times(overdrive=OVERDRIVE):
+    """(level, time) read from a transient: the settled levels at -100 mV, +OD, +100 mV and -OD."""
     rise, fall, stop = deck.windows()
     fall_step = fall[0] + deck.LEAD
-    return (("m100", deck.RISE_STEP - 0.1e-9), ("p10", rise[1] - 0.1e-9),
-            ("p100", fall_step - 0.1e-9), ("m10", stop - 0.1e-9))
+    mv = _mv(overdrive)
+    return (("m100", deck.RISE_STEP - 0.1e-9), (f"p{mv}", rise[1] - 0.1e-9),
+            ("p100", fall_step - 0.1e-9), (f"m{mv}", stop - 0.1e-9))
+
+
+def _mv(overdrive):
+    return f"{overdrive * 1e3:g}"
+
+
+def step_pwl(overdrive):
+    """The input step of benches/fixture.sp at this overdrive: (time, V) pairs in seconds."""
+    window, fall_step = deck.EDGE_WINDOW, deck.RISE_STEP + deck.EDGE_WINDOW + deck.HOLD
+    return ((0, -0.1), (deck.RISE_STEP, -0.1), (deck.RISE_STEP + 1e-9, overdrive),
+            (deck.RISE_STEP + window, overdrive), (deck.RISE_STEP + window + 1e-9, 0.1),
+            (fall_step, 0.1), (fall_step + 1e-9, -overdrive), (fall_step + window, -overdrive))
+
+
+def _pwl_words(overdrive):
+    return " ".join(f"{_ns(t) if t else 0} {v:g}" for t, v in step_pwl(overdrive))
 
 
 def threshold_figures(tag):
@@ -93,29 +117,41 @@ def trip_figures(tag):
     return lines + [f'set vswv_{tag} = "$&vsw_{tag}"', f'echo "rec block {tag} {fields}"']
 
 
-def segment_figures(tag):
-    """Lines on the delay transient's plot: o1 and o2 at the four levels, and when each crossed its switching point."""
+def segment_figures(tag, kind="seg", overdrive=OVERDRIVE):
+    """Lines on a transient's plot: o1 and o2 at the four levels, and when the input, o1, o2 and OUT
+    crossed their switching points on each edge, printed as one record of this kind."""
     rise, fall, _ = deck.windows()
-    lines, fields = [], []
-    for name, at in level_times():
+    lines, fields = [f"let vin_{kind} = v(inp) - v(tp)"], []
+    for name, at in level_times(overdrive):
         for node_name, node in (("o1", O1), ("o2", O2)):
-            lines.append(f"meas tran {node_name}_{name}_{tag} find {node} at={_ns(at)}")
-            fields.append(f"{node_name}_{name}=$&{node_name}_{name}_{tag}")
+            lines.append(f"meas tran {node_name}_{name}_{kind}_{tag} find {node} at={_ns(at)}")
+            fields.append(f"{node_name}_{name}=$&{node_name}_{name}_{kind}_{tag}")
     for edge, (start, stop), o1_edge, o2_edge in (("rise", rise, "fall", "rise"), ("fall", fall, "rise", "fall")):
         window = f"from={_ns(start)} to={_ns(stop)}"
-        lines += [f"meas tran t1_{edge}_{tag} when {O1}=$vswv_{tag} {o1_edge}=1 {window}",
-                  f"meas tran t2_{edge}_{tag} when {O2}=$vthv {o2_edge}=1 {window}"]
-        fields += [f"t1_{edge}=$&t1_{edge}_{tag}", f"t2_{edge}=$&t2_{edge}_{tag}"]
-    return lines + [f'echo "rec seg {tag} {" ".join(fields)}"']
+        names = (("in", f"vin_{kind}=0 {edge}=1"), ("t1", f"{O1}=$vswv_{tag} {o1_edge}=1"),
+                 ("t2", f"{O2}=$vthv {o2_edge}=1"), ("out", f"v(out)=v(half) {edge}=1"))
+        for name, when in names:
+            lines.append(f"meas tran {name}_{edge}_{kind}_{tag} when {when} {window}")
+            fields.append(f"{name}_{edge}=$&{name}_{edge}_{kind}_{tag}")
+    return lines + [f'echo "rec {kind} {tag} {" ".join(fields)}"']
+
+
+def fit_transient(tag):
+    """Lines after the delay transient: the fit transient at FIT_OVERDRIVE with its figures, then the
+    fixture's 10 mV step back for the next code."""
+    return [f"alter @vstep[pwl] = [ {_pwl_words(FIT_OVERDRIVE)} ]",
+            *deck.attempt(f"tran {deck.STEP} {_ns(deck.windows()[2])}", f"fit_{tag}"),
+            *segment_figures(tag, "fit", FIT_OVERDRIVE),
+            f"alter @vstep[pwl] = [ {_pwl_words(OVERDRIVE)} ]"]
 
 
 def transistor_body(codes, vdd, temp, vddd):
-    """Every code's trip search, block figures and delay transient with its segments, in one process."""
+    """Every code's trip search, block figures, delay transient and fit transient, in one process."""
     body = deck.conditions(temp, vdd, VCM)
     for index, k in enumerate(codes):
         tag = f"k{k}_m"
         before = (threshold_figures(tag) if index == 0 else []) + trip_figures(tag)
-        body += deck.delay(*split(k), vddd, "m", before=before, after=segment_figures(tag))
+        body += deck.delay(*split(k), vddd, "m", before=before, after=segment_figures(tag) + fit_transient(tag))
     return body
 
 
@@ -156,43 +192,38 @@ def segments(seg, delay):
 
 
 def measure(env, codes, vdd, temp, name):
-    """Block figures, levels and segments of the transistors at the codes: {k: {"block", "seg", "edges"}}."""
+    """Block figures, levels and segments of the transistors at the codes: {k: {"code", "block", "seg",
+    "edges", "fit"}}, the 10 mV transient's levels and segments, and under "fit" the 20 mV fit
+    transient's."""
     text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"],
                      transistor_body(codes, vdd, temp, env["vddd"]), title="lonknob model characterisation",
                      saves=(O1, O2))
     log = sweep.run_ngspice(text, env["SIGNOFF_DIR"], name)
     _, _, delays = sweep.parse(log)
-    blocks, segs, outs = records(log, "block"), records(log, "seg"), records(log, "out")
+    blocks, segs, fits, outs = (records(log, kind) for kind in ("block", "seg", "fit", "out"))
     if len(outs) != 1 or "vth" not in next(iter(outs.values())):
         raise sweep.SimulationError("the output stage's threshold vth was not measured once")
     vth = next(iter(outs.values()))["vth"]
-    times = {}
-    for line in log.splitlines():
-        words = line.strip().split(" ", 3)
-        if len(words) == 4 and words[:2] == ["rec", "delay"] and words[3].startswith("in_rise="):
-            times[words[2]] = sweep._fields(words[3])
     result = {}
     for k in codes:
         tag = f"k{k}_m"
-        for what, table in (("block figures", blocks), ("segments", segs), ("delay", delays), ("delay times", times)):
+        for what, table in (("block figures", blocks), ("segments", segs), ("fit segments", fits), ("delay", delays)):
             if tag not in table:
                 raise sweep.SimulationError(f"code {split(k)}: no {what} record")
         for edge in EDGES:
             if delays[tag][edge] is None:
                 raise sweep.SimulationError(f"code {split(k)}: the transistors' {edge} edge did not resolve")
-        crossing = {name: sweep._number(times[tag], name, f"delay {tag}") for name in
-                    ("in_rise", "out_rise", "in_fall", "out_fall")}
         block = dict(blocks[tag], trip=delays[tag]["trip_mv"] * 1e-3, vth=vth)
-        result[k] = {"code": k, "block": block, "seg": segs[tag], "edges": segments(segs[tag], crossing)}
+        fit = {"code": k, "block": block, "seg": fits[tag], "edges": segments(fits[tag], fits[tag]),
+               "overdrive": FIT_OVERDRIVE}
+        result[k] = {"code": k, "block": block, "seg": segs[tag], "edges": segments(segs[tag], segs[tag]), "fit": fit}
     return result
 
 
-def model_deck(parameters, vdd, starts):
+def model_deck(parameters, vdd, starts, overdrive=OVERDRIVE):
     """One model instance a code, each with its own input at its own trip point, from its measured levels."""
     rise, fall, stop = deck.windows()
-    window = deck.EDGE_WINDOW
-    step = (f"pwl(0 -0.1 20n -0.1 21n 0.01 {_ns(20e-9 + window)} 0.01 {_ns(21e-9 + window)} 0.1 "
-            f"{_ns(100e-9 + window)} 0.1 {_ns(101e-9 + window)} -0.01 {_ns(100e-9 + 2 * window)} -0.01)")
+    step = f"pwl({_pwl_words(overdrive)})"
     lines = ["lonknob Verilog-A model, every code", f"Vdd vdd 0 {vdd:g}", f"Vhalf half 0 {vdd / 2:g}",
              f"Vcm cm 0 {VCM:g}", "Rinm cm inm 1k"]
     initial = []
@@ -216,9 +247,9 @@ def model_deck(parameters, vdd, starts):
     return "\n".join(lines + [".ic " + " ".join(initial)] + control + ['echo "rec done"', ".endc", ".end", ""])
 
 
-def model_run(env, parameters, vdd, starts, name):
+def model_run(env, parameters, vdd, starts, name, overdrive=OVERDRIVE):
     """{k: {edge: {"s1", "s2", "s3", "delay"}}} of the model; an edge that did not resolve is a failed run."""
-    log = sweep.run_ngspice(model_deck(parameters, vdd, starts), env["SIGNOFF_DIR"], name)
+    log = sweep.run_ngspice(model_deck(parameters, vdd, starts, overdrive), env["SIGNOFF_DIR"], name)
     fatal = [line for line in log.splitlines() if sweep.FATAL.search(line)]
     if fatal:
         raise sweep.SimulationError(f"model run: {fatal[0].strip()}")
@@ -236,24 +267,26 @@ def model_run(env, parameters, vdd, starts, name):
 
 
 def fit_codes(env, runs, vdd, name):
-    """Each code's parameters, stepped until its model segments meet the transistors'; each code keeps
-    its best step, and one more run of those is the model's: (parameters, model segments, runs)."""
-    fitted = {k: model_fit.initial(runs[k], vdd) for k in runs}
-    starts = {k: (runs[k]["seg"]["o1_m100"], runs[k]["seg"]["o2_m100"]) for k in runs}
+    """Each code's parameters, stepped until its model segments meet the transistors' on the fit
+    transient (runs[k]["fit"], 20 mV); each code keeps its best step. Then the model alone at the
+    delay bench's overdrive: (parameters, model segments at OVERDRIVE, model runs)."""
+    fits = {k: runs[k]["fit"] for k in runs}
+    fitted = {k: model_fit.initial(fits[k], vdd) for k in runs}
+    starts = {k: (fits[k]["seg"]["o1_m100"], fits[k]["seg"]["o2_m100"]) for k in runs}
     before, best = {}, {}
     for iteration in range(model_fit.ITERATIONS):
-        model = model_run(env, fitted, vdd, starts, name)
-        miss = {k: model_fit.segment_miss(runs[k]["edges"], model[k]) for k in runs}
+        model = model_run(env, fitted, vdd, starts, name, FIT_OVERDRIVE)
+        miss = {k: model_fit.segment_miss(fits[k]["edges"], model[k]) for k in runs}
         for k in runs:
             if k not in best or miss[k] < best[k][0]:
                 best[k] = (miss[k], fitted[k])
         if max(miss.values()) <= model_fit.SEGMENT_TOLERANCE:
-            return fitted, model, iteration + 1
-        updated = {k: model_fit.update(fitted[k], runs[k], model[k], before.get(k)) for k in runs}
+            break
+        updated = {k: model_fit.update(fitted[k], fits[k], model[k], before.get(k)) for k in runs}
         before = {k: (fitted[k], model[k]) for k in runs}
         fitted = updated
     fitted = {k: best[k][1] for k in runs}
-    return fitted, model_run(env, fitted, vdd, starts, name), model_fit.ITERATIONS + 1
+    return fitted, model_run(env, fitted, vdd, starts, name, OVERDRIVE), iteration + 2
 
 
 def characterised(runs):

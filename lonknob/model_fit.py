@@ -2,36 +2,40 @@
 
 Currents out of o1 and o2 in the settled state, as the Verilog-A writes them:
 
-    f1 = i1 tanh(gm1 vd / i1) + (V1 - vsw) / r1 + ih1 h^2 - il1 l^2
-    f2 = -pull(vsw - V1) + (V2 - vth) / r2 - ih1 h^2 + (ih2 sp((V2 - o2hi) / w2) - il2 sp((o2lo - V2) / w2)) / ln 2
-    h  = ramp(V1 - V2 - vonh) / ramp(dh - vonh),   l = ramp(V2 - V1 - vonl) / ramp(dl - vonl)
+    f1 = i1 tanh(gm1 vd / i1) + (V1 - vsw) / r1 + ih1 h - il1 l
+    f2 = -pull(vsw - V1) + (V2 - vth) / r2 - ih1 h + (ih2 sp((V2 - o2hi) / w2) - il2 sp((o2lo - V2) / w2)) / ln 2
+    h  = exp((V1 - V2 - dh) / nh),   l = exp((V2 - V1 - dl) / nl)      (the clamps below threshold)
     pull(x) = step(x) iup tanh(gmu x / iup) + step(-x) idn tanh(gmd x / idn)
 
-From the levels and gains, at every step:
+From the levels and gains of one transient at the overdrive OD (lonknob.characterise gives its
+fit transient, OD = 20 mV, with "overdrive" in the run), at every step:
 
-    r1 = a1 / gm1 (a1 = -dV1/dVin at the trip point),  i1 = I1nom;  dh, dl the clamps' distances at -100 and +100 mV
-    ih1, il1: o1 at rest at the -100 and +100 mV levels;  vonh, vonl: at the -10 and +10 mV levels
+    gm1 = I1nom / PAIR_KNEE (a weak-inversion pair),  i1 = I1nom,  r1 = a1 / gm1 (a1 = -dV1/dVin at the trip point)
+    dh, dl the clamps' distances at -100 and +100 mV
+    ih1, il1: o1 at rest at the -100 and +100 mV levels;  nh, nl: at the -OD and +OD levels
     r2: o2 at rest at its +100 mV level with O2_CLAMP_SHARE of the pull in its clamp
     ih2, il2: o2 at rest at both levels (a pull-down too weak to hold o2 at -100 mV is raised)
 
-First guesses: gm1 = c1 (V1(-100 mV) - vsw) / (10 mV s1), stage two I2nom and 10 I2nom per volt,
-taur and tauf = s3 / ln 2. Then each part's own parameter is stepped until the model's part meets
-the transistors' (lonknob.characterise runs the model between the steps), by the log-log slope of
-the last two runs (the first step takes the part as inversely or directly proportional):
+First guesses: c1 = i1 tanh(gm1 OD / i1) s1 / (V1(-100 mV) - vsw), stage two I2nom and 10 I2nom
+per volt, taur and tauf = s3 / ln 2. Then each part's own parameter is stepped until the model's
+part meets the transistors' on the same transient (lonknob.characterise runs the model between the
+steps), by the log-log slope of the last two runs (the first step takes the part as inversely or
+directly proportional):
 
-    rising s1: gm1     rising s2: iup and gmu     falling s1 + s2: idn and gmd     s3: taur, tauf
+    rising s1: c1     rising s2: iup and gmu     falling s1 + s2: idn and gmd     s3: taur, tauf
 
 The falling edge's s1 and s2 are fitted together: o1 starts a few tens of mV from vsw there, so its
-s1 is a fraction of a ns, set as much by the step's kick through the pair as by gm1.
+s1 is a fraction of a ns, set as much by the step's kick through the pair as by o1's slewing.
 """
 
 import math
 
 from lonknob.codes import i1_nom, i2_nom, split
 
-C1 = 100e-15
+PAIR_KNEE = 0.07  # 2 n kT/q of a weak-inversion pair, n about 1.35 at 27 C (V)
+CLAMP_SLOPES = (0.01, 0.3)  # the clamps' slopes are kept within these (V an e-fold)
+EXP_LIMIT = 40.0
 C2 = 50e-15
-WS = 0.01
 WX = 0.005
 W2 = 0.02
 WTH = 0.02
@@ -45,10 +49,6 @@ LARGEST_SCALE = 4.0  # one step scales a parameter by at most this
 
 class FitError(ValueError):
     """Block figures from which no model follows."""
-
-
-def _ramp(x, width=WS):
-    return width * (max(x / width, 0.0) + math.log1p(math.exp(-abs(x / width))))
 
 
 def _softplus(x):
@@ -70,11 +70,16 @@ def _pair(p, vd):
 
 
 def _high(p, v1, v2):
-    return (_ramp(v1 - v2 - p["vonh"], p["ws"]) / _ramp(p["dh"] - p["vonh"], p["ws"])) ** 2
+    return _exp((v1 - v2 - p["dh"]) / p["nh"])
 
 
 def _low(p, v1, v2):
-    return (_ramp(v2 - v1 - p["vonl"], p["ws"]) / _ramp(p["dl"] - p["vonl"], p["ws"])) ** 2
+    return _exp((v2 - v1 - p["dl"]) / p["nl"])
+
+
+def _exp(x):
+    """exp, continued as its tangent above EXP_LIMIT like Verilog-A's limexp."""
+    return math.exp(x) if x < EXP_LIMIT else math.exp(EXP_LIMIT) * (1.0 + x - EXP_LIMIT)
 
 
 def out_of_o1(p, vd, v1, v2):
@@ -86,20 +91,11 @@ def out_of_o2(p, v1, v2):
     return -pull(p, p["vsw"] - v1) + (v2 - p["vth"]) / p["r2"] - p["ih1"] * _high(p, v1, v2) + clamps / math.log(2.0)
 
 
-def _knee_on(p, side, distance, ratio):
-    """vonh or vonl such that the clamp carries ratio of its full current at distance (bisection)."""
-    full = p["dh"] if side == "h" else p["dl"]
+def _slope(full, distance, ratio):
+    """nh or nl (V an e-fold) such that the clamp carries ratio of its current at full at distance."""
     if not (0.0 < ratio < 1.0) or not distance < full:
-        return full - 0.3
-    low, high = distance - 3.0, distance + 5 * p["ws"]
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        value = (_ramp(distance - middle, p["ws"]) / _ramp(full - middle, p["ws"])) ** 2
-        if value > ratio:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+        return CLAMP_SLOPES[1]
+    return min(max((distance - full) / math.log(ratio), CLAMP_SLOPES[0]), CLAMP_SLOPES[1])
 
 
 def _solve(matrix, rhs):
@@ -111,14 +107,16 @@ def _solve(matrix, rhs):
     return (rhs[0] * d - b * rhs[1]) / det, (a * rhs[1] - c * rhs[0]) / det
 
 
-def balance(p, levels):
-    """The clamps' currents and knees, so that o1 and o2 rest at the measured levels."""
+def balance(p, levels, overdrive=0.01):
+    """The clamps' currents and knees, so that o1 and o2 rest at the measured levels (-100 mV, +OD,
+    +100 mV and -OD, named as lonknob.characterise.level_times names them)."""
+    mv = f"{overdrive * 1e3:g}"
     p["r1"] = p["a1"] / p["gm1"]
     a = (levels["o1_m100"], levels["o2_m100"])
     b = (levels["o1_p100"], levels["o2_p100"])
     p["dh"], p["dl"] = a[0] - a[1], b[1] - b[0]
-    p.setdefault("vonh", p["dh"] - 0.3)
-    p.setdefault("vonl", p["dl"] - 0.3)
+    p.setdefault("nh", CLAMP_SLOPES[1])
+    p.setdefault("nl", CLAMP_SLOPES[1])
     for _ in range(4):
         # o1 at rest at -100 and +100 mV: ih1 h^2 - il1 l^2 = -(pair + r1 term), two equations
         rhs_a = -(_pair(p, -0.1) + (a[0] - p["vsw"]) / p["r1"])
@@ -128,13 +126,13 @@ def balance(p, levels):
         if not (p["ih1"] > 0 and p["il1"] > 0):
             raise FitError(f"o1's clamps carry no current at the -100 and +100 mV levels "
                            f"(ih1 {p['ih1']:.3g} A, il1 {p['il1']:.3g} A)")
-        # the knees from the -10 and +10 mV levels
-        m10 = (levels["o1_m10"], levels["o2_m10"])
-        p10 = (levels["o1_p10"], levels["o2_p10"])
-        need_h = -(_pair(p, -0.01) + (m10[0] - p["vsw"]) / p["r1"]) + p["il1"] * _low(p, *m10)
-        need_l = _pair(p, 0.01) + (p10[0] - p["vsw"]) / p["r1"] + p["ih1"] * _high(p, *p10)
-        p["vonh"] = _knee_on(p, "h", m10[0] - m10[1], need_h / p["ih1"])
-        p["vonl"] = _knee_on(p, "l", p10[1] - p10[0], need_l / p["il1"])
+        # the knees from the -OD and +OD levels
+        m10 = (levels[f"o1_m{mv}"], levels[f"o2_m{mv}"])
+        p10 = (levels[f"o1_p{mv}"], levels[f"o2_p{mv}"])
+        need_h = -(_pair(p, -overdrive) + (m10[0] - p["vsw"]) / p["r1"]) + p["il1"] * _low(p, *m10)
+        need_l = _pair(p, overdrive) + (p10[0] - p["vsw"]) / p["r1"] + p["ih1"] * _high(p, *p10)
+        p["nh"] = _slope(p["dh"], m10[0] - m10[1], need_h / p["ih1"])
+        p["nl"] = _slope(p["dl"], p10[1] - p10[0], need_l / p["il1"])
     # r2: o2 rests at its +100 mV level with O2_CLAMP_SHARE of stage two's pull in its clamp
     feed = pull(p, p["vsw"] - b[0]) + p["ih1"] * _high(p, *b)
     if not (feed > 0 and b[1] > p["vth"]):
@@ -165,8 +163,10 @@ def balance(p, levels):
 
 
 def initial(run, vdd):
-    """A code's first parameters from its block figures {"block", "seg", "edges"}."""
+    """A code's first parameters from its block figures {"block", "seg", "edges"} and, where given,
+    the "overdrive" of the transient that seg and edges come from (10 mV if not)."""
     block, seg, edges = run["block"], run["seg"], run["edges"]
+    overdrive = run.get("overdrive", 0.01)
     tail_code, s2_code = split(run["code"])
     gain1 = (block["o1a"] - block["o1b"]) / (2 * 1e-4)
     gain2 = (block["o2b"] - block["o2a"]) / (block["o1a"] - block["o1b"]) if block["o1a"] != block["o1b"] else 0
@@ -180,14 +180,16 @@ def initial(run, vdd):
         raise FitError("o2 crossed vth before the input crossed the trip point on the falling edge")
     i1 = float(i1_nom(tail_code)) * 1e-6
     i2 = float(i2_nom(s2_code)) * 1e-6
-    # stage one: the overdrive's current moves o1 from its high level to vsw over s1
-    gm1 = C1 * abs(seg["o1_m100"] - block["vsw"]) / (0.01 * edges["rise"]["s1"] * 1e-9)
-    p = dict(vos=block["trip"], gm1=gm1, i1=i1, r1=1.0, c1=C1, vsw=block["vsw"], ws=WS,
+    # stage one: the pair's gm as a weak-inversion pair's, so that its tanh limits where the pair's
+    # does; o1's capacitance is what the slewing over s1 sets
+    gm1 = i1 / PAIR_KNEE
+    c1 = i1 * math.tanh(gm1 * overdrive / i1) * edges["rise"]["s1"] * 1e-9 / abs(seg["o1_m100"] - block["vsw"])
+    p = dict(vos=block["trip"], gm1=gm1, i1=i1, r1=1.0, c1=c1, vsw=block["vsw"], 
              gmu=GM2_PER_AMP * i2, gmd=GM2_PER_AMP * i2, iup=i2, idn=PULL_DOWN * i2, wx=WX, r2=1.0,
              c2=C2, vth=block["vth"], w2=W2, wth=WTH,
              taur=edges["rise"]["s3"] * 1e-9 / math.log(2.0), tauf=edges["fall"]["s3"] * 1e-9 / math.log(2.0),
              a1=gain1)
-    return finish(balance(p, seg))
+    return finish(balance(p, seg, overdrive))
 
 
 def finish(p):
@@ -199,33 +201,39 @@ def _scale(ratio):
     return min(max(ratio, 1.0 / LARGEST_SCALE), LARGEST_SCALE)
 
 
-def _s1(segments, edge):
-    return segments["s1"]
+def _s1(edges, edge):
+    return edges[edge]["s1"]
 
 
-def _s3(segments, edge):
-    return segments["s3"]
+def _s3(edges, edge):
+    return edges[edge]["s3"]
+
+
+def _stage_two(edges, edge):
+    return _part(edges[edge], edge)
 
 
 # each segment's parameter: the names scaled together, its edge, the segment, and how the segment
 # follows the parameter before two runs show it (log-log slope)
-KNOBS = ((("gm1",), "rise", "_s1", -1.0), (("iup", "gmu"), "rise", "_part", -1.0), (("idn", "gmd"), "fall", "_part", -1.0),
-         (("taur",), "rise", "_s3", 1.0), (("tauf",), "fall", "_s3", 1.0))
+KNOBS = ((("c1",), "rise", "_s1", 1.0), (("iup", "gmu"), "rise", "_stage_two", -1.0),
+         (("idn", "gmd"), "fall", "_stage_two", -1.0), (("taur",), "rise", "_s3", 1.0), (("tauf",), "fall", "_s3", 1.0))
 SLOPES = (0.05, 3.0)  # the largest and smallest |log-log slope| a step believes
 
 
 def update(p, run, model, before=None):
     """One step: each segment's parameter moved so that its segment meets the transistors', by the
-    log-log slope of the last two runs (before = (parameters, model segments) of the run before)."""
+    log-log slope of the last two runs (before = (parameters, model segments) of the run before).
+    run: {"block", "seg", "edges"}; model: {edge: segments}."""
     q = dict(p, a1=(run["block"]["o1a"] - run["block"]["o1b"]) / (2 * 1e-4))
+    edges = run["edges"]
     for names, edge, which, slope in KNOBS:
         segment = globals()[which]
-        target, now = segment(run["edges"][edge], edge), segment(model[edge], edge)
+        target, now = segment(edges, edge), segment(model, edge)
         if not (target > 0 and now > 0):
             raise FitError(f"the {edge} edge's {which.strip('_')} segment is not positive")
         if before is not None:
             moved = math.log(p[names[0]] / before[0][names[0]])
-            then = segment(before[1][edge], edge)
+            then = segment(before[1], edge)
             if abs(moved) > 1e-4 and then > 0:
                 seen = math.log(now / then) / moved
                 if seen * slope > 0:
@@ -233,7 +241,7 @@ def update(p, run, model, before=None):
         factor = _scale(math.exp(math.log(target / now) / slope))
         for name in names:
             q[name] *= factor
-    return finish(balance(q, run["seg"]))
+    return finish(balance(q, run["seg"], run.get("overdrive", 0.01)))
 
 
 def _part(segments, edge):

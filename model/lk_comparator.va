@@ -4,8 +4,6 @@
 
 // ln(1 + exp(x)), written so that no exponential overflows
 `define softplus(x) (max((x), 0.0) + ln(1.0 + exp(-abs(x))))
-// smooth ramp of width w: x far above 0, 0 far below
-`define ramp(x, w) ((w) * `softplus((x) / (w)))
 // smooth step from 0 to 1 around x = 0
 `define step(x, w) (0.5 * (1.0 + tanh((x) / (w))))
 
@@ -22,12 +20,11 @@ module lk_comparator(inp, inm, out, o1, o2, vdd, vss);
     parameter real c1 = 100e-15 from (0:inf);
     parameter real vsw = 0.7;                 // o1 at the trip point, where stage two holds o2 at vth (V)
 
-    // o1's clamps, square law on o1's distance from o2 above von: the high clamp
-    // a diode from o1 into o2 (ih1 at dh), the low one a follower into o1 gated
-    // by o2 (il1 at dl)
-    parameter real dh = 0.9, vonh = 0.6, ih1 = 10e-6 from [0:inf);
-    parameter real dl = 1.0, vonl = 0.7, il1 = 10e-6 from [0:inf);
-    parameter real ws = 0.01 from (0:inf);    // knee width (V)
+    // o1's clamps, exponential in o1's distance from o2 as the devices are below
+    // threshold: the high clamp a diode from o1 into o2 (ih1 at dh, an e-fold
+    // every nh), the low one a follower into o1 gated by o2 (il1 at dl, nl)
+    parameter real dh = 0.9, nh = 0.05 from (0:inf), ih1 = 10e-6 from [0:inf);
+    parameter real dl = 1.0, nl = 0.05 from (0:inf), il1 = 10e-6 from [0:inf);
 
     // STAGE TWO: pull-up (the s2 DAC, iup) and pull-down (the NMOS, idn) into r2 || c2
     parameter real gmu = 100e-6 from (0:inf), gmd = 100e-6 from (0:inf);
@@ -54,10 +51,10 @@ module lk_comparator(inp, inm, out, o1, o2, vdd, vss);
         // STAGE ONE
         vd = V(inp, inm) - vos;
         I(o1, vss) <+ i1 * tanh(gm1 * vd / i1) + (V(o1, vss) - vsw) / r1 + c1 * ddt(V(o1, vss));
-        high = `ramp(V(o1, o2) - vonh, ws) / `ramp(dh - vonh, ws);
-        low = `ramp(V(o2, o1) - vonl, ws) / `ramp(dl - vonl, ws);
-        I(o1, o2) <+ ih1 * high * high;
-        I(o1, vss) <+ -il1 * low * low;
+        high = limexp((V(o1, o2) - dh) / nh);
+        low = limexp((V(o2, o1) - dl) / nl);
+        I(o1, o2) <+ ih1 * high;
+        I(o1, vss) <+ -il1 * low;
 
         // STAGE TWO
         x = vsw - V(o1, vss);

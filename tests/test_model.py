@@ -64,13 +64,48 @@ def test_initial_rejects_a_negative_segment():
 def test_update_moves_each_parameter_the_right_way_by_the_right_factor():
     p = model_fit.initial(RUN, 3.3)
     model = copy.deepcopy(RUN["edges"])
-    model["rise"]["s1"] *= 2  # stage one twice too slow: gm1 doubles
+    model["rise"]["s1"] *= 2  # stage one twice too slow: o1's capacitance halves
     model["rise"]["s3"] *= 0.5  # output twice too fast: taur doubles
     q = model_fit.update(p, RUN, model)
-    assert q["gm1"] / p["gm1"] == pytest.approx(2.0, rel=1e-6)
+    assert q["c1"] / p["c1"] == pytest.approx(0.5, rel=1e-6)
+    assert q["gm1"] == pytest.approx(p["gm1"])
     assert q["taur"] / p["taur"] == pytest.approx(2.0, rel=1e-6)
     assert q["tauf"] == pytest.approx(p["tauf"])
     assert q["iup"] == pytest.approx(p["iup"])
+
+
+@pytest.mark.parametrize("ratio", [0.05, 0.3])
+def test_clamp_slope_known_answer(ratio):
+    # a clamp carrying ratio of its current 0.1 V inside its full level falls an e-fold every
+    # 0.1 / ln(1 / ratio) V
+    assert model_fit._slope(0.9, 0.8, ratio) == pytest.approx(0.1 / math.log(1 / ratio))
+    assert model_fit._slope(0.9, 0.8, 0.3) > model_fit._slope(0.9, 0.8, 0.05)
+
+
+def test_clamp_slope_out_of_reach_takes_the_softest():
+    assert model_fit._slope(0.9, 0.95, 0.3) == model_fit.CLAMP_SLOPES[1]
+    assert model_fit._slope(0.9, 0.8, 1.5) == model_fit.CLAMP_SLOPES[1]
+
+
+def test_balance_reads_the_levels_of_its_overdrive():
+    # the same levels named for a 20 mV transient give clamps that hold o1 at rest there too, and
+    # a 20 mV run without its levels fails
+    run = dict(RUN, overdrive=0.02)
+    run["seg"] = {(name[:-2] + "20" if name.endswith(("_p10", "_m10")) else name): value
+                  for name, value in RUN["seg"].items()}
+    p = dict(model_fit.initial(run, 3.3), a1=1.0)
+    for vd, v1, v2 in ((-0.1, RUN["seg"]["o1_m100"], RUN["seg"]["o2_m100"]),
+                       (0.1, RUN["seg"]["o1_p100"], RUN["seg"]["o2_p100"])):
+        assert abs(model_fit.out_of_o1(p, vd, v1, v2)) < 1e-3 * p["i1"]
+    with pytest.raises(KeyError):
+        model_fit.initial(dict(RUN, overdrive=0.02), 3.3)
+
+
+def test_fit_step_is_the_fixtures_at_its_overdrive():
+    # benches/fixture.sp at edge_window 70 ns: -100 mV, +10 mV at 20 ns, +100 mV at 90 ns, -10 mV at 170 ns
+    assert characterise._pwl_words(0.01) == "0 -0.1 20n -0.1 21n 0.01 90n 0.01 91n 0.1 170n 0.1 171n -0.01 240n -0.01"
+    assert characterise._pwl_words(0.02).split()[5] == "0.02"
+    assert characterise._pwl_words(0.02).split()[13] == "-0.02"
 
 
 def test_update_swapped_edges_move_the_other_side():

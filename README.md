@@ -53,7 +53,7 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 | pair_saturation: pair margin, ss, -40 C, 2.5 V, vcm 0 | >= 0 mV | 344.5 mV | extracted core | CI |
 | heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 2.09 %^2 (1.4 % RMS), worst corner mean | schematic | CI |
 | heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
-| model_agreement: model against extracted transistors, 32 codes, both edges, vcm 0.3 V | <= 15 % | 0.41 % tt, 3.14 % ss, 0.74 % ff (worst code (0,3) at each) | model against extracted core | `make model-sweep` (runs/model-sweep.md), not yet in a CI run |
+| model_agreement: model at 10 mV, fitted at 20 mV, against extracted transistors at 10 mV, 32 codes, both edges, vcm 0.3 V | <= 15 % | 9.63 % tt, 13.31 % ss, 4.18 % ff | model against extracted core | `make model-sweep` (runs/model-sweep.md), not yet in a CI run |
 | logic_bench: failed checks of the trim register's Icarus testbench, reset test included | 0 | 0 of 286 | RTL (Icarus) | `signoff sim` logic |
 | logic_slack: worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.175 ns (hold, fast) | routed flow | `signoff sim` flow |
 | logic_violations: routing DRC and antenna violations | 0 | 0 | routed flow | `signoff sim` flow |
@@ -149,7 +149,7 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
 - OpenVAF, which `make` runs to compile model/lk_comparator.va into
   build/lk_comparator.osdi; signoff/blocks.toml loads it into every simulation.
 - Python 3.11 with numpy and pytest (`.ci/run` installs both from PyPI), and
-  matplotlib for `make plots` only.
+  matplotlib for `make plots` and `make model-sweep` only.
 - KLayout's Python module (`klayout`, 0.30) with the kit's PCell library, for
   `make layout`; the Makefile runs it with $PYTHON_EXE.
 - Icarus Verilog 13 (iverilog, vvp) for the trim register's testbench and,

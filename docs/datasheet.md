@@ -9,8 +9,9 @@ die draws only the current it needs for 25 ns.
 
 Every figure names its view. The core is drawn, and the section "Drawn core"
 gives its figures from the extracted view. The Verilog-A model is fitted per
-code and corner to the extracted core (runs/model-sweep.md, `make model-sweep`),
-and every other figure is from the schematic (hand-written SPICE with wire loads taken
+code and corner to the extracted core at 20 mV of overdrive and judged at 10 mV
+(section "Model against the extracted core", `make model-sweep`), and every
+other figure is from the schematic (hand-written SPICE with wire loads taken
 from the drawn core's extraction) in ngspice 45.
 
 ## Pins
@@ -52,6 +53,30 @@ trim has room on both sides. The drawn core is faster than this schematic by
 6 to 14 % (runs/layout-ratio.md, `make ratios`), and selection scales each
 prediction by the largest of those ratios. The figures of every specification row are
 in the README's results table, with the run that made each one.
+
+## Model against the extracted core
+
+![Worst delay against tail code, model and extracted core](delay-vs-code-model.png)
+
+Worst of both edges at 10 mV and vcm 0.3 V against tail code at stage-two
+codes 0 and 3, for the Verilog-A model (dashed, model/lk_comparator.va) and the
+extracted core (solid), each corner at its own supply and temperature: tt at
+3.3 V, 27 C; ss at 2.5 V, -40 C; ff at 3.6 V, 125 C (`make model-sweep`, which
+runs the model bench at each corner; runs/model-sweep.md holds every code and
+segment). Each code's parameters are fitted to a transistor transient at 20 mV
+and to DC figures, and the model is then run alone at 10 mV.
+
+| corner | code (0,0) rise / fall, model | extracted | code (4,2) rise / fall, model | extracted | code (7,3) rise / fall, model | extracted | worst error, 32 codes |
+|---|---|---|---|---|---|---|---|
+| tt | 28.77 / 13.28 ns | 27.29 / 13.49 ns | 10.67 / 7.93 ns | 10.65 / 7.99 ns | 8.24 / 7.29 ns | 8.30 / 7.19 ns | 9.63 % ((0,3), fall) |
+| ss | 28.64 / 13.09 ns | 26.06 / 12.90 ns | 10.51 / 7.62 ns | 10.18 / 7.62 ns | 8.14 / 6.95 ns | 7.98 / 6.83 ns | 13.31 % ((0,3), fall) |
+| ff | 30.72 / 13.60 ns | 30.40 / 14.11 ns | 11.61 / 8.27 ns | 11.97 / 8.30 ns | 9.02 / 7.52 ns | 9.41 / 7.46 ns | 4.18 % ((4,3), rise) |
+
+The model is weakest on the rising edge at stage-two code 0, 5 to 10 % slow,
+and on the falling edge at tail code 0 with a high stage-two code, where o1
+starts a few tens of mV from its switching point. It is a behavioural view for
+system simulation of the comparator at a given code; the trim predicts with
+coefficients trained on schematic sweeps (`make train`), not with this model.
 
 ## Current against code
 

@@ -510,3 +510,49 @@ fixed it, and the run that showed it. Figures are from the schematic.
   tt) and the check fails with 36 steps against the order, e.g. "rise delay is
   not monotonic in tail code at s2 code 2: 9.404 ns at tail code 3, 16.07 ns at
   4"; on the clean tree it passes (0 steps).
+
+## The model was judged on the transient it was fitted to
+
+- **Failed:** the model bench of the note above fitted each code's parameters
+  to the segments of the very 10 mV transient whose delay model_agreement then
+  compared, so its 0.41 % (tt) showed only that the fit had converged, not that
+  the model predicts anything.
+- **Fix, kept:** the bench now runs a second transient of the transistors per
+  code, the same step at 20 mV of overdrive (`alter @vstep[pwl]` after the delay
+  transient, then the fixture's 10 mV step back), and fits only to that one and
+  to the DC figures (trip sweep, vth, vsw, gains, the settled levels at -100,
+  +20, +100 and -20 mV). The fitted model alone is then run at 10 mV and
+  compared with the transistors' 10 mV transient, which the fit does not read.
+- **Attempt 1:** the model as it was (square-law clamps with knees, stage one's
+  gm1 stepped for s1), fitted at 20 mV. delay_err_pct 15.77 % at tt, over the
+  15 % limit: the model's rising s1 was 13 to 21 % too long at 10 mV (17.27 ns
+  against 14.30 ns at (0,0)). The transistors' s1 grows only 1.31 times from 20
+  to 10 mV (10.88 to 14.30 ns at (0,0), tt) and 1.68 times from 20 to 5 mV, near
+  OD^-0.39, where charging o1 on the pair's current alone would give OD^-1.
+  Run: `signoff sim signoff/lonknob.toml model --corner tt`.
+- **Attempt 2:** a pole for the mirror (half the pair's current through a lag),
+  fitted together with gm1 from a third transient at 5 mV. The lag's delay
+  grows as ln(I1 / (gm1 OD)), which by itself gives s1 a 5-to-20 mV ratio near
+  1.8, above the transistors' 1.68: the fit ran the pole out to 33 ns at (0,0)
+  and the model no longer crossed vsw at 20 mV. Dropped (a development loop on
+  the saved tt log of attempt 1's transistor run).
+- **Attempt 3:** the pair's tanh limit i1 fitted from the same 5-to-20 mV
+  ratio. At (0,0) it asked for 0.42 uA against the tail's 4 uA; with that
+  limit the square-law clamp knees could not be solved from the +-20 mV levels
+  (vonh came out at -0.30 V) and the model oscillated between its clamps
+  (o1 and o2 above VDD). Dropped, with the 5 mV transient.
+- **Attempt 4, kept:** the clamps as the devices are, below threshold: each an
+  exponential in o1's distance from o2, with its slope (V an e-fold) solved in
+  closed form from the -100 and -20 mV levels (high clamp) and the +100 and
+  +20 mV levels (low clamp), `limexp` in the Verilog-A; the pair's gm1 that of a
+  weak-inversion pair (I1 / 70 mV), so that its tanh limits where the pair
+  does, and o1's capacitance c1 the part stepped for s1. The clamp's current
+  then still helps o1 away from its level at the start of the rising edge, at
+  any overdrive, which is what makes s1 grow less than 1 / OD. Result at 10 mV:
+  delay_err_pct 9.63 % at tt (worst (0,3), fall), 13.31 % at ss ((0,3), fall),
+  4.18 % at ff ((4,3), rise), `make model-sweep` (runs/model-sweep.md,
+  docs/delay-vs-code-model.png). The rising edge at s2 code 0 is the model's
+  weak side (5 to 8 % long at tt, 9 to 12 % at ss). The transistors' part of
+  the bench took 196, 176 and 174 s with the three corners side by side (its
+  model_transistor_seconds: 32 trip sweeps, 64 transients, the first code's
+  fine sweeps), about 210 to 230 s with the model runs.

@@ -6,12 +6,12 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 | # | finding | covered by | status |
 |---|---|---|---|
 | R1 | code and select pins at 1.2 V against an hv circuit | lk_lshift on all seven lines; rows lshift_switches, lshift_returns, lshift_low_level, lshift_high_level, powerup_out_low, powerup_idle_current at every corner, VDD 2.5 and 3.6 V; every deck drives the pins at VDDD through 1 kOhm | holds at ss and ff in signoff sim runs (rise 5.9 ns at ss, -40 C, 2.5 V; 0.016 VDD at ff, 125 C); CI runs every corner |
-| R2 | tanh-into-RC model recovers too slowly | model_agreement | open: the Verilog-A model is not built (signoff/pending) |
+| R2 | tanh-into-RC model recovers too slowly | model_agreement (model bench: model fitted at 20 mV, judged against the extracted core at 10 mV); the model's clamps hold o1 and o2 at the measured levels and release them exponentially, with a separate pull-up and pull-down in stage two and a threshold output stage | holds in `make model-sweep`: 9.63 % tt, 13.31 % ss, 4.18 % ff (limit 15 %), runs/model-sweep.md; CI runs it at every corner |
 | R3 | held-out rows on extracted dies | heldout rows judge schematic samples (the heldout bench lists the leaves); the other rows judge the extracted core; layout ratios from make ratios scale the prediction (runs/layout-ratio.md) | holds for the split; the held-out figures are CI's (clean clone of fa5c6bc) and runs/train.md's (`make train`) |
 | R4 | ordinary dies rejected outside the training range | tests/test_select.py: just past the span (extrapolated), far past (reject), a bad die among good ones in both orders, garbled and missing columns | holds (pytest) |
 | R5 | crossed process, ill-conditioned fit | tests/test_select.py: 1 mV on each signature, crossed die | holds in the tests; runs/crossings.md (`make crossings` on the drawn core): the nominal sf and fs dies get codes (3,3) and (3,2) and take 10.0 to 14.0 ns at -40 and 125 C, 2.5 and 3.6 V; sf and fs at -40 C, 2.5 V, ff at 125 C, 2.5 V and ss at 125 C, 3.6 V are trimmed and take at most 13.4 ns |
 | R6 | maximum-margin rule buys delay margin with current | current_saving (stretch) | rule kept; current_saving 1.474 in CI (missed stretch); runs/train.md: 1.485 for the max-margin rule and 0.917 for the least-current rule, which meets both limits on 30 of 30 held-out dies |
-| R7 | DAC-leg fault escapes model_agreement | fault A with the model's own test | open: waits for the model (signoff/pending) |
+| R7 | DAC-leg fault escapes model_agreement | fault A (tests/faults/tail_legs_swapped.patch) with the model's own test (`make model-check`: delay falling and o1's slew rising with tail code) | holds in a patched copy run by hand: 36 steps against the order; CI runs the [[fault]] entry |
 | R8 | held-out runs overrun CI | each command bench prints its time; CI log | missed: see F9, P3 |
 | R9 | form of the regression uses the error budget | runs/train.md | quadratic form committed (`make train`: cross-validation 1.64e-4 against 8.04e-4); held-out RMS 1.33 %, nominal dies 0.85 %, so the form's own error is 41 % of the held-out mean square (runs/train.md) |
 | S1 | trim timed at 0 V common mode only | chosen bench times 0 and 0.3 V; sweep and heldout time 0.3 V | holds for the edge that binds: in runs/vcm-check.md (this circuit) the rise at 125 C, the slowest of the four figures at every code, is slower at 0.3 V (by up to 3.3 %); the falls and some cold rises are slower at 0 V by up to 1.2 %, inside the held-out error |
