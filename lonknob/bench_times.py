@@ -19,8 +19,10 @@ from lonknob import InputError
 
 
 def run_span(folder):
-    """(first, last) modification time of the files in one run folder."""
-    times = [path.stat().st_mtime for path in Path(folder).rglob("*") if path.is_file()]
+    """(first, last) modification time of the files in one run folder. A link counts by its own
+    time, never by its target's: the whole bench's run links the register's build/lk_trim.vvp,
+    which make wrote long before the run."""
+    times = [path.lstat().st_mtime for path in Path(folder).rglob("*") if path.is_symlink() or path.is_file()]
     if not times:
         raise InputError(f"{folder}: the run folder holds no files")
     return min(times), max(times)

@@ -24,6 +24,17 @@ def test_known_spans_and_sums(tmp_path):
     assert table["trip"] == (1, pytest.approx(10.0), pytest.approx(10.0), pytest.approx(10.0))
 
 
+def test_link_to_an_older_file_counts_by_its_own_time(tmp_path):
+    make_run(tmp_path, "whole", "tt", 1000.0, 1040.0)
+    target = tmp_path / "lk_trim.vvp"
+    target.write_text("vvp")
+    os.utime(target, (10.0, 10.0))
+    link = tmp_path / "spec" / "whole" / "tt" / "cosim1"
+    link.symlink_to(target)
+    os.utime(link, (1000.0, 1000.0), follow_symlinks=False)
+    assert bench_times.bench_times(tmp_path)["whole"] == (1, pytest.approx(40.0), pytest.approx(40.0), pytest.approx(40.0))
+
+
 def test_longest_run_in_both_orders(tmp_path):
     make_run(tmp_path, "a", "r1", 0.0, 50.0)
     make_run(tmp_path, "a", "r2", 0.0, 20.0)

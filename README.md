@@ -37,12 +37,13 @@ docs/review.md.
 The drawn core (lk_core) is simulated as extracted by Magic (capacitance only);
 the output buffer, test mux and level shifters are schematic, and the held-out
 rows judge schematic dies, as the specification says. The Verilog-A model
-(model/lk_comparator.va) is fitted per code and corner from the extracted core.
-Unless another run is named, each figure is from `signoff run
-signoff/lonknob.toml` as `.ci/run` ran it in a clean clone of commit fa5c6bc
-with an empty HOME: rc 0, `make test` 1827 s on 8 cores, SIGNOFF PASS for
-lk_core and SIGNOFF OPEN for lonknob with only the pending model and logic rows
-open. The trim's coefficients come from `make train` (runs/train.md).
+(model/lk_comparator.va) is fitted per code and corner to the extracted core at
+20 mV of overdrive and judged at 10 mV. Unless another run is named, each
+figure is from `signoff run signoff/lonknob.toml` as `.ci/run` ran it in a
+clean clone of commit 74373e5 with an empty HOME: rc 0, `make test` 1592 s on
+8 cores (26 min 34 s for the whole of `.ci/run`), SIGNOFF PASS for lk_core and
+SIGNOFF PASS for lonknob. The trim's coefficients come from `make train`
+(runs/train.md).
 
 | row | limit | value | view | run |
 |---|---|---|---|---|
@@ -53,10 +54,10 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 | pair_saturation: pair margin, ss, -40 C, 2.5 V, vcm 0 | >= 0 mV | 344.5 mV | extracted core | CI |
 | heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 2.09 %^2 (1.4 % RMS), worst corner mean | schematic | CI |
 | heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
-| model_agreement: model at 10 mV, fitted at 20 mV, against extracted transistors at 10 mV, 32 codes, both edges, vcm 0.3 V | <= 15 % | 9.63 % tt, 13.31 % ss, 4.18 % ff | model against extracted core | `make model-sweep` (runs/model-sweep.md), not yet in a CI run |
-| logic_bench: failed checks of the trim register's Icarus testbench, reset test included | 0 | 0 of 286 | RTL (Icarus) | `signoff sim` logic |
-| logic_slack: worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.175 ns (hold, fast) | routed flow | `signoff sim` flow |
-| logic_violations: routing DRC and antenna violations | 0 | 0 | routed flow | `signoff sim` flow |
+| model_agreement: model at 10 mV, fitted at 20 mV, against extracted transistors at 10 mV, 32 codes, both edges, vcm 0.3 V | <= 15 % | 13.31 % worst (ss); 9.63 % tt, 4.18 % ff | model against extracted core | CI; per code in runs/model-sweep.md (`make model-sweep`) |
+| logic_bench: failed checks of the trim register's Icarus testbench, reset test included | 0 | 0 of 286 | RTL (Icarus) | CI |
+| logic_slack: worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.175 ns (hold, fast) | routed flow | CI |
+| logic_violations: routing DRC and antenna violations | 0 | 0 | routed flow | CI |
 | stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 and 0.3 V | <= 15 ns | 11.14 ns (vcm 0.3 V) | extracted core | CI |
 | stretch current_saving: held-out current over the fixed code | <= 0.70 | 1.474 worst corner mean (missed) | schematic | CI |
 | trip_code_shift: every code's trip point against code (4,2)'s, tt | <= 2 mV | 1.05 mV | extracted core | CI |
@@ -66,25 +67,19 @@ open. The trim's coefficients come from `make train` (runs/train.md).
 | powerup_out_low: shifter output during a VDD ramp with VDDD at 0 V | <= 0.1 VDD | 0.033 VDD | schematic | CI |
 | powerup_idle_current: VDD current with VDDD at 0 V | <= 100 nA | 2.8 nA | schematic | CI |
 | mux_reading: TEST against the selected node | <= 1 mV | 0.26 mV | schematic | CI |
-| whole_code_loaded, whole_decision: the trim register in Icarus (d_cosim) loads code (6,1), then a decision 10 mV beyond the trip point searched at that code, tt, vcm 0 | word read back equal, <= 25 ns | 14 for 14 shifted in; 10.68 ns rise, 7.63 ns fall | extracted core | `signoff sim signoff/lonknob.toml whole --corner tt` |
+| whole_code_loaded, whole_decision: the trim register in Icarus (d_cosim) loads code (6,1), then a decision 10 mV beyond the trip point searched at that code, tt, vcm 0 | word read back equal, <= 25 ns | 14 for 14 shifted in; 10.68 ns rise, 7.63 ns fall | extracted core | CI |
 | lk_core: DRC, LVS, pair_headroom (signoff/lk_core.toml) | 0 errors, match, >= 300 mV | clean, 83 devices matched, 450 mV at ss | extracted core | CI |
 
-The planted faults are caught in the same runs: fault B (pair bodies on their
-common source, in the schematic and the layout script) fails pair_saturation
-and pair_headroom on the extracted core, and the layout fault (one pair unit's
-gate on the other input) fails LVS. Fault A (tail legs t0 and t2 swapped,
-tests/faults/tail_legs_swapped.patch) was shown outside CI, in a patched copy
-of the worktree after `make layout`: `make model-check` fails there with 36
-steps "not monotonic in tail code" (delay and o1's slew, for example rise
-9.404 ns at tail code 3 and 16.07 ns at 4, s2 code 2), while the model still
-agrees with that circuit (0.51 % at tt); on the clean tree it passes.
-
-The trim register's rows are not yet from a CI run: the logic and flow rows
-come from `signoff sim signoff/lonknob.toml logic` and `... flow`, run alone
-(the flow bench took 74 s on 2 cores). The logic fault (the tail code resets to
-3) fails logic_bench with 21 failed checks in signoff's faults check, run on a
-copy of the configuration that holds only that fault; the clean copy's half of
-that check was not run to its end.
+The planted faults are caught in the same CI run: fault B (pair bodies on
+their common source, in the schematic and the layout script) fails
+pair_saturation (-43.3 mV at ss) and pair_headroom (34.2 mV at ff) on the
+extracted core; the layout fault (one pair unit's gate on the other input)
+fails LVS (29 sg13_hv_pmos in the layout against 28); fault A (tail legs t0 and
+t2 swapped, tests/faults/tail_legs_swapped.patch, rebuilt by `make layout`)
+makes `make model-check` print "is not monotonic in tail code" and exit
+non-zero; and the logic fault (the tail code resets to 3) fails logic_bench
+with 21 failed checks. In that run the flow bench took 54 s and the model
+bench 183 to 203 s a corner (ff to tt), as `.ci/run` prints them.
 
 The first stage no longer slews: two clamps hold o1 at stage two's own
 switching point, so code (4,2) takes 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on
@@ -96,8 +91,9 @@ corner. docs/design-notes.md keeps each attempt.
 What is still open (signoff/pending):
 - the sweep time per die misses the plan's 120 s (338 s of ngspice analysis
   time for one held-out die run alone: every fresh operating point takes 400 to
-  1,800 Newton iterations of gmin stepping), and CI with it took 1827 s, just
-  over the 30 minutes aimed at; `.ci/run` prints each bench's time;
+  1,800 Newton iterations of gmin stepping); CI still kept within 30 minutes in
+  the last clean-clone run (1592 s for `make test`), with the held-out dies
+  7,152 of its 8,745 core-seconds; `.ci/run` prints each bench's time;
 - some operating points fail at every ngspice fallback; the deck runs a failed
   analysis again with gminfactor 3, then 30, and rshunt stays in the options;
 
@@ -138,7 +134,8 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
   docs/delay-vs-code-model.png. `make model-check`: the model bench at tt and
   the model's own test of its per-code figures (fault A).
 - `make vcm-check` (runs/vcm-check.md), `make crossings` (runs/crossings.md)
-  and `make plots` (docs/delay-vs-code.png).
+  and `make plots` (docs/delay-vs-code.png, docs/current-vs-code.png,
+  docs/heldout-prediction.png).
 
 ## Tools
 

@@ -556,3 +556,16 @@ fixed it, and the run that showed it. Figures are from the schematic.
   the bench took 196, 176 and 174 s with the three corners side by side (its
   model_transistor_seconds: 32 trip sweeps, 64 transients, the first code's
   fine sweeps), about 210 to 230 s with the model runs.
+
+## A bench's time read through a link
+
+- **Failed:** the clean-clone CI run of 74373e5 printed 1134 core-seconds for
+  the whole bench, whose one ngspice run took 36 s (its deck written at
+  19:24:42, its log at 19:25:18; 38 to 42 s run alone, idle or with seven busy
+  cores).
+- **Why:** lonknob/bench_times.py took a run's span from its files'
+  modification times and followed links: d_cosim's link to build/lk_trim.vvp
+  brought in the time `make` wrote the register, at the start of CI.
+- **Fix:** a link counts by its own time (lstat); a test with a link to an
+  older file. The same run's table read again gives 35 s for the whole bench
+  and 8,745 core-seconds in all.
