@@ -75,13 +75,9 @@ def level_times(overdrive=OVERDRIVE):
     """(level, time) read from a transient: the settled levels at -100 mV, +OD, +100 mV and -OD."""
     rise, fall, stop = deck.windows()
     fall_step = fall[0] + deck.LEAD
-    mv = _mv(overdrive)
+    mv = model_fit.millivolts(overdrive)
     return (("m100", deck.RISE_STEP - 0.1e-9), (f"p{mv}", rise[1] - 0.1e-9),
             ("p100", fall_step - 0.1e-9), (f"m{mv}", stop - 0.1e-9))
-
-
-def _mv(overdrive):
-    return f"{overdrive * 1e3:g}"
 
 
 def step_pwl(overdrive):

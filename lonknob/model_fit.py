@@ -107,10 +107,15 @@ def _solve(matrix, rhs):
     return (rhs[0] * d - b * rhs[1]) / det, (a * rhs[1] - c * rhs[0]) / det
 
 
+def millivolts(overdrive):
+    """The overdrive in the names of its levels: o1_p20, o2_m20 and so on at 20 mV."""
+    return f"{overdrive * 1e3:g}"
+
+
 def balance(p, levels, overdrive=0.01):
-    """The clamps' currents and knees, so that o1 and o2 rest at the measured levels (-100 mV, +OD,
-    +100 mV and -OD, named as lonknob.characterise.level_times names them)."""
-    mv = f"{overdrive * 1e3:g}"
+    """The clamps' currents and slopes, so that o1 and o2 rest at the measured levels (-100 mV, +OD,
+    +100 mV and -OD, named with millivolts)."""
+    mv = millivolts(overdrive)
     p["r1"] = p["a1"] / p["gm1"]
     a = (levels["o1_m100"], levels["o2_m100"])
     b = (levels["o1_p100"], levels["o2_p100"])
@@ -184,7 +189,7 @@ def initial(run, vdd):
     # does; o1's capacitance is what the slewing over s1 sets
     gm1 = i1 / PAIR_KNEE
     c1 = i1 * math.tanh(gm1 * overdrive / i1) * edges["rise"]["s1"] * 1e-9 / abs(seg["o1_m100"] - block["vsw"])
-    p = dict(vos=block["trip"], gm1=gm1, i1=i1, r1=1.0, c1=c1, vsw=block["vsw"], 
+    p = dict(vos=block["trip"], gm1=gm1, i1=i1, r1=1.0, c1=c1, vsw=block["vsw"],
              gmu=GM2_PER_AMP * i2, gmd=GM2_PER_AMP * i2, iup=i2, idn=PULL_DOWN * i2, wx=WX, r2=1.0,
              c2=C2, vth=block["vth"], w2=W2, wth=WTH,
              taur=edges["rise"]["s3"] * 1e-9 / math.log(2.0), tauf=edges["fall"]["s3"] * 1e-9 / math.log(2.0),
@@ -201,39 +206,33 @@ def _scale(ratio):
     return min(max(ratio, 1.0 / LARGEST_SCALE), LARGEST_SCALE)
 
 
-def _s1(edges, edge):
-    return edges[edge]["s1"]
+def _s1(segments, edge):
+    return segments["s1"]
 
 
-def _s3(edges, edge):
-    return edges[edge]["s3"]
-
-
-def _stage_two(edges, edge):
-    return _part(edges[edge], edge)
+def _s3(segments, edge):
+    return segments["s3"]
 
 
 # each segment's parameter: the names scaled together, its edge, the segment, and how the segment
 # follows the parameter before two runs show it (log-log slope)
-KNOBS = ((("c1",), "rise", "_s1", 1.0), (("iup", "gmu"), "rise", "_stage_two", -1.0),
-         (("idn", "gmd"), "fall", "_stage_two", -1.0), (("taur",), "rise", "_s3", 1.0), (("tauf",), "fall", "_s3", 1.0))
+KNOBS = ((("c1",), "rise", "_s1", 1.0), (("iup", "gmu"), "rise", "_part", -1.0), (("idn", "gmd"), "fall", "_part", -1.0),
+         (("taur",), "rise", "_s3", 1.0), (("tauf",), "fall", "_s3", 1.0))
 SLOPES = (0.05, 3.0)  # the largest and smallest |log-log slope| a step believes
 
 
 def update(p, run, model, before=None):
     """One step: each segment's parameter moved so that its segment meets the transistors', by the
-    log-log slope of the last two runs (before = (parameters, model segments) of the run before).
-    run: {"block", "seg", "edges"}; model: {edge: segments}."""
+    log-log slope of the last two runs (before = (parameters, model segments) of the run before)."""
     q = dict(p, a1=(run["block"]["o1a"] - run["block"]["o1b"]) / (2 * 1e-4))
-    edges = run["edges"]
     for names, edge, which, slope in KNOBS:
         segment = globals()[which]
-        target, now = segment(edges, edge), segment(model, edge)
+        target, now = segment(run["edges"][edge], edge), segment(model[edge], edge)
         if not (target > 0 and now > 0):
             raise FitError(f"the {edge} edge's {which.strip('_')} segment is not positive")
         if before is not None:
             moved = math.log(p[names[0]] / before[0][names[0]])
-            then = segment(before[1], edge)
+            then = segment(before[1][edge], edge)
             if abs(moved) > 1e-4 and then > 0:
                 seen = math.log(now / then) / moved
                 if seen * slope > 0:
