@@ -40,9 +40,10 @@ rows judge schematic dies, as the specification says. The Verilog-A model
 (model/lk_comparator.va) is fitted per code and corner to the extracted core at
 20 mV of overdrive and judged at 10 mV. Unless another run is named, each
 figure is from `signoff run signoff/lonknob.toml` as `.ci/run` ran it in a
-clean clone of commit 74373e5 with an empty HOME: rc 0, `make test` 1592 s on
-8 cores (26 min 34 s for the whole of `.ci/run`), SIGNOFF PASS for lk_core and
-SIGNOFF PASS for lonknob. The trim's coefficients come from `make train`
+clean clone of commit 6a646aa with an empty HOME: rc 0, `make test` 1569 s on
+8 cores (26 min 10 s for the whole of `.ci/run`; 1592 s in the run of 74373e5
+before it, with the same figures), SIGNOFF PASS for lk_core and SIGNOFF PASS for
+lonknob. The trim's coefficients come from `make train`
 (runs/train.md).
 
 | row | limit | value | view | run |
@@ -79,7 +80,8 @@ t2 swapped, tests/faults/tail_legs_swapped.patch, rebuilt by `make layout`)
 makes `make model-check` print "is not monotonic in tail code" and exit
 non-zero; and the logic fault (the tail code resets to 3) fails logic_bench
 with 21 failed checks. In that run the flow bench took 54 s and the model
-bench 183 to 203 s a corner (ff to tt), as `.ci/run` prints them.
+bench 220 s at its slowest corner and 602 core-seconds for its three, as
+`.ci/run` prints them.
 
 The first stage no longer slews: two clamps hold o1 at stage two's own
 switching point, so code (4,2) takes 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on
@@ -92,8 +94,8 @@ What is still open (signoff/pending):
 - the sweep time per die misses the plan's 120 s (338 s of ngspice analysis
   time for one held-out die run alone: every fresh operating point takes 400 to
   1,800 Newton iterations of gmin stepping); CI still kept within 30 minutes in
-  the last clean-clone run (1592 s for `make test`), with the held-out dies
-  7,152 of its 8,745 core-seconds; `.ci/run` prints each bench's time;
+  the last clean-clone run (1569 s for `make test`), with the held-out dies
+  7,041 of its 8,724 core-seconds; `.ci/run` prints each bench's time;
 - some operating points fail at every ngspice fallback; the deck runs a failed
   analysis again with gminfactor 3, then 30, and rshunt stays in the options;
 
