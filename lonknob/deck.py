@@ -146,17 +146,17 @@ def current(tail_code, s2_code, vddd):
     return lines + ["alter vtrip dc = 0"]
 
 
-def trip_search(tag, then):
+def trip_search(tag, then, guess_span=GUESS_SPAN):
     """Guess, coarse sweep and bracket test; with a bracketed trip point, its record and then the lines given.
 
     The guess is the previous search's trip point in the same run: a fine sweep of
-    +-GUESS_SPAN around it. Only when OUT does not cross inside it is the coarse
+    +-guess_span around it. Only when OUT does not cross inside it is the coarse
     sweep run, then the fine one across the coarse step that holds the crossing.
     """
     return [
         "alter vtrip dc = 0", "alter vstep dc = 0", "set found = 0",
         "if $guessed = 1",
-        f"let lo = $guess - {GUESS_SPAN:g}", f"let hi = $guess + {GUESS_SPAN:g}",
+        f"let lo = $guess - {guess_span:g}", f"let hi = $guess + {guess_span:g}",
         f"dc vtrip $&lo $&hi {TRIP_STEP:g}",
         "let last = length(v(out)) - 1",
         "if v(out)[0] < v(half)[0] and v(out)[last] > v(half)[last]",
@@ -206,10 +206,12 @@ def delay(tail_code, s2_code, vddd, label, before=(), after=()):
 START = ["set guessed = 0", "set guess = 0"]
 
 
-def deck(header, netlist, vddd, body, title="lonknob trim procedure of one die", saves=()):
-    """A whole deck: the kit's header and cells, the fixture at this module's edge window, and a control block."""
+def deck(header, netlist, vddd, body, title="lonknob trim procedure of one die", saves=(), netlist_lines=()):
+    """A whole deck: the kit's header and cells, the fixture at this module's edge window, any further
+    netlist lines, and a control block."""
     lines = [title, f'.include "{header}"', f'.include "{netlist}"',
-             ".param vcm=0 tail_code=4 s2_code=2", f'.include "{FIXTURE}"', f".param edge_window={_ns(EDGE_WINDOW)}", "",
+             ".param vcm=0 tail_code=4 s2_code=2", f'.include "{FIXTURE}"', f".param edge_window={_ns(EDGE_WINDOW)}",
+             *netlist_lines, "",
              ".control", " ".join(["save v(out) v(inp) v(tp) v(half) v(test) i(vdd) i(vddd)", *saves]), *START, *body,
              'echo "rec done"', ".endc", ".end", ""]
     return "\n".join(lines)

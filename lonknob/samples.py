@@ -23,7 +23,7 @@ from lonknob.signatures import VMAX, VMIN
 LINE_CORNERS = ("ss", "tt", "ff")  # the process line: held-out samples and the fixed code
 CORNERS = LINE_CORNERS + ("sf", "fs")  # with the skewed corners: the process plane
 KEYS = {"corner", "seed", "signatures", "delay_ns", "idd_ua", "seconds"}
-OPTIONAL_KEYS = {"view", "generated_by"}
+OPTIONAL_KEYS = {"view", "generated_by", "newton_iterations", "op_points"}
 
 
 @dataclass
@@ -36,6 +36,8 @@ class Sample:
     seconds: float
     view: str = None
     unresolved: list = field(default_factory=list)  # (figure, code index)
+    newton_iterations: int = None  # of the whole sweep, ngspice's rusage
+    op_points: int = None
 
 
 def _number(value):
@@ -96,8 +98,13 @@ def from_dict(record, name="record"):
     view = record.get("view")
     if view is not None and not isinstance(view, str):
         raise InputError(f"{name}: view {view!r} is not a string")
+    for key in ("newton_iterations", "op_points"):
+        value = record.get(key)
+        if value is not None and (not isinstance(value, int) or isinstance(value, bool) or value < 0):
+            raise InputError(f"{name}: {key} = {value!r} is not a whole number >= 0")
     return Sample(name, corner, seed, np.array([signatures[key] for key in SIGNATURES], dtype=float),
-                  {key: figures[key] for key in FIGURES}, float(seconds), view, unresolved)
+                  {key: figures[key] for key in FIGURES}, float(seconds), view, unresolved,
+                  record.get("newton_iterations"), record.get("op_points"))
 
 
 def seed_runs(seeds):

@@ -25,16 +25,16 @@ import time
 from pathlib import Path
 
 from lonknob.codes import DELAY_FIGURES, N_CODES, SIGNATURES, split
-from lonknob import InputError, deck, heldout, samples
+from lonknob import InputError, deck, heldout, samples, tester
 from lonknob import coefficients as coefficient_file
 
 FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|fatal error|"
                    r"doAnalyses: .*failed|no such command|unable to open|could not find", re.I)
-RECORD = re.compile(r"^rec (signature|current|delay|done)\b(.*)$")
+RECORD = re.compile(r"^rec (signature|current|delay|state|transient|done)\b(.*)$")
 DC_ABORTED = re.compile(r"dc simulation\(s\) aborted", re.I)
 ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 LOOK_BACK = 12
-RETRY = re.compile(r"^rec retry \S+ gminfactor=\S+$")
+RETRY = re.compile(r"^rec retry \S+ (gminfactor|rest)=\S+$")
 ANALYSIS = re.compile(r"^Doing analysis at TEMP")
 
 
@@ -92,21 +92,19 @@ def _optional(fields, name, where):
     return _number(fields, name, where)
 
 
-def parse(log):
-    """Records of an ngspice log: signatures (V), currents (uA by tag), delays (ns by tag).
+def records(log):
+    """{(kind, tag): {field: text}} of an ngspice log's records, after its error lines are judged.
 
-    A delay whose OUT crossing is missing did not resolve in its window and is None;
-    a trip search that did not bracket, a missing trip point, input crossing or end
-    of run is a failed simulation, and so is any ngspice error but a guess sweep's
-    that the coarse sweep took over from (excused).
-    """
+    Any ngspice error but a guess sweep's that the coarse sweep took over from, or an
+    analysis that the deck ran again (excused), is a failed simulation, and so is a
+    log without its last record."""
     lines = log.splitlines()
     forgiven = excused(lines)
     fatal = [line for index, line in enumerate(lines) if FATAL.search(line) and index not in forgiven]
     if fatal:
         raise SimulationError(f"ngspice: {fatal[0].strip()}")
     parts, done = {}, False
-    for line in log.splitlines():
+    for line in lines:
         match = RECORD.match(line.strip())
         if not match:
             continue
@@ -122,8 +120,38 @@ def parse(log):
             fields[name] = value
     if not done:
         raise SimulationError("the run stopped before its last record")
+    return parts
+
+
+def _trip(fields, where):
+    bracket = fields.get("bracket")
+    if bracket == "0":
+        raise SimulationError(f"{where}: OUT does not change between the trip search's end points, "
+                              f"{-1e3 * deck.TRIP_SPAN:g} and {1e3 * deck.TRIP_SPAN:g} mV: no trip point")
+    if bracket != "1":
+        raise SimulationError(f"{where}: the trip search printed no bracket")
+    trip = _number(fields, "trip", where)
+    if not abs(trip) <= deck.TRIP_SPAN:
+        raise SimulationError(f"{where}: trip point {trip:g} V outside the search's "
+                              f"+-{1e3 * deck.TRIP_SPAN:g} mV")
+    return trip
+
+
+def trip_points(log):
+    """{tag: trip point in V} of the DC run's trip searches."""
+    return {tag: _trip(fields, f"delay {tag}") for (kind, tag), fields in records(log).items() if kind == "delay"}
+
+
+def parse(log):
+    """Records of an ngspice log: signatures (V), currents (uA by tag), delays (ns by tag).
+
+    A delay whose OUT crossing is missing did not resolve in its window and is None;
+    a trip search that did not bracket, a missing trip point, input crossing or end
+    of run is a failed simulation, and so is any ngspice error but a guess sweep's
+    that the coarse sweep took over from (excused).
+    """
     signatures, currents, delays = {}, {}, {}
-    for (kind, tag), fields in parts.items():
+    for (kind, tag), fields in records(log).items():
         where = f"{kind} {tag}"
         if kind == "signature":
             signatures[tag] = _number(fields, "value", where)
@@ -131,17 +159,8 @@ def parse(log):
             low = -(_number(fields, "low", where) + _number(fields, "low_d", where))
             high = -(_number(fields, "high", where) + _number(fields, "high_d", where))
             currents[tag] = max(low, high) * 1e6
-        else:
-            bracket = fields.get("bracket")
-            if bracket == "0":
-                raise SimulationError(f"{where}: OUT does not change between the trip search's end points, "
-                                      f"{-1e3 * deck.TRIP_SPAN:g} and {1e3 * deck.TRIP_SPAN:g} mV: no trip point")
-            if bracket != "1":
-                raise SimulationError(f"{where}: the trip search printed no bracket")
-            trip = _number(fields, "trip", where)
-            if not abs(trip) <= deck.TRIP_SPAN:
-                raise SimulationError(f"{where}: trip point {trip:g} V outside the search's "
-                                      f"+-{1e3 * deck.TRIP_SPAN:g} mV")
+        elif kind == "delay":
+            trip = _trip(fields, where)
             _number(fields, "end", where)
             edges = {}
             for edge in ("rise", "fall"):
@@ -206,13 +225,142 @@ def environment():
     return {name: os.environ[name] for name in names} | {"seed": int(seed), "vddd": float(os.environ["SIGNOFF_VDDD"])}
 
 
-def simulate(env):
-    """One die's sweep; returns its sample record."""
+DELAY_CONDITIONS = (("cold", -40, 2.5, 0.3), ("hot", 125, 2.5, 0.3))
+ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.M)
+ANALYSIS_START = re.compile(r"^Doing analysis at TEMP", re.M)
+
+
+def counts(log):
+    """(Newton iterations, operating points) of a log: every `rusage totiter` of the deck counts the
+    iterations since the last reset, and every analysis starts from an operating point."""
+    iterations = [int(value) for value in ITERATIONS.findall(log)]
+    if not iterations:
+        raise SimulationError("the run printed no iteration count")
+    return sum(iterations), len(ANALYSIS_START.findall(log))
+
+
+def check_states(log, conditions=DELAY_CONDITIONS):
+    """Every trip search's level shifters in their code's state: each shifted line within 10 % of a rail.
+
+    A nodeset of the wrong state could hold a latch there; this catches it."""
+    vdd = {label: supply for label, _, supply, _ in conditions}
+    seen = set()
+    for (kind, tag), fields in records(log).items():
+        if kind != "state":
+            continue
+        k, _, label = tag[1:].partition("_")
+        if label not in vdd or not k.isdigit():
+            raise SimulationError(f"state {tag}: no such code and condition")
+        for pin, _, bit in tester.CODE_BITS:
+            level = _number(fields, pin, f"state {tag}") / vdd[label]
+            want = (int(k) >> bit) & 1
+            if not (level > 0.9 if want else level < 0.1):
+                raise SimulationError(f"state {tag}: the {pin} shifter sits at {level:.2f} VDD, its code bit is {want}")
+        seen.add(tag)
+    missing = [f"k{k}_{label}" for label in vdd for k in range(N_CODES) if f"k{k}_{label}" not in seen]
+    if missing:
+        raise SimulationError(f"no shifter state for {missing[0]}")
+
+
+def windows(signatures, coefficients):
+    """{condition: {k: (rise window, fall window)}} in seconds, from the delays the regression predicts."""
+    predicted = coefficient_file.predict(coefficients, [signatures[name] for name in SIGNATURES])
+    return {label: {k: (tester.window(predicted[f"rise_{label}"][0][k]), tester.window(predicted[f"fall_{label}"][0][k]))
+                    for k in range(N_CODES)}
+            for label, _, _, _ in DELAY_CONDITIONS}
+
+
+RERUNS = 4
+
+
+def unfinished(log, plans):
+    """{transient: codes it left unfinished} of one transient run; plans: {transient: (stop, {k: end time})}.
+
+    A transient that ended before its stop time finished the codes whose last reading came before
+    its end; the others are left for a transient of their own."""
+    ends = {tag: (_number(fields, "end", f"transient {tag}"), _number(fields, "stop", f"transient {tag}"))
+            for (kind, tag), fields in records(log).items() if kind == "transient"}
+    result = {}
+    for name, (stop, code_ends) in plans.items():
+        if name not in ends:
+            raise SimulationError(f"transient {name} printed no end")
+        end = ends[name][0]
+        if end < stop * (1 - 1e-5):
+            result[name] = [k for k, last in code_ends.items() if last > end]
+    return result
+
+
+def without(log, tags):
+    """The log without its transient records and without the current and delay records of TAGS."""
+    kept = []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:2] == ["rec", "transient"] or (words[:1] == ["rec"] and len(words) > 2 and words[2] in tags):
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def transients(env, trips, windows, first=None):
+    """Logs of the currents and both conditions' delays, each code finished once.
+
+    A transient whose time step collapses (lonknob.tester.transient) is continued from its first
+    unfinished code in a run of its own, at most RERUNS times."""
+    pending = first or {"currents": list(tester.GRAY), **{f"delays_{c[0]}": list(tester.GRAY) for c in DELAY_CONDITIONS}}
+    logs = []
+    for number in range(RERUNS + 1):
+        body, plans = [], {}
+        for name, codes in pending.items():
+            if name == "currents":
+                body += tester.current_body(env["vddd"], codes)
+                _, _, reads, stop = tester.current_plan(codes)
+                plans[name] = (stop, {k: max(states.values()) for k, states in reads})
+            else:
+                condition = next(c for c in DELAY_CONDITIONS if f"delays_{c[0]}" == name)
+                label = condition[0]
+                body += tester.delay_body(*condition, trips[label], windows[label], env["vddd"], codes)
+                *_, edges, stop = tester.delay_plan(trips[label], windows[label], codes)
+                plans[name] = (stop, {k: fall[1] for k, _, fall in edges})
+        text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], body + ["rusage totiter"],
+                         title="lonknob code-stepped transients of one die")
+        log = run_ngspice(text, env["SIGNOFF_DIR"], "sweep_tran" + (f"_{number}" if number else ""))
+        pending = unfinished(log, plans)
+        dropped = {f"k{k}" if name == "currents" else f"k{k}_{name.split('_')[1]}"
+                   for name, codes in pending.items() for k in codes}
+        logs.append((log, without(log, dropped)))
+        if not pending:
+            return logs
+    raise SimulationError(f"transients {', '.join(pending)} still collapsed after {RERUNS} continuations")
+
+
+def simulate(env, coefficients=None):
+    """One die's sweep: the DC run, then the transient run; returns its sample record."""
     start = time.monotonic()
-    text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], deck.sweep_body(env["vddd"]))
-    log = run_ngspice(text, env["SIGNOFF_DIR"], "sweep")
-    parsed = parse(log)
-    return record(*parsed, env["SIGNOFF_CORNER"], env["seed"], time.monotonic() - start)
+    coefficients = coefficient_file.load() if coefficients is None else coefficients
+    header, netlist, vddd, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], env["SIGNOFF_DIR"]
+    nets, groups = tester.circuit(netlist)
+    text = deck.deck(header, netlist, vddd, tester.dc_body(nets, groups, vddd, DELAY_CONDITIONS),
+                     title="lonknob DC reads of one die", netlist_lines=tester.nodeset_lines(nets))
+    dc_log = run_ngspice(text, folder, "sweep_dc")
+    check_states(dc_log)
+    trips = trip_points(dc_log)
+    signatures = {tag: _number(fields, "value", f"signature {tag}")
+                  for (kind, tag), fields in records(dc_log).items() if kind == "signature"}
+    missing = [name for name in SIGNATURES if name not in signatures]
+    if missing:
+        raise SimulationError(f"signature {missing[0]} missing")
+    by_condition = {}
+    for label, _, _, _ in DELAY_CONDITIONS:
+        by_condition[label] = {}
+        for k in range(N_CODES):
+            if f"k{k}_{label}" not in trips:
+                raise SimulationError(f"trip point of code {split(k)} at {label} missing")
+            by_condition[label][k] = trips[f"k{k}_{label}"]
+    logs = transients(env, by_condition, windows(signatures, coefficients))
+    parsed = parse("\n".join([dc_log] + [kept for _, kept in logs]))
+    runs = [counts(dc_log)] + [counts(log) for log, _ in logs]
+    result = record(*parsed, env["SIGNOFF_CORNER"], env["seed"], time.monotonic() - start)
+    return result | {"newton_iterations": sum(n for n, _ in runs), "op_points": sum(n for _, n in runs)}
 
 
 def print_score(sample):
@@ -251,6 +399,8 @@ def main(argv=None):
         print(f"sweep_delay_min_ns = {min(resolved):.4g}")
     print(f"sweep_unresolved = {unresolved}")
     print(f"sweep_idd_max_ua = {max(sample['idd_ua']):.4g}")
+    print(f"sweep_iterations = {sample['newton_iterations']}")
+    print(f"sweep_op_points = {sample['op_points']}")
     if args.score:
         print_score(sample)
     print(f"{'heldout' if args.score else 'sweep'}_seconds = {time.monotonic() - start:.4g}")
