@@ -34,6 +34,13 @@ never read:
 
 The test code (4,2) is fitted and compared first; a miss there beyond MISS_PCT
 stops the run. The transistors' per-code figures go to model.json before that.
+
+    python -m lonknob.characterise --order
+
+is fault A's short bench: the block runs of lonknob.model_check's ORDER_CODES
+alone, without the fit transient or the model, their per-code figures to
+model.json for the model's own test, and the Newton iterations of the run
+(ngspice's rusage totiter) as model_order_iterations.
 """
 
 import argparse
@@ -45,7 +52,7 @@ import sys
 import time
 from pathlib import Path
 
-from lonknob import InputError, deck, model_fit, sweep
+from lonknob import InputError, deck, model_check, model_fit, sweep
 from lonknob.codes import N_CODES, code_index, split
 
 TEST_CODE = (4, 2)
@@ -65,6 +72,7 @@ MODEL_STEP = "0.05n"
 MODEL_MAX_STEP = "0.05n"
 
 BLOCK = re.compile(r"^rec (out|block|seg|fit|model) (\S+)(.*)$")
+ITERATIONS = re.compile(r"^Total iterations = (\d+)\s*$", re.M)
 
 
 def _ns(value):
@@ -141,14 +149,24 @@ def fit_transient(tag):
             f"alter @vstep[pwl] = [ {_pwl_words(OVERDRIVE)} ]"]
 
 
-def transistor_body(codes, vdd, temp, vddd):
-    """Every code's trip search, block figures, delay transient and fit transient, in one process."""
+def transistor_body(codes, vdd, temp, vddd, fit=True):
+    """Every code's trip search, block figures, delay transient and (with fit) fit transient, in one
+    process, then its Newton iterations."""
     body = deck.conditions(temp, vdd, VCM)
     for index, k in enumerate(codes):
         tag = f"k{k}_m"
         before = (threshold_figures(tag) if index == 0 else []) + trip_figures(tag)
-        body += deck.delay(*split(k), vddd, "m", before=before, after=segment_figures(tag) + fit_transient(tag))
-    return body
+        after = segment_figures(tag) + (fit_transient(tag) if fit else [])
+        body += deck.delay(*split(k), vddd, "m", before=before, after=after)
+    return body + ["rusage totiter"]
+
+
+def newton_iterations(log):
+    """The Newton iterations of one ngspice process: its last "rusage totiter" line."""
+    found = ITERATIONS.findall(log)
+    if not found:
+        raise sweep.SimulationError("the run printed no Newton iteration count")
+    return int(found[-1])
 
 
 def records(log, kind):
@@ -187,33 +205,40 @@ def segments(seg, delay):
     return result
 
 
-def measure(env, codes, vdd, temp, name):
-    """Block figures, levels and segments of the transistors at the codes: {k: {"code", "block", "seg",
-    "edges", "fit"}}, the 10 mV transient's levels and segments, and under "fit" the 20 mV fit
-    transient's."""
+def measure(env, codes, vdd, temp, name, fit=True):
+    """Block figures, levels and segments of the transistors at the codes: ({k: {"code", "block", "seg",
+    "edges", "fit"}}, Newton iterations), the 10 mV transient's levels and segments, and under "fit"
+    the 20 mV fit transient's (none without fit)."""
     text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"],
-                     transistor_body(codes, vdd, temp, env["vddd"]), title="lonknob model characterisation",
+                     transistor_body(codes, vdd, temp, env["vddd"], fit), title="lonknob model characterisation",
                      saves=(O1, O2))
     log = sweep.run_ngspice(text, env["SIGNOFF_DIR"], name)
     _, _, delays = sweep.parse(log)
     blocks, segs, fits, outs = (records(log, kind) for kind in ("block", "seg", "fit", "out"))
+    if fit:
+        tables = (("block figures", blocks), ("segments", segs), ("fit segments", fits), ("delay", delays))
+    else:
+        if fits:
+            raise sweep.SimulationError("a run without the fit transient printed fit records")
+        tables = (("block figures", blocks), ("segments", segs), ("delay", delays))
     if len(outs) != 1 or "vth" not in next(iter(outs.values())):
         raise sweep.SimulationError("the output stage's threshold vth was not measured once")
     vth = next(iter(outs.values()))["vth"]
     result = {}
     for k in codes:
         tag = f"k{k}_m"
-        for what, table in (("block figures", blocks), ("segments", segs), ("fit segments", fits), ("delay", delays)):
+        for what, table in tables:
             if tag not in table:
                 raise sweep.SimulationError(f"code {split(k)}: no {what} record")
         for edge in EDGES:
             if delays[tag][edge] is None:
                 raise sweep.SimulationError(f"code {split(k)}: the transistors' {edge} edge did not resolve")
         block = dict(blocks[tag], trip=delays[tag]["trip_mv"] * 1e-3, vth=vth)
-        fit = {"code": k, "block": block, "seg": fits[tag], "edges": segments(fits[tag], fits[tag]),
-               "overdrive": FIT_OVERDRIVE}
-        result[k] = {"code": k, "block": block, "seg": segs[tag], "edges": segments(segs[tag], segs[tag]), "fit": fit}
-    return result
+        result[k] = {"code": k, "block": block, "seg": segs[tag], "edges": segments(segs[tag], segs[tag])}
+        if fit:
+            result[k]["fit"] = {"code": k, "block": block, "seg": fits[tag], "edges": segments(fits[tag], fits[tag]),
+                                "overdrive": FIT_OVERDRIVE}
+    return result, newton_iterations(log)
 
 
 def model_deck(parameters, vdd, starts, overdrive=OVERDRIVE):
@@ -308,16 +333,36 @@ def core_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def order_bench(start):
+    """The short bench: the transistors' per-code figures at ORDER_CODES to model.json, and the run's count."""
+    try:
+        env = sweep.environment()
+        vdd, temp = float(sweep.required("SIGNOFF_VDD")), float(sweep.required("SIGNOFF_TEMP"))
+        runs, iterations = measure(env, [code_index(*code) for code in model_check.ORDER_CODES], vdd, temp,
+                                   "blocks", fit=False)
+    except (sweep.SimulationError, InputError) as error:
+        print(f"model order failed: {error}", file=sys.stderr)
+        return 1
+    Path(env["SIGNOFF_DIR"], "model.json").write_text(json.dumps(characterised(runs), indent=1) + "\n")
+    print(f"model_order_iterations = {iterations}")
+    print(f"model_order_seconds = {time.monotonic() - start:.4g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lonknob.characterise", description=__doc__.splitlines()[0])
-    parser.parse_args(argv)
+    parser.add_argument("--order", action="store_true",
+                        help="fault A's short bench: block runs of the model check's codes only, no model")
+    args = parser.parse_args(argv)
     start = time.monotonic()
+    if args.order:
+        return order_bench(start)
     try:
         env = sweep.environment()
         vdd, temp = float(sweep.required("SIGNOFF_VDD")), float(sweep.required("SIGNOFF_TEMP"))
         test = code_index(*TEST_CODE)
         out = Path(env["SIGNOFF_DIR"], "model.json")
-        runs = measure(env, [test] + [k for k in range(N_CODES) if k != test], vdd, temp, "blocks")
+        runs, _ = measure(env, [test] + [k for k in range(N_CODES) if k != test], vdd, temp, "blocks")
         table = characterised(runs)
         out.write_text(json.dumps(table, indent=1) + "\n")
         transistors_seconds = time.monotonic() - start

@@ -158,3 +158,24 @@ def test_characterised_o1_slew_known_answer():
     assert row["o1_slew_v_per_ns"] == pytest.approx((0.956434 - 0.754311) / 5.1096, abs=1e-5)
     assert row["extracted_rise_ns"] == pytest.approx(10.6516)
     assert math.isclose(row["extracted_fall_ns"], 7.987)
+
+
+def test_newton_iterations_reads_the_last_count():
+    log = "Total iterations = 911\nrec done\nTotal iterations = 8420\nTransient iterations = 5120\n"
+    assert characterise.newton_iterations(log) == 8420
+
+
+@pytest.mark.parametrize("log", ["rec done\n", "Total iterations = \n", "Total iterations = many\n"])
+def test_missing_or_garbled_newton_count_fails(log):
+    with pytest.raises(sweep.SimulationError):
+        characterise.newton_iterations(log)
+
+
+def test_short_bench_body_has_no_fit_transient_and_counts():
+    with_fit = characterise.transistor_body([18, 14], 3.3, 27, 1.2)
+    without = characterise.transistor_body([18, 14], 3.3, 27, 1.2, fit=False)
+    # each analysis opens with "set ok_NAME = 0" (lonknob.deck.attempt)
+    assert [line for line in with_fit if line.startswith("set ok_fit_") and line.endswith("= 0")] == ["set ok_fit_k18_m = 0", "set ok_fit_k14_m = 0"]
+    assert not any("fit_k" in line for line in without)
+    assert with_fit[-1] == without[-1] == "rusage totiter"
+    assert [line for line in without if line.startswith("set ok_vth_") and line.endswith("= 0")] == ["set ok_vth_k18_m = 0"]
