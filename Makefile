@@ -9,7 +9,7 @@ CORNERS := tt ss ff
 SAMPLES := 40
 TRAIN := build/train
 
-.PHONY: all test pytest signoff model-check model-sweep layout layout-plot flow demo train train-reduced ratios vcm-check crossings plots clean
+.PHONY: all test pytest signoff model-check model-order model-sweep layout layout-plot flow demo train train-reduced ratios vcm-check crossings plots clean
 
 all: build/lk_trim.vvp build/lk_comparator.osdi
 	$(SIGNOFF) validate $(CONFIG)
@@ -42,7 +42,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/lk_core.py build/lk_core.gds
 	sed '/cparasitic/d' $(CORE_LEAVES) ip/lk_core.sp > build/lk_core.sp
 
-# the model's own test of its per-code figures, at tt (fault A). The bench writes the
+# the model's own test of its per-code figures at every code, at tt. The bench writes the
 # transistors' per-code figures to model.json before its model test, so the check reads
 # them even when the model then misses; the target fails if either fails.
 MODEL_RUN := build/signoff/lonknob.sim.model/spec/model
@@ -50,6 +50,13 @@ model-check: all layout
 	rm -f $(MODEL_RUN)/tt/model.json
 	$(SIGNOFF) sim $(CONFIG) model --corner tt; status=$$?; \
 	  $(PYTHON) -m lonknob.model_check $(MODEL_RUN)/tt/model.json && exit $$status
+
+# fault A's catch: the model's own test on the two codes of the short bench model_order, at tt
+ORDER_RUN := build/signoff/lonknob.sim.model_order/spec/model_order
+model-order: all layout
+	rm -f $(ORDER_RUN)/tt/model.json
+	$(SIGNOFF) sim $(CONFIG) model_order --corner tt
+	$(PYTHON) -m lonknob.model_check --order $(ORDER_RUN)/tt/model.json
 
 # the model's sweep at every corner, each run in its own folder so that they share the cores
 model-sweep: all layout

@@ -134,7 +134,9 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
   (about a minute on 2 cores), then its worst slack and violations.
 - `make model-sweep`: the model bench at tt, ss and ff, runs/model-sweep.md and
   docs/delay-vs-code-model.png. `make model-check`: the model bench at tt and
-  the model's own test of its per-code figures (fault A).
+  the model's own test of its per-code figures. `make model-order`: the same
+  test on the short bench model_order, two codes at tt with no model fit
+  (fault A's catch).
 - `make vcm-check` (runs/vcm-check.md), `make crossings` (runs/crossings.md)
   and `make plots` (docs/delay-vs-code.png, docs/current-vs-code.png,
   docs/heldout-prediction.png).
