@@ -1,4 +1,6 @@
+import json
 import os
+import shutil
 
 import pytest
 
@@ -69,3 +71,89 @@ def test_bench_without_runs_fails(tmp_path):
     (tmp_path / "spec" / "delay").mkdir(parents=True)
     with pytest.raises(InputError):
         bench_times.bench_times(tmp_path)
+
+
+def make_fault_run(root, stage, faults, clean=()):
+    """A signoff run folder with report.json and faults/: faults as (name, status, start, stop, command),
+    clean runs as (hash, start, stop, command)."""
+    folder = root / "faults"
+    folder.mkdir(parents=True)
+    items = [{"name": name, "status": status, "text": "caught"} for name, status, *_ in faults]
+    (root / "report.json").write_text(json.dumps({"checks": {"faults": {"status": "pass", "seconds": stage,
+                                                                         "items": items}}}))
+    for name, _, start, stop, command in faults:
+        own = folder / name
+        own.mkdir()
+        patch = own / "patch.log.cmd"
+        patch.write_text(f"cd /var/tmp/copy && patch -p1 -i tests/faults/{name}.patch\n")
+        os.utime(patch, (start, start))
+        log = own / "command.log" if command else own / "run" / "report.json"
+        log.parent.mkdir(exist_ok=True)
+        log.write_text("log")
+        os.utime(log, (stop, stop))
+        if command:
+            cmd = own / "command.log.cmd"
+            cmd.write_text(f"cd /var/tmp/copy && bash -eo pipefail -c '{command}'\n")
+            os.utime(cmd, (start + 1, start + 1))
+    for digest, start, stop, command in clean:
+        cmd, log = folder / f"clean-{digest}.log.cmd", folder / f"clean-{digest}.log"
+        cmd.write_text(f"cd /var/tmp/clean && bash -eo pipefail -c '{command}'\n")
+        log.write_text("log")
+        os.utime(cmd, (start, start))
+        os.utime(log, (stop, stop))
+
+
+def test_fault_stage_known_answer(tmp_path):
+    # the command fault's clean run (100 to 130 s) counts with its planted run (130 to 160 s)
+    make_fault_run(tmp_path, 61.5, [("legs", "pass", 130.0, 160.0, "make model-order"),
+                                    ("body", "pass", 100.0, 125.0, None)],
+                   clean=[("d3149cfb", 100.0, 130.0, "make model-order")])
+    stage, table = bench_times.fault_times(tmp_path)
+    assert stage == pytest.approx(61.5)
+    assert table == {"legs": ("pass", pytest.approx(60.0)), "body": ("pass", pytest.approx(25.0))}
+    text = bench_times.render_faults(stage, table)
+    assert text.splitlines()[0].startswith("fault stage: 62 s")
+    assert text.splitlines()[-1] == "longest: legs, 60 s"
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_longest_fault_in_both_orders(tmp_path, slow_first):
+    faults = [("slow", "pass", 0.0, 90.0, None), ("quick", "fail", 0.0, 10.0, None)]
+    make_fault_run(tmp_path, 90.0, faults if slow_first else faults[::-1])
+    stage, table = bench_times.fault_times(tmp_path)
+    assert bench_times.render_faults(stage, table).splitlines()[-1] == "longest: slow, 90 s"
+    assert table["quick"] == ("fail", pytest.approx(10.0))
+
+
+def test_clean_run_of_no_fault_is_listed(tmp_path):
+    make_fault_run(tmp_path, 40.0, [("body", "pass", 0.0, 20.0, None)], clean=[("0000aaaa", 5.0, 45.0, "make other")])
+    assert bench_times.fault_times(tmp_path)[1]["clean: make other"] == ("clean", pytest.approx(40.0))
+
+
+def test_faults_main_prints_the_stage(tmp_path, capsys):
+    make_fault_run(tmp_path, 12.0, [("body", "pass", 0.0, 12.0, None)])
+    assert bench_times.main(["--faults", str(tmp_path)]) == 0
+    assert "fault stage: 12 s" in capsys.readouterr().out
+
+
+def test_missing_fault_folders_fail(tmp_path):
+    assert bench_times.main(["--faults", str(tmp_path / "nothing")]) == 1
+    make_fault_run(tmp_path, 12.0, [("body", "pass", 0.0, 12.0, None)])
+    shutil.rmtree(tmp_path / "faults" / "body")
+    with pytest.raises(InputError):
+        bench_times.fault_times(tmp_path)
+    shutil.rmtree(tmp_path / "faults")
+    with pytest.raises(InputError):
+        bench_times.fault_times(tmp_path)
+
+
+@pytest.mark.parametrize("report", ["{not json", json.dumps({"checks": {}}),
+                                    json.dumps({"checks": {"faults": {"seconds": 3, "items": []}}}),
+                                    json.dumps({"checks": {"faults": {"seconds": "a", "items": [{"name": "x"}]}}})])
+def test_garbled_report_fails(tmp_path, report):
+    (tmp_path / "faults" / "x").mkdir(parents=True)
+    (tmp_path / "faults" / "x" / "command.log").write_text("log")
+    (tmp_path / "report.json").write_text(report)
+    with pytest.raises(InputError):
+        bench_times.fault_times(tmp_path)
+    assert bench_times.main(["--faults", str(tmp_path)]) == 1
