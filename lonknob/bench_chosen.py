@@ -1,7 +1,8 @@
 """The chosen bench: trim one die from its own signatures, then time and measure it.
 
-    python -m lonknob.bench_chosen            the chosen bench
-    python -m lonknob.bench_chosen --supply   the supply bench: the supply order at the chosen code
+    python -m lonknob.bench_chosen              the chosen bench
+    python -m lonknob.bench_chosen --supply     the supply bench: the supply order at the chosen code
+    python -m lonknob.bench_chosen --signatures the signatures bench: the four signatures alone
 
 Signatures are read at 27 C, 3.3 V whatever the corner, the code is chosen by
 lonknob.select from the committed coefficients, and a second ngspice process
@@ -14,12 +15,17 @@ edges at input common mode 0 and 0.3 V at the chosen code:
              supply_ratio = delay_ns at 3.6 V / delay_ns at 2.5 V
 
 The trim times every code at 2.5 V only, so a supply ratio above 1 means the
-trim's figures miss the slower supply.
+trim's figures miss the slower supply. The signatures bench writes signatures.json
+in SIGNOFF_DIR, with the view of lk_core that it read them on, for the example
+die file (lonknob.demo_dies).
 """
 
 import argparse
+import json
+import re
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -53,11 +59,33 @@ def edges(delays, k, name):
     return {f"{edge}_{vcm}": delays[f"k{k}_{label(name, vcm)}"][edge] for vcm, _ in VCMS for edge in ("rise", "fall")}
 
 
+def read_signatures(env):
+    """The die's four signatures in volts, {name: V}, at 27 C, 3.3 V, code (4,2)."""
+    text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], deck.signatures(env["vddd"]))
+    signatures = sweep.parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], "signatures"))[0]
+    missing = [name for name in SIGNATURES if name not in signatures]
+    if missing:
+        raise sweep.SimulationError(f"signature {missing[0]} missing")
+    return {name: signatures[name] for name in SIGNATURES}
+
+
+# signoff's comment above a cell that it extracted from the layout
+EXTRACTED = re.compile(r"^\*\s*lk_core, extracted\b", re.M)
+
+
+def core_view(netlist):
+    """extracted if the cells' netlist holds lk_core as extracted from its layout, else schematic."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise InputError(f"{netlist}: cannot read the cells' netlist ({error})") from None
+    return "extracted" if EXTRACTED.search(text) else "schematic"
+
+
 def choose(env):
     """The die's code from its own signatures, or None (the reason on stderr) if it is rejected."""
     coefficients = coefficient_file.load()
-    text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], deck.signatures(env["vddd"]))
-    signatures = sweep.parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], "signatures"))[0]
+    signatures = read_signatures(env)
     row = select.assign(coefficients, np.array([signatures[name] for name in SIGNATURES]))
     if row["code"] is None:
         print(f"chosen: die rejected ({row['note']}), so nothing is timed", file=sys.stderr)
@@ -92,11 +120,33 @@ def report(name, delays):
         print(f"delay{name}_ns = {worst(delays):.4g}")
 
 
+def signatures_bench(start):
+    """Print the four signatures and write signatures.json in SIGNOFF_DIR."""
+    try:
+        env = sweep.environment()
+        signatures = read_signatures(env)
+        view = core_view(env["SIGNOFF_NETLIST"])
+    except (sweep.SimulationError, InputError) as error:
+        print(f"signatures failed: {error}", file=sys.stderr)
+        return 1
+    record = {"corner": env["SIGNOFF_CORNER"], "seed": env["seed"], "view": view,
+              "signatures": {name: round(value, 6) for name, value in signatures.items()}}
+    Path(env["SIGNOFF_DIR"], "signatures.json").write_text(json.dumps(record, indent=1) + "\n")
+    for name, value in signatures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"signatures_seconds = {time.monotonic() - start:.4g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lonknob.bench_chosen", description=__doc__.splitlines()[0])
-    parser.add_argument("--supply", action="store_true", help="time the chosen code at 2.5 and 3.6 V")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--supply", action="store_true", help="time the chosen code at 2.5 and 3.6 V")
+    mode.add_argument("--signatures", action="store_true", help="read the four signatures only")
     args = parser.parse_args(argv)
     start = time.monotonic()
+    if args.signatures:
+        return signatures_bench(start)
     try:
         env = sweep.environment()
         temp = float(sweep.required("SIGNOFF_TEMP"))
