@@ -9,7 +9,7 @@ CORNERS := tt ss ff
 SAMPLES := 40
 TRAIN := build/train
 
-.PHONY: all test pytest signoff model-check model-sweep layout layout-plot flow demo train train-reduced ratios vcm-check crossings plots clean
+.PHONY: all test pytest signoff model-check model-sweep layout layout-plot flow demo demo-dies train train-reduced ratios vcm-check crossings plots clean
 
 all: build/lk_trim.vvp build/lk_comparator.osdi
 	$(SIGNOFF) validate $(CONFIG)
@@ -68,10 +68,23 @@ layout-plot:
 flow:
 	$(PYTHON) -m lonknob.bench_flow
 
-# trim one simulated typical die, then an example signature file
-demo:
-	$(SIGNOFF) sim $(CONFIG) chosen --corner tt
+# trim one simulated typical die (the chosen bench at tt, on the extracted core),
+# then the example dies of tests/cases/demo/dies.csv
+demo: build/lk_comparator.osdi layout
+	$(SIGNOFF) sim $(CONFIG) chosen --corner tt -j 2
 	$(PYTHON) -m lonknob.select --signatures tests/cases/demo/dies.csv
+
+# the example dies: each process corner's nominal die, its signatures read on the
+# extracted core by the signatures bench, into tests/cases/demo/dies.csv
+DEMO_RUNS := build/demo-dies
+demo-dies: build/lk_comparator.osdi layout
+	rm -rf $(DEMO_RUNS)
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) signatures --samples 0 --corner $$corner --out $(DEMO_RUNS)/$$corner || exit 1; done
+	for corner in $(SKEWED); do \
+	  $(SIGNOFF) sim $(SKEWED_CONFIG) signatures --samples 0 --corner $$corner --out $(DEMO_RUNS)/$$corner || exit 1; done
+	$(PYTHON) -m lonknob.demo_dies --out tests/cases/demo/dies.csv \
+	  $(foreach corner,$(CORNERS) $(SKEWED),$(corner)=$(DEMO_RUNS)/$(corner)/spec/signatures/$(corner)/signatures.json)
 
 # schematic samples: seeds 1-10 are held out, 11-40 train; seed 0 is the nominal die.
 # The skewed corners sf and fs (signoff/crossings.toml) add their nominal die and
