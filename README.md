@@ -109,8 +109,20 @@ at most at -40 and 125 C, 2.5 and 3.6 V.
 
 Two commands set it up and run it:
 
-    make demo    # trims a simulated typical die, then prints the codes for tests/cases/demo/dies.csv
+    make demo    # builds the model and the drawn core, trims and times the nominal tt die, then trims the example dies
     make test    # pytest, make layout, then `signoff run` on signoff/lk_core.toml and signoff/lonknob.toml
+
+`make demo` runs the chosen bench at tt on the extracted core: the die's four
+signatures are read, its code is chosen from them, and it is timed at -40 and
+125 C, 2.5 and 3.6 V, with its supply current at 27 C, 3.3 V (five runs of about
+15 s, two at a time). It then prints the codes of tests/cases/demo/dies.csv,
+which holds the nominal die of each process corner (tt, ss, ff, sf and fs). In a
+clean clone of c76e81a with an empty HOME it took 42 s (68 core-seconds): code
+(3,2) for the tt die, 14.22 ns worst at 125 C, 2.5 V and 32.19 uA, and every
+example die in range (codes (3,2) at tt, ff and fs, (3,3) at ss and sf). CI runs
+it after `make test`. `make demo-dies` writes that file again from the present
+circuit (the signatures bench on the extracted core, about 20 s), and must be
+run whenever the circuit changes.
 
 `python -m lonknob.select --signatures die.csv` prints, for each die, its status
 (in range, extrapolated or reject), the chosen tail and stage-two codes, and
