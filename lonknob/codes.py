@@ -6,6 +6,7 @@
     linear form:     K = (ln I1nom, ln I2nom, ln I1nom ln I2nom)
     quadratic form:  K = (ln I1nom, ln I2nom, ln I1nom ln I2nom, (ln I1nom)^2, (ln I2nom)^2)
     a code meets the specification if  delay <= DELAY_LIMIT_NS  and  idd <= CURRENT_LIMIT_UA
+    selection rules: margin (the specification's), least_current, median (lonknob.select)
 
 The main effects and their pairwise interaction follow the knob-effect model of
 "Postproduction Performance Calibration" (midpoint alternate test), section
@@ -20,6 +21,8 @@ N_CODES = TAIL_CODES * S2_CODES
 FORMS = ("linear", "quadratic")
 DELAY_LIMIT_NS = 25.0
 CURRENT_LIMIT_UA = 60.0
+RULES = ("margin", "least_current", "median")
+GUARDED_RULES = ("least_current",)  # eligible only with the coefficients' guard band on delay
 
 SIGNATURES = ("vcs_0", "vcs_300", "vdio_0", "vdio_300")
 DELAY_FIGURES = ("rise_cold", "fall_cold", "rise_hot", "fall_hot")

@@ -4,6 +4,11 @@
     P_f(k) x layout_ratio_f                               used for selection
 
 A = (a - mean) / std with the stored standardisation; K_f by the figure's form.
+
+    guard_band g = held-out RMS error of predicted delay, as a fraction (least-current rule)
+
+A file without guard_band serves the margin and median rules; the least-current
+rule refuses it (make train writes the field whenever it has held-out dies).
 """
 
 import json
@@ -14,7 +19,8 @@ import numpy as np
 
 from lonknob import InputError
 from lonknob.samples import CORNERS, LINE_CORNERS
-from lonknob.codes import CURRENT_LIMIT_UA, DELAY_LIMIT_NS, FIGURES, FORMS, N_CODES, SIGNATURES, knob_matrix
+from lonknob.codes import (CURRENT_LIMIT_UA, DELAY_LIMIT_NS, FIGURES, FORMS, GUARDED_RULES, N_CODES, RULES,
+                           SIGNATURES, knob_matrix)
 
 DEFAULT = Path(__file__).with_name("coefficients.json")
 KNOB_TERMS = {"linear": 3, "quadratic": 5}
@@ -40,8 +46,27 @@ def _field(mapping, key, where):
     return mapping[key]
 
 
-def check(data, path="coefficients"):
-    """Raise InputError unless data is a complete coefficients object."""
+def _guard_value(data, path):
+    value = _number(data["guard_band"], f"{path}: guard_band")
+    if value < 0.0:
+        raise InputError(f"{path}: guard_band: expected a fraction of delay, not below 0, got {value:g}")
+    return float(value)
+
+
+def guard_band(data, rule, path="coefficients"):
+    """The delay guard band that rule selects with: the stored one for a guarded rule, else 0."""
+    if rule not in RULES:
+        raise ValueError(f"unknown rule {rule!r}")
+    if rule not in GUARDED_RULES:
+        return 0.0
+    if not isinstance(data, dict) or "guard_band" not in data:
+        raise InputError(f"{path}: missing field 'guard_band', which the {rule.replace('_', '-')} rule needs "
+                         "(make train writes it from the held-out dies)")
+    return _guard_value(data, path)
+
+
+def check(data, path="coefficients", rules=("margin",)):
+    """Raise InputError unless data is a complete coefficients object for the given selection rules."""
     if _field(data, "signatures", path) != list(SIGNATURES):
         raise InputError(f"{path}: signatures must be {list(SIGNATURES)}")
     scale = _field(data, "standardisation", path)
@@ -84,10 +109,14 @@ def check(data, path="coefficients"):
     if (_field(limits, "delay_ns", f"{path}: limits") != DELAY_LIMIT_NS
             or _field(limits, "idd_ua", f"{path}: limits") != CURRENT_LIMIT_UA):
         raise InputError(f"{path}: limits {limits} differ from {DELAY_LIMIT_NS:g} ns and {CURRENT_LIMIT_UA:g} uA")
+    if "guard_band" in data:
+        _guard_value(data, path)
+    for rule in rules:
+        guard_band(data, rule, path)
     return data
 
 
-def load(path=DEFAULT):
+def load(path=DEFAULT, rules=("margin",)):
     try:
         with open(path, encoding="utf-8") as handle:
             data = json.load(handle)
@@ -97,7 +126,7 @@ def load(path=DEFAULT):
         raise InputError(f"{path}, line {error.lineno}, column {error.colno}: not JSON ({error.msg})") from None
     except (OSError, UnicodeDecodeError) as error:
         raise InputError(f"{path}: cannot read ({error})") from None
-    return check(data, str(path))
+    return check(data, str(path), rules)
 
 
 def predict(coefficients, signatures, layout=False):

@@ -27,7 +27,12 @@ def _relative(coefficients, group, figures):
 
 
 def _rms(values):
-    return float(100.0 * np.sqrt(np.mean(np.square(values))))
+    return float(100.0 * np.sqrt(np.mean(np.square(values)))) if len(values) else float("nan")
+
+
+def delay_rms(coefficients, group):
+    """RMS of (pred - meas) / meas of the four delays over a group of samples x 32 codes, resolved points, %."""
+    return _rms(_relative(coefficients, group, DELAY_FIGURES))
 
 
 def _spread(training):
@@ -85,7 +90,7 @@ def render(candidates, committed, training, heldout_set, nominal, view, form_tie
     for figure in FIGURES:
         lines.append(f"| {figure} | " + " | ".join(
             f"{_rms(_relative(candidates[form], heldout_set, [figure])):.2f}" for form in FORMS) + " |")
-    overall = {form: _rms(_relative(candidates[form], heldout_set, DELAY_FIGURES)) for form in FORMS}
+    overall = {form: delay_rms(candidates[form], heldout_set) for form in FORMS}
     cv = {form: np.mean([candidates[form]["figures"][f]["cv_mse"] for f in DELAY_FIGURES]) for form in FORMS}
     lines.append("| four delays | " + " | ".join(f"{overall[form]:.2f}" for form in FORMS) + " |")
     lines.append("| CV mean square of ln delay (training) | " + " | ".join(f"{cv[form]:.2e}" for form in FORMS) + " |")

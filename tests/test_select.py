@@ -92,6 +92,153 @@ def test_no_eligible_code_is_reject(case_coefficients):
     assert "no code meets" in row["note"]
 
 
+# SELECTION RULES
+
+def table(entries, delay_elsewhere=30.0):
+    """delay and current (32,) with {code: (delay, current)} set and every other code too slow."""
+    delay, current = np.full(32, delay_elsewhere), np.full(32, 20.0)
+    for k, (d, i) in entries.items():
+        delay[k], current[k] = d, i
+    return delay, current
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({3: (24.0, 14.0), 9: (15.0, 27.0), 20: (10.0, 48.0)}, 3),
+    ({3: (15.0, 27.0), 9: (24.0, 14.0), 20: (10.0, 48.0)}, 9),
+])
+def test_least_current_known_answer_both_orders(values, expected):
+    assert select.choose(*table(values), "least_current") == expected
+
+
+@pytest.mark.parametrize("order", [(5, 6), (6, 5)])
+def test_least_current_tie_goes_to_lower_index(order):
+    delay, current = table({order[0]: (20.0, 25.0), order[1]: (12.0, 25.0), 9: (10.0, 40.0)})
+    assert select.choose(delay, current, "least_current") == 5
+
+
+def test_guard_band_moves_least_current_to_the_next_code():
+    delay, current = table({3: (24.5, 14.0), 9: (15.0, 27.0), 20: (10.0, 48.0)})
+    assert select.choose(delay, current, "least_current", guard=0.02) == 3  # 24.99 ns
+    assert select.choose(delay, current, "least_current", guard=0.021) == 9  # 25.01 ns
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({2: (20.0, 30.0), 7: (20.0, 10.0), 11: (20.0, 20.0)}, 11),
+    ({2: (20.0, 10.0), 7: (20.0, 30.0), 11: (20.0, 20.0)}, 11),
+    ({2: (20.0, 20.0), 7: (20.0, 10.0), 11: (20.0, 30.0)}, 2),
+])
+def test_median_odd_count(values, expected):
+    assert select.choose(*table(values), "median") == expected
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({3: (20.0, 10.0), 5: (20.0, 20.0), 8: (20.0, 30.0), 9: (20.0, 40.0)}, 5),
+    ({3: (20.0, 40.0), 5: (20.0, 30.0), 8: (20.0, 20.0), 9: (20.0, 10.0)}, 8),
+])
+def test_median_even_count_takes_the_lower_middle(values, expected):
+    assert select.choose(*table(values), "median") == expected
+
+
+def test_median_counts_eligible_codes_only():
+    delay, current = table({2: (20.0, 30.0), 7: (20.0, 10.0), 11: (20.0, 20.0),
+                            15: (25.5, 15.0), 16: (12.0, 61.0)})  # too slow; too much current
+    assert select.choose(delay, current, "median") == 11
+    assert select.choose(delay, current, "median", guard=0.0) == 11
+
+
+@pytest.mark.parametrize("order", [(4, 6), (6, 4)])
+def test_median_tie_goes_to_lower_index(order):
+    delay, current = table({order[0]: (20.0, 20.0), order[1]: (15.0, 20.0), 1: (22.0, 10.0)})
+    assert select.choose(delay, current, "median") == 4
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({3: (24.0, 14.0), 9: (15.0, 27.0), 20: (10.0, 48.0)}, 9),
+    ({3: (15.0, 27.0), 9: (24.0, 14.0), 20: (10.0, 48.0)}, 3),
+])
+def test_margin_known_answer_both_orders(values, expected):
+    assert select.choose(*table(values), "margin") == expected
+
+
+@pytest.mark.parametrize("rule", select.RULES)
+def test_no_eligible_code_for_every_rule(rule):
+    delay, current = table({}, delay_elsewhere=25.5)
+    assert select.choose(delay, current, rule) is None
+    delay, current = table({4: (20.0, 60.5)})
+    assert select.choose(delay, current, rule) is None
+
+
+def test_guard_band_alone_leaves_no_eligible_code():
+    delay, current = table({4: (24.8, 20.0)})
+    assert select.choose(delay, current, "least_current", guard=0.02) is None  # 25.3 ns
+    assert select.choose(delay, current, "median") == 4
+
+
+@pytest.mark.parametrize("rule", select.RULES)
+def test_no_eligible_code_is_reject_for_every_rule(case_coefficients, rule):
+    slow = copy.deepcopy(case_coefficients)
+    slow["figures"]["fall_cold"]["b0"] += 3.0
+    row = select.assign(slow, np.array(slow["ranges"]["corner_means"]["tt"]), rule)
+    assert row["status"] == "reject" and row["code"] is None
+    assert "no code meets" in row["note"]
+
+
+def test_unknown_rule_raises():
+    delay, current = table({3: (20.0, 20.0)})
+    with pytest.raises(ValueError, match="fastest"):
+        select.choose(delay, current, "fastest")
+
+
+def tt_die(cases):
+    names, values = signatures.read(cases / "good.csv")
+    return values[names.index("tt_1")]
+
+
+def test_rules_on_a_case_die(case_coefficients, cases):
+    a = tt_die(cases)
+    predicted = coefficient_file.predict(case_coefficients, a, layout=True)
+    delay, current = select.worst_delay(predicted)[0], predicted["idd"][0]
+    guard = case_coefficients["guard_band"]
+    eligible = np.flatnonzero((delay <= 25.0) & (current <= 60.0))
+    guarded = np.flatnonzero((delay * (1 + guard) <= 25.0) & (current <= 60.0))
+    by_current = eligible[np.argsort(current[eligible], kind="stable")]
+    codes = {rule: select.assign(case_coefficients, a, rule)["code"] for rule in select.RULES}
+    assert codes["least_current"] == guarded[np.argmin(current[guarded])]
+    assert codes["median"] == by_current[(len(by_current) - 1) // 2]
+    assert len(set(codes.values())) == 3  # the case die tells the rules apart
+    assert current[codes["least_current"]] < min(current[codes["median"]], current[codes["margin"]])
+
+
+def test_guard_band_from_the_coefficients_moves_the_pick(case_coefficients, cases):
+    a = tt_die(cases)
+    plain = copy.deepcopy(case_coefficients)
+    plain["guard_band"] = 0.0
+    first = select.assign(plain, a, "least_current")
+    guarded = copy.deepcopy(case_coefficients)
+    guarded["guard_band"] = 25.0 / first["delay_ns"] - 1.0 + 1e-3  # the least-current code is just too slow
+    second = select.assign(guarded, a, "least_current")
+    assert second["code"] != first["code"]
+    assert second["idd_ua"] > first["idd_ua"]
+    assert second["delay_ns"] < first["delay_ns"]
+    assert select.assign(guarded, a, "median") == select.assign(plain, a, "median")  # median takes no guard band
+
+
+@pytest.mark.parametrize("value, words", [(-0.01, "not below 0"), ("2 %", "finite number"), (None, "finite number")])
+def test_garbled_guard_band_fails(case_coefficients, value, words):
+    changed = copy.deepcopy(case_coefficients)
+    changed["guard_band"] = value
+    with pytest.raises(InputError, match=words):
+        coefficient_file.check(changed)
+
+
+def test_guard_band_needed_by_least_current_only(cases):
+    path = cases / "coefficients_no_guard_band.json"
+    for rule in ("margin", "median"):
+        assert "guard_band" not in coefficient_file.load(path, rules=(rule,))
+    with pytest.raises(InputError, match="missing field 'guard_band', which the least-current rule needs"):
+        coefficient_file.load(path, rules=("least_current",))
+
+
 # RANGE STATUS
 
 def test_span_cases(cases, case_coefficients):
@@ -272,6 +419,75 @@ def test_coefficients_limits_must_agree(tmp_path, case_coefficients):
         coefficient_file.check(changed)
 
 
+def test_rule_printed_and_columns_kept(capsys, cases):
+    code, out, err = run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients",
+                         str(cases / "coefficients.json"), "--rule", "least-current")
+    assert code == 0, err
+    assert out.splitlines()[0] == "rule: least-current, guard band 1.97 % on delay"
+    assert out.splitlines()[1].split() == list(select.COLUMNS)
+    code, out, err = run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients",
+                         str(cases / "coefficients.json"), "--rule", "median", "--csv")
+    assert code == 0
+    assert out.splitlines()[0] == ",".join(select.COLUMNS)
+    assert err.strip() == "rule: median"
+    code, out, err = run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients",
+                         str(cases / "coefficients.json"))
+    assert out.splitlines()[0] == "rule: margin"
+
+
+@pytest.mark.parametrize("rule", select.RULES)
+def test_command_line_rule_is_the_one_used(capsys, cases, case_coefficients, rule):
+    code, out, err = run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients",
+                         str(cases / "coefficients.json"), "--rule", rule.replace("_", "-"), "--csv")
+    assert code == 0, err
+    names, values = signatures.read(cases / "good.csv")
+    for row, a in zip(rows(out), values):
+        expected = select.assign(case_coefficients, a, rule)
+        assert (int(row["tail_code"]), int(row["s2_code"])) == (expected["tail_code"], expected["s2_code"])
+
+
+def test_least_current_draws_less_than_margin_on_every_case_die(capsys, cases):
+    table_of = {}
+    for rule in ("margin", "least-current"):
+        code, out, err = run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients",
+                             str(cases / "coefficients.json"), "--rule", rule, "--csv")
+        assert code == 0
+        table_of[rule] = rows(out)
+    for margin, least in zip(table_of["margin"], table_of["least-current"]):
+        assert float(least["idd_ua"]) < float(margin["idd_ua"])
+        assert float(margin["delay_ns"]) < float(least["delay_ns"]) <= 25.0
+
+
+@pytest.mark.parametrize("rule", select.RULES)
+def test_rejected_die_for_every_rule_from_the_command_line(capsys, cases, rule):
+    code, out, err = run(capsys, "--signatures", str(cases / "bad_last.csv"), "--coefficients",
+                         str(cases / "coefficients.json"), "--rule", rule.replace("_", "-"), "--csv")
+    assert code == 3
+    assert [row["status"] for row in rows(out)] == ["in_range", "in_range", "reject"]
+
+
+def test_no_guard_band_fails_least_current_only(capsys, cases):
+    path = str(cases / "coefficients_no_guard_band.json")
+    code, out, err = run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients", path,
+                         "--rule", "least-current")
+    assert code == 1 and out == ""
+    assert len(err.strip().splitlines()) == 1
+    assert "coefficients_no_guard_band.json" in err and "guard_band" in err and "least-current" in err
+    for rule in ("margin", "median"):
+        code, out, err = run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients", path, "--rule", rule)
+        assert code == 0, err
+
+
+@pytest.mark.parametrize("rule", ["fastest", "least_current", "Margin", ""])
+def test_bad_rule_is_a_usage_error(capsys, cases, rule):
+    with pytest.raises(SystemExit) as stop:
+        select.main(["--signatures", str(cases / "good.csv"), "--coefficients", str(cases / "coefficients.json"),
+                     "--rule", rule])
+    assert stop.value.code == 2
+    out, err = capsys.readouterr()
+    assert out == "" and "--rule" in err and "invalid choice" in err
+
+
 def test_module_exit_codes(cases):
     def module(*argv):
         return subprocess.run([sys.executable, "-m", "lonknob.select", *argv], cwd=ROOT,
@@ -283,3 +499,6 @@ def test_module_exit_codes(cases):
     assert "past_12_sigma" in rejected.stdout and "tt_1" in rejected.stdout
     garbled = module("--signatures", str(cases / "millivolts.csv"), "--coefficients", str(cases / "coefficients.json"))
     assert garbled.returncode == 1 and garbled.stdout == ""
+    bad_rule = module("--signatures", str(cases / "good.csv"), "--coefficients", str(cases / "coefficients.json"),
+                      "--rule", "fastest")
+    assert bad_rule.returncode == 2 and bad_rule.stdout == ""

@@ -73,8 +73,10 @@ def test_heldout_and_nominal_never_used_in_fitting(sweep, trained):
             record["delay_ns"] = {f: [1000.0] * 16 + [None] * 16 for f in DELAY_FIGURES}
             record["idd_ua"] = [999.0] * 32
     coefficients, text = train.train(sample_list(poisoned))
-    assert coefficients == trained[0]
+    fitted = {key: value for key, value in coefficients.items() if key != "guard_band"}
+    assert fitted == {key: value for key, value in trained[0].items() if key != "guard_band"}
     assert "rejected die" in text  # the poisoned dies are scored, not fitted
+    assert coefficients["guard_band"] > 10 * trained[0]["guard_band"]  # the guard band is their delay error
 
 
 def test_fixed_code_known_answer():
@@ -262,3 +264,4 @@ def test_unreadable_missing_list_fails(tmp_path, capsys, sweep):
     assert train.main(["--out", str(out), "--report", str(report), "--missing", str(tmp_path / "none.txt")]
                       + write(sweep, tmp_path)) == 1
     assert "cannot read" in capsys.readouterr().err and not out.exists()
+

@@ -6,7 +6,9 @@ Records come from synthetic.py; coefficients.json is trained on the synthetic
 sweep (seeds 0-40 at ss, tt, ff; 0 and 11-20 at sf, fs) by lonknob.train; the
 span cases sit on the ray from tt through ff, at a given number of sigma beyond
 the training span, and the off-plane cases at tt's mean with vdio_300 moved
-until the process-plane distance is a given number.
+until the process-plane distance is a given number. Every file written here is
+generated and says so (a `#` line or a `generated_by` field; empty.csv alone
+carries no mark): regenerate, do not edit.
 """
 
 import json
@@ -105,6 +107,8 @@ def main():
     (HERE / "coefficients_garbled.json").write_text((HERE / "coefficients.json").read_text()[:300])
     broken = {key: value for key, value in coefficients.items() if key != "ranges"}
     (HERE / "coefficients_no_ranges.json").write_text(json.dumps(broken, indent=1) + "\n")
+    unguarded = {key: value for key, value in coefficients.items() if key != "guard_band"}
+    (HERE / "coefficients_no_guard_band.json").write_text(json.dumps(unguarded, indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -21,4 +21,5 @@ mark, since the mark would change what it tests.
 | off_plane_first.csv, off_plane_last.csv | the nominal sf and fs dies with the 12 off the plane before or after them |
 | missing_column.csv ... empty.csv | garbled signature tables |
 | coefficients_garbled.json, coefficients_no_ranges.json | garbled coefficients |
+| coefficients_no_guard_band.json | coefficients.json without its guard band: the margin and median rules run, the least-current rule refuses it |
 | garbled_sample.json | truncated sample record |
