@@ -8,6 +8,9 @@
     simulated choice = the code the same rule picks from the sample's simulated figures
                     (each times its layout ratio), an exhaustive search over the 32 codes
 
+meets and current_ratio are the default (margin) rule's; by_rule gives both for
+every rule of lonknob.select, each choosing with its own guard band.
+
 pred is the schematic prediction (no layout ratio), as the records are. An
 unresolved measured delay leaves delay_err_ms undefined and raises; a rejected
 die has no chosen code, so its current_ratio is undefined (None).
@@ -24,7 +27,7 @@ import sys
 import numpy as np
 
 from lonknob import InputError, coefficients as coefficient_file, samples
-from lonknob.codes import CURRENT_LIMIT_UA, DELAY_FIGURES, DELAY_LIMIT_NS, split
+from lonknob.codes import CURRENT_LIMIT_UA, DELAY_FIGURES, DELAY_LIMIT_NS, RULES, split
 from lonknob.select import assign, choose
 
 
@@ -49,7 +52,7 @@ def delay_error(sample, coefficients):
     return float(np.mean((100.0 * relative_errors(sample, coefficients)) ** 2))
 
 
-def outcome(sample, coefficients, rule="margin", guard=0.0):
+def outcome(sample, coefficients, rule="margin", guard=None):
     """Chosen code and its simulated result: status, code, note, meets, current_ratio."""
     row = assign(coefficients, sample.signatures, rule, guard)
     result = {"status": row["status"], "code": row["code"], "note": row["note"], "meets": 0,
@@ -73,11 +76,29 @@ def outcome(sample, coefficients, rule="margin", guard=0.0):
     return result
 
 
-def simulated_choice(sample, coefficients, rule="margin", guard=0.0):
+def simulated_choice(sample, coefficients, rule="margin", guard=None):
     """The code that the same rule picks from the sample's own simulated figures, searched over all 32 codes."""
+    if guard is None:
+        guard = coefficient_file.guard_band(coefficients, rule)
     ratio = coefficients["layout_ratio"]
     delay = np.max([sample.figures[figure] * ratio[figure] for figure in DELAY_FIGURES], axis=0)
     return choose(delay, sample.figures["idd"] * ratio["idd"], rule, guard)
+
+
+def by_rule(record, coefficients):
+    """rule -> outcome of one die for every selection rule, each with its own guard band.
+
+    A rule that the coefficients cannot serve (a missing guard band) maps to
+    {"meets": None, "current_ratio": None, "error": reason}: undefined, never a miss or a pass.
+    """
+    sample = _sample(record)
+    result = {}
+    for rule in RULES:
+        try:
+            result[rule] = outcome(sample, coefficients, rule)
+        except InputError as error:
+            result[rule] = {"meets": None, "current_ratio": None, "code": None, "error": str(error)}
+    return result
 
 
 def score(record, coefficients):

@@ -216,19 +216,28 @@ def simulate(env):
 
 
 def print_score(sample):
-    """The heldout bench's figures; one that is undefined is left out, so its row fails."""
+    """The heldout bench's figures; one that is undefined is left out, so its row fails.
+
+    meets and current_ratio are the default rule's; the other rules' carry the
+    rule's name (meets_least_current, current_ratio_median).
+    """
     coefficients = coefficient_file.load()
     die = samples.from_dict(sample, "this sample")
     try:
         print(f"delay_err_ms = {heldout.delay_error(die, coefficients):.6g}")
     except heldout.UnresolvedDelay as error:
         print(f"sweep: {error}", file=sys.stderr)
-    result = heldout.outcome(die, coefficients)
-    print(f"meets = {result['meets']}")
-    if result["current_ratio"] is not None:
-        print(f"current_ratio = {result['current_ratio']:.6g}")
-    code = "none" if result["code"] is None else "tail_code %d s2_code %d" % split(result["code"])
-    print(f"sweep: {result['status']}, {code}, {result['miss'] or 'meets both limits'}", file=sys.stderr)
+    for rule, result in heldout.by_rule(die, coefficients).items():
+        suffix = "" if rule == "margin" else f"_{rule}"
+        if result["meets"] is None:
+            print(f"sweep: {rule.replace('_', '-')} rule not scored: {result['error']}", file=sys.stderr)
+            continue
+        print(f"meets{suffix} = {result['meets']}")
+        if result["current_ratio"] is not None:
+            print(f"current_ratio{suffix} = {result['current_ratio']:.6g}")
+        code = "none" if result["code"] is None else "tail_code %d s2_code %d" % split(result["code"])
+        print(f"sweep: {rule.replace('_', '-')} rule: {result['status']}, {code}, "
+              f"{result['miss'] or 'meets both limits'}", file=sys.stderr)
 
 
 def main(argv=None):

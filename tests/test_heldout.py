@@ -4,7 +4,7 @@ import json
 import numpy as np
 import pytest
 
-from lonknob import coefficients as coefficient_file, heldout, select
+from lonknob import coefficients as coefficient_file, heldout, select, sweep
 from lonknob.codes import DELAY_FIGURES
 
 
@@ -117,3 +117,100 @@ def test_cli_garbled_input_fails(capsys, cases, sample, coefficients):
     code, out, err = run(capsys, cases / sample, "--coefficients", cases / coefficients)
     assert code == 1 and out == ""
     assert "lonknob.heldout:" in err
+
+
+# EVERY SELECTION RULE
+
+def rule_codes(case_coefficients, record):
+    a = np.array([record["signatures"][key] for key in ("vcs_0", "vcs_300", "vdio_0", "vdio_300")])
+    return {rule: select.assign(case_coefficients, a, rule)["code"] for rule in select.RULES}
+
+
+def test_by_rule_known_answer(cases, case_coefficients):
+    record, _ = record_with(case_coefficients, cases, delays=10.0)
+    codes = rule_codes(case_coefficients, record)
+    fixed = case_coefficients["fixed_code"]["code"]
+    assert len({*codes.values(), fixed}) == 4
+    idd = np.full(32, 25.0)
+    idd[fixed] = 20.0
+    idd[codes["margin"]], idd[codes["least_current"]], idd[codes["median"]] = 30.0, 16.0, 24.0
+    record["idd_ua"] = idd.tolist()
+    record["delay_ns"]["rise_hot"][codes["median"]] = 25.5  # only median's code misses
+    result = heldout.by_rule(record, case_coefficients)
+    assert list(result) == list(select.RULES)
+    assert {rule: result[rule]["code"] for rule in result} == codes
+    assert [result[rule]["meets"] for rule in select.RULES] == [1, 1, 0]
+    assert [result[rule]["current_ratio"] for rule in select.RULES] == pytest.approx([1.5, 0.8, 1.2])
+    assert result["margin"] == heldout.outcome(heldout._sample(record), case_coefficients)
+
+
+def test_by_rule_miss_swapped_between_rules(cases, case_coefficients):
+    record, _ = record_with(case_coefficients, cases, delays=10.0)
+    codes = rule_codes(case_coefficients, record)
+    record["delay_ns"]["fall_cold"][codes["least_current"]] = 25.5
+    result = heldout.by_rule(record, case_coefficients)
+    assert [result[rule]["meets"] for rule in select.RULES] == [1, 0, 1]
+    assert "delay 25.50 ns" in result["least_current"]["miss"]
+
+
+def test_by_rule_least_current_uses_the_guard_band(cases, case_coefficients):
+    record, _ = record_with(case_coefficients, cases, delays=10.0)
+    plain = copy.deepcopy(case_coefficients)
+    plain["guard_band"] = 0.0
+    wide = copy.deepcopy(case_coefficients)
+    wide["guard_band"] = 0.05
+    assert heldout.by_rule(record, plain)["least_current"]["code"] != \
+        heldout.by_rule(record, wide)["least_current"]["code"]
+
+
+def test_by_rule_rejected_die_for_every_rule(cases, case_coefficients):
+    record, _ = record_with(case_coefficients, cases, delays=10.0)
+    tt = case_coefficients["ranges"]["corner_means"]["tt"]
+    record["signatures"] = {"vcs_0": tt[0], "vcs_300": tt[1], "vdio_0": tt[2], "vdio_300": tt[3] + 0.05}
+    for rule, result in heldout.by_rule(record, case_coefficients).items():
+        assert result["status"] == "reject", rule
+        assert result["meets"] == 0 and result["current_ratio"] is None
+
+
+def test_by_rule_without_guard_band(cases, case_coefficients):
+    record, _ = record_with(case_coefficients, cases, delays=10.0)
+    unguarded = json.loads((cases / "coefficients_no_guard_band.json").read_text())
+    result = heldout.by_rule(record, unguarded)
+    assert result["least_current"]["meets"] is None and result["least_current"]["current_ratio"] is None
+    assert "guard_band" in result["least_current"]["error"]
+    assert result["margin"]["meets"] == 1 and result["median"]["meets"] == 1
+
+
+def bench_score(monkeypatch, capsys, coefficients, record):
+    monkeypatch.setattr(sweep.coefficient_file, "load", lambda *args, **kwargs: coefficients)
+    sweep.print_score(record)
+    out, err = capsys.readouterr()
+    return [line.split(" = ") for line in out.strip().splitlines()], err
+
+
+def test_heldout_bench_prints_every_rule(monkeypatch, capsys, cases, case_coefficients):
+    record, _ = record_with(case_coefficients, cases, delays=10.0)
+    codes = rule_codes(case_coefficients, record)
+    fixed = case_coefficients["fixed_code"]["code"]
+    idd = np.full(32, 25.0)
+    idd[fixed] = 20.0
+    idd[codes["margin"]], idd[codes["least_current"]], idd[codes["median"]] = 30.0, 16.0, 24.0
+    record["idd_ua"] = idd.tolist()
+    record["delay_ns"]["rise_cold"][codes["least_current"]] = 26.0
+    figures, err = bench_score(monkeypatch, capsys, case_coefficients, record)
+    assert [name for name, _ in figures] == ["delay_err_ms", "meets", "current_ratio", "meets_least_current",
+                                            "current_ratio_least_current", "meets_median", "current_ratio_median"]
+    values = dict(figures)
+    assert (values["meets"], values["meets_least_current"], values["meets_median"]) == ("1", "0", "1")
+    assert [float(values[name]) for name in ("current_ratio", "current_ratio_least_current",
+                                             "current_ratio_median")] == pytest.approx([1.5, 0.8, 1.2])
+    assert "least-current rule" in err and "delay 26.00 ns" in err
+
+
+def test_heldout_bench_without_guard_band_leaves_least_current_out(monkeypatch, capsys, cases, case_coefficients):
+    record, _ = record_with(case_coefficients, cases, delays=10.0)
+    unguarded = json.loads((cases / "coefficients_no_guard_band.json").read_text())
+    figures, err = bench_score(monkeypatch, capsys, unguarded, record)
+    assert [name for name, _ in figures] == ["delay_err_ms", "meets", "current_ratio", "meets_median",
+                                            "current_ratio_median"]
+    assert "least-current rule not scored" in err and "guard_band" in err
