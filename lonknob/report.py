@@ -3,8 +3,10 @@
     held-out RMS error  = sqrt(mean ((pred - meas) / meas)^2)   over resolved points, %
     form share          = (RMS error on the nominal dies)^2 / (held-out RMS error)^2
     die-to-die spread   = sqrt(mean (meas / corner mean at that code - 1)^2), training samples, %
-    current ratio       = simulated current at the chosen code / at the fixed code
+    current ratio       = simulated current at the chosen code / at the fixed code, per selection rule
     guard band g        = held-out RMS delay error of the committed form (least-current rule)
+    best ratio          = least simulated current of any code meeting both limits on a nominal die / the
+                          fixed code's: the best that any rule can reach there
     same as exhaustive  = share of held-out dies whose chosen code is the code that the same rule
                           picks from the die's own simulated figures over all 32 codes
 """
@@ -14,7 +16,7 @@ from collections import Counter
 import numpy as np
 
 from lonknob import coefficients as coefficient_file, heldout
-from lonknob.codes import CURRENT_LIMIT_UA, DELAY_FIGURES, DELAY_LIMIT_NS, FIGURES, FORMS, split
+from lonknob.codes import CURRENT_LIMIT_UA, DELAY_FIGURES, DELAY_LIMIT_NS, FIGURES, FORMS, RULES, split
 from lonknob.samples import CORNERS, LINE_CORNERS, seed_runs
 
 
@@ -24,6 +26,9 @@ def _relative(coefficients, group, figures):
     errors = np.concatenate([(predicted[f] / np.array([s.figures[f] for s in group]) - 1.0).ravel()
                              for f in figures])
     return errors[np.isfinite(errors)]
+
+
+RULE_TITLES = {"margin": "max margin", "least_current": "least current", "median": "median current"}
 
 
 def _rms(values):
@@ -118,26 +123,37 @@ def render(candidates, committed, training, heldout_set, nominal, view, form_tie
               "dominates."]
 
     # TRIM OUTCOME
-    guard = overall[committed] / 100.0
-    margin = {s.name: heldout.outcome(s, chosen) for s in heldout_set}
-    least = {s.name: heldout.outcome(s, chosen, "least_current", guard) for s in heldout_set}
+    outcomes = {s.name: heldout.by_rule(s, chosen) for s in heldout_set}
+    margin = {name: by_rule["margin"] for name, by_rule in outcomes.items()}
     best = {s.corner: _best_reachable(s, fixed["code"]) for s in nominal}
+    guard = chosen.get("guard_band")
+    guard_text = "none in these coefficients, so that rule is not scored" if guard is None else \
+        f"{100 * guard:.2f} % (the held-out RMS delay error of the committed form)"
     lines += ["", "## Trim outcome on held-out samples", "",
               "Selection here takes the schematic prediction as it is (layout ratio 1 for every figure): "
               "`make ratios`, after this run, writes the drawn core's ratios into the coefficients, and CI's "
               "heldout bench selects with them, so its chosen codes can differ from these.", "",
               f"Fixed code: tail_code {fixed['tail_code']}, s2_code {fixed['s2_code']} (index {fixed['code']}), "
-              f"mean simulated current {fixed['mean_idd_ua']:.2f} uA on the training samples. Least-current rule: "
-              f"guard band {100 * guard:.2f} % (the held-out RMS delay error).", "",
-              "| corner | meets, max margin | current ratio, max margin | meets, least current | "
-              "current ratio, least current | best ratio, nominal die |", "|---|---|---|---|---|---|"]
+              f"mean simulated current {fixed['mean_idd_ua']:.2f} uA on the training samples. Rules: max margin "
+              f"(the specification's), least current with a guard band on delay of {guard_text}, and median "
+              "current among the codes predicted to meet both limits. Meets: held-out dies whose chosen code "
+              "meets both limits by simulation. Current ratio: mean simulated current at the chosen code over "
+              "the fixed code's. Best ratio: the least current of any code that meets both limits on the "
+              "corner's nominal die, over the fixed code's.", "",
+              "| corner | " + " | ".join(f"meets, {RULE_TITLES[r]} | current ratio, {RULE_TITLES[r]}" for r in RULES)
+              + " | best ratio, nominal die |", "|---|" + "---|---|" * len(RULES) + "---|"]
     for corner in LINE_CORNERS + ("all",):
         group = [s.name for s in heldout_set if corner in (s.corner, "all")]
         reach = [best[corner]] if corner != "all" else list(best.values())
-        lines.append(f"| {corner} | {sum(margin[n]['meets'] for n in group)}/{len(group)} | "
-                     f"{_mean(margin[n]['current_ratio'] for n in group)} | "
-                     f"{sum(least[n]['meets'] for n in group)}/{len(group)} | "
-                     f"{_mean(least[n]['current_ratio'] for n in group)} | {_mean(reach)} |")
+        cells = []
+        for rule in RULES:
+            results = [outcomes[n][rule] for n in group]
+            if any(r["meets"] is None for r in results):
+                cells += ["not scored", "not scored"]
+            else:
+                cells += [f"{sum(r['meets'] for r in results)}/{len(group)}",
+                          _mean(r["current_ratio"] for r in results)]
+        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {_mean(reach)} |")
 
     # CHOSEN CODES AND TIME PER CORNER
     everything = training + heldout_set + nominal
@@ -180,5 +196,14 @@ def render(candidates, committed, training, heldout_set, nominal, view, form_tie
         if s.name in margin and status["miss"] and status["code"] is not None:
             failures.append(f"missed limit: {s.corner} seed {s.seed} at tail_code {split(status['code'])[0]} "
                             f"s2_code {split(status['code'])[1]}: {status['miss']}")
+        for rule in (r for r in RULES if r != "margin" and s.name in outcomes):
+            other = outcomes[s.name][rule]
+            if other["meets"] is None:
+                failures.append(f"not scored, {RULE_TITLES[rule]} rule: {s.corner} seed {s.seed}: {other['error']}")
+            elif other["miss"]:
+                where = "" if other["code"] is None else \
+                    f" at tail_code {split(other['code'])[0]} s2_code {split(other['code'])[1]}"
+                failures.append(f"missed limit, {RULE_TITLES[rule]} rule: {s.corner} seed {s.seed}{where}: "
+                                f"{other['miss']}")
     lines += ["", "## Failures", ""] + ([f"- {line}" for line in failures] or ["None."])
     return "\n".join(lines) + "\n"

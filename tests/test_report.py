@@ -75,3 +75,51 @@ def test_chosen_codes_same_share_and_time_known_answer(sweep, trained, case_coef
     times = [s.seconds for s in training + heldout_set + nominal if s.corner == "tt"]
     assert rows["tt"][2:] == [f"{np.mean(times):.1f}", f"{max(times):.1f}"]
     assert rows["sf"][:2] == ["no held-out dies", "-"]
+
+
+def outcome_rows(text):
+    part = text.split("## Trim outcome on held-out samples")[1].split("##")[0]
+    return {line.split(" | ")[0].strip("| "): [c.strip(" |") for c in line.split(" | ")[1:]]
+            for line in part.splitlines() if line.startswith("| ") and not line.startswith("| corner")}
+
+
+def test_trim_outcome_per_rule_known_answer(sweep, trained):
+    coefficients = copy.deepcopy(trained[0])
+    training = [s for s in sample_list(sweep) if s.seed >= 11 or (s.corner in ("sf", "fs"))]
+    nominal = [s for s in sample_list(sweep) if s.seed == 0 and s.corner in ("ss", "tt", "ff")]
+    heldout_set = [matching(coefficients, corner, seed, 10.0) for corner in ("ss", "tt", "ff") for seed in (1, 2)]
+    fixed = 0  # a code that no rule picks here
+    coefficients["fixed_code"].update(code=fixed, tail_code=0, s2_code=0)
+    for sample in heldout_set:
+        codes = {rule: r["code"] for rule, r in heldout.by_rule(sample, coefficients).items()}
+        assert len({*codes.values(), fixed}) == 4, sample.name
+        sample.figures["idd"][:] = 25.0
+        sample.figures["idd"][fixed] = 20.0
+        for rule, current in (("margin", 30.0), ("least_current", 16.0), ("median", 24.0)):
+            sample.figures["idd"][codes[rule]] = current
+        for figure in DELAY_FIGURES:
+            sample.figures[figure][:] = 10.0
+    missed = heldout_set[3]  # tt seed 2: least current's code too slow
+    missed.figures["fall_hot"][heldout.by_rule(missed, coefficients)["least_current"]["code"]] = 26.0
+    text = report.render({"linear": coefficients, "quadratic": coefficients}, "quadratic", training,
+                         heldout_set, nominal, "schematic", 0.02)
+    rows = outcome_rows(text)
+    assert rows["ss"][:6] == ["2/2", "1.500", "2/2", "0.800", "2/2", "1.200"]
+    assert rows["tt"][:6] == ["2/2", "1.500", "1/2", "0.800", "2/2", "1.200"]
+    assert rows["all"][:6] == ["6/6", "1.500", "5/6", "0.800", "6/6", "1.200"]
+    assert "missed limit, least current rule: tt seed 2 at tail_code" in text
+    assert "delay 26.00 ns > 25 ns" in text
+
+
+def test_trim_outcome_without_guard_band_says_not_scored(sweep, trained):
+    coefficients = copy.deepcopy(trained[0])
+    del coefficients["guard_band"]
+    training = [s for s in sample_list(sweep) if s.seed >= 11 or (s.corner in ("sf", "fs"))]
+    nominal = [s for s in sample_list(sweep) if s.seed == 0 and s.corner in ("ss", "tt", "ff")]
+    heldout_set = [s for s in sample_list(sweep) if s.corner in ("ss", "tt", "ff") and s.seed in (1, 2)]
+    text = report.render({"linear": coefficients, "quadratic": coefficients}, "quadratic", training,
+                         heldout_set, nominal, "schematic", 0.02)
+    rows = outcome_rows(text)
+    assert rows["all"][2:4] == ["not scored", "not scored"]
+    assert rows["all"][4].endswith("/6") and rows["all"][0].endswith("/6")
+    assert "not scored, least current rule: ss seed 1" in text and "guard_band" in text

@@ -265,3 +265,39 @@ def test_unreadable_missing_list_fails(tmp_path, capsys, sweep):
                       + write(sweep, tmp_path)) == 1
     assert "cannot read" in capsys.readouterr().err and not out.exists()
 
+
+def test_guard_band_is_the_held_out_delay_error(sweep, trained):
+    coefficients, text = trained
+    heldout_set = [s for s in sample_list(sweep) if s.corner in ("ss", "tt", "ff") and 1 <= s.seed <= 10]
+    relative = np.concatenate([(coefficient_file.predict(coefficients, [s.signatures for s in heldout_set])[f]
+                                / np.array([s.figures[f] for s in heldout_set]) - 1.0).ravel()
+                               for f in DELAY_FIGURES])
+    assert coefficients["guard_band"] == pytest.approx(np.sqrt(np.mean(relative ** 2)), abs=1e-6)
+    assert 0.005 < coefficients["guard_band"] < 0.05
+    assert f"guard band on delay of {100 * coefficients['guard_band']:.2f} %" in text
+    assert coefficient_file.check(coefficients, rules=("least_current",)) is coefficients
+
+
+def test_reduced_run_writes_no_guard_band():
+    records = [synthetic.record(c, seed) for c in ("ss", "tt", "ff") for seed in (0, 11)]
+    records += [synthetic.record(c, seed) for c in ("sf", "fs") for seed in (0, 1, 2, 3)]
+    chosen = train.roles(line=(0, 11), skewed=(0, 1, 2, 3), held_out=False)
+    coefficients, text = train.train(sample_list(records), roles=chosen)
+    assert "guard_band" not in coefficients
+    assert "no guard band" in text
+    coefficient_file.check(coefficients, rules=("margin", "median"))
+    with pytest.raises(InputError, match="guard_band"):
+        coefficient_file.check(coefficients, rules=("least_current",))
+
+
+def test_report_gives_every_rule(trained):
+    coefficients, text = trained
+    part = text.split("## Trim outcome on held-out samples")[1].split("##")[0]
+    header = next(line for line in part.splitlines() if line.startswith("| corner"))
+    assert [cell.strip() for cell in header.strip("|").split("|")] == [
+        "corner", "meets, max margin", "current ratio, max margin", "meets, least current",
+        "current ratio, least current", "meets, median current", "current ratio, median current",
+        "best ratio, nominal die"]
+    rows = {line.split("|")[1].strip(): line for line in part.splitlines()
+            if line.startswith("| ") and not line.startswith("| corner")}
+    assert list(rows) == ["ss", "tt", "ff", "all"]
