@@ -119,6 +119,17 @@ code, 1 for a missing or garbled file (nothing is printed), 2 for a usage error
 and 3 when some dies were rejected (the others are still printed). The
 signature file has the columns `die,vcs_0,vcs_300,vdio_0,vdio_300`, in volts.
 
+`--rule` picks one of the three rankings of "Postproduction Performance
+Calibration" (section "Knob-setting selection") among the codes predicted to
+meet both limits. `margin`, the default and the specification's rule, takes the
+largest normalized margin. `least-current` takes the least predicted current
+among the codes whose predicted delay still meets 25 ns with a guard band added,
+equal to the held-out RMS delay error that `make train` stores in the
+coefficients (a file without it is refused with exit 1). `median` takes the
+code of median predicted current, the lower of the two middle codes for an even
+count. The rule is printed above the table (on stderr with `--csv`), and the
+heldout bench prints each rule's meets and current ratio.
+
 Longer runs are make targets whose results are committed in runs/ and lonknob/:
 - `make train`: 120 mismatch samples and 3 nominal dies at tt, ss and ff, and the
   nominal die and seeds 11-20 at sf and fs; writes lonknob/coefficients.json and
