@@ -151,11 +151,12 @@ def train(records, view="schematic", roles=ROLES, missing=None):
     missing = missing or {}
     training, heldout, nominal = partition(records, roles, missing)
     candidates = {form: build(training, form, view, roles) for form in FORMS}
-    for candidate in candidates.values() if heldout else ():
-        rms = report.delay_rms(candidate, heldout)
-        if not np.isfinite(rms):
-            raise ValueError("no held-out delay resolved: no guard band for the least-current rule")
-        candidate["guard_band"] = round(rms / 100.0, 6)
+    if heldout:
+        for candidate in candidates.values():
+            rms = report.delay_rms(candidate, heldout)
+            if not np.isfinite(rms):
+                raise ValueError("no held-out delay resolved: no guard band for the least-current rule")
+            candidate["guard_band"] = round(rms / 100.0, 6)
     linear, quadratic = (delay_cv(candidates[form]) for form in FORMS)
     committed = "quadratic" if quadratic < (1.0 - FORM_TIE) * linear else "linear"
     if not heldout:

@@ -301,3 +301,12 @@ def test_report_gives_every_rule(trained):
     rows = {line.split("|")[1].strip(): line for line in part.splitlines()
             if line.startswith("| ") and not line.startswith("| corner")}
     assert list(rows) == ["ss", "tt", "ff", "all"]
+
+
+def test_no_resolved_held_out_delay_gives_no_guard_band(sweep):
+    records = copy.deepcopy(sweep)
+    for record in records:
+        if record["corner"] in ("ss", "tt", "ff") and 1 <= record["seed"] <= 10:
+            record["delay_ns"] = {f: [None] * 32 for f in DELAY_FIGURES}
+    with pytest.raises(ValueError, match="no guard band"):
+        train.train(sample_list(records))
