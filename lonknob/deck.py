@@ -1,6 +1,8 @@
-"""ngspice decks of one die's trim procedure, on benches/fixture.sp.
+"""ngspice decks of one die at one code at a time, on benches/fixture.sp: the chosen,
+supply, ratio, vcm and model benches, and the trip search of the sweep bench
+(lonknob.tester steps the codes).
 
-Every analysis of one die runs in one ngspice process, so the die keeps one
+Every analysis of one deck runs in one ngspice process, so the die keeps one
 mismatch draw across temperature, supply and code changes.
 
     signatures:  V(test) with sel_cs or sel_dio high, 27 C, 3.3 V, code (4,2), vcm 0 and 0.3 V
@@ -44,7 +46,6 @@ after. A retried analysis is the same analysis, so its figures are too.
 import re
 from pathlib import Path
 
-from lonknob.codes import N_CODES, split
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.sp"
@@ -215,16 +216,3 @@ def deck(header, netlist, vddd, body, title="lonknob trim procedure of one die",
              ".control", " ".join(["save v(out) v(inp) v(tp) v(half) v(test) i(vdd) i(vddd)", *saves]), *START, *body,
              'echo "rec done"', ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def sweep_body(vddd, vdd=2.5, vcm=0.3, temps=(("cold", -40), ("hot", 125))):
-    """The sweep bench: signatures, the current of every code, every code's delay at both temperatures."""
-    body = signatures(vddd)
-    body += conditions(SIGNATURE_TEMP, SIGNATURE_VDD, 0)
-    for k in range(N_CODES):
-        body += current(*split(k), vddd)
-    for temp_name, temp in temps:
-        body += conditions(temp, vdd, vcm)
-        for k in range(N_CODES):
-            body += delay(*split(k), vddd, temp_name)
-    return body

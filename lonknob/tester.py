@@ -1,32 +1,37 @@
 """One die's reads as a tester makes them: DC reads, then every code stepped in one transient a condition.
 
     DC run         signatures: V(test) with sel_cs or sel_dio high, 27 C, 3.3 V, code (4,2), vcm 0 and 0.3 V
-                   trips: at each delay condition, every code in Gray order, a DC sweep of the input at
-                   that code, first +-GUESS_SPAN around the neighbouring code's trip point
-    transient run  currents: 27 C, 3.3 V, vcm 0, codes in Gray order, each settled, then
-                   -(I(VDD) + I(VDDD)) averaged with the input at -100 and at +100 mV
-                   delays: each condition, codes in Gray order, each settled at trip - 100 mV, then
-                   trip + 10 mV, trip + 100 mV, trip - 10 mV, each edge in a window sized to the
-                   code's predicted delay
+                   trips: at each delay condition, every code in Gray order, a DC sweep of the input
+                   at that code, +-GUESS_SPAN around the neighbouring code's trip point
+                   (+-FIRST_SPAN around 0 V for the first code; lonknob.deck.trip_search falls back
+                   to its coarse and fine sweeps)
+    transient run  currents: 27 C, 3.3 V, vcm 0, codes in Gray order, each settled CURRENT_SETTLE in
+                   the output state the last code left, -(I(VDD) + I(VDDD)) read, the input stepped
+                   to the other state (-100 or +100 mV), settled STATE_SETTLE and read again
+                   delays: each condition, codes in Gray order, each settled SETTLE at trip - 100 mV,
+                   then trip + 10 mV, trip + 100 mV for HOLD, trip - 10 mV; each edge's window is
+                   WINDOW_FACTOR times the delay the regression predicts, and WINDOW_MARGIN more
 
 Both runs read the same header and cells, so they see one mismatch draw.
 
 Operating points. A fresh operating point of this circuit takes 400 to 1,800
 Newton iterations of gmin stepping, one from a nearby solution about 20. So
-each DC search starts from the neighbouring code's solution: every node
+each DC search starts from the neighbouring code's solution: every net
 carries a .nodeset from a parameter (ns_i), which the deck sets with
 alterparam and then `reset`. Gray order changes one code bit a step; that
-bit's own nodes (its level shifter, shifted line and DAC leg) take the values
-of the all-ones or all-zeros state read once at the condition, so no latch is
-seeded in the state it is leaving. reset re-reads the circuit, keeps the
-mismatch draw and zeroes ngspice's counters, so every block prints
-`rusage totiter` before its reset.
+bit's own nets (its level shifter, shifted line and DAC leg, found from the
+netlist by code_groups) take the values of the all-ones or all-zeros state
+read at the condition, so no latch is seeded in the state it is leaving, and
+every search records its shifters' levels for the sweep bench to check.
+reset re-reads the circuit, keeps the mismatch draw and zeroes ngspice's
+counters, so every block prints `rusage totiter` before its reset.
 
-Transients. The code change kicks the DAC gate line (about 300 ns to settle
-within 0.3 mV); every code is held SETTLE before its first edge. The delay
-transients integrate with the trapezoidal rule at trtol DELAY_TRTOL, which
-follows a 0.1 ns fixed step more closely than the gear rule at a 1 ns step
-(docs/design-notes.md).
+Transients. The currents need only settled states and run with the gear rule
+at trtol 15; the delays run with the trapezoidal rule at trtol 5, which stays
+closer to a 0.1 ns fixed step than the gear rule at a 1 ns step. Larger
+steps let the time step collapse ("Timestep too small") on some dies; a
+transient that collapses anyway is continued from its first unfinished code
+(lonknob.sweep). docs/design-notes.md has the runs behind these choices.
 """
 
 import re
@@ -69,8 +74,7 @@ DEFAULT_OPTIONS = "method = gear maxord = 2 trtol = 7"
 def _logical_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip() if " $" in raw or raw.startswith("$") else raw.rstrip()
-        stripped = line.strip()
+        stripped = re.sub(r"(^|\s)\$.*$", "", raw).strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+") and lines:
@@ -193,9 +197,9 @@ def circuit(netlist, fixture=deck.FIXTURE):
     groups = code_groups(devices, instances, pins)
     fixed = source_nets(top) | SUPPLY_NETS
     nets = sorted({net for _, _, nets in devices for net in nets} - fixed)
-    missing = [pin for pin in pins if pin not in nets]
-    if missing:
-        raise ValueError(f"code pins {missing} are not in the fixture's netlist")
+    idle = [pin for pin in pins if not any(bit == pin and net != pin for net, bit in groups.items())]
+    if idle:
+        raise ValueError(f"code pin {idle[0]} drives no gate of the die in {fixture}")
     return nets, {net: bit for net, bit in groups.items() if net in nets}
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lonknob import deck, sweep
+from lonknob import deck, sweep, tester
 from lonknob.codes import N_CODES
 
 CASES = Path(__file__).parent / "cases" / "sweep"
@@ -115,14 +115,6 @@ def test_record_missing_part_fails(drop):
 def test_code_pins_follow_binary_code():
     lines = deck._code_lines(5, 2, 1.2)
     assert lines == ["alter vt0 dc = 1.2", "alter vt1 dc = 0", "alter vt2 dc = 1.2", "alter vs0 dc = 0", "alter vs1 dc = 1.2"]
-
-
-def test_sweep_deck_covers_every_code_once_per_temperature():
-    body = deck.sweep_body(1.2)
-    assert sum(line.startswith("* DELAY") for line in body) == 2 * N_CODES
-    assert sum(line.startswith("* CURRENT") for line in body) == N_CODES
-    assert "option temp = -40" in body and "option temp = 125" in body
-    assert "alter vhalf dc = 1.25" in body
 
 
 def test_environment_outside_signoff_fails(monkeypatch):
@@ -278,3 +270,121 @@ def test_a_retry_runs_only_when_the_plot_has_no_out():
     assert lines[first + 3] == "set ok_x = 1"
     retry = lines.index("if $ok_x = 0")
     assert lines[retry + 2] == "option gminfactor = 3" and lines[-1] == "option gminfactor = 10"
+
+
+# CODE-STEPPED SWEEP (lonknob.tester)
+
+def collapsed():
+    return (CASES / "collapsed.log").read_text()
+
+
+def plans_of(log):
+    """Each transient's stop and its codes' last times, as lonknob.sweep.transients builds them."""
+    plans = {"currents": (8e-5, {0: 8e-5}), "delays_hot": (1.71332624e-05, {})}
+    ends = {}
+    for line in log.splitlines():
+        match = re.match(r"rec delay k(\d+)_cold .* end=(\S+)$", line)
+        if match:
+            ends[int(match.group(1))] = float(match.group(2))
+    plans["delays_cold"] = (1.6887196e-05, ends)
+    return plans
+
+
+def test_a_collapsed_transient_leaves_the_codes_after_its_end():
+    pending = sweep.unfinished(collapsed(), plans_of(collapsed()))
+    assert list(pending) == ["delays_cold"]
+    assert 0 not in pending["delays_cold"] and 30 not in pending["delays_cold"]
+    assert 31 in pending["delays_cold"] and 29 in pending["delays_cold"]
+    assert len(pending["delays_cold"]) == 11
+
+
+def test_a_finished_transient_leaves_nothing():
+    log = collapsed().replace("end=1.11399E-05 stop", "end=1.6887196E-05 stop")
+    assert sweep.unfinished(log, plans_of(collapsed())) == {}
+
+
+def test_a_transient_without_its_end_record_fails():
+    log = collapsed().replace("rec transient delays_hot", "rec other delays_hot")
+    with pytest.raises(sweep.SimulationError, match="delays_hot printed no end"):
+        sweep.unfinished(log, plans_of(collapsed()))
+
+
+def test_the_collapse_is_excused_and_the_unfinished_records_dropped():
+    pending = sweep.unfinished(collapsed(), plans_of(collapsed()))
+    kept = sweep.without(collapsed(), {f"k{k}_cold" for k in pending["delays_cold"]})
+    assert "rec delay k31_cold" not in kept and "rec delay k30_cold" in kept and "rec transient" not in kept
+    records = sweep.records(kept)
+    assert ("delay", "k30_cold") in records and ("delay", "k29_cold") not in records
+
+
+def test_a_collapse_without_its_retry_line_fails():
+    with pytest.raises(sweep.SimulationError, match="Timestep too small"):
+        sweep.records(collapsed().replace("rec retry delays_cold rest=1\n", ""))
+
+
+def test_counts_sum_each_reset_block_and_count_analyses():
+    log = "Doing analysis at TEMP = 27\nTotal iterations = 120\nDoing analysis at TEMP = 27\nTotal iterations = 80\n"
+    assert sweep.counts(log) == (200, 2)
+    assert sweep.counts(collapsed()) == (65379, 3)
+    with pytest.raises(sweep.SimulationError, match="no iteration count"):
+        sweep.counts("Doing analysis at TEMP = 27\n")
+
+
+def state_log(levels=None, drop=None):
+    """State records of every code at both conditions, each shifted line at its rail (VDD 2.5 V)."""
+    lines = []
+    for label in ("cold", "hot"):
+        for k in range(N_CODES):
+            if f"k{k}_{label}" == drop:
+                continue
+            fields = " ".join(f"{pin}={2.5 * ((k >> bit) & 1)}" for pin, _, bit in
+                              (("s0", 0, 0), ("s1", 0, 1), ("t0", 0, 2), ("t1", 0, 3), ("t2", 0, 4)))
+            lines.append(f"rec state k{k}_{label} {fields}")
+    text = "\n".join(lines + ["rec done"])
+    for old, new in (levels or {}).items():
+        text = text.replace(old, new)
+    return text
+
+
+def test_shifters_in_their_codes_states_pass():
+    sweep.check_states(state_log())
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("rec state k5_cold s0=2.5", "rec state k5_cold s0=0.0", "k5_cold: the s0 shifter sits at 0.00 VDD, its code bit is 1"),
+    ("rec state k4_hot s0=0.0", "rec state k4_hot s0=2.5", "k4_hot: the s0 shifter sits at 1.00 VDD, its code bit is 0"),
+    ("rec state k31_hot s0=2.5", "rec state k31_hot s0=1.5", "the s0 shifter sits at 0.60 VDD"),
+    ("rec state k3_cold s0=2.5", "rec state k3_cold s0=", "s0 was not measured"),
+])
+def test_a_shifter_off_its_rail_fails(old, new, words):
+    with pytest.raises(sweep.SimulationError, match=words):
+        sweep.check_states(state_log({old: new}))
+
+
+def test_a_missing_state_record_fails():
+    with pytest.raises(sweep.SimulationError, match="no shifter state for k7_hot"):
+        sweep.check_states(state_log(drop="k7_hot"))
+
+
+def test_trip_points_of_the_dc_run():
+    log = ("rec delay k0_cold bracket=1\nrec delay k0_cold trip=-0.00035\n"
+           "rec delay k1_cold bracket=1\nrec delay k1_cold trip=0.0012\nrec done\n")
+    assert sweep.trip_points(log) == {"k0_cold": pytest.approx(-0.00035), "k1_cold": pytest.approx(0.0012)}
+    with pytest.raises(sweep.SimulationError, match="no trip point"):
+        sweep.trip_points(log.replace("k1_cold bracket=1", "k1_cold bracket=0"))
+
+
+def test_windows_follow_the_predicted_delays():
+    from lonknob import coefficients as coefficient_file
+    coefficients = coefficient_file.load(Path(__file__).parent / "cases" / "trim" / "coefficients.json")
+    signatures = dict(zip(("vcs_0", "vcs_300", "vdio_0", "vdio_300"), coefficients["standardisation"]["mean"]))
+    predicted = coefficient_file.predict(coefficients, list(signatures.values()))
+    windows = sweep.windows(signatures, coefficients)
+    for label in ("cold", "hot"):
+        for k in (0, 31):
+            rise, fall = windows[label][k]
+            assert rise == pytest.approx(max(tester.WINDOW_FLOOR, tester.WINDOW_FACTOR * predicted[f"rise_{label}"][0][k] * 1e-9
+                                             + tester.WINDOW_MARGIN))
+            assert fall == pytest.approx(max(tester.WINDOW_FLOOR, tester.WINDOW_FACTOR * predicted[f"fall_{label}"][0][k] * 1e-9
+                                             + tester.WINDOW_MARGIN))
+    assert windows["hot"][0][0] > windows["hot"][31][0]
