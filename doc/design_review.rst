@@ -209,3 +209,124 @@ Review of the changed plan
      - The first output stage switches at a device threshold against a bias
        current (2 uA, counted in current_chosen).
      - supply_order and current_chosen.
+
+Review of the signed-off comparator
+-----------------------------------
+
+Held on the signed-off design by a clean-clone CI run on a slower machine,
+fresh held-out dies drawn with an unused seed base, ``make demo`` in a clean
+clone and the delay bench's waveforms with the inner nodes saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Q1
+     - 19,614 core-seconds for one CI run, 16,106 of them the held-out dies:
+       about 2.7 hours on two cores against CI's 120 minutes.
+     - high
+     - A CI budget by count (Newton iterations), not seconds; the sweep and the
+       fault benches cut to it.
+     - sweep_iterations on the heldout bench (project row); CI's table of
+       core-seconds; the README's record of the CI run.
+   * - Q2
+     - One die's sweep takes 231,419 Newton iterations in about 190 fresh
+       operating points of 400 to 1,800 iterations each.
+     - high
+     - One transient a condition steps every code in Gray order as a tester
+       does; each DC trip search starts from the neighbouring code's
+       solution; at most 100,000 iterations a die.
+     - sweep_iterations and sweep_op_points on every held-out die.
+   * - Q3
+     - Held-out dies draw 1.33 to 1.50 times the fixed code's current, while
+       the README said each die draws only the current it needs.
+     - medium
+     - Selection modes least-current (guard band equal to the held-out RMS
+       delay error) and median beside the specification's rule; the ceiling's
+       analysis and three attempts; the docs give the measured ratio per rule.
+     - heldout_meets_least_current (project row); runs/train.md per rule;
+       current_saving and current_saving_least_current (stretch).
+   * - Q4
+     - The high clamp holds o1 above stage two's switching point, so the rising
+       edge at code (7,0), ss, 125 C still slews (17.3 against 8.3 ns).
+     - medium
+     - A high clamp referred to the switching point, with the drawing of the
+       rest of the comparator.
+     - delay rows; the model's fit at stage-two code 0.
+   * - Q5
+     - model_agreement at 13.31 % of 15 % at ss, worst where o1 overshoots.
+     - low
+     - Follows Q4; target 10 %.
+     - model_agreement.
+   * - Q6
+     - The fault stage takes 798 s, most of it fault A's serial 32-code model
+       bench.
+     - medium
+     - Fault A's catch on a short bench of two codes with the same model
+       test; every fault at most 5 % of the held-out bench's iterations.
+     - the model_order bench's iteration count; CI's fault-stage time.
+   * - Q7
+     - ``make demo`` in a clean clone finds no drawn core, then rejects the
+       example die at 115 sigma and exits 3.
+     - medium
+     - The demo builds what it simulates; the example dies are regenerated
+       from the current circuit by ``make demo-dies``; CI runs ``make demo``.
+     - ``make demo`` in CI; tests/test_demo_dies.py.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Held on the plan for selection modes, the sweep by count and two more trimmed
+functions, by reading it and the signed-off circuit, with short runs of the
+reviewer's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Z1
+     - A code change kicks the DAC gate line by 135 mV and settles within
+       0.3 mV in 357 ns; settling, edges and trips done plainly come to about
+       125,000 iterations a die, against 60,000 planned.
+     - high
+     - Budget 100,000 a die; Gray-order code steps, a time step that grows in
+       the flat parts, the settling counted.
+     - sweep_iterations.
+   * - Z2
+     - Steps coarser than the new functions' targets (blanking 10 ns steps,
+       threshold 2.5 mV at 10 mV).
+     - high
+     - Threshold steps of 1.25 mV and blanking steps of 5 ns, 5 bits each;
+       blanking target 3 ns + 12 %.
+     - the threshold and blanking rows (not built; signoff/pending).
+   * - Z3
+     - Passive corners tied to the MOS corner in training make the fit learn
+       the MIM from the MOS corner (an ss die with bcs capacitors 22 % long).
+     - high
+     - Passives crossed at tt, ss and ff in training; CI rows on nominal ss
+       and ff dies with the opposite passive corner.
+     - the new functions' rows (not built; signoff/pending).
+   * - Z4
+     - The new functions' held-out checks were not in the CI budget (about
+       46,000 iterations a die for the smallest set).
+     - high
+     - A budget line per function: the binding conditions only in CI, the
+       full set as recorded make targets.
+     - the new functions' iteration counts (not built; signoff/pending).
+   * - Z5
+     - A threshold target that leaves out the die's offset meets 1 mV at
+       10 mV on 39 % of dies only.
+     - high
+     - The tester reads the die's trip point as a fifth DC read and trims
+       V_0 + V_n; a bipolar range so that target 0 trims the offset.
+     - the threshold rows on V_0 + V_n (not built; signoff/pending).

@@ -155,26 +155,41 @@ def render(candidates, committed, training, heldout_set, nominal, view, form_tie
                           _mean(r["current_ratio"] for r in results)]
         lines.append(f"| {corner} | " + " | ".join(cells) + f" | {_mean(reach)} |")
 
-    # CHOSEN CODES AND TIME PER CORNER
+    # CHOSEN CODES, TIME AND COUNT PER CORNER
     everything = training + heldout_set + nominal
-    lines += ["", "## Chosen codes and time per corner", "",
+    lines += ["", "## Chosen codes, time and count per corner", "",
               "Chosen codes: how many held-out dies got each code under the max-margin rule. Same as exhaustive: "
               "held-out dies whose chosen code is the one the same rule picks from the die's own simulated delays "
               "and current over all 32 codes. Time: the sweep bench's own time per die, over every record of the "
-              "corner.", "",
-              "| corner | chosen codes (dies) | same as exhaustive | time per die, mean (s) | time per die, max (s) |",
-              "|---|---|---|---|---|"]
+              "corner, on this run's machine and load. Newton iterations and operating points: ngspice's count "
+              "of one die's whole sweep (`rusage totiter`, and every analysis's starting point), which does not "
+              "depend on the machine.", "",
+              "| corner | chosen codes (dies) | same as exhaustive | time per die, mean (s) | time per die, max (s) "
+              "| Newton iterations a die, mean | max | operating points a die, mean |",
+              "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         group = [s for s in heldout_set if s.corner == corner]
-        times = [s.seconds for s in everything if s.corner == corner]
+        records = [s for s in everything if s.corner == corner]
+        times = [s.seconds for s in records]
         spread, same = "no held-out dies", "-"
         if group:
             matches = sum(margin[s.name]["code"] == heldout.simulated_choice(s, chosen) for s in group)
             spread, same = code_spread(margin[s.name]["code"] for s in group), f"{matches}/{len(group)}"
-        lines.append(f"| {corner} | {spread} | {same} | {np.mean(times):.1f} | {max(times):.1f} |")
+        counted = [s for s in records if s.newton_iterations is not None and s.op_points is not None]
+        if counted and len(counted) == len(records):
+            iterations = [s.newton_iterations for s in counted]
+            count = f"{np.mean(iterations):,.0f} | {max(iterations):,} | {np.mean([s.op_points for s in counted]):.1f}"
+        else:
+            count = f"not counted on {len(records) - len(counted)} of {len(records)} | - | -"
+        lines.append(f"| {corner} | {spread} | {same} | {np.mean(times):.1f} | {max(times):.1f} | {count} |")
     slowest = max(everything, key=lambda s: s.seconds)
     lines += ["", f"Over all {len(everything)} records: mean {np.mean([s.seconds for s in everything]):.1f} s, "
               f"largest {slowest.seconds:.1f} s ({slowest.corner} seed {slowest.seed})."]
+    counted = [s for s in everything if s.newton_iterations is not None]
+    if counted:
+        most = max(counted, key=lambda s: s.newton_iterations)
+        lines += [f"Newton iterations: mean {np.mean([s.newton_iterations for s in counted]):,.0f} a die, largest "
+                  f"{most.newton_iterations:,} ({most.corner} seed {most.seed}), over {len(counted)} counted records."]
 
     # FAILURES
     failures = [f"no record (left out): {corner} seed {seed}: {reason}"

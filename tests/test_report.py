@@ -49,7 +49,7 @@ def matching(case_coefficients, corner, seed, seconds):
 
 
 def chosen_rows(text):
-    part = text.split("## Chosen codes and time per corner")[1].split("##")[0]
+    part = text.split("## Chosen codes, time and count per corner")[1].split("##")[0]
     return {line.split(" | ")[0].strip("| "): [c.strip(" |") for c in line.split(" | ")[1:]]
             for line in part.splitlines() if line.startswith("| ") and not line.startswith("| corner")}
 
@@ -73,8 +73,34 @@ def test_chosen_codes_same_share_and_time_known_answer(sweep, trained, case_coef
     assert rows["ss"][0] == report.code_spread([code, heldout.outcome(moved, coefficients)["code"]])
     assert sum(int(cell.split(": ")[1]) for cell in rows["tt"][0].split(", ")) == 2
     times = [s.seconds for s in training + heldout_set + nominal if s.corner == "tt"]
-    assert rows["tt"][2:] == [f"{np.mean(times):.1f}", f"{max(times):.1f}"]
+    assert rows["tt"][2:4] == [f"{np.mean(times):.1f}", f"{max(times):.1f}"]
     assert rows["sf"][:2] == ["no held-out dies", "-"]
+
+
+def test_count_per_corner_known_answer_and_uncounted_records_said(sweep, trained):
+    coefficients = copy.deepcopy(trained[0])
+    training = [s for s in sample_list(sweep) if s.seed >= 11 or (s.corner in ("sf", "fs"))]
+    nominal = [s for s in sample_list(sweep) if s.seed == 0 and s.corner in ("ss", "tt", "ff")]
+    heldout_set = [matching(coefficients, corner, seed, 10.0) for corner in ("ss", "tt", "ff") for seed in (1, 2)]
+    for figure in DELAY_FIGURES:
+        heldout_set[0].figures[figure] = heldout_set[0].figures[figure] * 1.01
+    records = training + heldout_set + nominal
+    for number, s in enumerate(records):
+        s.newton_iterations, s.op_points = 1000 + number, 70 + number % 3
+    text = report.render({"linear": coefficients, "quadratic": coefficients}, "quadratic", training,
+                         heldout_set, nominal, "schematic", 0.02)
+    tt = [s for s in records if s.corner == "tt"]
+    iterations = [s.newton_iterations for s in tt]
+    assert chosen_rows(text)["tt"][4:] == [f"{np.mean(iterations):,.0f}", f"{max(iterations):,}",
+                                           f"{np.mean([s.op_points for s in tt]):.1f}"]
+    most = max(records, key=lambda s: s.newton_iterations)
+    assert f"largest {most.newton_iterations:,} ({most.corner} seed {most.seed})" in text
+    training[0].newton_iterations = None
+    text = report.render({"linear": coefficients, "quadratic": coefficients}, "quadratic", training,
+                         heldout_set, nominal, "schematic", 0.02)
+    corner = training[0].corner
+    total = sum(s.corner == corner for s in records)
+    assert chosen_rows(text)[corner][4] == f"not counted on 1 of {total}"
 
 
 def outcome_rows(text):

@@ -32,7 +32,7 @@ def test_train_writes_coefficients_and_report(tmp_path, sweep):
     text = report.read_text()
     for words in ("schematic", "| ss | 30 (seeds 11..40) | 10 (seeds 1..10) | 1 (seeds 0) |",
                   "| fs | 11 (seeds 0, 11..20) | 0 | 0 |", "Committed: **", "nominal dies", "Fixed code",
-                  "least current", "best ratio", "## Chosen codes and time per corner", "## Failures"):
+                  "least current", "best ratio", "## Chosen codes, time and count per corner", "## Failures"):
         assert words in text
 
 

@@ -592,3 +592,87 @@ fixed it, and the run that showed it. Figures are from the schematic.
 - **Run:** `make demo` in a clean clone of c76e81a with an empty HOME, rc 0 in
   42 s: the tt die trimmed to (3,2), 14.22 ns worst, and all five example dies
   in range.
+
+## The sweep spent its time in fresh operating points
+
+- **Failed:** one die's sweep took 231,419 Newton iterations (tt seed 1), about
+  190 analyses each starting from a fresh operating point of 400 to 1,800
+  iterations; the held-out bench was 16,106 of 19,614 core-seconds in a
+  clean-clone CI run on a slower machine, about 2.7 hours on two cores.
+- **Why:** every analysis of ngspice starts from an operating point of its own,
+  and this circuit's needs gmin stepping from a cold start (PSP has no voltage
+  limiting); per code and condition the old deck ran a trip sweep and a
+  transient, and per code two current transients.
+- **Fix:** the tester's order (lonknob/tester.py). A DC run reads the
+  signatures and then, at each delay condition, every code's trip point in
+  Gray order; each search's operating point starts from the neighbouring
+  code's solution (every net carries a nodeset parameter, set by alterparam
+  and reset), with the changed bit's own nets (its shifter, shifted line and
+  DAC leg, found from the netlist) taken from the all-ones or all-zeros state,
+  so no latch is seeded in the state it leaves. A transient run then steps all
+  32 codes in Gray order in one transient a condition: 27 C, 3.3 V for the
+  currents, -40 and 125 C at 2.5 V for the delays, with windows of 1.5 times
+  the predicted delay and 5 ns more. The numbers below are ngspice runs by
+  hand on the headers and cells of `signoff sim signoff/lonknob.toml sweep
+  --schematic` (no rshunt unless said), counted with `rusage`.
+- **Attempt 1, trip points from a slow ramp in the transient (dropped):** a
+  one-way ramp crosses late by 0.17 mV at 0.5 mV/us, 0.055 mV at 0.1 mV/us and
+  7.6 uV at 0.01 mV/us (125 C, nominal tt die); the mean of an up and a down
+  ramp at 0.5 mV/us came within 0.006 mV of the slowest ramp. But the code
+  change and two crossings cost 1,200 to 1,700 iterations a code (trapezoidal
+  rule, four codes), 38,000 to 54,000 for 32 codes at one condition.
+- **Attempt 2, DC trip searches from the neighbour's solution (kept):** a
+  22-point search costs 100 to 140 iterations with the seed, 600 to 890
+  without. Seeding the neighbour's solution alone, with the changed bit's
+  shifter in its old state, saved almost nothing (617 to 893); the all-ones
+  and all-zeros states for that bit's nets brought it to 105 to 140. The trip
+  points are today's to the last digit (same 0.1 mV grid). With the
+  signatures and the states, the DC run is 9,000 to 12,000 iterations a die.
+- **Attempt 3, the delay transients' integration (trtol 5 kept):** the gear
+  rule at today's 1 ns step costs 2,580 iterations a code; with the step free
+  (20 ns), 1,300, but 1.2 to 2.2 % faster than the same deck at a 0.1 ns step.
+  With the trapezoidal rule, on the five dies below, against the 0.1 ns deck:
+  trtol 3, 0.63 % RMS and 1.67 % worst, 42,400 iterations a condition; trtol
+  4, 0.75 and 2.19 %, 39,500; trtol 5, 0.85 and 2.36 %, 37,400; trtol 7,
+  1.03 and 2.96 %, 35,600, and one condition of ten collapsed (time step to
+  1e-19 s at node ibias). Today's deck is 1.40 % RMS and 2.66 % worst from the
+  0.1 ns deck. Not helping: 5 to 20 ns code edges, itl4, looser Newton
+  tolerances (5 %), a larger chgtol (2.4 % error at 1e-13); xmu moves the
+  error but not the count.
+- **Attempt 4, the current transient (gear, trtol 15 kept):** gear at trtol 7
+  costs 30,000 iterations for the 32 codes, at 15 25,000, and neither
+  collapsed on 24 dies (8 each at tt, ss and ff); trtol 30 costs 21,900 and
+  collapsed on 7 of 24; backward Euler with the LTE switched off (trtol 1e5)
+  costs 6,600 but collapsed on 11 of 24; the trapezoidal rule read currents
+  115 % off, its ringing. The settle times (800 ns after a code change, 400 ns
+  after the output flips) leave 0.003 % against settles of 1.5 and 1 us.
+- **Collapse:** a transient whose step still collapses is continued from its
+  first unfinished code in a run of its own (lonknob.sweep.transients); on the
+  nominal tt die with trtol 7 the cold transient collapsed after 21 codes and
+  the other eleven took 11,816 more iterations.
+- **Result:** about 110,000 iterations and 75 operating points a die, against
+  231,419 and about 190, and 140 to 190 s a die with seven or eight dies at
+  once on this machine. Each of the 96 code changes, 32 output flips of the
+  current transient and 128 delay edges costs 300 to 400 iterations at the
+  tolerances that keep the figures, so 100,000 is missed by about 10 %
+  (signoff/pending, sweep_iterations).
+
+The new deck against today's (both decks' own runs, `signoff sim ... sweep
+--schematic`, today's at 56da2f5, and today's deck with its step set to 0.1 ns
+in a copy; delays in %, largest and RMS over 32 codes and four figures):
+
+| die | iterations | operating points | signatures, largest difference | currents, largest difference | delays against today's deck | today's deck against the 0.1 ns deck | new deck against the 0.1 ns deck |
+|---|---|---|---|---|---|---|---|
+| tt nominal | 110,001 | 75 | 3 uV | 0.017 % | 2.94 / 1.07 | 2.52 / 1.43 | 1.68 / 0.82 |
+| ss nominal | 109,831 | 75 | 10 uV | 0.018 % | 2.59 / 1.03 | 2.23 / 1.24 | 2.36 / 0.82 |
+| ff nominal | 111,734 | 75 | 10 uV | 0.018 % | 3.19 / 1.04 | 2.66 / 1.49 | 1.84 / 0.91 |
+| tt seed 1 | 110,427 | 75 | 3 uV | 0.018 % | 2.85 / 1.11 | 2.44 / 1.42 | 2.27 / 0.85 |
+| tt seed 2 | 110,167 | 75 | 10 uV | 0.018 % | 3.33 / 1.09 | 2.52 / 1.40 | 2.20 / 0.85 |
+| all five | | | | | 3.33 / 1.07 | 2.66 / 1.40 | 2.36 / 0.85 |
+
+The delays are not within 0.5 % of today's, because today's 1 ns step is off
+by up to 2.7 %; the new deck is closer to the 0.1 ns deck in RMS on every die
+and in the worst case on four of five (ss nominal: 2.36 against 2.23 %). The
+signature and current differences are rshunt's, which today's deck still had:
+the new deck on the tt die with rshunt put back reads the signatures to the
+last digit and the currents within 0.006 %.

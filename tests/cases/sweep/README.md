@@ -28,3 +28,10 @@ that ngspice recovers from.
 - dc_failed.log: the same failure followed by a transient's rows, so no coarse sweep took over; must fail.
 - retried.log: guess_failed.log up to code (0,0)'s trip point, then the lines of a delay transient whose operating point failed (copied from the sf seed 5 sweep log of `make train`, the node list cut to two lines), the deck's "rec retry" line, the lines of the transient run again with gminfactor 3 and its record; parses.
 - retry_failed.log: the same failure three times, after each retry, and the empty record that follows; must fail.
+- collapsed.log: lines of the code-stepped transient run of the nominal tt die
+  (lonknob/tester.py, with the delay transients at the trapezoidal rule's
+  default trtol 7, ngspice 45 by hand on the header and cells of `signoff sim
+  signoff/lonknob.toml sweep --schematic --samples 0 --corner tt`): the
+  currents' end record, the cold transient's collapse at 11.14 us with its
+  "rec retry ... rest=1" line, its 32 delay records (the last eleven in Gray
+  order empty), the hot transient's end and first three records, the count.
