@@ -147,7 +147,7 @@ def current(tail_code, s2_code, vddd):
     return lines + ["alter vtrip dc = 0"]
 
 
-def trip_search(tag, then, guess_span=GUESS_SPAN):
+def trip_search(tag, then, guess_span=GUESS_SPAN, records=True):
     """Guess, coarse sweep and bracket test; with a bracketed trip point, its record and then the lines given.
 
     The guess is the previous search's trip point in the same run: a fine sweep of
@@ -172,15 +172,19 @@ def trip_search(tag, then, guess_span=GUESS_SPAN):
         f"let hi = lo + {2 * COARSE_STEP + 2 * TRIP_STEP:g}",
         'set fine_lo = "$&lo"', 'set fine_hi = "$&hi"',
         *attempt(f"dc vtrip $fine_lo $fine_hi {TRIP_STEP:g}", f"fine_{tag}"),
+        "let last = length(v(out)) - 1",
+        "if v(out)[0] < v(half)[0] and v(out)[last] > v(half)[last]",
         f"meas dc trip_{tag} when v(out)=v(half) cross=1", "set found = 1",
-        "end", "end",
-        "if $found = 1",
-        f'echo "rec delay {tag} bracket=1"',
-        f'echo "rec delay {tag} trip=$&trip_{tag}"',
-        f'set guess = "$&trip_{tag}"', "set guessed = 1",
-        *then,
-        "else", f'echo "rec delay {tag} bracket=0"', "end",
+        "end", "end", "end",
+        *(trip_records(tag, then) if records else ["if $found = 1", f'set guess = "$&trip_{tag}"', "set guessed = 1", "end"]),
     ]
+
+
+def trip_records(tag, then=()):
+    """The search's records and the guess for the next search; then the lines given."""
+    return ["if $found = 1", f'echo "rec delay {tag} bracket=1"', f'echo "rec delay {tag} trip=$&trip_{tag}"',
+            f'set guess = "$&trip_{tag}"', "set guessed = 1", *then,
+            "else", f'echo "rec delay {tag} bracket=0"', "end"]
 
 
 def delay(tail_code, s2_code, vddd, label, before=(), after=()):

@@ -35,6 +35,7 @@ DC_ABORTED = re.compile(r"dc simulation\(s\) aborted", re.I)
 ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 LOOK_BACK = 12
 RETRY = re.compile(r"^rec retry \S+ (gminfactor|rest)=\S+$")
+SEED_RETRY = re.compile(r"^rec retry (\S+) seeds=states$")
 ANALYSIS = re.compile(r"^Doing analysis at TEMP")
 
 
@@ -46,13 +47,22 @@ def excused(lines):
     lines of that failure (within LOOK_BACK lines before "dc simulation(s) aborted")
     are not a failed run. Nor are the lines of an analysis that the deck ran again
     (lonknob.deck.attempt): from its "Doing analysis" line to the "rec retry" line
-    that follows it. Any other failure still is.
+    that follows it, nor those of a trip search run again from other seeds
+    (lonknob.tester.search): from its "rec search TAG" line to "rec retry TAG
+    seeds=states". Any other failure still is.
     """
     coarse = round(2 * deck.TRIP_SPAN / deck.COARSE_STEP) + 1
     result = set()
     for index, line in enumerate(lines):
         if RETRY.match(line.strip()):
             start = next((before for before in range(index - 1, -1, -1) if ANALYSIS.match(lines[before])), None)
+            if start is not None:
+                result.update(range(start, index + 1))
+    for index, line in enumerate(lines):
+        match = SEED_RETRY.match(line.strip())
+        if match:
+            start = next((before for before in range(index - 1, -1, -1)
+                          if lines[before].strip() == f"rec search {match.group(1)}"), None)
             if start is not None:
                 result.update(range(start, index + 1))
     for index, line in enumerate(lines):

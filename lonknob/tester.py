@@ -232,6 +232,13 @@ def seed(nets, groups, store="prev", changed=None, template=None):
             for i, net in enumerate(nets)]
 
 
+def states_seed(nets, groups, k, label):
+    """alterparam lines from the condition's own states alone: each bit's nets from the all-ones
+    or all-zeros state as code k has it, every other net from the all-zeros state."""
+    bits = {pin: (k >> bit) & 1 for pin, _, bit in CODE_BITS}
+    return [f"alterparam ns{i}=${'one' if bits.get(groups.get(net)) else 'zero'}_{label}{i}" for i, net in enumerate(nets)]
+
+
 def block(name, temp, vdd, vcm, k, seed_lines):
     """Count the block before, then parameters, reset and the condition: each analysis starts here."""
     return [f"* {name}", "rusage totiter", *seed_lines, f"alterparam vdd={vdd:g}", f"alterparam vcm={vcm:g}",
@@ -242,6 +249,18 @@ def _state_record(tag, scalar=False):
     index = "" if scalar else "[0]"
     fields = " ".join(f"{pin}=$&state_{pin}" for pin, _, _ in CODE_BITS)
     return [*(f"let state_{pin} = v(xdut.{pin}h){index}" for pin, _, _ in CODE_BITS), f'echo "rec state {tag} {fields}"']
+
+
+def search(tag, span, again):
+    """The trip search; if it measured no trip point, again after the lines AGAIN (other seeds).
+
+    A seed can lead an operating point astray (ff seed 21, code (6,1), -40 C: gmin and source
+    stepping and the transient operating point all failed from the neighbour's solution). The
+    rerun prints "rec retry TAG seeds=states", which excuses the search's failed analyses since
+    its "rec search TAG" line."""
+    return [*deck.trip_search(tag, [], span, records=False),
+            "if $found = 0", f'echo "rec retry {tag} seeds=states"', *again,
+            *deck.trip_search(tag, [], span, records=False), "end", *deck.trip_records(tag)]
 
 
 def dc_body(nets, groups, vddd, conditions):
@@ -278,8 +297,9 @@ def dc_body(nets, groups, vddd, conditions):
                 name = next(pin for pin, _, b in CODE_BITS if b == bit)
                 seeds = seed(nets, groups, "prev", name, f"{'one' if (k >> bit) & 1 else 'zero'}_{label}")
                 guess, span = [], GUESS_SPAN
-            body += block(f"TRIP, CODE {split(k)}, {label}", temp, vdd, vcm, k, seeds) + guess
-            body += deck.trip_search(tag, [], span)
+            name = f"TRIP, CODE {split(k)}, {label}"
+            body += block(name, temp, vdd, vcm, k, seeds) + guess + [f'echo "rec search {tag}"']
+            body += search(tag, span, block(f"{name}, AGAIN", temp, vdd, vcm, k, states_seed(nets, groups, k, label)))
             body += [*_state_record(tag), *capture(nets, "prev")]
             if previous is None and number == 0:
                 body.append('set first_guess = "$guess"')
