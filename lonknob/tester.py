@@ -96,28 +96,21 @@ def _nets(words):
 
 def read_subckts(*texts):
     """{name: (ports, [(instance, nets, model)])} and the top level's instances; the first definition wins."""
-    subckts, top, current = {}, [], None
+    subckts, top = {}, []
+    body = top
     for text in texts:
         for line in _logical_lines(text):
             words = line.split()
             head = words[0].lower()
             if head == ".subckt":
-                name = words[1].lower()
-                ports = [word.lower() for word in words[2:] if "=" not in word]
-                current = None if name in subckts else (name, ports, [])
-                if current is not None:
-                    subckts[name] = (ports, current[2])
-                else:
-                    current = ("", [], [])
-                continue
-            if head == ".ends":
-                current = None
-                continue
-            if head.startswith("."):
-                continue
-            nets, model = _nets(words) if head[0] == "x" else (words[1:3], "")
-            entry = (head, [net.lower() for net in nets], model)
-            (current[2] if current is not None else top).append(entry)
+                name, body = words[1].lower(), []
+                if name not in subckts:
+                    subckts[name] = ([word.lower() for word in words[2:] if "=" not in word], body)
+            elif head == ".ends":
+                body = top
+            elif not head.startswith("."):
+                nets, model = _nets(words) if head[0] == "x" else (words[1:3], "")
+                body.append((head, [net.lower() for net in nets], model))
     return subckts, top
 
 
@@ -245,10 +238,9 @@ def block(name, temp, vdd, vcm, k, seed_lines):
             *_code_params(k), "reset", f"option temp = {temp:g}", "save all"]
 
 
-def _state_record(tag, scalar=False):
-    index = "" if scalar else "[0]"
+def _state_record(tag):
     fields = " ".join(f"{pin}=$&state_{pin}" for pin, _, _ in CODE_BITS)
-    return [*(f"let state_{pin} = v(xdut.{pin}h){index}" for pin, _, _ in CODE_BITS), f'echo "rec state {tag} {fields}"']
+    return [*(f"let state_{pin} = v(xdut.{pin}h)[0]" for pin, _, _ in CODE_BITS), f'echo "rec state {tag} {fields}"']
 
 
 def search(tag, span, again):
