@@ -82,8 +82,10 @@ coefficients trained on schematic sweeps (`make train`), not with this model.
 
 ![Supply current against tail code at 27 C, 3.3 V](current-vs-code.png)
 
-Supply current at 27 C, 3.3 V, the larger of the two output states, averaged
-over a transient, against tail code, one line per stage-two code, for the
+Supply current at 27 C, 3.3 V, the larger of the two output states, read at
+the end of each code's settling in the code-stepped transient of the sweep
+bench (800 ns after the code change, 400 ns after the output flips), against
+tail code, one line per stage-two code, for the
 nominal ss, tt and ff dies (schematic, sweep bench records of `make train`,
 drawn by `make plots`). The currents are set by the 5 uA bias through the DAC
 ratios, so the three dies lie on top of each other: 14 uA at code (0,0) to

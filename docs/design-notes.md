@@ -676,3 +676,42 @@ and in the worst case on four of five (ss nominal: 2.36 against 2.23 %). The
 signature and current differences are rshunt's, which today's deck still had:
 the new deck on the tt die with rshunt put back reads the signatures to the
 last digit and the currents within 0.006 %.
+
+## The trim draws more current than the fixed code
+
+- **Failed:** the stretch row current_saving (mean held-out current at the
+  chosen codes at most 0.70 of the fixed code's) is missed, and the README said
+  that each die draws only the current it needs. In runs/train.md (`make
+  train`, selection without layout ratios) the specification's max-margin rule
+  gives 1.485 of the fixed code (1,2)'s 24.15 uA on the held-out dies (1.498 at
+  ss and tt, 1.459 at ff).
+- **Why:** every current is a ratio of the bench's 5 uA, so the current a die
+  needs varies little: delay at a given code moves about 10 % between process
+  corners and under 1 % between dies of a corner (0.98 % about the corner
+  mean, runs/train.md). The fixed code is the least current that meets 25 ns
+  on every training die, so it is the slowest corner's own least-current code,
+  and a die at ss can never do better than 1.0. At code (1,2) the worst delay
+  of the nominal dies is 23.4 ns at ss, 21.8 at tt and 20.3 at ff; no die meets
+  25 ns at tail code 0 (28.3 ns at best, ff). 7.06 uA of the 24.15 (the 5 uA
+  bias through the reference, the output stage's 2 uA threshold source) flow
+  at every code. The best ratio any rule reaches on the nominal dies is 1.000
+  at ss, 0.875 at tt and 0.750 at ff, 0.875 on average; a corner mean of 0.70
+  is out of reach at ss by construction and at tt and ff by these currents.
+  The max-margin rule trades current margin (at least 14 % at every code,
+  51.3 uA at most on the nominal tt die) for delay margin, so it sits near 1.5.
+- **Attempt 1, least current with a guard band (a selection mode):** the
+  least predicted current among codes whose predicted delay times (1 + g)
+  meets 25 ns, g the held-out RMS delay error (1.40 %): 0.917 (1.000 at ss,
+  0.875 at tt and ff), every held-out die meeting both limits (30 of 30).
+- **Attempt 2, median current among the eligible codes:** 1.471 (1.494, 1.459,
+  1.459), 30 of 30 meeting both limits.
+- **Attempt 3, finer stage-two DAC steps (a study, runs/current-range.md):**
+  stage-two legs of 2 and 4 units instead of 3 and 6 (I2 = 3, 5, 7 and 9 uA),
+  simulated on the nominal tt, ss and ff dies (schematic, sweep bench): the
+  fixed code becomes (2,0) at 22.11 uA and the best ratios 0.911, 1.000 and
+  0.819, 0.910 on average, worse than today's 0.875, because the fixed code
+  falls by the same 2 uA as the dies' needs. An interpolation of the same
+  records with any DAC step gives about 0.93. The circuit is unchanged.
+- **Kept:** the specification's rule stays the default; `select --rule
+  least-current` and `--rule median` are there, and CI scores all three on the
+  held-out dies. The stretch row stays printed with its figure.
