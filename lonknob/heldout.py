@@ -8,8 +8,9 @@
     simulated choice = the code the same rule picks from the sample's simulated figures
                     (each times its layout ratio), an exhaustive search over the 32 codes
 
-meets and current_ratio are the default (margin) rule's; by_rule gives both for
-every rule of lonknob.select, each choosing with its own guard band.
+meets and current_ratio are the default (margin) rule's, chosen with the layout
+ratios; by_rule gives both for every rule of lonknob.select, each choosing with
+its own guard band, the other rules from the schematic prediction.
 
 pred is the schematic prediction (no layout ratio), as the records are. An
 unresolved measured delay leaves delay_err_ms undefined and raises; a rejected
@@ -52,9 +53,9 @@ def delay_error(sample, coefficients):
     return float(np.mean((100.0 * relative_errors(sample, coefficients)) ** 2))
 
 
-def outcome(sample, coefficients, rule="margin", guard=None):
+def outcome(sample, coefficients, rule="margin", guard=None, layout=True):
     """Chosen code and its simulated result: status, code, note, meets, current_ratio."""
-    row = assign(coefficients, sample.signatures, rule, guard)
+    row = assign(coefficients, sample.signatures, rule, guard, layout)
     result = {"status": row["status"], "code": row["code"], "note": row["note"], "meets": 0,
               "current_ratio": None, "miss": "rejected" if row["code"] is None else ""}
     if row["code"] is None:
@@ -88,14 +89,18 @@ def simulated_choice(sample, coefficients, rule="margin", guard=None):
 def by_rule(record, coefficients):
     """rule -> outcome of one die for every selection rule, each with its own guard band.
 
-    A rule that the coefficients cannot serve (a missing guard band) maps to
-    {"meets": None, "current_ratio": None, "error": reason}: undefined, never a miss or a pass.
+    The default rule selects as CI's locked rows do, with the layout ratios; the others from the
+    schematic prediction, as the dies judged are schematic: least current chooses at the delay
+    limit, and its guard band covers the prediction's error, not the 6 to 9 % by which the
+    extracted core is faster. A rule that the coefficients cannot serve (a missing guard band)
+    maps to {"meets": None, "current_ratio": None, "error": reason}: undefined, never a miss or
+    a pass.
     """
     sample = _sample(record)
     result = {}
     for rule in RULES:
         try:
-            result[rule] = outcome(sample, coefficients, rule)
+            result[rule] = outcome(sample, coefficients, rule, layout=rule == "margin")
         except InputError as error:
             result[rule] = {"meets": None, "current_ratio": None, "code": None, "error": str(error)}
     return result

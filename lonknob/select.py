@@ -73,12 +73,13 @@ def choose(delay, current, rule="margin", guard=0.0):
     return int(ranked[(len(ranked) - 1) // 2] if rule == "median" else ranked[0])
 
 
-def assign(coefficients, a, rule="margin", guard=None):
-    """Status and code of one die from its signatures a (4,) V; guard None takes the rule's own."""
+def assign(coefficients, a, rule="margin", guard=None, layout=True):
+    """Status and code of one die from its signatures a (4,) V; guard None takes the rule's own.
+    layout=False selects from the schematic prediction (every layout ratio 1)."""
     if guard is None:
         guard = coefficient_file.guard_band(coefficients, rule)
     status, notes = ranges.status(coefficients["ranges"], np.asarray(a, dtype=float))
-    predicted = coefficient_file.predict(coefficients, a, layout=True)
+    predicted = coefficient_file.predict(coefficients, a, layout=layout)
     delay, current = worst_delay(predicted)[0], predicted["idd"][0]
     k = choose(delay, current, rule, guard)
     if k is None:

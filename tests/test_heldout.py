@@ -214,3 +214,16 @@ def test_heldout_bench_without_guard_band_leaves_least_current_out(monkeypatch, 
     assert [name for name, _ in figures] == ["delay_err_ms", "meets", "current_ratio", "meets_median",
                                             "current_ratio_median"]
     assert "least-current rule not scored" in err and "guard_band" in err
+
+
+def test_by_rule_margin_selects_with_the_layout_ratios_the_others_without(cases, case_coefficients):
+    record, _ = record_with(case_coefficients, cases, delays=10.0)
+    a = np.array([record["signatures"][key] for key in ("vcs_0", "vcs_300", "vdio_0", "vdio_300")])
+    faster = copy.deepcopy(case_coefficients)
+    faster["layout_ratio"] = {**faster["layout_ratio"], **{f: 0.7 for f in DELAY_FIGURES}}
+    result = heldout.by_rule(record, faster)
+    assert result["margin"]["code"] == select.assign(faster, a, "margin")["code"]
+    for rule in ("least_current", "median"):
+        assert result[rule]["code"] == select.assign(case_coefficients, a, rule)["code"]
+    # the ratio moves least current's choice, so the test would catch a rule choosing with it
+    assert select.assign(faster, a, "least_current")["code"] != select.assign(case_coefficients, a, "least_current")["code"]
