@@ -232,10 +232,13 @@ def states_seed(nets, groups, k, label):
     return [f"alterparam ns{i}=${'one' if bits.get(groups.get(net)) else 'zero'}_{label}{i}" for i, net in enumerate(nets)]
 
 
-def block(name, temp, vdd, vcm, k, seed_lines):
-    """Count the block before, then parameters, reset and the condition: each analysis starts here."""
+def block(name, temp, vdd, vcm, k, seed_lines, saves):
+    """Count the block before, then parameters, reset and the condition: each analysis starts here.
+
+    reset forgets the saved vectors, so SAVES follows it: the seeded nets and v(half), not
+    every device's inner nodes (which took a third of the run's time)."""
     return [f"* {name}", "rusage totiter", *seed_lines, f"alterparam vdd={vdd:g}", f"alterparam vcm={vcm:g}",
-            *_code_params(k), "reset", f"option temp = {temp:g}", "save all"]
+            *_code_params(k), "reset", f"option temp = {temp:g}", saves]
 
 
 def _state_record(tag):
@@ -261,11 +264,12 @@ def dc_body(nets, groups, vddd, conditions):
     conditions: ((label, temp, vdd, vcm), ...). Each condition's two states start from the
     last condition's, so only the signatures' first operating point starts from nothing."""
     body = []
+    saves = " ".join(["save", *(f"v({net})" for net in nets), "v(half)"])
     reads = ((0, "cs", "vsc"), (0.3, "cs", "vsc"), (0.3, "dio", "vsd"), (0, "dio", "vsd"))
     for number, (vcm, node, select) in enumerate(reads):
         name = f"v{node}_{round(vcm * 1000)}"
         seeds = seed(nets, groups) if number else []
-        body += block(f"SIGNATURE {name}", deck.SIGNATURE_TEMP, deck.SIGNATURE_VDD, vcm, 18, seeds)
+        body += block(f"SIGNATURE {name}", deck.SIGNATURE_TEMP, deck.SIGNATURE_VDD, vcm, 18, seeds, saves)
         body += [f"alter {select} dc = {vddd:g}", "alter vtrip dc = 0", "alter vstep dc = 0",
                  *deck.attempt("op", f"sig_{name}"), f"let {name} = v(test)",
                  f'echo "rec signature {name} value=$&{name}"', *capture(nets, "prev", scalar=True)]
@@ -273,7 +277,7 @@ def dc_body(nets, groups, vddd, conditions):
     for (before, *_), (label, temp, vdd, vcm) in zip(states, states[1:]):
         for k, store in ((0, "zero"), (ALL_ONES, "one")):
             source = "prev" if before == "sig" else f"{store}_{before}"
-            body += block(f"{store.upper()} STATE, {label}", temp, vdd, vcm, k, seed(nets, groups, source))
+            body += block(f"{store.upper()} STATE, {label}", temp, vdd, vcm, k, seed(nets, groups, source), saves)
             body += ["alter vtrip dc = 0", "alter vstep dc = -0.1", *deck.attempt("op", f"{store}_{label}"),
                      *capture(nets, store, scalar=True), *capture(nets, f"{store}_{label}", scalar=True)]
     for number, (label, temp, vdd, vcm) in enumerate(conditions):
@@ -290,8 +294,9 @@ def dc_body(nets, groups, vddd, conditions):
                 seeds = seed(nets, groups, "prev", name, f"{'one' if (k >> bit) & 1 else 'zero'}_{label}")
                 guess, span = [], GUESS_SPAN
             name = f"TRIP, CODE {split(k)}, {label}"
-            body += block(name, temp, vdd, vcm, k, seeds) + guess + [f'echo "rec search {tag}"']
-            body += search(tag, span, block(f"{name}, AGAIN", temp, vdd, vcm, k, states_seed(nets, groups, k, label)))
+            body += block(name, temp, vdd, vcm, k, seeds, saves) + guess + [f'echo "rec search {tag}"']
+            body += search(tag, span, block(f"{name}, AGAIN", temp, vdd, vcm, k, states_seed(nets, groups, k, label),
+                                            saves))
             body += [*_state_record(tag), *capture(nets, "prev")]
             if previous is None and number == 0:
                 body.append('set first_guess = "$guess"')
@@ -404,14 +409,17 @@ def delay_body(label, temp, vdd, vcm, trips, windows, vddd, codes=GRAY):
             f"alter vtrip dc = {trips[codes[0]]:.9g}", f"alter @vtrip[pwl] = {_vector(_steps(trip_levels))}",
             "alter vstep dc = -0.1", f"alter @vstep[pwl] = {_vector(_steps(step_levels))}",
             *transient(stop, f"delays_{label}", DELAY_OPTIONS), "let vin = v(inp) - v(tp)"]
-    for k, rise, fall in edges:
+    for start, (k, rise, fall) in zip(starts, edges):
         tag = f"k{k}_{label}"
         body += [f"meas tran in_rise_{tag} when vin=0 rise=1 from={rise[0]:.9g} to={rise[1]:.9g}",
                  f"meas tran out_rise_{tag} when v(out)=v(half) rise=1 from={rise[0]:.9g} to={rise[1]:.9g}",
                  f"meas tran in_fall_{tag} when vin=0 fall=1 from={fall[0]:.9g} to={fall[1]:.9g}",
-                 f"meas tran out_fall_{tag} when v(out)=v(half) fall=1 from={fall[0]:.9g} to={fall[1]:.9g}",
-                 f'echo "rec delay {tag} in_rise=$&in_rise_{tag} out_rise=$&out_rise_{tag} '
-                 f'in_fall=$&in_fall_{tag} out_fall=$&out_fall_{tag} end={fall[1]:.9g}"']
+                 f"meas tran out_fall_{tag} when v(out)=v(half) fall=1 from={fall[0]:.9g} to={fall[1]:.9g}"]
+        # echo prints six digits, 0.1 ns at 15 us: each time is printed from the code's own start
+        for name in ("in_rise", "out_rise", "in_fall", "out_fall"):
+            body.append(f"let {name}_{tag} = {name}_{tag} - {start:.9g}")
+        body.append(f'echo "rec delay {tag} in_rise=$&in_rise_{tag} out_rise=$&out_rise_{tag} '
+                    f'in_fall=$&in_fall_{tag} out_fall=$&out_fall_{tag} end={fall[1] - start:.9g}"')
     return body
 
 
