@@ -715,3 +715,16 @@ last digit and the currents within 0.006 %.
 - **Kept:** the specification's rule stays the default; `select --rule
   least-current` and `--rule median` are there, and CI scores all three on the
   held-out dies. The stretch row stays printed with its figure.
+
+## Delays printed from the start of a 17 us transient
+
+- **Failed:** a rerun of the nominal tt die after `make train` gave 0.01 ns
+  differences on a third of its delays, with the same Newton iterations.
+- **Why:** the code-stepped transients last up to 17 us, and ngspice's echo
+  prints six digits, so an absolute time past 10 us is printed to 0.1 ns, up
+  to 1 % of a 10 ns delay, and the record's delay is the difference of two
+  such times. The per-code deck's transients started at 0 and never met it.
+  The integration figures of the attempts above carry that rounding too.
+- **Fix:** each code's four times are printed from the code's own start
+  (lonknob.tester.delay_body), so a delay keeps 1 ps; `make train` ran again on
+  that deck, and the comparison table above is from its records.
