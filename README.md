@@ -7,8 +7,11 @@ switch node rises 10 mV above power ground and resolves that overdrive within
 2-bit stage-two DAC, are set per die in one step by midpoint alternate-test
 calibration: four DC signatures read once at the midpoint code predict the delay
 and the supply current at all 32 codes, and the code with the largest
-normalized margin to both limits is stored. Each die then draws only the current
-that it needs.
+normalized margin to both limits is stored. That rule buys delay margin with
+current: the held-out dies draw about 1.5 times the current of the one fixed
+code that meets 25 ns on every training die. Two more rules are there,
+least current with a guard band on delay (0.92 of the fixed code's current)
+and median current (1.47); see "Use" and the results below.
 
 ```
           IBIAS 5 uA

@@ -4,8 +4,10 @@ lonknob is a zero-current-detect comparator for the low-side switch of a
 synchronous buck, on IHP SG13G2 sg13_hv devices. OUT rises when the switch node
 (inp) rises above power ground (inm) by the trip point, that is when the
 inductor current reverses. Two bias knobs, a 3-bit tail code and a 2-bit
-stage-two code, are set per die by midpoint alternate-test calibration, so each
-die draws only the current it needs for 25 ns.
+stage-two code, are set per die by midpoint alternate-test calibration, so that
+each die meets 25 ns with the largest margin to both limits (the
+specification's rule; two more rules trade that margin for current, see "Trim
+on held-out and crossed dies").
 
 Every figure names its view. The core is drawn, and the section "Drawn core"
 gives its figures from the extracted view. The Verilog-A model is fitted per
@@ -110,14 +112,26 @@ bench records of `make train`, drawn by `make plots`).
 | nominal fs | extracted core | (3,2) | 10.3 to 14.0 ns | same |
 | sf and fs at -40 C, 2.5 V; ff at 125 C, 2.5 V; ss at 125 C, 3.6 V | extracted core | (3,3), (3,2), (3,2), (4,2) | 10.2 to 13.4 ns | same |
 
-The held-out dies' predicted delays are within 1.33 % RMS of their simulated
+The held-out dies' predicted delays are within 1.37 % RMS of their simulated
 ones (all 32 codes, four figures; `make train`, 120 line-corner and 22 skewed
 training dies). Without layout ratios the exhaustive search over a die's own
-simulated figures picks the chosen code on 10 of 10 dies at ss, 9 at tt and 7
-at ff. With the drawn core's ratios, as CI's heldout bench selects, the chosen
-codes are (3,2) to (4,2), the worst simulated delay at the chosen code is
-16.6 ns, and where the exhaustive code differs its normalized margin is larger
-by at most 0.015 (both 0.39 to 0.43), from the same records.
+simulated figures picks the chosen code on 9 of 10 dies at each of ss, tt and
+ff. With the drawn core's ratios, as CI's heldout bench selects, the chosen
+codes are (3,2), (3,3) and (4,2) (tt 8, 2 and 0 dies; ss 0, 3 and 7; ff 10, 0
+and 0), the worst simulated delay at the chosen code is 16.65 ns, and on the 11
+of 30 dies where the exhaustive code differs its normalized margin is larger
+by at most 0.017 (both 0.39 to 0.45), from the same records (a run by hand of
+lonknob.heldout's outcome and simulated_choice on them).
+
+Each rule's current on the same held-out dies, over the fixed code (1,2)'s
+24.15 uA, from runs/train.md (selection without layout ratios; every die meets
+both limits under every rule): max margin, the specification's rule, 1.485;
+least current with a 1.37 % guard band on delay, 0.917; median current, 1.471.
+The least current that any code meeting both limits draws on the nominal dies
+is 1.000, 0.875 and 0.750 of the fixed code's at ss, tt and ff: every current
+is a ratio of the 5 uA bias, so a die's needs differ little from the slowest
+corner's (docs/design-notes.md, "The trim draws more current than the fixed
+code").
 
 ## Whole circuit with its trim register
 

@@ -663,16 +663,19 @@ in a copy; delays in %, largest and RMS over 32 codes and four figures):
 
 | die | iterations | operating points | signatures, largest difference | currents, largest difference | delays against today's deck | today's deck against the 0.1 ns deck | new deck against the 0.1 ns deck |
 |---|---|---|---|---|---|---|---|
-| tt nominal | 110,001 | 75 | 3 uV | 0.017 % | 2.94 / 1.07 | 2.52 / 1.43 | 1.68 / 0.82 |
-| ss nominal | 109,831 | 75 | 10 uV | 0.018 % | 2.59 / 1.03 | 2.23 / 1.24 | 2.36 / 0.82 |
-| ff nominal | 111,734 | 75 | 10 uV | 0.018 % | 3.19 / 1.04 | 2.66 / 1.49 | 1.84 / 0.91 |
-| tt seed 1 | 110,427 | 75 | 3 uV | 0.018 % | 2.85 / 1.11 | 2.44 / 1.42 | 2.27 / 0.85 |
-| tt seed 2 | 110,167 | 75 | 10 uV | 0.018 % | 3.33 / 1.09 | 2.52 / 1.40 | 2.20 / 0.85 |
-| all five | | | | | 3.33 / 1.07 | 2.66 / 1.40 | 2.36 / 0.85 |
+| tt nominal | 110,001 | 75 | 3 uV | 0.017 % | 2.96 / 1.05 | 2.52 / 1.43 | 1.79 / 0.80 |
+| ss nominal | 109,966 | 75 | 10 uV | 0.018 % | 2.54 / 0.95 | 2.23 / 1.24 | 1.73 / 0.75 |
+| ff nominal | 111,752 | 75 | 10 uV | 0.018 % | 2.88 / 1.08 | 2.66 / 1.49 | 1.61 / 0.81 |
+| tt seed 1 | 110,508 | 75 | 3 uV | 0.018 % | 2.80 / 1.07 | 2.44 / 1.42 | 1.91 / 0.79 |
+| tt seed 2 | 110,144 | 75 | 10 uV | 0.018 % | 3.11 / 1.06 | 2.52 / 1.40 | 1.70 / 0.81 |
+| all five | | | | | 3.11 / 1.04 | 2.66 / 1.40 | 1.91 / 0.79 |
 
-The delays are not within 0.5 % of today's, because today's 1 ns step is off
-by up to 2.7 %; the new deck is closer to the 0.1 ns deck in RMS on every die
-and in the worst case on four of five (ss nominal: 2.36 against 2.23 %). The
+The new deck's figures are the records of the final `make train` (145
+records, none failed); today's and the 0.1 ns deck's are their own runs of the
+same dies. The delays are not within 0.5 % of today's, because today's 1 ns
+step is off by up to 2.7 %; the new deck is closer to the 0.1 ns deck than
+today's on every die, in RMS (0.79 against 1.40 % over the five) and in the
+worst case (1.91 against 2.66 %). The
 signature and current differences are rshunt's, which today's deck still had:
 the new deck on the tt die with rshunt put back reads the signatures to the
 last digit and the currents within 0.006 %.
@@ -687,7 +690,7 @@ last digit and the currents within 0.006 %.
   ss and tt, 1.459 at ff).
 - **Why:** every current is a ratio of the bench's 5 uA, so the current a die
   needs varies little: delay at a given code moves about 10 % between process
-  corners and under 1 % between dies of a corner (0.98 % about the corner
+  corners and under 1 % between dies of a corner (0.94 % about the corner
   mean, runs/train.md). The fixed code is the least current that meets 25 ns
   on every training die, so it is the slowest corner's own least-current code,
   and a die at ss can never do better than 1.0. At code (1,2) the worst delay
@@ -701,7 +704,7 @@ last digit and the currents within 0.006 %.
   51.3 uA at most on the nominal tt die) for delay margin, so it sits near 1.5.
 - **Attempt 1, least current with a guard band (a selection mode):** the
   least predicted current among codes whose predicted delay times (1 + g)
-  meets 25 ns, g the held-out RMS delay error (1.40 %): 0.917 (1.000 at ss,
+  meets 25 ns, g the held-out RMS delay error (1.37 %): 0.917 (1.000 at ss,
   0.875 at tt and ff), every held-out die meeting both limits (30 of 30).
 - **Attempt 2, median current among the eligible codes:** 1.471 (1.494, 1.459,
   1.459), 30 of 30 meeting both limits.
@@ -724,7 +727,10 @@ last digit and the currents within 0.006 %.
   prints six digits, so an absolute time past 10 us is printed to 0.1 ns, up
   to 1 % of a 10 ns delay, and the record's delay is the difference of two
   such times. The per-code deck's transients started at 0 and never met it.
-  The integration figures of the attempts above carry that rounding too.
+  The integration figures of the attempts above carry that rounding too;
+the table below them does not.
 - **Fix:** each code's four times are printed from the code's own start
   (lonknob.tester.delay_body), so a delay keeps 1 ps; `make train` ran again on
-  that deck, and the comparison table above is from its records.
+  that deck (3,624 s on 8 cores, 145 records, none failed), and the comparison
+  table above is from its records: against the 0.1 ns deck the five dies moved
+  from 2.36 / 0.85 % (largest / RMS) to 1.91 / 0.79 %.

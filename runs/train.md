@@ -16,35 +16,35 @@ RMS of (pred - meas) / meas over held-out samples x 32 codes, resolved points on
 
 | figure | linear | quadratic |
 |---|---|---|
-| rise_cold | 3.82 | 1.84 |
-| fall_cold | 2.09 | 1.04 |
-| rise_hot | 3.22 | 1.54 |
-| fall_hot | 2.33 | 1.01 |
+| rise_cold | 3.81 | 1.82 |
+| fall_cold | 2.04 | 0.97 |
+| rise_hot | 3.22 | 1.53 |
+| fall_hot | 2.30 | 0.95 |
 | idd | 5.06 | 0.50 |
-| four delays | 2.95 | 1.40 |
-| CV mean square of ln delay (training) | 8.47e-04 | 1.80e-04 |
-| delay_err_ms (%^2) | 8.7 | 2.0 |
+| four delays | 2.93 | 1.37 |
+| CV mean square of ln delay (training) | 8.38e-04 | 1.71e-04 |
+| delay_err_ms (%^2) | 8.6 | 1.9 |
 
 Held-out samples with an unresolved delay, whose delay_err_ms is undefined (a failed sample for that figure): 0.
 
-Committed: **quadratic**. The form is chosen on training samples alone: quadratic only if its grouped cross-validation error of ln delay is more than 2 % below the linear one's (here +78.8 %). The held-out columns are reported, not used to choose.
+Committed: **quadratic**. The form is chosen on training samples alone: quadratic only if its grouped cross-validation error of ln delay is more than 2 % below the linear one's (here +79.6 %). The held-out columns are reported, not used to choose.
 
-Penalties chosen by cross-validation: rise_cold 0, fall_cold 0.00316228, rise_hot 0, fall_hot 0.001, idd 0.
+Penalties chosen by cross-validation: rise_cold 0, fall_cold 0.00316228, rise_hot 0, fall_hot 0.00316228, idd 0.
 
 ## Form against die-to-die spread (R9)
 
 | four delays, RMS % | linear | quadratic |
 |---|---|---|
-| nominal dies (form alone) | 2.74 | 0.94 |
-| held-out samples | 2.95 | 1.40 |
+| nominal dies (form alone) | 2.73 | 0.89 |
+| held-out samples | 2.93 | 1.37 |
 
-Die-to-die spread of delay about its corner mean (training samples): 0.98 %. The form's own error is 45 % of the held-out mean square error of the committed form: the die-to-die spread not explained by the signatures dominates.
+Die-to-die spread of delay about its corner mean (training samples): 0.94 %. The form's own error is 43 % of the held-out mean square error of the committed form: the die-to-die spread not explained by the signatures dominates.
 
 ## Trim outcome on held-out samples
 
 Selection here takes the schematic prediction as it is (layout ratio 1 for every figure): `make ratios`, after this run, writes the drawn core's ratios into the coefficients, and CI's heldout bench selects with them, so its chosen codes can differ from these.
 
-Fixed code: tail_code 1, s2_code 2 (index 6), mean simulated current 24.15 uA on the training samples. Rules: max margin (the specification's), least current with a guard band on delay of 1.40 % (the held-out RMS delay error of the committed form), and median current among the codes predicted to meet both limits. Meets: held-out dies whose chosen code meets both limits by simulation. Current ratio: mean simulated current at the chosen code over the fixed code's. Best ratio: the least current of any code that meets both limits on the corner's nominal die, over the fixed code's.
+Fixed code: tail_code 1, s2_code 2 (index 6), mean simulated current 24.15 uA on the training samples. Rules: max margin (the specification's), least current with a guard band on delay of 1.37 % (the held-out RMS delay error of the committed form), and median current among the codes predicted to meet both limits. Meets: held-out dies whose chosen code meets both limits by simulation. Current ratio: mean simulated current at the chosen code over the fixed code's. Best ratio: the least current of any code that meets both limits on the corner's nominal die, over the fixed code's.
 
 | corner | meets, max margin | current ratio, max margin | meets, least current | current ratio, least current | meets, median current | current ratio, median current | best ratio, nominal die |
 |---|---|---|---|---|---|---|---|
@@ -59,14 +59,14 @@ Chosen codes: how many held-out dies got each code under the max-margin rule. Sa
 
 | corner | chosen codes (dies) | same as exhaustive | time per die, mean (s) | time per die, max (s) | Newton iterations a die, mean | max | operating points a die, mean |
 |---|---|---|---|---|---|---|---|
-| ss | t4 s2: 10 | 9/10 | 206.1 | 326.3 | 110,027 | 111,697 | 75.3 |
-| tt | t4 s2: 10 | 9/10 | 328.9 | 433.3 | 110,942 | 114,042 | 75.4 |
-| ff | t3 s3: 10 | 8/10 | 171.3 | 230.2 | 116,592 | 190,784 | 75.7 |
-| sf | no held-out dies | - | 350.7 | 425.0 | 110,817 | 112,411 | 75.0 |
-| fs | no held-out dies | - | 222.6 | 278.7 | 112,239 | 117,001 | 75.0 |
+| ss | t4 s2: 10 | 9/10 | 181.1 | 245.3 | 110,012 | 111,650 | 75.3 |
+| tt | t4 s2: 10 | 9/10 | 262.0 | 337.7 | 110,976 | 114,040 | 75.4 |
+| ff | t3 s3: 10 | 9/10 | 155.8 | 226.3 | 116,697 | 190,743 | 75.7 |
+| sf | no held-out dies | - | 260.5 | 318.4 | 110,873 | 112,565 | 75.0 |
+| fs | no held-out dies | - | 194.6 | 227.8 | 112,290 | 117,123 | 75.0 |
 
-Over all 145 records: mean 243.2 s, largest 433.3 s (tt seed 12).
-Newton iterations: mean 112,370 a die, largest 190,784 (ff seed 21), over 145 counted records.
+Over all 145 records: mean 203.9 s, largest 337.7 s (tt seed 8).
+Newton iterations: mean 112,413 a die, largest 190,743 (ff seed 21), over 145 counted records.
 
 ## Failures
 
