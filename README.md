@@ -8,10 +8,10 @@ switch node rises 10 mV above power ground and resolves that overdrive within
 calibration: four DC signatures read once at the midpoint code predict the delay
 and the supply current at all 32 codes, and the code with the largest
 normalized margin to both limits is stored. That rule buys delay margin with
-current: the held-out dies draw about 1.5 times the current of the one fixed
-code that meets 25 ns on every training die. Two more rules are there,
-least current with a guard band on delay (0.92 of the fixed code's current)
-and median current (1.47); see "Use" and the results below.
+current: the held-out dies draw 1.33 to 1.49 times the current of the one fixed
+code that meets 25 ns on every training die (corner means in CI). Two more
+rules are there: least current with a guard band on delay draws 0.92 of the
+fixed code's current, and median current 1.47 (see "Use" and the results).
 
 ```
           IBIAS 5 uA
@@ -43,70 +43,82 @@ rows judge schematic dies, as the specification says. The Verilog-A model
 (model/lk_comparator.va) is fitted per code and corner to the extracted core at
 20 mV of overdrive and judged at 10 mV. Unless another run is named, each
 figure is from `signoff run signoff/lonknob.toml` as `.ci/run` ran it in a
-clean clone of commit 6a646aa with an empty HOME: rc 0, `make test` 1569 s on
-8 cores (26 min 10 s for the whole of `.ci/run`; 1592 s in the run of 74373e5
-before it, with the same figures), SIGNOFF PASS for lk_core and SIGNOFF PASS for
-lonknob. The trim's coefficients come from `make train`
-(runs/train.md).
+clean clone of commit 3a4a929 with an empty HOME on 8 cores: rc 0 in 907 s for
+the whole of `.ci/run` (`make test` 860 s, `make demo` 45 s), SIGNOFF PASS for
+lk_core and SIGNOFF OPEN for lonknob, whose one failed row, sweep_iterations,
+is on the list in signoff/pending. The benches of that run took 6,197
+core-seconds (6,121 in lonknob's `signoff run`, 4,433 of them the 30 held-out
+dies, 73 in `make demo`, 3 in lk_core's). The trim's coefficients come from
+`make train` (runs/train.md).
 
 | row | limit | value | view | run |
 |---|---|---|---|---|
 | function_tt: delay at code (4,2), tt, 27 C, 3.3 V, vcm 0 and 0.3 V | <= 25 ns | 10.82 ns (vcm 0) | extracted core | CI |
-| delay_chosen: delay at the chosen code, every corner, -40 and 125 C, 2.5 and 3.6 V | <= 25 ns | 14.35 ns worst of 12 runs | extracted core | CI |
-| current_chosen: supply current at the chosen code, tt | <= 60 uA | 32.19 uA (code (3,2)) | extracted core | CI |
+| delay_chosen: delay at the chosen code, every corner, -40 and 125 C, 2.5 and 3.6 V | <= 25 ns | 14.22 ns worst of 12 runs (tt, 125 C, 2.5 V) | extracted core | CI |
+| current_chosen: supply current at the chosen code, tt | <= 60 uA | 32.18 uA (code (3,2)) | extracted core | CI |
 | offset_sigma: input offset sigma, code (4,2), 30 seeds | <= 4 mV | 1.76 mV | extracted core | CI |
 | pair_saturation: pair margin, ss, -40 C, 2.5 V, vcm 0 | >= 0 mV | 344.5 mV | extracted core | CI |
-| heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 2.09 %^2 (1.4 % RMS), worst corner mean | schematic | CI |
+| heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 2.08 %^2 (1.44 % RMS), worst corner mean (ff) | schematic | CI |
 | heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
-| model_agreement: model at 10 mV, fitted at 20 mV, against extracted transistors at 10 mV, 32 codes, both edges, vcm 0.3 V | <= 15 % | 13.31 % worst (ss); 9.63 % tt, 4.18 % ff | model against extracted core | CI; per code in runs/model-sweep.md (`make model-sweep`) |
+| model_agreement: model at 10 mV, fitted at 20 mV, against extracted transistors at 10 mV, 32 codes, both edges, vcm 0.3 V | <= 15 % | 13.16 % worst (ss); 9.61 % tt, 4.18 % ff | model against extracted core | CI; per code in runs/model-sweep.md (`make model-sweep`) |
 | logic_bench: failed checks of the trim register's Icarus testbench, reset test included | 0 | 0 of 286 | RTL (Icarus) | CI |
 | logic_slack: worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.175 ns (hold, fast) | routed flow | CI |
 | logic_violations: routing DRC and antenna violations | 0 | 0 | routed flow | CI |
 | stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 and 0.3 V | <= 15 ns | 11.14 ns (vcm 0.3 V) | extracted core | CI |
-| stretch current_saving: held-out current over the fixed code | <= 0.70 | 1.474 worst corner mean (missed) | schematic | CI |
+| stretch current_saving: held-out current over the fixed code, max-margin rule | <= 0.70 | 1.486 worst corner mean (ss; 1.358 tt, 1.333 ff), missed | schematic | CI |
+| heldout_meets_least_current: held-out dies meeting both limits under the least-current rule | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
+| stretch current_saving_least_current: the same ratio under the least-current rule | <= 0.70 | 1.000 worst corner mean (ss; 0.875 tt and ff), missed | schematic | CI |
+| sweep_iterations: Newton iterations of one held-out die's sweep | <= 100,000 | 116,830 worst (ff seed 2); 109,121 to 116,830 on the 30 dies, 75 to 77 operating points a die; missed, in signoff/pending | schematic | CI |
 | trip_code_shift: every code's trip point against code (4,2)'s, tt | <= 2 mV | 1.05 mV | extracted core | CI |
 | supply_order: worst delay at 3.6 V over that at 2.5 V, chosen code, every corner, -40 and 125 C | <= 1 | 0.988 worst | extracted core | CI |
 | clamp_settles: o2 peak to peak while the input is held, every corner, codes (0,0) to (7,3), 2.5 and 3.6 V, -40 and 125 C | <= 5 mV | 1.06 mV | extracted core | CI |
 | lshift_switches, lshift_returns: shifter edges, every corner, VDD 2.5 and 3.6 V | <= 50 ns | 7.23 ns, 1.12 ns | schematic | CI |
 | powerup_out_low: shifter output during a VDD ramp with VDDD at 0 V | <= 0.1 VDD | 0.033 VDD | schematic | CI |
-| powerup_idle_current: VDD current with VDDD at 0 V | <= 100 nA | 2.8 nA | schematic | CI |
+| powerup_idle_current: VDD current with VDDD at 0 V | <= 100 nA | 2.5 nA | schematic | CI |
 | mux_reading: TEST against the selected node | <= 1 mV | 0.26 mV | schematic | CI |
 | whole_code_loaded, whole_decision: the trim register in Icarus (d_cosim) loads code (6,1), then a decision 10 mV beyond the trip point searched at that code, tt, vcm 0 | word read back equal, <= 25 ns | 14 for 14 shifted in; 10.68 ns rise, 7.63 ns fall | extracted core | CI |
 | lk_core: DRC, LVS, pair_headroom (signoff/lk_core.toml) | 0 errors, match, >= 300 mV | clean, 83 devices matched, 450 mV at ss | extracted core | CI |
 
-The planted faults are caught in the same CI run: fault B (pair bodies on
-their common source, in the schematic and the layout script) fails
+The held-out rows score each die at the code that its rule chooses from its
+four signatures: the max-margin rule with the drawn core's layout ratios, as
+the locked rows are judged (codes (3,2), (3,3) and (4,2) in that run), the
+least-current and median rules from the schematic prediction, since the dies
+they are judged on are schematic. The median rule, which no row holds, gave
+1.471 of the fixed code's current with 30 of 30 dies meeting both limits (the
+heldout bench's printout in the same run).
+
+The planted faults are caught in the same CI run, and the fault stage of
+lonknob's `signoff run` took 35 s of wall time (lk_core's 3 s): fault B (pair
+bodies on their common source, in the schematic and the layout script) fails
 pair_saturation (-43.3 mV at ss) and pair_headroom (34.2 mV at ff) on the
 extracted core; the layout fault (one pair unit's gate on the other input)
 fails LVS (29 sg13_hv_pmos in the layout against 28); fault A (tail legs t0 and
 t2 swapped, tests/faults/tail_legs_swapped.patch, rebuilt by `make layout`)
-makes `make model-check` print "is not monotonic in tail code" and exit
-non-zero; and the logic fault (the tail code resets to 3) fails logic_bench
-with 21 failed checks. In that run the flow bench took 54 s and the model
-bench 220 s at its slowest corner and 602 core-seconds for its three, as
-`.ci/run` prints them.
+makes `make model-order` print "is not monotonic in tail code" and exit
+non-zero in 34 s; and the logic fault (the tail code resets to 3) fails
+logic_bench with 21 failed checks.
 
-The first stage no longer slews: two clamps hold o1 at stage two's own
-switching point, so code (4,2) takes 13.1 ns at ss, 125 C, 2.5 V, vcm 0.3 V on
-the schematic, and the nominal dies now get different codes ((3,2) at tt and
-ff, (4,2) at ss) with about 30 % less current than before. The output's first
-stage switches at a device threshold, so 2.5 V is the slower supply at every
-corner. docs/design-notes.md keeps each attempt.
+The sweep of one die steps the codes as a tester does (lonknob/tester.py): a DC
+run reads the signatures and every code's trip point, each search starting
+from the neighbouring code's solution, and one transient a condition steps all
+32 codes in Gray order for the currents and for the cold and hot delays. It
+takes about 110,000 Newton iterations a die against 231,419 on the deck that
+started a fresh operating point for every analysis, and its delays are closer
+to a 0.1 ns fixed-step deck than that deck's were (docs/design-notes.md, "The
+sweep spent its time in fresh operating points").
 
 What is still open (signoff/pending):
-- the sweep time per die misses the plan's 120 s (338 s of ngspice analysis
-  time for one held-out die run alone: every fresh operating point takes 400 to
-  1,800 Newton iterations of gmin stepping); CI still kept within 30 minutes in
-  the last clean-clone run (1569 s for `make test`), with the held-out dies
-  7,041 of its 8,724 core-seconds; `.ci/run` prints each bench's time;
-- some operating points fail at every ngspice fallback; the deck runs a failed
-  analysis again with gminfactor 3, then 30, and rshunt stays in the options;
+- sweep_iterations: about 110,000 Newton iterations a held-out die against the
+  budget of 100,000, with three recorded attempts in docs/design-notes.md;
+- negative_current_threshold and blanking_time, the two trimmed functions
+  beyond the specification, are not built yet.
 
 runs/train.md (`make train`, 120 line-corner and 22 skewed training dies, no
-die failed) gives a held-out RMS delay error of 1.33 %, and every held-out die
-meets both limits at its chosen code. runs/crossings.md (`make crossings`,
-drawn core) trims the nominal sf and fs dies to codes (3,3) and (3,2), 14.0 ns
-at most at -40 and 125 C, 2.5 and 3.6 V.
+die failed, 3,624 s on 8 cores) gives a held-out RMS delay error of 1.37 %, and
+every held-out die meets both limits at its chosen code under each of the three
+rules. runs/crossings.md (`make crossings`, drawn core) trims the nominal sf
+and fs dies to codes (3,3) and (3,2), 14.0 ns at most at -40 and 125 C, 2.5 and
+3.6 V.
 
 ## Use
 
@@ -119,11 +131,11 @@ Two commands set it up and run it:
 signatures are read, its code is chosen from them, and it is timed at -40 and
 125 C, 2.5 and 3.6 V, with its supply current at 27 C, 3.3 V (five runs of about
 15 s, two at a time). It then prints the codes of tests/cases/demo/dies.csv,
-which holds the nominal die of each process corner (tt, ss, ff, sf and fs). In a
-clean clone of c76e81a with an empty HOME it took 42 s (68 core-seconds): code
-(3,2) for the tt die, 14.22 ns worst at 125 C, 2.5 V and 32.19 uA, and every
-example die in range (codes (3,2) at tt, ff and fs, (3,3) at ss and sf). CI runs
-it after `make test`. `make demo-dies` writes that file again from the present
+which holds the nominal die of each process corner (tt, ss, ff, sf and fs). In
+the clean-clone CI run of 3a4a929 above it took 45 s (73 core-seconds): code
+(3,2) for the tt die, 14.22 ns worst at 125 C, 2.5 V and 32.18 uA, and every
+example die in range (codes (3,2) at tt, ff and fs, (4,2) at ss, (3,3) at sf).
+CI runs it after `make test`. `make demo-dies` writes that file again from the present
 circuit (the signatures bench on the extracted core, about 20 s), and must be
 run whenever the circuit changes.
 
@@ -148,9 +160,11 @@ heldout bench prints each rule's meets and current ratio.
 Longer runs are make targets whose results are committed in runs/ and lonknob/:
 - `make train`: 120 mismatch samples and 3 nominal dies at tt, ss and ff, and the
   nominal die and seeds 11-20 at sf and fs; writes lonknob/coefficients.json and
-  runs/train.md. A die whose sweep fails (an operating point that ngspice
-  cannot find, see signoff/pending) is left out and listed in runs/train.md
-  with ngspice's error. About 2.5 h on 8 cores.
+  runs/train.md. A die whose sweep fails (an operating point or a
+  transient that ngspice cannot finish, after the sweep's own reruns) is left
+  out and listed in runs/train.md with ngspice's error; none failed in the
+  committed run. About an hour on 8 cores (3,624 s for the committed
+  records).
 - `make train-reduced`: the nominal die at all five corners and seeds 1-3 at sf
   and fs, with no held-out dies, for a quick check of the fit.
 - `make ratios`, after either: the drawn core's delay ratios into the
