@@ -5,6 +5,9 @@
 * from it, and the windows of benches/delay.sp must match it.
 .param b_t0={tail_code-2*floor(tail_code/2)} b_t1={floor(tail_code/2)-2*floor(tail_code/4)} b_t2={floor(tail_code/4)}
 .param b_s0={s2_code-2*floor(s2_code/2)} b_s1={floor(s2_code/2)}
+.param thr_code=4
+.param b_n0={thr_code-2*floor(thr_code/2)} b_n1={floor(thr_code/2)-2*floor(thr_code/4)}
++ b_n2={floor(thr_code/4)-2*floor(thr_code/8)} b_n3={floor(thr_code/8)-2*floor(thr_code/16)} b_n4={floor(thr_code/16)}
 .include ../ip/lk_core.sp
 .include ../ip/lonknob.sp
 
@@ -37,9 +40,21 @@ Rs0 s0s s0 1k
 Rs1 s1s s1 1k
 Rsc scs sel_cs 1k
 Rsd sds sel_dio 1k
+Vn0 n0s 0 {vddd*b_n0}
+Vn1 n1s 0 {vddd*b_n1}
+Vn2 n2s 0 {vddd*b_n2}
+Vn3 n3s 0 {vddd*b_n3}
+Vn4 n4s 0 {vddd*b_n4}
+Vst sts 0 0
+Rn0 n0s n0 1k
+Rn1 n1s n1 1k
+Rn2 n2s n2 1k
+Rn3 n3s n3 1k
+Rn4 n4s n4 1k
+Rst sts sel_thr 1k
 
 * DUT
-Xdut inp inm out test ibias t0 t1 t2 s0 s1 sel_cs sel_dio vddd vdd 0 lonknob
+Xdut inp inm out test ibias t0 t1 t2 s0 s1 sel_cs sel_dio vddd vdd 0 n0 n1 n2 n3 n4 sel_thr lonknob
 
 * METER ON TEST
 Rmeter test 0 10meg
