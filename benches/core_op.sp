@@ -20,7 +20,7 @@ Vs0 s0 0 {vdd*b_s0}
 Vs1 s1 0 {vdd*b_s1}
 
 * CORE WITH ITS OUTPUT LOAD
-Xcore inp inm o2 cs dio ibias t0 t1 t2 s0 s1 vdd 0 lk_core
+Xcore inp inm o2 cs dio ibias t0 t1 t2 s0 s1 vdd 0 o1 lk_core
 XBN o2b o2 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
 XBP o2b o2 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 

@@ -31,7 +31,7 @@ XR1 0 cm rs vdd sg13_hv_pmos w=20u l=1u ng=4
 XR2 0 cm rs vdd sg13_hv_pmos w=20u l=1u ng=4
 
 * CORE WITH ITS OUTPUT LOAD
-Xcore inp inm o2 cs dio ibias t0 t1 t2 s0 s1 vdd 0 lk_core
+Xcore inp inm o2 cs dio ibias t0 t1 t2 s0 s1 vdd 0 o1 lk_core
 XBN o2b o2 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
 XBP o2b o2 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 

@@ -1,4 +1,4 @@
-.subckt lk_core inp inm o2 cs dio ibias t0 t1 t2 s0 s1 vdd vss
+.subckt lk_core inp inm o2 cs dio ibias t0 t1 t2 s0 s1 vdd vss o1
 Xtail ibias cs t0 t1 t2 vdd vss lk_tail_dac
 Xpre inp inm cs dio o1 vdd vss lk_preamp
 Xs2 o1 o2 vss lk_stage2

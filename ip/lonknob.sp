@@ -16,12 +16,12 @@ XLN4 n4 n4h vddd vdd vss lk_lshift
 XLST sel_thr selth vddd vdd vss lk_lshift
 
 * COMPARATOR
-Xcore inp inm o2 cs dio ibias t0h t1h t2h s0h s1h vdd vss lk_core
+Xcore inp inm o2 cs dio ibias t0h t1h t2h s0h s1h vdd vss o1 lk_core
 Xbuf o2 out ibias vdd vss lk_outbuf
 Xmux cs dio test selch seldh vdd vss lk_testmux
 
 * THRESHOLD TRIM
-Xthr dio ibias t0h t1h t2h n0h n1h n2h n3h n4h selth test vdd vss lk_thresh
+Xthr dio o1 ibias t0h t1h t2h n0h n1h n2h n3h n4h selth test vdd vss lk_thresh
 
 * WIRE LOADS
 * code lines run about 60 um from the shifters to the DAC switches
