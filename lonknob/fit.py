@@ -29,7 +29,7 @@ MIN_STD_V = 1e-9
 
 
 def standardisation(signatures):
-    """Mean and std (ddof 0) of the training samples' signatures, (m, 4)."""
+    """Mean and std (ddof 0) of the training samples' signatures, (m, na)."""
     mean = signatures.mean(axis=0)
     std = signatures.std(axis=0)
     if np.any(std < MIN_STD_V):
@@ -76,11 +76,11 @@ def cross_validate(signatures, values, knobs, penalty, folds=FOLDS):
     return error / count
 
 
-def fit_figure(signatures, values, form, mean, std, penalties=PENALTIES, folds=FOLDS):
-    """One figure: signatures (m, 4) V, values (m, 32) with NaN for unresolved."""
+def fit_values(signatures, values, knobs, mean, std, penalties=PENALTIES, folds=FOLDS):
+    """ln values over samples x codes: signatures (m, na) V, values (m, codes) with NaN
+    where unresolved, knobs (codes, nk); the penalty from the grid by cross-validation."""
     if len(signatures) < folds:
         raise ValueError(f"{len(signatures)} training samples, fewer than {folds} folds")
-    knobs = knob_matrix(form)
     scores = {penalty: cross_validate(signatures, values, knobs, penalty, folds) for penalty in penalties}
     penalty = None
     for candidate in sorted(penalties, reverse=True):
@@ -88,8 +88,13 @@ def fit_figure(signatures, values, form, mean, std, penalties=PENALTIES, folds=F
             penalty = candidate
     a, k, y, _ = _points(signatures, values, knobs, mean, std)
     b0, ba, bk = ridge(a, k, y, penalty)
-    return {"form": form, "b0": float(b0), "ba": [float(v) for v in ba], "bk": [float(v) for v in bk],
+    return {"b0": float(b0), "ba": [float(v) for v in ba], "bk": [float(v) for v in bk],
             "penalty": penalty, "cv_mse": scores[penalty], "points": int(len(y))}
+
+
+def fit_figure(signatures, values, form, mean, std, penalties=PENALTIES, folds=FOLDS):
+    """One figure: signatures (m, 4) V, values (m, 32) with NaN for unresolved."""
+    return {"form": form, **fit_values(signatures, values, knob_matrix(form), mean, std, penalties, folds)}
 
 
 def fit(samples, form, penalties=PENALTIES, folds=FOLDS):
