@@ -1,4 +1,5 @@
 import copy
+import csv
 import subprocess
 import sys
 
@@ -6,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, sample_list
-from lonknob import InputError, coefficients as coefficient_file, ranges, select, signatures
+from lonknob import InputError, coefficients as coefficient_file, ranges, select, signatures, threshold
 from lonknob.codes import DELAY_FIGURES, SIGNATURES
 
 
@@ -502,3 +503,135 @@ def test_module_exit_codes(cases):
     bad_rule = module("--signatures", str(cases / "good.csv"), "--coefficients", str(cases / "coefficients.json"),
                       "--rule", "fastest")
     assert bad_rule.returncode == 2 and bad_rule.stdout == ""
+
+
+# THRESHOLD TRIM
+
+THRESHOLD = ROOT / "tests" / "cases" / "threshold"
+
+
+def csv_rows(out):
+    return list(csv.DictReader(out.splitlines()))
+
+
+def threshold_run(capsys, cases, table, *extra):
+    return run(capsys, "--signatures", str(table), "--coefficients", str(cases / "coefficients.json"),
+               "--threshold-coefficients", str(THRESHOLD / "threshold.json"), *extra)
+
+
+@pytest.mark.parametrize("target", ["0", "10", "30"])
+def test_threshold_columns_from_the_command_line(capsys, cases, case_coefficients, target):
+    code, out, err = threshold_run(capsys, cases, THRESHOLD / "dies.csv", "--threshold", target, "--csv")
+    assert code == 0, err
+    assert out.splitlines()[0] == ",".join(select.THRESHOLD_COLUMNS)
+    assert err.splitlines() == ["rule: margin", f"threshold target: {target} mV"]
+    coefficients = threshold.load(THRESHOLD / "threshold.json")
+    names, values, extra = signatures.read(THRESHOLD / "dies.csv", optional=True)
+    for row, a, (vtrip_0, vthr) in zip(csv_rows(out), values, extra):
+        n, predicted = threshold.choose_threshold(coefficients, list(a) + [vthr], vtrip_0, float(target))
+        assert (int(row["thr_code"]), row["thr_mv"]) == (n, f"{predicted:.2f}")
+        assert abs(predicted - float(target)) < 1.0
+        expected = select.assign(case_coefficients, a)
+        assert (int(row["tail_code"]), int(row["s2_code"])) == (expected["tail_code"], expected["s2_code"])
+
+
+def test_threshold_code_follows_the_offset(capsys, cases):
+    code, out, err = threshold_run(capsys, cases, THRESHOLD / "dies.csv", "--threshold", "0", "--csv")
+    table = csv_rows(out)
+    # vtrip_0: +4.07 mV on tt, -1.47 mV on ss, near 0 on ff
+    assert int(table[0]["thr_code"]) < 4 < int(table[1]["thr_code"])
+    assert int(table[2]["thr_code"]) == 4
+
+
+def test_threshold_table_printout(capsys, cases):
+    code, out, err = threshold_run(capsys, cases, THRESHOLD / "dies.csv", "--threshold", "12.5")
+    assert code == 0, err
+    lines = out.splitlines()
+    assert lines[:2] == ["rule: margin", "threshold target: 12.5 mV"]
+    assert lines[2].split() == list(select.THRESHOLD_COLUMNS)
+    assert err == ""
+
+
+def test_dies_without_the_reads_keep_their_bias_code(capsys, cases):
+    plain = csv_rows(run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients",
+                         str(cases / "coefficients.json"), "--csv")[1])
+    code, out, err = threshold_run(capsys, cases, cases / "good.csv", "--threshold", "10", "--csv")
+    assert code == 0, err
+    for before, after in zip(plain, csv_rows(out)):
+        assert {key: before[key] for key in select.COLUMNS if key != "note"} == \
+            {key: after[key] for key in select.COLUMNS if key != "note"}
+        assert after["thr_code"] == "" and after["thr_mv"] == ""
+        assert after["note"] == "no vtrip_0 or vthr read, no threshold code"
+
+
+def test_a_die_with_one_read_missing(capsys, cases):
+    code, out, err = threshold_run(capsys, cases, THRESHOLD / "partial.csv", "--threshold", "10", "--csv")
+    assert code == 0, err
+    table = csv_rows(out)
+    assert table[0]["thr_code"] != "" and table[0]["note"] == ""
+    assert table[1]["thr_code"] == "" and table[1]["note"] == "no vtrip_0 read, no threshold code"
+    assert table[2]["thr_code"] == "" and table[2]["note"] == "no vthr read, no threshold code"
+    assert all(row["tail_code"] != "" for row in table)
+
+
+def test_a_rejected_die_gets_no_threshold_code(capsys, cases, tmp_path):
+    table = tmp_path / "rejected.csv"
+    bad = (cases / "bad_last.csv").read_text().splitlines()
+    table.write_text("\n".join([bad[1] + ",vtrip_0,vthr"] + [line + ",0.001,0.005" for line in bad[2:]]) + "\n")
+    code, out, err = threshold_run(capsys, cases, table, "--threshold", "10", "--csv")
+    assert code == 3
+    result = csv_rows(out)
+    assert [row["status"] for row in result] == ["in_range", "in_range", "reject"]
+    assert result[0]["thr_code"] != "" and result[2]["thr_code"] == "" and result[2]["thr_mv"] == ""
+
+
+@pytest.mark.parametrize("target", ["-0.5", "30.5", "1e3", "ten", "nan", "inf", "10mV", ""])
+def test_bad_threshold_target_is_a_usage_error(capsys, cases, target):
+    code, out, err = threshold_run(capsys, cases, THRESHOLD / "dies.csv", "--threshold", target)
+    assert code == 2
+    assert out == ""
+    assert len(err.strip().splitlines()) == 1 and "--threshold" in err and "threshold target" in err
+
+
+@pytest.mark.parametrize("name", ["threshold_garbled.json", "threshold_wrong_knobs.json", "no_such.json"])
+def test_bad_threshold_coefficients_fail_only_with_a_target(capsys, cases, name):
+    argv = ["--signatures", str(THRESHOLD / "dies.csv"), "--coefficients", str(cases / "coefficients.json"),
+            "--threshold-coefficients", str(THRESHOLD / name)]
+    code, out, err = run(capsys, *argv, "--threshold", "10")
+    assert code == 1 and out == ""
+    assert name in err and len(err.strip().splitlines()) == 1
+    code, out, err = run(capsys, *argv)
+    assert code == 0, err
+
+
+def test_without_a_target_the_printout_is_unchanged(capsys, cases):
+    code, out, err = run(capsys, "--signatures", str(THRESHOLD / "dies.csv"), "--coefficients",
+                         str(cases / "coefficients.json"), "--csv")
+    assert code == 0 and err.strip() == "rule: margin"
+    assert out.splitlines()[0] == ",".join(select.COLUMNS)
+    same = run(capsys, "--signatures", str(THRESHOLD / "reordered.csv"), "--coefficients",
+               str(cases / "coefficients.json"), "--csv")
+    assert same == (code, out, err)
+
+
+def test_demo_table_unchanged():
+    result = subprocess.run([sys.executable, "-m", "lonknob.select", "--signatures",
+                             str(ROOT / "tests" / "cases" / "demo" / "dies.csv")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "rule: margin" and lines[1].split() == list(select.COLUMNS)
+    assert [line.split()[0] for line in lines[2:]] == ["tt", "ss", "ff", "sf", "fs"]
+
+
+def test_module_threshold_exit_codes(cases):
+    def module(*argv):
+        return subprocess.run([sys.executable, "-m", "lonknob.select", "--signatures", str(THRESHOLD / "dies.csv"),
+                               "--coefficients", str(cases / "coefficients.json"), *argv],
+                              cwd=ROOT, capture_output=True, text=True)
+    usage = module("--threshold", "31")
+    assert usage.returncode == 2 and usage.stdout == ""
+    missing = module("--threshold", "10", "--threshold-coefficients", str(THRESHOLD / "no_such.json"))
+    assert missing.returncode == 1 and missing.stdout == ""
+    good = module("--threshold", "10", "--threshold-coefficients", str(THRESHOLD / "threshold.json"))
+    assert good.returncode == 0 and "thr_code" in good.stdout
