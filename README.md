@@ -157,6 +157,26 @@ code of median predicted current, the lower of the two middle codes for an even
 count. The rule is printed above the table (on stderr with `--csv`), and the
 heldout bench prints each rule's meets and current ratio.
 
+`--threshold MV` (0 to 30 mV) also chooses each die's threshold code n, for
+which the predicted threshold V_0 + V_n is nearest the target (ties go to the
+lower code). It needs two more columns in the signature file, `vtrip_0` (the
+die's trip point at the reset codes) and `vthr` (the threshold leaf's step
+reference through the test pin), both in volts, and the threshold coefficients
+(`--threshold-coefficients`, default lonknob/threshold.json). The code and the
+predicted threshold are printed as thr_code and thr_mv after the bias code. A die
+without those reads keeps its bias code, with a note. A target outside 0 to
+30 mV is a usage error (exit 2), and a missing or garbled threshold
+coefficients file exits with 1, as for the bias coefficients. Without
+`--threshold` the printout is as before.
+
+`python -m lonknob.threshold_train RECORDS_DIR... --out lonknob/threshold.json
+--report runs/threshold-train.md [--heldout DIR]` fits the step regression,
+ln|V_n| = b0 + A'ba + K'bk with the four signatures and vthr in A and
+K = (ln|V_nom(n)|, [n < 4]), from one JSON record a die (lonknob/threshold_train.py
+gives the format). No threshold records have been simulated yet, so
+lonknob/threshold.json is not committed and `--threshold` exits with 1 until
+they are.
+
 Longer runs are make targets whose results are committed in runs/ and lonknob/:
 - `make train`: 120 mismatch samples and 3 nominal dies at tt, ss and ff, and the
   nominal die and seeds 11-20 at sf and fs; writes lonknob/coefficients.json and
