@@ -18,9 +18,10 @@ names).
 A record is refused, naming its file, for a missing, garbled or unexpected
 field, a read out of the signature table's ranges (lonknob.signatures), a null
 trip_mv[4], a V_n of the wrong sign or zero (ln|V_n| would fit a step that the
-trim does not make), or a mean step |V_n| / |n - 4| more than STEP_FACTOR away
-from 1.25 mV (volts written as millivolts, say). A die name given twice, in
-any folder, is refused too. Nothing is written then.
+trim does not make), or a mean step |V_n| / |n - 4| beyond a factor STEP_FACTOR
+of 1.25 mV (volts written as millivolts, say). A die name given twice, in
+any folder, is refused too. Nothing is written then. The fields generated_by,
+view, cap, seconds and newton_iterations may be present and are not read.
 
 The report gives, over the --heldout records, the error of predicted V_n (mV,
 per die and RMS over every resolved point), and for targets V_t of 0, 10, 20
@@ -115,7 +116,8 @@ def from_dict(record, name="record"):
     resolved = np.isfinite(step) & (sign != 0)
     if not resolved.any():
         raise InputError(f"{name}: trip_mv has no resolved code but the reset code")
-    mean_step = float(np.mean(np.abs(step[resolved]) / np.abs(np.arange(threshold.CODES) - threshold.RESET_CODE)[resolved]))
+    codes = np.abs(np.arange(threshold.CODES) - threshold.RESET_CODE)
+    mean_step = float(np.mean(np.abs(step[resolved]) / codes[resolved]))
     if not threshold.STEP_MV / STEP_FACTOR <= mean_step <= threshold.STEP_MV * STEP_FACTOR:
         raise InputError(f"{name}: trip_mv steps {mean_step:.4g} mV a code on average, beyond a factor "
                          f"{STEP_FACTOR:g} of {threshold.STEP_MV:g} mV (volts given as millivolts?)")
