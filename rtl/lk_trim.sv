@@ -1,4 +1,4 @@
-// Serial trim register that holds lonknob's bias codes and test-mux selects in a shadow copy.
+// Serial trim register that holds lonknob's bias and threshold codes and test-mux selects in a shadow copy.
 `timescale 1ns/1ps
 
 module lk_trim (
@@ -10,21 +10,23 @@ module lk_trim (
     output logic [2:0] t,        // tail code
     output logic [1:0] s,        // stage-two code
     output logic       sel_cs,
-    output logic       sel_dio
+    output logic       sel_dio,
+    output logic       sel_thr,
+    output logic [4:0] n         // threshold code
 );
 
-    // mux off, stage-two code 2, tail code 4
-    localparam logic [6:0] RESET_WORD = {1'b0, 1'b0, 2'd2, 3'd4};
+    // threshold code 4, mux off, stage-two code 2, tail code 4
+    localparam logic [12:0] RESET_WORD = {5'd4, 1'b0, 1'b0, 1'b0, 2'd2, 3'd4};
 
-    logic [6:0] shift;
-    logic [6:0] shadow;
+    logic [12:0] shift;
+    logic [12:0] shadow;
 
     // SHIFT REGISTER
     always_ff @(posedge sclk or negedge rst_n) begin
         if (!rst_n)
             shift <= RESET_WORD;
         else if (!le)
-            shift <= {shift[5:0], sdi};
+            shift <= {shift[11:0], sdi};
     end
 
     // SHADOW REGISTER
@@ -35,7 +37,7 @@ module lk_trim (
             shadow <= shift;
     end
 
-    assign sdo = shift[6];
-    assign {sel_dio, sel_cs, s, t} = shadow;
+    assign sdo = shift[12];
+    assign {n, sel_thr, sel_dio, sel_cs, s, t} = shadow;
 
 endmodule
