@@ -2,12 +2,12 @@ import pytest
 
 from lonknob import InputError, bench_logic
 
-RUN = "FAIL reset code is (3,2), selects 00; expected (4,2), selects 00\nchecks = 286\nfailures = 21\n"
+RUN = "FAIL reset code is (3,2), n = 4, selects 000; expected (4,2), n = 4, selects 000\nchecks = 496\nfailures = 33\n"
 
 
 def test_known_count():
-    assert bench_logic.failures(RUN) == 21
-    assert bench_logic.failures("checks = 286\nfailures = 0\n") == 0
+    assert bench_logic.failures(RUN) == 33
+    assert bench_logic.failures("checks = 496\nfailures = 0\n") == 0
 
 
 def test_simulator_lines_around_the_counts():
