@@ -26,6 +26,7 @@ thr_untrimmed_T_mv the same at the nominal code without the V_0 read.
 
 import argparse
 import json
+import re
 import sys
 import time
 from pathlib import Path
@@ -34,7 +35,7 @@ import numpy as np
 
 from lonknob import InputError, deck, select, sweep
 from lonknob import coefficients as coefficient_file
-from lonknob import threshold as threshold_file
+from lonknob import threshold
 from lonknob.bench_chosen import worst
 from lonknob.codes import SIGNATURES
 
@@ -42,8 +43,12 @@ TARGETS_MV = (0, 10, 20, 30)
 STEP_MV = 1.25
 RESET_CODE = 4
 TOP_CODE = 31
+# the record's codes: each leg alone and with its neighbours, both ends, the reset code
+RECORD_CODES = (0, 1, 2, 3, 4, 5, 6, 8, 12, 16, 20, 24, 28, 31)
 INDEPENDENCE_CODES = ((0, 0), (7, 3))
 NOOPITER = ".option noopiter"
+# the resistor corner of each corner of signoff/threshold.toml
+RES = {"ss": "wcs", "ff": "bcs", "tt_rwcs": "wcs", "tt_rbcs": "bcs", "ss_rbcs": "bcs", "ff_rwcs": "wcs"}
 
 
 def nominal_code(target_mv):
@@ -93,9 +98,22 @@ def needed(trips, tag):
     return trips[tag]
 
 
+def shifted_header(env, offset):
+    """A copy of the kit header whose mismatch seed is offset, so that --samples 10 draws seeds
+    offset + 1 to offset + 10 (the held-out rows draw 1 to 10)."""
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
+    seeded, count = re.subn(r"\bseed=(\d+)", lambda m: f"seed={int(m.group(1)) + offset}", text)
+    if count != 1:
+        raise sweep.SimulationError(f"{env['SIGNOFF_HEADER']}: expected one seed=N, found {count}")
+    path = Path(env["SIGNOFF_DIR"], "header_seeded.spice")
+    path.write_text(seeded)
+    env["SIGNOFF_HEADER"] = str(path)
+    env["seed"] = env["seed"] + offset if env["seed"] else 0
+
+
 def record_bench(env, start):
     body = reads(env["vddd"])
-    for n in range(32):
+    for n in RECORD_CODES:
         body += n_lines(n, env["vddd"]) + trip(f"n{n}")
     signatures, trips, iterations = run(env, body, "record")
     missing = [name for name in SIGNATURES + ("vthr",) if name not in signatures]
@@ -105,6 +123,7 @@ def record_bench(env, start):
               "res": env["res"], "signatures": {name: round(signatures[name], 7) for name in SIGNATURES + ("vthr",)},
               "vtrip_0": round(needed(trips, "v0"), 7),
               "trip_mv": [None if trips.get(f"n{n}") is None else round(trips[f"n{n}"] * 1e3, 5) for n in range(32)],
+              "codes": list(RECORD_CODES),
               "newton_iterations": iterations, "seconds": round(time.monotonic() - start, 1)}
     Path(env["SIGNOFF_DIR"], "threshold_record.json").write_text(json.dumps(record, indent=1) + "\n")
     steps = [value - record["trip_mv"][RESET_CODE] for value in record["trip_mv"] if value is not None]
@@ -121,9 +140,9 @@ def choose(env, signatures):
     row = select.assign(coefficients, np.array([signatures[name] for name in SIGNATURES]))
     if row["code"] is None:
         raise sweep.SimulationError(f"die rejected ({row['note']})")
-    thr = threshold_file.load()
+    thr = threshold.load()
     a = [signatures[name] for name in SIGNATURES + ("vthr",)]
-    chosen = {target: select.choose_threshold(thr, a, signatures["vtrip_0"], target) for target in TARGETS_MV}
+    chosen = {target: threshold.choose_threshold(thr, a, signatures["vtrip_0"], target) for target in TARGETS_MV}
     return row, chosen
 
 
@@ -215,13 +234,16 @@ def main(argv=None):
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--record", action="store_true", help="the step's training record")
     mode.add_argument("--extras", action="store_true", help="code independence, current and delay at the top code")
+    parser.add_argument("--seed-offset", type=int, default=0, help="draw seed + OFFSET (training records)")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
         env = sweep.environment()
-        env["res"] = sweep.os.environ.get("SIGNOFF_RES", "") or env["SIGNOFF_CORNER"]
+        env["res"] = RES.get(env["SIGNOFF_CORNER"], "typ")
         if sweep.os.environ.get("SIGNOFF_VCM"):
             env["vcm"] = float(sweep.os.environ["SIGNOFF_VCM"])
+        if args.seed_offset:
+            shifted_header(env, args.seed_offset)
         if args.record:
             return record_bench(env, start)
         return extras_bench(env, start) if args.extras else trim_bench(env, start)

@@ -52,7 +52,7 @@ def test_the_comparator_groups_each_bit_with_its_shifter_and_dac_leg(die):
     assert groups["xdut.xcore.xtail.s0n"] == "t0" and groups["xdut.xcore.xtail.tb0"] == "t0"
     assert groups["xdut.xcore.xload.s0n"] == "s0" and groups["xdut.xcore.xload.sb1"] == "s1"
     assert groups["xdut.xlt2.leak_mid"] == "t2"
-    for net in ("xdut.cs", "xdut.dio", "xdut.o2", "xdut.xcore.o1", "ibias", "out", "xdut.xlsc.latch"):
+    for net in ("xdut.cs", "xdut.dio", "xdut.o2", "xdut.o1", "ibias", "out", "xdut.xlsc.latch"):
         assert net in nets and net not in groups
 
 
