@@ -82,7 +82,7 @@ def parse(log):
             signatures[tag] = float(fields["value"])
         elif kind == "thr":
             trips[tag] = float(fields["trip"]) if "trip" in fields else None
-    iterations, _ = sweep.iterations(log)
+    iterations, _ = sweep.counts(log)
     return signatures, trips, iterations
 
 
