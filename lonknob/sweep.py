@@ -30,7 +30,7 @@ from lonknob import coefficients as coefficient_file
 
 FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|fatal error|"
                    r"doAnalyses: .*failed|no such command|unable to open|could not find", re.I)
-RECORD = re.compile(r"^rec (signature|current|delay|state|transient|done)\b(.*)$")
+RECORD = re.compile(r"^rec (signature|current|delay|state|transient|thr|done)\b(.*)$")
 DC_ABORTED = re.compile(r"dc simulation\(s\) aborted", re.I)
 ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 LOOK_BACK = 12
