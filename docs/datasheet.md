@@ -136,17 +136,16 @@ code").
 ## Whole circuit with its trim register
 
 One ngspice run holds lonknob on transistors and lk_trim in d_cosim (Icarus):
-the register is reset, a word with code (6,1) and threshold code 12 is shifted
-in and latched, the thirteen code and select pins are read back, the trip point
-at that code is found by bisection
+the register is reset, a word with code (6,1) is shifted in and latched, the
+code pins are read back, the trip point at that code is found by bisection
 while the register holds the code, and the comparator then decides 10 mV
 beyond it on both edges (benches/whole.sp, tt, 27 C, 3.3 V, vcm 0).
 
 | figure | extracted core | schematic | run |
 |---|---|---|---|
-| word read back from the pins (t + 8 s + 32 sel_cs + 64 sel_dio + 128 sel_thr + 256 n) | not measured: no operating point with the threshold leaf in lonknob | not run | `signoff sim signoff/lonknob.toml whole --corner tt` |
-| trip point at (6,1), n = 12 | not measured | not run | same |
-| delay, rising and falling | not measured | not run | same |
+| code read back from the pins (t + 8 s) | 14 (14 shifted in) | 14 | `signoff sim signoff/lonknob.toml whole --corner tt`, with and without `--schematic` |
+| trip point at (6,1) | 0.833 mV | 0.833 mV | same |
+| delay, rising and falling | 10.68, 7.63 ns | 8.76, 7.13 ns | same |
 
 ## Blocks
 
@@ -350,14 +349,14 @@ through lk_trim leaves sdo thirteen edges later.
 
 | figure | value | view and run |
 |---|---|---|
-| failed checks of the testbench (tb/lk_trim_tb.sv, 496 checks), reset test included | 0 | RTL in Icarus 13, `signoff sim signoff/lonknob.toml logic` |
+| failed checks of the testbench (tb/lk_trim_tb.sv, 286 checks), reset test included | 0 | RTL in Icarus 13, `signoff sim signoff/lonknob.toml logic` |
 | sclk period | 20 ns | flow/constraint.sdc |
-| worst setup slack, slow corner (1.08 V, 125 C), 5 % derate | 13.80 ns | routed flow, `signoff sim signoff/lonknob.toml flow` |
-| worst hold slack, fast corner (1.32 V, -40 C), 5 % derate | 0.176 ns | same run |
+| worst setup slack, slow corner (1.08 V, 125 C), 5 % derate | 13.81 ns | routed flow, `signoff sim signoff/lonknob.toml flow` |
+| worst hold slack, fast corner (1.32 V, -40 C), 5 % derate | 0.175 ns | same run |
 | routing DRC and antenna violations | 0 | same run |
-| cells after synthesis | 71 (26 flip-flops), 1,920 um^2 | same run (Yosys) |
+| cells after synthesis | 40 (14 flip-flops), 1,060 um^2 | same run (Yosys) |
 
-The die is 140 um square and the core about 105 um, far more than 71 cells
+The die is 140 um square and the core about 105 um, far more than 40 cells
 need, because the stock power grid did not fit a 55 um core (PDN-0185 in
 pdngen, a run by hand). Both corners
 read one SPEF, since the kit's extraction rules have a single corner. The
