@@ -7,6 +7,9 @@
                                                  committed coefficients; then at the run's temperature,
                                                  supply and vcm the trip point at each chosen code and
                                                  at the nominal code 4 + V_t / 1.25 mV
+    python -m lonknob.bench_threshold --binding  the same at 2.5 V, -40 and 125 C, vcm 0, in one run
+                                                 (held-out dies: the worst error of both, and the mean
+                                                 square over both and every target)
     python -m lonknob.bench_threshold --extras   the step at bias codes (0,0) and (7,3) against (4,2),
                                                  the supply current at the top code against the reset
                                                  code, and the delay 10 mV beyond the top code's trip
@@ -164,18 +167,28 @@ def condition(env):
     return temp, vdd, vcm
 
 
-def trim_bench(env, start):
+BINDING = ((-40, 2.5, 0.0), (125, 2.5, 0.0))
+
+
+def trim_bench(env, start, binding=False):
     signatures, row, chosen, first = read_and_choose(env)
-    temp, vdd, vcm = condition(env)
-    body = deck.conditions(temp, vdd, vcm) + deck._code_lines(row["tail_code"], row["s2_code"], env["vddd"])
+    conditions = BINDING if binding else (condition(env),)
     codes = sorted({n for n, _ in chosen.values()} | {nominal_code(t) for t in TARGETS_MV})
-    for n in codes:
-        body += n_lines(n, env["vddd"]) + trip(f"n{n}")
+    body = deck._code_lines(row["tail_code"], row["s2_code"], env["vddd"])
+    for c, (temp, vdd, vcm) in enumerate(conditions):
+        body += deck.conditions(temp, vdd, vcm) + ["set guessed = 0"]
+        for n in codes:
+            body += n_lines(n, env["vddd"]) + trip(f"c{c}_n{n}")
     _, trips, second = run(env, body, "trim")
-    for target, (n, _) in chosen.items():
-        print(f"thr_err_{target}_mv = {abs(needed(trips, f'n{n}') * 1e3 - target):.4g}")
-        print(f"thr_untrimmed_{target}_mv = {abs(needed(trips, f'n{nominal_code(target)}') * 1e3 - target):.4g}")
-    squares = [(needed(trips, f"n{n}") * 1e3 - target) ** 2 for target, (n, _) in chosen.items()]
+    errors, untrimmed = {t: [] for t in TARGETS_MV}, {t: [] for t in TARGETS_MV}
+    for c in range(len(conditions)):
+        for target, (n, _) in chosen.items():
+            errors[target].append(needed(trips, f"c{c}_n{n}") * 1e3 - target)
+            untrimmed[target].append(needed(trips, f"c{c}_n{nominal_code(target)}") * 1e3 - target)
+    for target in TARGETS_MV:
+        print(f"thr_err_{target}_mv = {max(abs(e) for e in errors[target]):.4g}")
+        print(f"thr_untrimmed_{target}_mv = {max(abs(e) for e in untrimmed[target]):.4g}")
+    squares = [e * e for values in errors.values() for e in values]
     print(f"thr_ms_mv2 = {sum(squares) / len(squares):.4g}")
     print(f"thr_iterations = {first + second}")
     print(f"thr_seconds = {time.monotonic() - start:.4g}")
@@ -233,6 +246,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lonknob.bench_threshold", description=__doc__.splitlines()[0])
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--record", action="store_true", help="the step's training record")
+    mode.add_argument("--binding", action="store_true", help="the trim at 2.5 V, -40 and 125 C, vcm 0, in one run")
     mode.add_argument("--extras", action="store_true", help="code independence, current and delay at the top code")
     parser.add_argument("--seed-offset", type=int, default=0, help="draw seed + OFFSET (training records)")
     args = parser.parse_args(argv)
@@ -246,7 +260,7 @@ def main(argv=None):
             shifted_header(env, args.seed_offset)
         if args.record:
             return record_bench(env, start)
-        return extras_bench(env, start) if args.extras else trim_bench(env, start)
+        return extras_bench(env, start) if args.extras else trim_bench(env, start, args.binding)
     except (sweep.SimulationError, InputError, KeyError, ValueError) as error:
         print(f"threshold failed: {error}", file=sys.stderr)
         return 1
