@@ -76,9 +76,24 @@ def reads(vddd):
             'echo "rec signature vthr value=$&vthr"', "alter vst dc = 0", *trip("v0")]
 
 
-def parse(log):
-    """(signatures incl. vthr, {tag: trip in V or None}, Newton iterations) of a log."""
-    found = sweep.records(log)
+THR_RECORD = re.compile(r"^rec (signature|thr) (\S+) (value|trip|bracket)=(\S+)$", re.M)
+
+
+def lenient(log):
+    """The records of a log whose failed analyses leave only their own searches unresolved
+    (a training record: a search that did not bracket its trip point is null there)."""
+    if "rec done" not in log:
+        raise sweep.SimulationError("the run ended before its last record")
+    found = {}
+    for kind, tag, name, value in THR_RECORD.findall(log):
+        found.setdefault((kind, tag), {})[name] = value
+    return found
+
+
+def parse(log, strict=True):
+    """(signatures incl. vthr, {tag: trip in V or None}, Newton iterations) of a log; strict: any
+    ngspice error fails the run (lonknob.sweep.records), else only the searches it hit are lost."""
+    found = sweep.records(log) if strict else lenient(log)
     signatures, trips = {}, {}
     for (kind, tag), fields in found.items():
         if kind == "signature":
@@ -89,10 +104,10 @@ def parse(log):
     return signatures, trips, iterations
 
 
-def run(env, body, name):
+def run(env, body, name, strict=True):
     text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], body + ["rusage totiter"],
                      title=f"lonknob threshold {name}", netlist_lines=[NOOPITER])
-    return parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], name))
+    return parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], name), strict)
 
 
 def needed(trips, tag):
@@ -118,7 +133,7 @@ def record_bench(env, start):
     body = reads(env["vddd"])
     for n in RECORD_CODES:
         body += n_lines(n, env["vddd"]) + trip(f"n{n}")
-    signatures, trips, iterations = run(env, body, "record")
+    signatures, trips, iterations = run(env, body, "record", strict=False)
     missing = [name for name in SIGNATURES + ("vthr",) if name not in signatures]
     if missing:
         raise sweep.SimulationError(f"read {missing[0]} missing")

@@ -52,3 +52,13 @@ def test_the_seed_offset_draws_another_die(tmp_path):
     header.write_text(".option method=gear\n")
     with pytest.raises(sweep.SimulationError, match="one seed"):
         bench_threshold.shifted_header({"SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(tmp_path), "seed": 1}, 10)
+
+
+def test_a_training_record_keeps_the_searches_that_an_error_did_not_hit():
+    log = LOG.replace("rec thr n31 bracket=0\n", "Error: Transient op failed, timestep too small\nrec thr n31 bracket=0\n")
+    with pytest.raises(sweep.SimulationError):
+        bench_threshold.parse(log)
+    _, trips, _ = bench_threshold.parse(log, strict=False)
+    assert trips["n12"] == pytest.approx(0.01015) and trips["n31"] is None
+    with pytest.raises(sweep.SimulationError):
+        bench_threshold.parse(log.replace("rec done\n", ""), strict=False)
