@@ -137,7 +137,7 @@ def record_bench(env, start):
     missing = [name for name in SIGNATURES + ("vthr",) if name not in signatures]
     if missing:
         raise sweep.SimulationError(f"read {missing[0]} missing")
-    record = {"die": f"{env['SIGNOFF_CORNER']}_seed_{env['seed']}", "corner": env["SIGNOFF_CORNER"],
+    record = {"die": f"{env['SIGNOFF_CORNER']}_seed_{env['seed']}", "corner": sweep.required("SIGNOFF_PROCESS"),
               "res": env["res"], "signatures": {name: round(signatures[name], 7) for name in SIGNATURES + ("vthr",)},
               "vtrip_0": round(needed(trips, "v0"), 7),
               "trip_mv": [None if trips.get(f"n{n}") is None else round(trips[f"n{n}"] * 1e3, 5) for n in range(32)],
