@@ -40,7 +40,8 @@ passes at another (docs/design-notes.md). Every analysis but the guess sweep
 (whose failure the coarse sweep takes over) is therefore checked for v(out) in
 its plot, and run again with gminfactor 3, then 30, while it left none; each
 retry prints "rec retry NAME gminfactor=F" and the default factor comes back
-after. A retried analysis is the same analysis, so its figures are too.
+after; a last retry starts its operating point with gmin stepping (noopiter),
+which then stays on for the rest of the deck. A retried analysis is the same analysis, so its figures are too.
 """
 
 import re
@@ -106,6 +107,10 @@ def attempt(command, name):
     for factor in RETRY_GMIN_FACTORS:
         lines += [f"if $ok_{name} = 0", f'echo "rec retry {name} gminfactor={factor}"',
                   f"option gminfactor = {factor}", command, *check, "end"]
+    # last, gmin stepping from the start: a first plain Newton step can leave NaN in the
+    # kit's models, which no homotopy after it recovers from; it stays on for the deck
+    lines += [f"if $ok_{name} = 0", f'echo "rec retry {name} noopiter=1"', f"option gminfactor = {GMIN_FACTOR}",
+              "option noopiter", command, *check, "end"]
     return lines + [f"option gminfactor = {GMIN_FACTOR}"]
 
 

@@ -253,14 +253,20 @@ def test_a_retry_line_excuses_only_its_own_analysis():
 
 def test_every_analysis_but_the_guess_sweep_is_retried_with_each_factor():
     lines = deck.delay(4, 2, 1.2, "cold") + deck.current(4, 2, 1.2) + deck.signatures(1.2)
-    for command, count in (("tran 1n 240n", 3), ("tran 0.5n 19n", 6), ("op", 12),
-                           ("dc vtrip -0.04 0.04 0.0025", 3), ("dc vtrip $fine_lo $fine_hi 0.0001", 3),
+    for command, count in (("tran 1n 240n", 4), ("tran 0.5n 19n", 8), ("op", 16),
+                           ("dc vtrip -0.04 0.04 0.0025", 4), ("dc vtrip $fine_lo $fine_hi 0.0001", 4),
                            ("dc vtrip $&lo $&hi 0.0001", 1)):
         assert lines.count(command) == count, command
     for factor in deck.RETRY_GMIN_FACTORS:
         assert f'echo "rec retry tran_k18_cold gminfactor={factor}"' in lines
-    # coarse, fine and delay transient; two current states; four signatures
-    assert lines.count(f"option gminfactor = {deck.GMIN_FACTOR}") == 3 + 2 + 4
+    # the last retry starts from gmin stepping, and says so in a record that excuses the failure
+    assert 'echo "rec retry tran_k18_cold noopiter=1"' in lines
+    assert sweep.RETRY.match("rec retry tran_k18_cold noopiter=1")
+    single = deck.attempt("op", "x")
+    assert single.index("option noopiter") > single.index('echo "rec retry x noopiter=1"') > single.index("op")
+    # coarse, fine and delay transient; two current states; four signatures: before the
+    # last retry and after each analysis
+    assert lines.count(f"option gminfactor = {deck.GMIN_FACTOR}") == 2 * (3 + 2 + 4)
 
 
 def test_a_retry_runs_only_when_the_plot_has_no_out():
