@@ -18,9 +18,8 @@
 The reads are the four signatures, vthr (the step reference on the test pin with
 sel_thr high) and vtrip_0 (the trip point at the reset code, OUT read as a logic
 level by a DC search of the input). Every figure comes from ngspice in one
-process a run, so one mismatch draw. Trip points are DC searches (lonknob.deck),
-whose last retry starts its operating point with gmin stepping: at some
-threshold codes a first plain Newton step leaves NaN in the kit's models.
+process a run, so one mismatch draw. Trip points are DC searches (lonknob.deck);
+every operating point starts with gmin stepping (option noopiter).
 
 Figures, mV: thr_err_T_mv = |V_0 + V_n - T| at the chosen code for target T;
 thr_untrimmed_T_mv the same at the nominal code without the V_0 read.
@@ -48,6 +47,10 @@ TOP_CODE = 31
 # the record's codes: each leg alone and with its neighbours, both ends, the reset code
 RECORD_CODES = (0, 1, 2, 3, 4, 5, 6, 8, 12, 16, 20, 24, 28, 31)
 INDEPENDENCE_CODES = ((0, 0), (7, 3))
+# Every operating point starts with gmin stepping: with the threshold leaf, a plain Newton
+# step from the previous solution can land on a second solution (vcs 45 mV low at vcm 0.3 V,
+# nominal tt) or leave NaN in the kit's models.
+NOOPITER = ".option noopiter"
 # the resistor corner of each corner of signoff/threshold.toml
 RES = {"ss": "wcs", "ff": "bcs", "tt_rwcs": "wcs", "tt_rbcs": "bcs", "ss_rbcs": "bcs", "ff_rwcs": "wcs"}
 
@@ -104,7 +107,7 @@ def parse(log, strict=True):
 
 def run(env, body, name, strict=True):
     text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], body + ["rusage totiter"],
-                     title=f"lonknob threshold {name}", netlist_lines=[])
+                     title=f"lonknob threshold {name}", netlist_lines=[NOOPITER])
     return parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], name), strict)
 
 
@@ -231,7 +234,7 @@ def extras_bench(env, start):
     for n in (RESET_CODE, TOP_CODE):
         body = deck.conditions(temp, vdd, vcm) + n_lines(n, vddd) + deck.current(tail, s2, vddd)
         text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddd, body + ["rusage totiter"],
-                         title="lonknob threshold current", netlist_lines=[])
+                         title="lonknob threshold current", netlist_lines=[NOOPITER])
         log = sweep.run_ngspice(text, env["SIGNOFF_DIR"], f"current_n{n}")
         currents[n] = sweep.parse(log)[1][f"k{k}"]
     print(f"idd_reset_ua = {currents[RESET_CODE]:.4g}")
@@ -240,7 +243,7 @@ def extras_bench(env, start):
 
     body = deck.conditions(temp, vdd, vcm) + n_lines(TOP_CODE, vddd) + deck.delay(tail, s2, vddd, "top")
     text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddd, body + ["rusage totiter"],
-                     title="lonknob threshold delay", netlist_lines=[])
+                     title="lonknob threshold delay", netlist_lines=[NOOPITER])
     delays = sweep.parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], "delay_top"))[2][f"k{k}_top"]
     edges = {"rise": delays["rise"], "fall": delays["fall"]}
     print(f"thr_top_trip_mv = {delays['trip_mv']:.4g}")
