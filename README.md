@@ -24,8 +24,13 @@ INM ---> o1 --+--------------------> lk_stage2 -----------> o2       |
    |          +-- lk_clamp: o1 held at stage two's switching point   |
    +-------------------------------------------------------------+---+
                                                                  |
- T0-T2, S0-S1, SEL_CS, SEL_DIO (VDDD) -> lk_lshift x7            v
+ T0-T2, S0-S1, SEL_CS, SEL_DIO, N0-N4, SEL_THR (VDDD) -> lk_lshift x13   v
         sel -> lk_testmux (cs, dio) -> TEST     lk_outbuf (threshold stage) -> OUT
+
+ lk_thresh (outside the drawn core): replicas A and B of the input pair, each at
+ I1 / 16; A sees n I_u R and pulls 16 x its difference current from dio, B sees
+ 4 I_u R and pulls from o1, so the trip point moves by (n - 4) I_u R (1.25 mV a
+ code); its reference gf (4 I_u R) goes to TEST with SEL_THR
 ```
 
 The blocks are hand-written SPICE subcircuits in ip/, one a file. The benches in

@@ -29,6 +29,8 @@ from the drawn core's extraction) in ngspice 45.
 | s1, s0 | digital in (0/VDDD) | stage-two code, msb s1; I2 = 3 + 3 s uA |
 | sel_cs | digital in (0/VDDD) | puts the pair's common source (cs) on test |
 | sel_dio | digital in (0/VDDD) | puts the load mirror's diode node (dio) on test |
+| n4 .. n0 | digital in (0/VDDD) | threshold code, msb n4, reset 4; moves the trip point by (n - 4) x 1.25 mV, -5 to +33.75 mV |
+| sel_thr | digital in (0/VDDD) | puts the threshold step reference gf (4 I_u R, about 5 mV) on test |
 | vddd | supply | trim logic supply, 1.08 to 1.32 V; with vddd at 0 V all code and select lines read low |
 | vdd | supply | 2.5 to 3.6 V; may rise before vddd |
 | vss | supply | ground |

@@ -734,3 +734,63 @@ the table below them does not.
   that deck (3,624 s on 8 cores, 145 records, none failed), and the comparison
   table above is from its records: against the 0.1 ns deck the five dies moved
   from 2.36 / 0.85 % (largest / RMS) to 1.91 / 0.79 %.
+
+## The threshold leaf's first cuts
+
+The leaf (ip/lk_thresh.sp) moves the trip point by V_n = (n - 4) I_u R without
+a current through an input pin: a replica of the input pair at 1/16 of the
+tail current and at the pair's current density sees I_u R steps between its
+gates, and 16 times its difference current leaves one side of the pair's
+mirror. A current into dio alone gives a step I / gm, which follows
+temperature and tail code; the replica's current follows both, so the step
+does not.
+
+- **Failed, single replica with a class-AB output (dio sink and dio source):**
+  the replica's difference of either sign went to an NMOS diode or, through a
+  common gate and a PMOS diode, to a PMOS mirror into dio. 2 to 8 of 24
+  mismatch seeds had no operating point at tt (offset bench, `signoff sim ...
+  offset --at thr_code=...`), and the nominal die none at 27 C.
+- **Why:** with the 16-finger PMOS mirror on dio, ngspice's first plain Newton
+  step from zero left NaN in the kit's models, and every homotopy after it
+  started from that NaN (`.option noopiter` converged the same decks). Ruled
+  out one at a time on the nominal die: the polysilicon resistors (ideal ones
+  failed too), the bias of the translinear pair (62 nA and a 4:1 stack failed
+  too, only 0.5 uA, 8 uA of standing current in the mirrors, passed), a current
+  limiter in series with the mirror, a nodeset on its gate. Without the PMOS
+  mirror, or with it 1x or into a dummy node, every run converged.
+- **Failed, the first cut's offset:** at the reset code the replica's random
+  offset adds to the die's: offset sigma 2.46 mV against 1.76 mV (30 seeds,
+  tt), from 160 um^2 pairs and 20 um^2 mirrors.
+- **Fix:** two replicas that each work on one side of zero, each into a plain
+  NMOS diode: replica A sees n I_u R and pulls from dio, replica B a fixed
+  4 I_u R and pulls from o1, which lk_core now brings out as a port (a label
+  on its existing trunk; LVS still matches). Their difference is the step; both
+  outputs are NMOS mirrors, and 0 of 72 seeds (codes 0, 4 and 12) failed. The
+  pairs are 640 um^2 a device and the mirrors 80 um^2. Below n = 1 replica A
+  sits at its zero and its offset is no longer cancelled, so codes 0 and 1 are
+  the least exact.
+
+## The threshold leaf's operating points
+
+- **Failed:** the nominal tt die at n = 31 had no operating point in the fine
+  sweep of the offset deck, and a nominal ss die with bcs resistors lost two
+  trip searches of its training record. With every operating point started by
+  gmin stepping (`.option noopiter`) the first converged; without it, the
+  signatures at vcm 0.3 V came out on a second operating point, vcs 1.616 V
+  against 1.6615 V (tests/cases/demo/dies.csv, and the same deck with noopiter).
+- **Fix so far:** the threshold benches start every operating point with gmin
+  stepping, and every retried analysis (lonknob.deck.attempt) gets a last
+  retry that does. The cost is about 100,000 Newton iterations for one die's
+  threshold figures (signoff/pending); the specification's benches, which run
+  at the reset code, are unchanged. The second operating point is not
+  understood yet.
+
+## Held-out sweeps with the threshold leaf
+
+- **Failed:** in the clean-clone CI run of c56d53a, 2 of the 30 held-out dies'
+  sweeps stopped (ff seed 3: "Transient op failed"; ff seed 4: a trip point of
+  2.9e6 V from a failed search), and the others took 114,402 to 162,506 Newton
+  iterations against 109,121 to 116,830 before the leaf, all at the reset code.
+- **Why:** not found yet; it is the same convergence trouble as above, in the
+  tester's seeded DC searches, which do not start with gmin stepping.
+- **Fix:** open.
