@@ -794,3 +794,9 @@ does not.
 - **Why:** not found yet; it is the same convergence trouble as above, in the
   tester's seeded DC searches, which do not start with gmin stepping.
 - **Fix:** open.
+- **In the same run (lonknob's `signoff run`, 15 of 25 rows):**
+  - The chosen and supply benches rejected the tt die: its signatures came out on the second operating point, 32.6 from the process plane.
+  - offset_sigma had 3 of 30 seeds without an operating point.
+  - The model bench measured no vsw, and clamp_settles lost 8 of 48 runs.
+  - heldout_delay_rms printed no delay_err_ms on any die.
+  - These rows run at the reset code. The leaf as drawn into lonknob therefore breaks the specification's circuit until its operating point is unique.
