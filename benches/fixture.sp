@@ -11,6 +11,19 @@
 .include ../ip/lk_core.sp
 .include ../ip/lonknob.sp
 
+* SIMULATOR
+* 10 GOhm from every node to ground (100 pA at 1 V, about 50 nA in all, near
+* the junctions' own leakage at 125 C): with the threshold leaf's mirrors on
+* dio, plain Newton and gmin stepping lost cold operating points with 1 TOhm
+* and without it (docs/design-notes.md, "The threshold leaf's operating points").
+* 200 Newton iterations a DC sweep point (50 by default): at the switching point
+* of a trip sweep 50 were too few on a cold die, and the fallbacks after it failed
+.option rshunt=1e10 itl2=200
+* the threshold leaf's step reference nodes start at their 5 mV: from zero, a
+* cold die's operating point sent them far enough for the kit's polysilicon
+* resistor model to lose its conductance (docs/design-notes.md)
+.nodeset v(xdut.xthr.gd)=0.005 v(xdut.xthr.gf)=0.005
+
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}

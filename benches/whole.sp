@@ -6,6 +6,10 @@ lonknob whole: the trim register (Icarus in d_cosim) loads code (6,1) and thresh
 .csparam word_in={word}
 .include ../ip/lk_core.sp
 .include ../ip/lonknob.sp
+* 10 GOhm from every node to ground and 200 iterations a DC sweep point, as in
+* benches/fixture.sp, for the threshold leaf's operating points
+.option rshunt=1e10 itl2=200
+.nodeset v(xdut.xthr.gd)=0.005 v(xdut.xthr.gf)=0.005
 
 * TIMELINE
 * the word is latched at 750 ns (benches/whole.vec); the trip search starts at

@@ -1,12 +1,12 @@
-.subckt lk_thresh dio o1 ibias t0 t1 t2 n0 n1 n2 n3 n4 sel_thr test vdd vss
+.subckt lk_thresh dio ibias t0 t1 t2 n0 n1 n2 n3 n4 sel_thr test vdd vss
 
 * Moves the trip point by V_n = (n - 4) I_u R. Two replicas of the input pair,
 * each at 1/16 of the tail current and at the pair's current density, turn a
-* gate voltage into a current that, 16 times over, leaves one side of the
-* pair's mirror: replica A sees n I_u R and pulls from dio, replica B sees a
-* fixed 4 I_u R and pulls from o1. The pair then balances where its input
-* equals the difference, (n - 4) I_u R, at every tail code and temperature,
-* since each replica's current follows the tail's and all share one tanh. Both
+* gate voltage into a current that, 16 times over, meets the pair's mirror at
+* dio: replica A sees n I_u R and pulls from dio, replica B sees a fixed
+* 4 I_u R and pushes into dio. The pair then balances where its input equals
+* the difference, (n - 4) I_u R, at every tail code and temperature, since
+* each replica's current follows the tail's and all share one tanh. Both
 * replicas work on one side of zero, so each output is a plain diode mirror.
 * I_u R, the 1 uA unit's current over 32 into a polysilicon resistor, is read
 * as gf through the test pin. The input pins carry no current of it.
@@ -72,32 +72,50 @@ XBNC xb db vss vss sg13_hv_nmos w=5u l=16u ng=1
 
 * OUTPUTS, 16 TIMES
 * Each replica's difference current I_C - I_D, positive above a few tenths
-* of a millivolt, goes into a diode; 16 fingers of it pull from one side of
-* the pair's mirror. At reset both pull the same, I1 tanh(5 mV / 2 n U_T).
+* of a millivolt, goes into an NMOS diode. Replica A's, 16 times over, pulls
+* from dio; replica B's, 16 times over, is pushed into dio through a PMOS
+* mirror. At reset the two are equal, I1 tanh(5 mV / 2 n U_T), so dio, its
+* signature and its recovery from a large input see no net current of the
+* leaf; only codes above 4 leave a net pull.
+* 1u/2u a unit: at the reset code the diodes carry 10 to 40 nA at the low
+* tail codes, and the tester steps the tail code in a transient; at 4u/8u the
+* gate line took microseconds to follow. The ratio's mismatch spreads the top
+* code's step by about 2 mV (sigma; docs/design-notes.md)
 XNPA xa xa vss vss sg13_hv_nmos w=1u l=2u ng=1
 XNSA dio xa vss vss sg13_hv_nmos w=16u l=2u ng=16
 XNPB xb xb vss vss sg13_hv_nmos w=1u l=2u ng=1
-XNSB o1 xb vss vss sg13_hv_nmos w=16u l=2u ng=16
+* 16 times into a PMOS diode, then 1:1 into dio: the PMOS pair runs at the
+* full 0.3 to 2.4 uA, where its gate node is well defined (at 1/16 of it,
+* ngspice's gmin stepping lost cold operating points). 32u/8u: its mismatch is
+* a fixed offset at every code, which the V_0 read takes out
+XNMB pb xb vss vss sg13_hv_nmos w=16u l=2u ng=16
+XPPB pb pb vdd vdd sg13_hv_pmos w=32u l=8u ng=16
+XPSB dio pb vdd vdd sg13_hv_pmos w=32u l=8u ng=16
 
 * STEP REFERENCE
 * I_u = 31 nA: 0.5u/32u on the gate line, 1/32 of the 1 uA unit. gf takes
-* 4 units, gd takes n units through binary legs.
+* 4 units, gd takes n units from a binary current-steering DAC: every unit
+* always runs and its switch pair sends it to gd or to vss, so the gate line's
+* load does not follow n. (Source switches with keepers, as in the tail DAC,
+* left the first Newton step of an operating point in NaN here:
+* docs/design-notes.md, "The threshold leaf's operating points".)
 XGF4 gf ibias vdd vdd sg13_hv_pmos w=2u l=32u ng=4
-XSN0 sn0 nb0 vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XSN1 sn1 nb1 vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XSN2 sn2 nb2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XSN3 sn3 nb3 vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XSN4 sn4 nb4 vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XKN0 sn0 n0 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XKN1 sn1 n1 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XKN2 sn2 n2 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XKN3 sn3 n3 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XKN4 sn4 n4 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XGD0 gd ibias sn0 vdd sg13_hv_pmos w=0.5u l=32u ng=1
-XGD1 gd ibias sn1 vdd sg13_hv_pmos w=1u l=32u ng=2
-XGD2 gd ibias sn2 vdd sg13_hv_pmos w=2u l=32u ng=4
-XGD3 gd ibias sn3 vdd sg13_hv_pmos w=4u l=32u ng=8
-XGD4 gd ibias sn4 vdd sg13_hv_pmos w=8u l=32u ng=16
+XGD0 un0 ibias vdd vdd sg13_hv_pmos w=0.5u l=32u ng=1
+XGD1 un1 ibias vdd vdd sg13_hv_pmos w=1u l=32u ng=2
+XGD2 un2 ibias vdd vdd sg13_hv_pmos w=2u l=32u ng=4
+XGD3 un3 ibias vdd vdd sg13_hv_pmos w=4u l=32u ng=8
+XGD4 un4 ibias vdd vdd sg13_hv_pmos w=8u l=32u ng=16
+* steering pairs, minimum: at most 0.5 uA, so each drops well under 1 mV
+XSN0 un0 nb0 gd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XSN1 un1 nb1 gd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XSN2 un2 nb2 gd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XSN3 un3 nb3 gd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XSN4 un4 nb4 gd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XKN0 un0 n0 vss vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XKN1 un1 n1 vss vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XKN2 un2 n2 vss vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XKN3 un3 n3 vss vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XKN4 un4 n4 vss vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 * 40 kOhm of rppd each (260 ohm/sq, 152 squares), so I_u R = 1.25 mV
 XRF gf vss vss rppd w=1u l=152u
 XRD gd vss vss rppd w=1u l=152u

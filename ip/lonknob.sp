@@ -21,7 +21,7 @@ Xbuf o2 out ibias vdd vss lk_outbuf
 Xmux cs dio test selch seldh vdd vss lk_testmux
 
 * THRESHOLD TRIM
-Xthr dio o1 ibias t0h t1h t2h n0h n1h n2h n3h n4h selth test vdd vss lk_thresh
+Xthr dio ibias t0h t1h t2h n0h n1h n2h n3h n4h selth test vdd vss lk_thresh
 
 * WIRE LOADS
 * code lines run about 60 um from the shifters to the DAC switches

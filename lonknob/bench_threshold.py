@@ -19,7 +19,8 @@ The reads are the four signatures, vthr (the step reference on the test pin with
 sel_thr high) and vtrip_0 (the trip point at the reset code, OUT read as a logic
 level by a DC search of the input). Every figure comes from ngspice in one
 process a run, so one mismatch draw. Trip points are DC searches (lonknob.deck);
-every operating point starts with gmin stepping (option noopiter).
+the trim's searches start with a fine sweep around the die's predicted trip point
+(V_0 plus the predicted step), and fall back to the coarse sweep when it misses.
 
 Figures, mV: thr_err_T_mv = |V_0 + V_n - T| at the chosen code for target T;
 thr_untrimmed_T_mv the same at the nominal code without the V_0 read.
@@ -47,10 +48,6 @@ TOP_CODE = 31
 # the record's codes: each leg alone and with its neighbours, both ends, the reset code
 RECORD_CODES = (0, 1, 2, 3, 4, 5, 6, 8, 12, 16, 20, 24, 28, 31)
 INDEPENDENCE_CODES = ((0, 0), (7, 3))
-# Every operating point starts with gmin stepping: with the threshold leaf, a plain Newton
-# step from the previous solution can land on a second solution (vcs 45 mV low at vcm 0.3 V,
-# nominal tt) or leave NaN in the kit's models.
-NOOPITER = ".option noopiter"
 # the resistor corner of each corner of signoff/threshold.toml
 RES = {"ss": "wcs", "ff": "bcs", "tt_rwcs": "wcs", "tt_rbcs": "bcs", "ss_rbcs": "bcs", "ff_rwcs": "wcs"}
 
@@ -64,6 +61,12 @@ def n_lines(n, vddd):
     return [f"alter vn{bit} dc = {vddd * (n >> bit & 1):g}" for bit in range(5)]
 
 
+def guess_lines(predicted_mv):
+    """The next search starts with a fine sweep around this die's predicted trip point (V_0 at
+    27 C plus the predicted step), so that it needs no coarse sweep."""
+    return [f'set guess = "{predicted_mv * 1e-3:.7g}"', "set guessed = 1"]
+
+
 def trip(tag):
     """A DC trip search whose point is echoed as 'rec thr TAG trip=V' (or bracket=0)."""
     return [*deck.trip_search(tag, [], records=False),
@@ -73,8 +76,8 @@ def trip(tag):
 def reads(vddd):
     """The four signatures, vthr and vtrip_0 at 27 C, 3.3 V, the reset codes."""
     return [*deck.signatures(vddd), *n_lines(RESET_CODE, vddd), "alter vcm dc = 0",
-            f"alter vst dc = {vddd:g}", *deck.attempt("op", "sig_vthr"), "let vthr = v(test)",
-            'echo "rec signature vthr value=$&vthr"', "alter vst dc = 0", *trip("v0")]
+            f"alter vst dc = {vddd:g}", *deck.attempt("op", "sig_vthr", held=True), *deck.held_read("vthr"),
+            "alter vst dc = 0", *trip("v0")]
 
 
 THR_RECORD = re.compile(r"^rec (signature|thr) (\S+) (value|trip|bracket)=(\S+)$", re.M)
@@ -107,7 +110,7 @@ def parse(log, strict=True):
 
 def run(env, body, name, strict=True):
     text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], body + ["rusage totiter"],
-                     title=f"lonknob threshold {name}", netlist_lines=[NOOPITER])
+                     title=f"lonknob threshold {name}", netlist_lines=[])
     return parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], name), strict)
 
 
@@ -162,18 +165,18 @@ def choose(env, signatures):
     thr = threshold.load()
     a = [signatures[name] for name in SIGNATURES + ("vthr",)]
     chosen = {target: threshold.choose_threshold(thr, a, signatures["vtrip_0"], target) for target in TARGETS_MV}
-    return row, chosen
+    return row, chosen, 1e3 * signatures["vtrip_0"] + threshold.predict_step(thr, [a])[0]
 
 
 def read_and_choose(env):
     signatures, trips, iterations = run(env, reads(env["vddd"]), "reads")
     signatures["vtrip_0"] = needed(trips, "v0")
-    row, chosen = choose(env, signatures)
+    row, chosen, predicted = choose(env, signatures)
     print(f"tail_code = {row['tail_code']}")
     print(f"s2_code = {row['s2_code']}")
-    for target, (n, predicted) in chosen.items():
+    for target, (n, _) in chosen.items():
         print(f"thr_code_{target} = {n}")
-    return signatures, row, chosen, iterations
+    return signatures, row, chosen, predicted, iterations
 
 
 def condition(env):
@@ -187,14 +190,14 @@ BINDING = ((-40, 2.5, 0.0), (125, 2.5, 0.0))
 
 
 def trim_bench(env, start, binding=False):
-    signatures, row, chosen, first = read_and_choose(env)
+    signatures, row, chosen, predicted, first = read_and_choose(env)
     conditions = BINDING if binding else (condition(env),)
     codes = sorted({n for n, _ in chosen.values()} | {nominal_code(t) for t in TARGETS_MV})
     body = deck._code_lines(row["tail_code"], row["s2_code"], env["vddd"])
     for c, (temp, vdd, vcm) in enumerate(conditions):
-        body += deck.conditions(temp, vdd, vcm) + ["set guessed = 0"]
+        body += deck.conditions(temp, vdd, vcm)
         for n in codes:
-            body += n_lines(n, env["vddd"]) + trip(f"c{c}_n{n}")
+            body += n_lines(n, env["vddd"]) + guess_lines(predicted[n]) + trip(f"c{c}_n{n}")
     _, trips, second = run(env, body, "trim")
     errors, untrimmed = {t: [] for t in TARGETS_MV}, {t: [] for t in TARGETS_MV}
     for c in range(len(conditions)):
@@ -212,7 +215,7 @@ def trim_bench(env, start, binding=False):
 
 
 def extras_bench(env, start):
-    signatures, row, chosen, first = read_and_choose(env)
+    signatures, row, chosen, _, first = read_and_choose(env)
     temp, vdd, vcm = condition(env)
     vddd = env["vddd"]
     body = deck.conditions(temp, vdd, vcm)
@@ -234,7 +237,7 @@ def extras_bench(env, start):
     for n in (RESET_CODE, TOP_CODE):
         body = deck.conditions(temp, vdd, vcm) + n_lines(n, vddd) + deck.current(tail, s2, vddd)
         text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddd, body + ["rusage totiter"],
-                         title="lonknob threshold current", netlist_lines=[NOOPITER])
+                         title="lonknob threshold current", netlist_lines=[])
         log = sweep.run_ngspice(text, env["SIGNOFF_DIR"], f"current_n{n}")
         currents[n] = sweep.parse(log)[1][f"k{k}"]
     print(f"idd_reset_ua = {currents[RESET_CODE]:.4g}")
@@ -243,7 +246,7 @@ def extras_bench(env, start):
 
     body = deck.conditions(temp, vdd, vcm) + n_lines(TOP_CODE, vddd) + deck.delay(tail, s2, vddd, "top")
     text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddd, body + ["rusage totiter"],
-                     title="lonknob threshold delay", netlist_lines=[NOOPITER])
+                     title="lonknob threshold delay", netlist_lines=[])
     delays = sweep.parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], "delay_top"))[2][f"k{k}_top"]
     edges = {"rise": delays["rise"], "fall": delays["fall"]}
     print(f"thr_top_trip_mv = {delays['trip_mv']:.4g}")

@@ -58,7 +58,7 @@ from lonknob.codes import N_CODES, code_index, split
 TEST_CODE = (4, 2)
 VCM = 0.3
 MISS_PCT = 15.0
-O1, O2 = "v(xdut.xcore.o1)", "v(xdut.o2)"
+O1, O2 = "v(xdut.o1)", "v(xdut.o2)"
 STEP_A = 0.0001
 # the fine sweep for vth, around the first code's trip point (V)
 FINE_SPAN = 0.00015

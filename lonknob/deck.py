@@ -40,8 +40,7 @@ passes at another (docs/design-notes.md). Every analysis but the guess sweep
 (whose failure the coarse sweep takes over) is therefore checked for v(out) in
 its plot, and run again with gminfactor 3, then 30, while it left none; each
 retry prints "rec retry NAME gminfactor=F" and the default factor comes back
-after; a last retry starts its operating point with gmin stepping (noopiter),
-which then stays on for the rest of the deck. A retried analysis is the same analysis, so its figures are too.
+after. A retried analysis is the same analysis, so its figures are too.
 """
 
 import re
@@ -100,17 +99,19 @@ GMIN_FACTOR = 10
 RETRY_GMIN_FACTORS = (3, 30)
 
 
-def attempt(command, name):
-    """An analysis, run again with each retry factor while its plot holds no v(out)."""
-    check = [f"let got_{name} = length(v(out))", f"if got_{name} > 0", f"set ok_{name} = 1", "end"]
+def attempt(command, name, held=False):
+    """An analysis, run again with each retry factor while its plot holds no v(out); held (an
+    operating point): also while the input step source is off its DC value of 0, as it is when
+    ngspice fell back to a transient from zero (held_read)."""
+    if held:
+        check = [f"let got_{name} = length(v(out))", f"if got_{name} > 0", f"let off_{name} = abs(v(inp) - v(tp))",
+                 f"if off_{name} < 1e-6", f"set ok_{name} = 1", "end", "end"]
+    else:
+        check = [f"let got_{name} = length(v(out))", f"if got_{name} > 0", f"set ok_{name} = 1", "end"]
     lines = [f"set ok_{name} = 0", command, *check]
     for factor in RETRY_GMIN_FACTORS:
         lines += [f"if $ok_{name} = 0", f'echo "rec retry {name} gminfactor={factor}"',
                   f"option gminfactor = {factor}", command, *check, "end"]
-    # last, gmin stepping from the start: a first plain Newton step can leave NaN in the
-    # kit's models, which no homotopy after it recovers from; it stays on for the deck
-    lines += [f"if $ok_{name} = 0", f'echo "rec retry {name} noopiter=1"', f"option gminfactor = {GMIN_FACTOR}",
-              "option noopiter", command, *check, "end"]
     return lines + [f"option gminfactor = {GMIN_FACTOR}"]
 
 
@@ -129,14 +130,25 @@ def conditions(temp, vdd, vcm):
             f"alter vcm dc = {vcm:g}"]
 
 
+def held_read(name, node="v(test)"):
+    """An operating point's read, printed as 'rec signature NAME value=V' only if the input step
+    source held its DC value of 0: ngspice's last resort for an operating point, a transient from
+    zero, takes every source at its time-0 value, where the fixture's step is at -100 mV, and says
+    nothing. Otherwise a fatal line, which fails the run."""
+    return [f"let held_{name} = abs(v(inp) - v(tp))", f"if held_{name} < 1e-6",
+            f"let {name} = {node}", f'echo "rec signature {name} value=$&{name}"', "else",
+            f'echo "fatal error: {name} was read with the input step at $&held_{name} V, not 0 '
+            f'(a transient operating point took the step source at its time-0 value)"', "end"]
+
+
 def signatures(vddd):
     lines = ["* SIGNATURES", *conditions(SIGNATURE_TEMP, SIGNATURE_VDD, 0), *_code_lines(*MIDPOINT, vddd),
              "alter vtrip dc = 0", "alter vstep dc = 0"]
     for vcm in (0, 0.3):
         for node, select in (("cs", "vsc"), ("dio", "vsd")):
             name = f"v{node}_{round(vcm * 1000)}"
-            lines += [f"alter vcm dc = {vcm:g}", f"alter {select} dc = {vddd:g}", *attempt("op", f"sig_{name}"),
-                      f"let {name} = v(test)", f'echo "rec signature {name} value=$&{name}"', f"alter {select} dc = 0"]
+            lines += [f"alter vcm dc = {vcm:g}", f"alter {select} dc = {vddd:g}", *attempt("op", f"sig_{name}", held=True),
+                      *held_read(name), f"alter {select} dc = 0"]
     return lines
 
 

@@ -34,7 +34,7 @@ RECORD = re.compile(r"^rec (signature|current|delay|state|transient|thr|done)\b(
 DC_ABORTED = re.compile(r"dc simulation\(s\) aborted", re.I)
 ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 LOOK_BACK = 12
-RETRY = re.compile(r"^rec retry \S+ (gminfactor|rest|noopiter)=\S+$")
+RETRY = re.compile(r"^rec retry \S+ (gminfactor|rest)=\S+$")
 SEED_RETRY = re.compile(r"^rec retry (\S+) seeds=states$")
 ANALYSIS = re.compile(r"^Doing analysis at TEMP")
 

@@ -253,20 +253,14 @@ def test_a_retry_line_excuses_only_its_own_analysis():
 
 def test_every_analysis_but_the_guess_sweep_is_retried_with_each_factor():
     lines = deck.delay(4, 2, 1.2, "cold") + deck.current(4, 2, 1.2) + deck.signatures(1.2)
-    for command, count in (("tran 1n 240n", 4), ("tran 0.5n 19n", 8), ("op", 16),
-                           ("dc vtrip -0.04 0.04 0.0025", 4), ("dc vtrip $fine_lo $fine_hi 0.0001", 4),
+    for command, count in (("tran 1n 240n", 3), ("tran 0.5n 19n", 6), ("op", 12),
+                           ("dc vtrip -0.04 0.04 0.0025", 3), ("dc vtrip $fine_lo $fine_hi 0.0001", 3),
                            ("dc vtrip $&lo $&hi 0.0001", 1)):
         assert lines.count(command) == count, command
     for factor in deck.RETRY_GMIN_FACTORS:
         assert f'echo "rec retry tran_k18_cold gminfactor={factor}"' in lines
-    # the last retry starts from gmin stepping, and says so in a record that excuses the failure
-    assert 'echo "rec retry tran_k18_cold noopiter=1"' in lines
-    assert sweep.RETRY.match("rec retry tran_k18_cold noopiter=1")
-    single = deck.attempt("op", "x")
-    assert single.index("option noopiter") > single.index('echo "rec retry x noopiter=1"') > single.index("op")
-    # coarse, fine and delay transient; two current states; four signatures: before the
-    # last retry and after each analysis
-    assert lines.count(f"option gminfactor = {deck.GMIN_FACTOR}") == 2 * (3 + 2 + 4)
+    # coarse, fine and delay transient; two current states; four signatures
+    assert lines.count(f"option gminfactor = {deck.GMIN_FACTOR}") == 3 + 2 + 4
 
 
 def test_a_retry_runs_only_when_the_plot_has_no_out():
@@ -394,3 +388,24 @@ def test_windows_follow_the_predicted_delays():
             assert fall == pytest.approx(max(tester.WINDOW_FLOOR, tester.WINDOW_FACTOR * predicted[f"fall_{label}"][0][k] * 1e-9
                                              + tester.WINDOW_MARGIN))
     assert windows["hot"][0][0] > windows["hot"][31][0]
+
+
+def test_a_read_with_the_step_source_off_its_dc_value_fails_the_run():
+    lines = deck.held_read("vcs_0")
+    fatal = next(line for line in lines if "fatal error" in line)
+    printed = fatal.split('"')[1].replace("$&held_vcs_0", "-0.1")
+    assert sweep.FATAL.search(printed)
+    with pytest.raises(sweep.SimulationError, match="vcs_0 was read with the input step"):
+        sweep.records(printed + "\nrec done\n")
+    # held: the value is printed as a signature record, and no fatal line
+    ok = lines[lines.index("if held_vcs_0 < 1e-6") + 1:lines.index("else")]
+    assert 'echo "rec signature vcs_0 value=$&vcs_0"' in ok and not any("fatal" in line for line in ok)
+
+
+def test_an_operating_point_off_the_step_source_dc_value_is_run_again():
+    lines = deck.attempt("op", "x", held=True)
+    check = lines[lines.index("op") + 1:lines.index("if $ok_x = 0")]
+    assert "let off_x = abs(v(inp) - v(tp))" in check and "if off_x < 1e-6" in check
+    assert check.index("set ok_x = 1") > check.index("if off_x < 1e-6")
+    assert lines.count("op") == 1 + len(deck.RETRY_GMIN_FACTORS)
+    assert "let off_x" not in "\n".join(deck.attempt("op", "x"))

@@ -29,8 +29,9 @@ INM ---> o1 --+--------------------> lk_stage2 -----------> o2       |
 
  lk_thresh (outside the drawn core): replicas A and B of the input pair, each at
  I1 / 16; A sees n I_u R and pulls 16 x its difference current from dio, B sees
- 4 I_u R and pulls from o1, so the trip point moves by (n - 4) I_u R (1.25 mV a
- code); its reference gf (4 I_u R) goes to TEST with SEL_THR
+ 4 I_u R and pushes 16 x its own into dio, so the trip point moves by
+ (n - 4) I_u R (1.25 mV a code) and at reset dio sees no net current; its
+ reference gf (4 I_u R) goes to TEST with SEL_THR
 ```
 
 The blocks are hand-written SPICE subcircuits in ip/, one a file. The benches in
@@ -112,11 +113,18 @@ started a fresh operating point for every analysis, and its delays are closer
 to a 0.1 ns fixed-step deck than that deck's were (docs/design-notes.md, "The
 sweep spent its time in fresh operating points").
 
-What is still open (signoff/pending):
-- sweep_iterations: about 110,000 Newton iterations a held-out die against the
-  budget of 100,000, with three recorded attempts in docs/design-notes.md;
-- negative_current_threshold and blanking_time, the two trimmed functions
-  beyond the specification, are not built yet.
+What is still open (signoff/pending, which CI prints):
+- sweep_iterations: about 135,000 Newton iterations a held-out die with the
+  threshold leaf against the budget of 100,000, with three recorded attempts
+  in docs/design-notes.md;
+- the threshold trim's rows that are not met: the 0 mV target at 27 C (half a
+  1.25 mV step is more than 0.5 mV), the 10, 20 and 30 mV targets at 2.5 V,
+  -40 and 125 C (the step moves with temperature), code independence (3.4 to
+  3.8 % against 3 %), the held-out figures and their iteration budget;
+- lonknob/coefficients.json still comes from make train on the circuit before
+  the threshold leaf;
+- blanking_time, the second trimmed function beyond the specification, is not
+  built yet.
 
 runs/train.md (`make train`, 120 line-corner and 22 skewed training dies, no
 die failed, 3,624 s on 8 cores) gives a held-out RMS delay error of 1.37 %, and
@@ -178,9 +186,9 @@ coefficients file exits with 1, as for the bias coefficients. Without
 --report runs/threshold-train.md [--heldout DIR]` fits the step regression,
 ln|V_n| = b0 + A'ba + K'bk with the four signatures and vthr in A and
 K = (ln|V_nom(n)|, [n < 4]), from one JSON record a die (lonknob/threshold_train.py
-gives the format). No threshold records have been simulated yet, so
-lonknob/threshold.json is not committed and `--threshold` exits with 1 until
-they are.
+gives the format). `make train-threshold` simulates the records (the nominal
+die and 3 seeds at each of tt, ss and ff with the resistor corner tied and
+crossed) and writes lonknob/threshold.json and runs/threshold-train.md.
 
 Longer runs are make targets whose results are committed in runs/ and lonknob/:
 - `make train`: 120 mismatch samples and 3 nominal dies at tt, ss and ff, and the

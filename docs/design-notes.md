@@ -772,31 +772,118 @@ does not.
 
 ## The threshold leaf's operating points
 
-- **Failed:** the nominal tt die at n = 31 had no operating point in the fine
-  sweep of the offset deck, and a nominal ss die with bcs resistors lost two
-  trip searches of its training record. With every operating point started by
-  gmin stepping (`.option noopiter`) the first converged; without it, the
-  signatures at vcm 0.3 V came out on a second operating point, vcs 1.616 V
-  against 1.6615 V (tests/cases/demo/dies.csv, and the same deck with noopiter).
-- **Fix so far:** the threshold benches start every operating point with gmin
-  stepping, and every retried analysis (lonknob.deck.attempt) gets a last
-  retry that does. The cost is about 100,000 Newton iterations for one die's
-  threshold figures (signoff/pending); the specification's benches, which run
-  at the reset code, are unchanged. The second operating point is not
-  understood yet.
+- **Failed:** the nominal tt die's signatures at vcm 0.3 V came out as vcs
+  1.616 V against 1.6615 V; the CI run of c56d53a then rejected the tt die in
+  the chosen and supply benches, lost 3 of 30 offset seeds and 8 of 48 clamp
+  runs.
+- **Why, first part:** not a second solution. The plain Newton step of that
+  operating point left NaN, gmin and source stepping failed after it, and
+  ngspice's last resort, a transient from zero, takes every source at its
+  time-0 value: the fixture's step source sits at -100 mV there, so the
+  "signature" was read with the input 100 mV low. `.option noopiter` does the
+  same for an `op` (not for a DC sweep), which is why the deck with noopiter
+  gave the same wrong figure. Found by printing v(inp) in both decks:
+  0.2 V against 0.3 V.
+- **Why, second part:** on the nominal die at vcm 0.3 V, the step reference's
+  source switches with keepers (as in the tail DAC) left the NaN; an ideal
+  resistor in place of XRD, or a current-steering DAC, converged in about
+  1,600 iterations. With the steering DAC, cold corners still lost operating
+  points (ss and ff, -40 C, tail code 7, 1 and 2 of 16 clamp runs): taking the
+  leaf's two outputs off dio converged every one of them, so the trouble sat
+  in the mirrors that meet there.
+- **Fix:** the step reference is a current-steering DAC (every unit always
+  runs and is switched to gd or to vss); replica B's mirror into dio runs its
+  PMOS pair at 16 times the replica's current (a 16x NMOS into a PMOS diode,
+  then 1:1) instead of 1/16 of it; every deck that holds the leaf sets
+  `.option rshunt=1e10`, 10 GOhm from every node to ground (benches/fixture.sp,
+  benches/whole.sp). The check was a set of cold ff operating points (the
+  cases that had failed, each its trip sweep and the transient's starting
+  point, gmin stepping failures counted): 22 failures with the PMOS pair at
+  1/16, 2 at 16 times. The delay bench at (tail 7, stage two 0, -40 C,
+  2.5 V), ss and ff, still lost its transient's operating point with
+  rshunt 1e12 (both) and 1e11 (ss), not with 1e10; at tt (stage two 3) the
+  trip sweep then lost its switching point ("trouble with node ibias"), which
+  200 Newton iterations a sweep point (`itl2=200`, 50 by default) passed,
+  where gminfactor 2, 3 and 30 had not. `noopiter` is used nowhere.
+
+## The leaf starved dio at a large input
+
+- **Failed:** with replica A pulling from dio and replica B pulling from o1,
+  the delay bench at ss, 2.5 V, vcm 0.3 V lost its rising edge inside the
+  70 ns window at -40 C (tail codes 0 and 7), and at 125 C tail code 0 took
+  44.8 ns against 34.4 ns without the leaf (`signoff sim signoff/lonknob.toml
+  delay --corner ss --at tail_code=0,7 --at temp=-40,125 ...`, schematic).
+- **Why:** at reset A pulls I1 tanh(5 mV / 2 n U_T), about 0.07 I1, from dio at
+  every input. With the input 100 mV below the trip point the pair's dio side
+  carries about 0.05 I1, so dio fell to 0.07 V (printed in the run's operating
+  point) and the mirror had to come back from off.
+- **Tried:** a wide NMOS diode in series with A's pull, so that it turns off
+  with the mirror: W/L 32 kept the edge but left 35.0 and 44.8 ns, and A's
+  pull left saturation at the top code (step 26.1 mV at tail code 0 against
+  29.5 mV at (4,2), 11.5 %, threshold_code_independence); W/L 256 held the
+  step (0.65 %) and slowed tail code 0 to 42.4 and 52.1 ns.
+- **Fix:** B pushes its current into dio through a PMOS mirror instead of
+  pulling from o1. At reset the two meet at dio and cancel, so dio, its
+  signature (vdio_0 0.79285 V against 0.79176 V without the leaf, nominal tt)
+  and its recovery are as without the leaf: 36.6 and 17.7 ns at 125 C (tail
+  codes 0 and 7) against 34.4 and 17.3 ns. Only codes above 4 leave a net
+  pull. B's mirror draws 0.15 I1 more supply current at every code.
 
 ## Held-out sweeps with the threshold leaf
 
-- **Failed:** in the clean-clone CI run of c56d53a, 2 of the 30 held-out dies'
-  sweeps stopped (ff seed 3: "Transient op failed"; ff seed 4: a trip point of
-  2.9e6 V from a failed search), and the others took 114,402 to 162,506 Newton
-  iterations against 109,121 to 116,830 before the leaf, all at the reset code.
-- **Why:** not found yet; it is the same convergence trouble as above, in the
-  tester's seeded DC searches, which do not start with gmin stepping.
-- **Fix:** open.
-- **In the same run (lonknob's `signoff run`, 15 of 25 rows):**
-  - The chosen and supply benches rejected the tt die: its signatures came out on the second operating point, 32.6 from the process plane.
-  - offset_sigma had 3 of 30 seeds without an operating point.
-  - The model bench measured no vsw, and clamp_settles lost 8 of 48 runs.
-  - heldout_delay_rms printed no delay_err_ms on any die.
-  - These rows run at the reset code. The leaf as drawn into lonknob therefore breaks the specification's circuit until its operating point is unique.
+- **Failed:** in the clean-clone CI run of c56d53a (the leaf's first cut,
+  replica B pulling from o1), 2 of the 30 held-out dies' sweeps stopped and
+  heldout_delay_rms printed no delay_err_ms on any die; the chosen and supply
+  benches rejected the tt die (the step source's time-0 value, above), offset
+  lost 3 of 30 seeds, the model bench read o1 under its old name
+  (xdut.xcore.o1, now a port: xdut.o1) and clamp_settles lost 8 of 48 runs.
+- **Failed again** with B pushing into dio (two ff seeds, `signoff sim
+  signoff/lonknob.toml heldout --corner ff --samples 2`): code (1,2)'s rising
+  edge at 125 C left its window on both dies, and the codes that follow a
+  tail code change in the Gray order were slow: (3,0) 32.4 ns against 15.1 ns
+  for (3,1), (6,0) 17.1 against 12.8.
+- **Why:** the replicas follow the tail code, and at the reset threshold code
+  their output diodes carry I1 / 16 x tanh(5 mV / 2 n U_T), 10 to 40 nA at tail
+  codes 0 and 1, so their gate lines settle in hundreds of nanoseconds; the
+  tester gave each code 400 ns. Until A and B settle, their difference is an
+  offset that eats the 10 mV of overdrive.
+- **Tried:** 4u/8u mirror units for A and B (32 um^2, for the step's
+  matching): the whole bench then searched the trip point at threshold code
+  12 before the leaf had followed the register (trip -0.002 mV, no rising
+  edge), and at the reset code the gate line's time constant is about 5 us.
+  Back to 1u/2u.
+- **Fix:** the tester settles 2 us (TAIL_SETTLE) after a tail code change,
+  400 ns after a stage-two code change as before (lonknob/tester.py).
+
+
+## A signature read off a transient operating point
+
+- **Failed:** in `make train-threshold`, the ss die of seed 12 printed no
+  vdio_0: the new check in lonknob.deck.held_read found the input step at
+  -0.1 V instead of 0 during that read (the first training of the same leaf,
+  without the check, had a mean vdio_0 6 mV below the mean vdio_300 over its
+  28 dies, where the two differ by 0.05 mV on a nominal die).
+- **Why:** the read's operating point failed plain Newton and gmin stepping,
+  and ngspice's last resort, a transient from zero, converged with the step
+  source at its time-0 value and printed no error; the retries only ran when
+  the plot held no v(out).
+- **Fix:** every signature read and vthr is retried (gminfactor 3, then 30)
+  while the input step is off 0 as well (`attempt(..., held=True)`), and a read
+  still off after that fails the run with a fatal line instead of printing a
+  wrong signature. The rerun of that seed's record passed on its first retry
+  (`rec retry sig_vdio_0 gminfactor=3`).
+
+## Held-out threshold searches
+
+- **Failed:** one held-out die's threshold figures (its six reads, then the
+  trim's searches at 2.5 V, -40 and 125 C) take about 100,000 to 170,000 Newton
+  iterations against the budget of 10,000 (signoff/pending).
+- **Attempt 1:** each trim search starts with its fine sweep around the die's
+  predicted trip point (V_0 plus the predicted step) instead of the previous
+  code's trip point, which was 10 mV away, so that no search needs the coarse
+  sweep. One condition's trim (the threshold bench at 27 C, 3.3 V) took 38,800
+  to 46,800 iterations on the five nominal dies (`signoff run
+  signoff/threshold.toml`, by hand), against 47,148 at tt before. What is left
+  is the operating point each DC sweep starts fresh (gmin stepping on a cold
+  die), which the tester's seeded searches (lonknob/tester.py) avoid with
+  nodesets; the threshold benches do not seed theirs yet.
