@@ -135,6 +135,52 @@ is a ratio of the 5 uA bias, so a die's needs differ little from the slowest
 corner's (docs/design-notes.md, "The trim draws more current than the fixed
 code").
 
+## Threshold trim
+
+Threshold code n (pins n4..n0, reset 4) moves the trip point by
+V_n = (n - 4) I_u R, nominally 1.25 mV a code from -5 to +33.75 mV, for a
+zero-current detector that must trip at a small negative current. The leaf
+ip/lk_thresh.sp sits outside the drawn core and meets it at dio only:
+
+- replicas A and B of the input pair, each at I1 / 16 and at the pair's
+  current density, so that their difference currents follow the tail code
+  and temperature as the pair's transconductance does;
+- A sees n I_u R between its gates and pulls 16 times its difference current
+  from dio; B sees a fixed 4 I_u R and pushes 16 times its own into dio
+  through a PMOS mirror. At reset the two cancel at dio, so the four
+  signatures and the specification's figures see no net current of the leaf;
+- I_u = 31 nA from the bias line, steered unit by unit to gd (n units) or to
+  vss, into 40 kOhm of rppd: gd = n I_u R, gf = 4 I_u R. gf is read on TEST
+  with sel_thr high (vthr), since neither I_u nor the resistor shows in the
+  bias signatures.
+
+The tester's five reads, all at 27 C, 3.3 V, code (4,2), threshold code 4:
+vcs and vdio at vcm 0 and 0.3 V (the bias signatures), vthr (gf on TEST), and
+V_0, the die's trip point, from a DC search of the input with OUT read as a
+logic level at vcm 0. One regression gives the step,
+ln|V_n| = b0 + A'ba + K'bk, A the five reads standardised and
+K = (ln|V_nom(n)|, [n < 4]); `python -m lonknob.select --threshold MV` picks the
+code whose V_0 + V_n is nearest the target (runs/threshold-train.md: 28
+training dies, the nominal die and 3 seeds at tt, ss and ff with the resistor
+corner tied and crossed, none lost).
+
+| figure | value | view and run |
+|---|---|---|
+| step at the top code, nominal dies | 30.4 to 37.7 mV (rppd at bcs to wcs) | schematic, thr_record_nominal of `make train-threshold` |
+| step at the top code, spread over 3 seeds | sigma 0.35 to 2.2 mV a corner | schematic, thr_record of the same target |
+| vthr, nominal dies | 4.82 to 5.98 mV | same runs |
+| trimmed error at 27 C, 3.3 V, targets 0, 10, 20, 30 mV | 0.55 to 0.85 mV at 0 mV (half a step is 0.625 mV), at most 0.71, 0.93 and 1.02 mV at 10, 20 and 30 mV | extracted core, leaf schematic: threshold bench, `signoff run signoff/threshold.toml` |
+| untrimmed error at 27 C, 3.3 V (nominal code 4 + V_t / 1.25 mV, no V_0 read) | 0.55 to 0.85 mV at 0 mV, up to 1.38, 2.32 and 3.28 mV at 10, 20 and 30 mV; at tt 0.61, 0.38 and 0.19 mV, closer than the trimmed code | same run |
+| trimmed error at 2.5 V, -40 and 125 C, worse of the two | 0.35 to 0.75 mV at 0 mV; up to 1.81, 2.65 and 3.35 mV at 10, 20 and 30 mV (tt) | same run, thr_binding |
+| step at bias codes (0,0) and (7,3) against (4,2), 125 C, 2.5 V | 2.5 to 3.8 % | same run, thr_extras |
+| extra supply current at the top code over the reset code | 0.011 to 0.056 uA | same run |
+| delay 10 mV beyond the top code's trip point, chosen bias code, 125 C, 2.5 V | 15.4 to 16.2 ns | same run |
+| offset sigma at the reset codes, 30 seeds, tt | 2.54 mV (1.76 mV without the leaf) | extracted core, `signoff sim signoff/lonknob.toml offset --corner tt` |
+
+The step follows temperature more than the coefficients, fitted at 27 C, can
+know, so the largest targets miss 1 mV + 5 % at -40 and 125 C; these rows and
+the 0 mV row at 27 C are open in signoff/pending with their figures.
+
 ## Whole circuit with its trim register
 
 One ngspice run holds lonknob on transistors and lk_trim in d_cosim (Icarus):

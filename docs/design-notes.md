@@ -887,3 +887,35 @@ does not.
   is the operating point each DC sweep starts fresh (gmin stepping on a cold
   die), which the tester's seeded searches (lonknob/tester.py) avoid with
   nodesets; the threshold benches do not seed theirs yet.
+
+## Cold operating points with both mirrors on dio
+
+- **Failed:** in the clean-clone CI run of d712175, the chosen bench at tt,
+  -40 C, 2.5 V lost the trip search of code (3,3) at vcm 0: the coarse sweep's
+  first operating point failed plain Newton, gmin and source stepping, and
+  the transient from zero that ngspice falls back on gave OUT low over the
+  whole sweep ("OUT does not change between the trip search's end points").
+- **Why, as far as found:** the same sweep by hand (tt, -40 C, 2.5 V, code
+  (3,3), vcm 0, from -40 to +40 mV) converges with either of the leaf's two
+  outputs taken off dio: B's PMOS mirror to vss, 1,596 iterations, or A's
+  pull to vdd, 5,957; with both on dio it does not, nor with rshunt 1e9, more
+  nodesets (dio, pb, xa, xb) or noopiter. Two large, equal and opposite
+  high-impedance currents meet a diode that carries little at -40 C. B's PMOS
+  pair at 8u/2u instead of 32u/8u converged (14,564 iterations, through the
+  transient fallback, with the input held).
+- **Fix:** open. Directions not yet tried: B pulling from o1 again with A's
+  pull on dio limited by the pair's own dio current; the two outputs netted
+  before they reach dio; seeding the benches' first searches as the tester's
+  are seeded.
+- **In the clean-clone CI run of d712175** (rc 2 after 2,716 s, `make test`
+  stopped at lonknob's `signoff run`, so threshold.toml's run and `make demo`
+  did not run): lonknob 18 of 25 rows; clamp_settles (48 of 48), offset_sigma
+  (2.54 mV), whole, current_chosen (40.34 uA) and function_tt met; delay_chosen
+  and supply_order lost tt at -40 C (above); 12 of the 30 held-out sweeps
+  stopped (transients with "Timestep too small ... trouble with node ibias",
+  one trip point of 2.7e9 V from a failed search), so every held-out row had
+  no value; the model bench at ss ran past its 20 minutes. The benches took
+  17,256 core-seconds (lonknob) and 3 (lk_core), from lonknob.bench_times on
+  the run's folders. The leaf's step reference (35 units of 0.5u/32u) and
+  replica tails hang about 2 pF and three keepers on the bias line, which is
+  where the transients lost their step; not yet tried without them.

@@ -37,7 +37,7 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 | Q6 | the fault stage takes 798 s, most of it fault A's 32-code model bench | fault A on the short bench model_order (`make model-order`, two codes at tt); CI prints the fault stage's wall time | holds: fault A caught by model_order in 34 s, the fault stage 35 s of wall time in the clean-clone CI run of 3a4a929 (798 s before); model_order took 9,267 Newton iterations (its printout in a `make model-order` run by hand on the same commit), 0.28 % of the held-out bench's 3.34 million over its 30 dies in that CI run; fault B and the logic fault took 3 s and 1 s |
 | Q7 | `make demo` fails in a clean clone | `make demo` builds the model and the drawn core first; `make demo-dies` regenerates tests/cases/demo/dies.csv (the file says it is generated); tests/test_demo_dies.py; CI runs `make demo` | holds: `make demo` passed in the clean-clone CI run of 3a4a929 (45 s), every example die in range |
 | Z1 | a code change kicks the DAC gate line by 135 mV and settles in about 300 ns; about 125,000 iterations done plainly | Gray-order code steps, 800 ns settle after a code change and 400 ns after an output flip, the gear rule with a free step in the current transient; sweep_iterations | counted: each of the 96 code changes, 32 output flips and 128 delay edges costs 300 to 400 iterations; the budget is missed by about 10 % (see Q2) |
-| Z2 | steps coarser than the new functions' targets | threshold code of 1.25 mV (ip/lk_thresh.sp); threshold_trimmed_T rows (signoff/threshold.toml); blanking not built | threshold built: the nominal tt die's training record steps 1.20 to 1.30 mV a code, 33.2 mV at n = 31 (schematic, thr_record_nominal at tt, by hand); the rows' CI figures not yet read (the CI run of c56d53a had not finished); blanking open (signoff/pending, blanking_time) |
-| Z3 | passive corners tied to the MOS corner in training | training records at tt, ss and ff with the resistor corner tied and crossed (signoff/threshold.toml corners tt_rwcs, tt_rbcs, ss_rbcs, ff_rwcs); the threshold rows run on ss_rbcs and ff_rwcs too | threshold: trained on 15 records, 10 at res bcs, 1 typ, 4 wcs (runs/threshold-train.md); the step follows the read vthr (29.8 mV at ff with vthr 4.80 mV, 36.4 mV at ss with 5.96 mV); blanking open |
-| Z4 | the new functions' held-out checks not in the CI budget | threshold_heldout_iterations (project row, at most 10,000); the held-out dies at the binding conditions only in CI; `make threshold-full` for the rest | missed: about 100,000 iterations for one die's threshold figures, since every operating point starts with gmin stepping (signoff/pending); CI runs 3 held-out seeds a corner, not 30; `make threshold-full` not run |
-| Z5 | a threshold target without the die's offset | the tester's fifth read vtrip_0 and `select --threshold`; the rows on V_0 + V_n, the untrimmed code printed beside them | built: on the nominal tt die at 27 C, 3.3 V, 0.05 to 0.15 mV from targets 0 to 30 mV (threshold bench by hand, with coefficients from 11 of the 15 records); CI figures not yet read |
+| Z2 | steps coarser than the new functions' targets | threshold code of 1.25 mV (ip/lk_thresh.sp); threshold_trimmed_T rows (signoff/threshold.toml); blanking not built | threshold built: nominal dies step 30.4 to 37.7 mV at n = 31 (rppd bcs to wcs), about 1.25 mV a code (schematic, `make train-threshold`); trimmed within 0.55 to 1.02 mV of targets 0 to 30 mV at 27 C on the nominal dies (signoff run signoff/threshold.toml, by hand before CI); the 0 mV row misses 0.5 mV, half a step being 0.625 mV (signoff/pending); blanking open (signoff/pending, blanking_time) |
+| Z3 | passive corners tied to the MOS corner in training | training records at tt, ss and ff with the resistor corner tied and crossed (signoff/threshold.toml corners tt_rwcs, tt_rbcs, ss_rbcs, ff_rwcs); the threshold rows run on ss_rbcs and ff_rwcs too | threshold: trained on 28 records, 12 at res bcs, 4 typ, 12 wcs, none lost (runs/threshold-train.md); vthr follows the resistor corner (4.82 to 5.98 mV) and the step with it; the crossed dies ss_rbcs and ff_rwcs are judged with the rest |
+| Z4 | the new functions' held-out checks not in the CI budget | threshold_heldout_iterations (project row, at most 10,000); the held-out dies at the binding conditions only in CI; `make threshold-full` for the rest | missed: 98,000 to 168,000 iterations for one held-out die's threshold figures against 10,000, one attempt recorded (searches around the predicted trip point; docs/design-notes.md, "Held-out threshold searches"); CI runs 3 held-out seeds a corner; make threshold-full not run (signoff/pending) |
+| Z5 | a threshold target without the die's offset | the tester's fifth read vtrip_0 and `select --threshold`; the rows on V_0 + V_n, the untrimmed code printed beside them | built: V_0 read at reset and the chosen code's V_0 + V_n within 0.55 to 1.02 mV of targets 0 to 30 mV at 27 C on the five nominal dies, against 0.19 to 3.28 mV untrimmed at the nominal code 4 + V_t / 1.25 mV (threshold bench, by hand before CI; at tt the untrimmed code is closer at 20 and 30 mV, 0.38 and 0.19 mV); at 2.5 V, -40 and 125 C up to 3.35 mV (signoff/pending) |
