@@ -110,7 +110,7 @@ def parse(log, strict=True):
 
 def run(env, body, name, strict=True):
     text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], body + ["rusage totiter"],
-                     title=f"lonknob threshold {name}", netlist_lines=[])
+                     title=f"lonknob threshold {name}")
     return parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], name), strict)
 
 
@@ -237,7 +237,7 @@ def extras_bench(env, start):
     for n in (RESET_CODE, TOP_CODE):
         body = deck.conditions(temp, vdd, vcm) + n_lines(n, vddd) + deck.current(tail, s2, vddd)
         text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddd, body + ["rusage totiter"],
-                         title="lonknob threshold current", netlist_lines=[])
+                         title="lonknob threshold current")
         log = sweep.run_ngspice(text, env["SIGNOFF_DIR"], f"current_n{n}")
         currents[n] = sweep.parse(log)[1][f"k{k}"]
     print(f"idd_reset_ua = {currents[RESET_CODE]:.4g}")
@@ -246,7 +246,7 @@ def extras_bench(env, start):
 
     body = deck.conditions(temp, vdd, vcm) + n_lines(TOP_CODE, vddd) + deck.delay(tail, s2, vddd, "top")
     text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddd, body + ["rusage totiter"],
-                     title="lonknob threshold delay", netlist_lines=[])
+                     title="lonknob threshold delay")
     delays = sweep.parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], "delay_top"))[2][f"k{k}_top"]
     edges = {"rise": delays["rise"], "fall": delays["fall"]}
     print(f"thr_top_trip_mv = {delays['trip_mv']:.4g}")

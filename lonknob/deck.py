@@ -97,6 +97,9 @@ def windows(window=None):
 # ngspice's default gmin stepping factor, and the ones a failed analysis is run again with
 GMIN_FACTOR = 10
 RETRY_GMIN_FACTORS = (3, 30)
+# an operating point's input step (V) away from its DC value of 0, and how far it may be
+STEP_OFF = "abs(v(inp) - v(tp))"
+HELD_TOLERANCE = "1e-6"
 
 
 def attempt(command, name, held=False):
@@ -104,8 +107,8 @@ def attempt(command, name, held=False):
     operating point): also while the input step source is off its DC value of 0, as it is when
     ngspice fell back to a transient from zero (held_read)."""
     if held:
-        check = [f"let got_{name} = length(v(out))", f"if got_{name} > 0", f"let off_{name} = abs(v(inp) - v(tp))",
-                 f"if off_{name} < 1e-6", f"set ok_{name} = 1", "end", "end"]
+        check = [f"let got_{name} = length(v(out))", f"if got_{name} > 0", f"let off_{name} = {STEP_OFF}",
+                 f"if off_{name} < {HELD_TOLERANCE}", f"set ok_{name} = 1", "end", "end"]
     else:
         check = [f"let got_{name} = length(v(out))", f"if got_{name} > 0", f"set ok_{name} = 1", "end"]
     lines = [f"set ok_{name} = 0", command, *check]
@@ -135,7 +138,7 @@ def held_read(name, node="v(test)"):
     source held its DC value of 0: ngspice's last resort for an operating point, a transient from
     zero, takes every source at its time-0 value, where the fixture's step is at -100 mV, and says
     nothing. Otherwise a fatal line, which fails the run."""
-    return [f"let held_{name} = abs(v(inp) - v(tp))", f"if held_{name} < 1e-6",
+    return [f"let held_{name} = {STEP_OFF}", f"if held_{name} < {HELD_TOLERANCE}",
             f"let {name} = {node}", f'echo "rec signature {name} value=$&{name}"', "else",
             f'echo "fatal error: {name} was read with the input step at $&held_{name} V, not 0 '
             f'(a transient operating point took the step source at its time-0 value)"', "end"]

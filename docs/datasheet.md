@@ -147,8 +147,10 @@ ip/lk_thresh.sp sits outside the drawn core and meets it at dio only:
   and temperature as the pair's transconductance does;
 - A sees n I_u R between its gates and pulls 16 times its difference current
   from dio; B sees a fixed 4 I_u R and pushes 16 times its own into dio
-  through a PMOS mirror. At reset the two cancel at dio, so the four
-  signatures and the specification's figures see no net current of the leaf;
+  through a PMOS mirror. At reset the two cancel at dio, so the signatures see
+  no net current of the leaf (vdio_0 0.79324 V against 0.79176 V without it,
+  nominal tt, signatures bench by hand); the two opposing mirrors still cost
+  cold operating points (docs/design-notes.md);
 - I_u = 31 nA from the bias line, steered unit by unit to gd (n units) or to
   vss, into 40 kOhm of rppd: gd = n I_u R, gf = 4 I_u R. gf is read on TEST
   with sel_thr high (vthr), since neither I_u nor the resistor shows in the
