@@ -14,6 +14,10 @@ THRESHOLD_CORNERS := tt ss ff tt_rwcs tt_rbcs ss_rbcs ff_rwcs
 THRESHOLD_TRAIN := build/thrtrain
 THRESHOLD_SEEDS := 3
 
+# one thread an ngspice run: ngspice's OpenMP device loading takes two threads
+# unless told, and signoff already runs one bench a core
+export OMP_NUM_THREADS := 1
+
 .PHONY: train-threshold threshold-full all test pytest signoff model-check model-order model-sweep layout layout-plot flow demo demo-dies train train-reduced ratios vcm-check crossings plots clean
 
 all: build/lk_trim.vvp build/lk_comparator.osdi

@@ -30,6 +30,20 @@ XIN3P nb3 n3 vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 XIN4N nb4 n4 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XIN4P nb4 n4 vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
+* GATE LINE OF ITS OWN
+* The leaf's 35 long units (near 700 um^2 of gate) and its keepers hang on ibt,
+* not on ibias: on ibias their charge at a code edge collapsed ngspice's time
+* step in the held-out sweeps and a cold trip sweep lost its operating point
+* (docs/design-notes.md, "The leaf's own gate line"). Two 2u/4u units from
+* ibias, 2 uA, into an NMOS mirror and back into a PMOS diode of the same W/L
+* as the unit: ibt sits at ibias's Vsg, so every unit keeps its current.
+* 4u/4u throughout for a ratio error near 1 %; 2 uA for a gate line that
+* follows a code edge within the tester's settling time
+XLU lu ibias vdd vdd sg13_hv_pmos w=4u l=4u ng=2
+XLND lu lu vss vss sg13_hv_nmos w=4u l=4u ng=2
+XLNM ibt lu vss vss sg13_hv_nmos w=4u l=4u ng=2
+XLD ibt ibt vdd vdd sg13_hv_pmos w=4u l=4u ng=2
+
 * REPLICA TAILS, 1/16 OF THE TAIL DAC EACH
 * unit 1u/8u on the 2u/4u unit's gate line: 0.25 uA. Base 1 unit, legs 1, 2
 * and 4, so each replica carries (1 + t) 0.25 uA = I1 / 16 at every tail
@@ -39,17 +53,17 @@ XRS0 rs0 tb0 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 XRS1 rs1 tb1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 XRS2 rs2 tb2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 * keepers: an off leg's source follows the gate line, as in the tail DAC
-XRK0 rs0 t0 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XRK1 rs1 t1 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XRK2 rs2 t2 ibias vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XAUB csa ibias rsb vdd sg13_hv_pmos w=1u l=8u ng=1
-XAU0 csa ibias rs0 vdd sg13_hv_pmos w=1u l=8u ng=1
-XAU1 csa ibias rs1 vdd sg13_hv_pmos w=2u l=8u ng=2
-XAU2 csa ibias rs2 vdd sg13_hv_pmos w=4u l=8u ng=4
-XBUB csb ibias rsb vdd sg13_hv_pmos w=1u l=8u ng=1
-XBU0 csb ibias rs0 vdd sg13_hv_pmos w=1u l=8u ng=1
-XBU1 csb ibias rs1 vdd sg13_hv_pmos w=2u l=8u ng=2
-XBU2 csb ibias rs2 vdd sg13_hv_pmos w=4u l=8u ng=4
+XRK0 rs0 t0 ibt vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XRK1 rs1 t1 ibt vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XRK2 rs2 t2 ibt vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XAUB csa ibt rsb vdd sg13_hv_pmos w=1u l=8u ng=1
+XAU0 csa ibt rs0 vdd sg13_hv_pmos w=1u l=8u ng=1
+XAU1 csa ibt rs1 vdd sg13_hv_pmos w=2u l=8u ng=2
+XAU2 csa ibt rs2 vdd sg13_hv_pmos w=4u l=8u ng=4
+XBUB csb ibt rsb vdd sg13_hv_pmos w=1u l=8u ng=1
+XBU0 csb ibt rs0 vdd sg13_hv_pmos w=1u l=8u ng=1
+XBU1 csb ibt rs1 vdd sg13_hv_pmos w=2u l=8u ng=2
+XBU2 csb ibt rs2 vdd sg13_hv_pmos w=4u l=8u ng=4
 
 * REPLICA PAIRS
 * W/L 2.5 at I1 / 32 a side: the input pair's density (W/L 40 at I1 / 2), so
@@ -99,12 +113,12 @@ XPSB dio pb vdd vdd sg13_hv_pmos w=32u l=8u ng=16
 * load does not follow n. (Source switches with keepers, as in the tail DAC,
 * left the first Newton step of an operating point in NaN here:
 * docs/design-notes.md, "The threshold leaf's operating points".)
-XGF4 gf ibias vdd vdd sg13_hv_pmos w=2u l=32u ng=4
-XGD0 un0 ibias vdd vdd sg13_hv_pmos w=0.5u l=32u ng=1
-XGD1 un1 ibias vdd vdd sg13_hv_pmos w=1u l=32u ng=2
-XGD2 un2 ibias vdd vdd sg13_hv_pmos w=2u l=32u ng=4
-XGD3 un3 ibias vdd vdd sg13_hv_pmos w=4u l=32u ng=8
-XGD4 un4 ibias vdd vdd sg13_hv_pmos w=8u l=32u ng=16
+XGF4 gf ibt vdd vdd sg13_hv_pmos w=2u l=32u ng=4
+XGD0 un0 ibt vdd vdd sg13_hv_pmos w=0.5u l=32u ng=1
+XGD1 un1 ibt vdd vdd sg13_hv_pmos w=1u l=32u ng=2
+XGD2 un2 ibt vdd vdd sg13_hv_pmos w=2u l=32u ng=4
+XGD3 un3 ibt vdd vdd sg13_hv_pmos w=4u l=32u ng=8
+XGD4 un4 ibt vdd vdd sg13_hv_pmos w=8u l=32u ng=16
 * steering pairs, minimum: at most 0.5 uA, so each drops well under 1 mV
 XSN0 un0 nb0 gd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 XSN1 un1 nb1 gd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1

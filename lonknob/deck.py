@@ -178,10 +178,11 @@ def trip_search(tag, then, guess_span=GUESS_SPAN, records=True):
         "alter vtrip dc = 0", "alter vstep dc = 0", "set found = 0",
         "if $guessed = 1",
         f"let lo = $guess - {guess_span:g}", f"let hi = $guess + {guess_span:g}",
-        f"dc vtrip $&lo $&hi {TRIP_STEP:g}",
+        'set guess_lo = "$&lo"', 'set guess_hi = "$&hi"',
+        "dc vtrip $guess_lo $guess_hi " + f"{TRIP_STEP:g}",
         "let last = length(v(out)) - 1",
         "if v(out)[0] < v(half)[0] and v(out)[last] > v(half)[last]",
-        f"meas dc trip_{tag} when v(out)=v(half) cross=1", "set found = 1",
+        f"meas dc trip_{tag} when v(out)=v(half) cross=1", *_inside(tag, "$guess_lo", "$guess_hi"),
         "end", "end",
         "if $found = 0",
         *attempt(f"dc vtrip {-TRIP_SPAN:g} {TRIP_SPAN:g} {COARSE_STEP:g}", f"coarse_{tag}"),
@@ -194,10 +195,18 @@ def trip_search(tag, then, guess_span=GUESS_SPAN, records=True):
         *attempt(f"dc vtrip $fine_lo $fine_hi {TRIP_STEP:g}", f"fine_{tag}"),
         "let last = length(v(out)) - 1",
         "if v(out)[0] < v(half)[0] and v(out)[last] > v(half)[last]",
-        f"meas dc trip_{tag} when v(out)=v(half) cross=1", "set found = 1",
+        f"meas dc trip_{tag} when v(out)=v(half) cross=1", *_inside(tag, "$fine_lo", "$fine_hi"),
         "end", "end", "end",
         *(trip_records(tag, then) if records else ["if $found = 1", f'set guess = "$&trip_{tag}"', "set guessed = 1", "end"]),
     ]
+
+
+def _inside(tag, lo, hi):
+    """found = 1 only for a crossing inside the sweep that measured it (lo, hi: control variables,
+    as a vector of the plot before the sweep is out of reach after it): a sweep point left on a
+    wrong operating point can put the interpolated crossing far outside (343,988 V was seen), and
+    then the guess falls through to the coarse sweep, or the search reports no bracket."""
+    return [f"if trip_{tag} >= {lo} and trip_{tag} <= {hi}", "set found = 1", "end"]
 
 
 def trip_records(tag, then=()):

@@ -206,8 +206,28 @@ def record(signatures, currents, delays, corner, seed, seconds):
             "delay_ns": figures, "idd_ua": idd, "seconds": round(seconds, 1)}
 
 
-def run_ngspice(text, folder, name):
-    """Write and run one deck in folder; the log goes to NAME.log, never to stdout."""
+COLLAPSE = re.compile(r"Timestep too small")
+TRANSIENT_END = re.compile(r"^rec transient \S+ end=(\S+) stop=(\S+)\s*$", re.M)
+
+
+def last_transient_stopped(log):
+    """Whether the last transient of a log stopped short on a collapsed time step. ngspice -b exits
+    with 1 when the deck's last analysis stopped, though its script ran on to the end."""
+    ends = TRANSIENT_END.findall(log)
+    if not ends or not COLLAPSE.search(log):
+        return False
+    try:
+        end, stop = (float(value) for value in ends[-1])
+    except ValueError:
+        return False
+    return end < stop * (1 - 1e-5)
+
+
+def run_ngspice(text, folder, name, continued=False):
+    """Write and run one deck in folder; the log goes to NAME.log, never to stdout.
+
+    continued: a code-stepped transient deck, whose collapsed transients lonknob.sweep.transients
+    continues; its exit status 1 is read on when the last transient collapsed."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
@@ -216,7 +236,7 @@ def run_ngspice(text, folder, name):
         done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
                               stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
+    if done.returncode != 0 and not (continued and done.returncode == 1 and last_transient_stopped(text)):
         raise SimulationError(f"ngspice exited with {done.returncode}; see {log}")
     return text
 
@@ -333,7 +353,7 @@ def transients(env, trips, windows, first=None):
                 plans[name] = (stop, {k: fall[1] for k, _, fall in edges})
         text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], body + ["rusage totiter"],
                          title="lonknob code-stepped transients of one die")
-        log = run_ngspice(text, env["SIGNOFF_DIR"], "sweep_tran" + (f"_{number}" if number else ""))
+        log = run_ngspice(text, env["SIGNOFF_DIR"], "sweep_tran" + (f"_{number}" if number else ""), continued=True)
         pending = unfinished(log, plans)
         dropped = {f"k{k}" if name == "currents" else f"k{k}_{name.split('_')[1]}"
                    for name, codes in pending.items() for k in codes}

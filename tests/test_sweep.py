@@ -166,7 +166,7 @@ def test_delay_deck_stops_at_the_fall_window_and_resolves_0_1_mv():
     assert "tran 1n 240n" in lines
     assert any("from=165n to=240n" in line for line in lines)
     coarse = next(line for line in lines if line.startswith("dc vtrip -0.04 0.04"))
-    fine = next(line for line in lines if line.startswith("dc vtrip $&lo"))
+    fine = next(line for line in lines if line.startswith("dc vtrip $guess_lo"))
     assert float(coarse.split()[-1]) == deck.COARSE_STEP and float(fine.split()[-1]) <= 1e-4
     assert deck.TRIP_SPAN / deck.COARSE_STEP * 2 + 1 + deck.COARSE_STEP / deck.TRIP_STEP + 1 < 92
 
@@ -194,7 +194,7 @@ def test_transient_runs_only_inside_the_bracket():
 def test_guess_comes_before_the_coarse_sweep_and_follows_each_trip_point():
     lines = deck.delay(4, 2, 1.2, "cold")
     guess = lines.index("if $guessed = 1")
-    guess_sweep = next(i for i, line in enumerate(lines) if line.startswith("dc vtrip $&lo"))
+    guess_sweep = next(i for i, line in enumerate(lines) if line.startswith("dc vtrip $guess_lo"))
     coarse = next(i for i, line in enumerate(lines) if line.startswith("dc vtrip -0.04"))
     assert guess < guess_sweep < lines.index("if $found = 0") < coarse
     assert lines[guess + 1] == f"let lo = $guess - {deck.GUESS_SPAN:g}" and lines[guess + 2] == f"let hi = $guess + {deck.GUESS_SPAN:g}"
@@ -255,7 +255,7 @@ def test_every_analysis_but_the_guess_sweep_is_retried_with_each_factor():
     lines = deck.delay(4, 2, 1.2, "cold") + deck.current(4, 2, 1.2) + deck.signatures(1.2)
     for command, count in (("tran 1n 240n", 3), ("tran 0.5n 19n", 6), ("op", 12),
                            ("dc vtrip -0.04 0.04 0.0025", 3), ("dc vtrip $fine_lo $fine_hi 0.0001", 3),
-                           ("dc vtrip $&lo $&hi 0.0001", 1)):
+                           ("dc vtrip $guess_lo $guess_hi 0.0001", 1)):
         assert lines.count(command) == count, command
     for factor in deck.RETRY_GMIN_FACTORS:
         assert f'echo "rec retry tran_k18_cold gminfactor={factor}"' in lines
@@ -409,3 +409,92 @@ def test_an_operating_point_off_the_step_source_dc_value_is_run_again():
     assert check.index("set ok_x = 1") > check.index("if off_x < 1e-6")
     assert lines.count("op") == 1 + len(deck.RETRY_GMIN_FACTORS)
     assert "let off_x" not in "\n".join(deck.attempt("op", "x"))
+
+
+# EXIT STATUS OF A CONTINUED TRANSIENT DECK
+
+def test_last_transient_stopped_reads_the_last_record_only():
+    # collapsed.log: delays_cold collapsed, delays_hot (the last) finished
+    assert not sweep.last_transient_stopped(collapsed())
+    last_short = collapsed().replace("end=1.71333E-05 stop", "end=6.0353E-06 stop")
+    assert sweep.last_transient_stopped(last_short)
+
+
+def test_last_transient_stopped_needs_the_collapse_and_a_number():
+    last_short = collapsed().replace("end=1.71333E-05 stop", "end=6.0353E-06 stop")
+    assert not sweep.last_transient_stopped(last_short.replace("Timestep too small", "something else"))
+    assert not sweep.last_transient_stopped(last_short.replace("end=6.0353E-06 stop", "end=garbled stop"))
+    assert not sweep.last_transient_stopped("")
+
+
+def _fake_ngspice(tmp_path, monkeypatch, log, status):
+    """An ngspice on PATH that prints LOG and exits with STATUS."""
+    (tmp_path / "fake.log").write_text(log)
+    script = tmp_path / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text(f"#!/bin/sh\ncat '{tmp_path / 'fake.log'}'\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{__import__('os').environ['PATH']}")
+    (tmp_path / "run").mkdir()
+    return tmp_path / "run"
+
+
+def test_a_continued_deck_whose_last_transient_collapsed_is_read_on(tmp_path, monkeypatch):
+    log = collapsed().replace("end=1.71333E-05 stop", "end=6.0353E-06 stop")
+    folder = _fake_ngspice(tmp_path, monkeypatch, log, 1)
+    assert "rec transient delays_hot end=6.0353E-06" in sweep.run_ngspice("x", folder, "sweep_tran", continued=True)
+    with pytest.raises(sweep.SimulationError, match="exited with 1"):
+        sweep.run_ngspice("x", folder, "other")
+
+
+def test_exit_status_1_with_the_last_transient_finished_fails(tmp_path, monkeypatch):
+    folder = _fake_ngspice(tmp_path, monkeypatch, collapsed(), 1)
+    with pytest.raises(sweep.SimulationError, match="exited with 1"):
+        sweep.run_ngspice("x", folder, "sweep_tran", continued=True)
+
+
+def test_another_exit_status_fails_even_after_a_collapse(tmp_path, monkeypatch):
+    log = collapsed().replace("end=1.71333E-05 stop", "end=6.0353E-06 stop")
+    folder = _fake_ngspice(tmp_path, monkeypatch, log, 2)
+    with pytest.raises(sweep.SimulationError, match="exited with 2"):
+        sweep.run_ngspice("x", folder, "sweep_tran", continued=True)
+
+
+# TRIP SEARCH IN NGSPICE: a known crossing, and a crossing outside its sweep
+
+TRIP_CIRCUIT = """trip search
+Vtrip tp 0 dc 0
+Vstep st 0 dc 0
+Vhalf half 0 1.25
+Bout out 0 V = 1.25 + 1.25 * tanh((v(tp) - 0.0123) * 2000)
+Rout out 0 1k
+.control
+set guessed = 0
+set guess = 0
+{body}
+echo "rec done"
+.endc
+.end
+"""
+
+
+def _run_control(tmp_path, lines):
+    deck_file = tmp_path / "t.sp"
+    deck_file.write_text(TRIP_CIRCUIT.format(body="\n".join(lines)))
+    done = __import__("subprocess").run(["ngspice", "-b", str(deck_file)], capture_output=True, text=True, cwd=tmp_path)
+    return done.stdout + done.stderr
+
+
+def test_trip_search_finds_a_known_crossing(tmp_path):
+    log = _run_control(tmp_path, deck.trip_search("t", []))
+    trip = float(re.search(r"rec delay t trip=(\S+)", log).group(1))
+    assert abs(trip - 0.0123) < 5e-5
+
+
+def test_a_crossing_outside_its_sweep_is_not_found(tmp_path):
+    lines = ["set lo = -0.001", "set hi = 0.002", "set found = 0", "let trip_t = 343988",
+             *deck._inside("t", "$lo", "$hi"), 'echo "outside found=$found"',
+             "let trip_t = -0.0015", *deck._inside("t", "$lo", "$hi"), 'echo "below found=$found"',
+             "let trip_t = 0.0015", *deck._inside("t", "$lo", "$hi"), 'echo "inside found=$found"']
+    log = _run_control(tmp_path, lines)
+    assert "outside found=0" in log and "below found=0" in log and "inside found=1" in log

@@ -149,9 +149,13 @@ ip/lk_thresh.sp sits outside the drawn core and meets it at dio only:
   from dio; B sees a fixed 4 I_u R and pushes 16 times its own into dio
   through a PMOS mirror. At reset the two cancel at dio, so the signatures see
   no net current of the leaf (vdio_0 0.79324 V against 0.79176 V without it,
-  nominal tt, signatures bench by hand); the two opposing mirrors still cost
-  cold operating points (docs/design-notes.md);
-- I_u = 31 nA from the bias line, steered unit by unit to gd (n units) or to
+  nominal tt, signatures bench by hand, before the leaf's own gate line);
+- a gate line of its own, ibt: 2 uA taken from ibias, turned in an NMOS
+  mirror and given to a PMOS diode of the units' W/L, so that the leaf's 35
+  long units and its keepers load ibias with one 4u/4u gate (on ibias they
+  collapsed transients' time steps at code edges: docs/design-notes.md, "The
+  leaf's own gate line"); the two branches add 4 uA of supply current;
+- I_u = 31 nA from ibt, steered unit by unit to gd (n units) or to
   vss, into 40 kOhm of rppd: gd = n I_u R, gf = 4 I_u R. gf is read on TEST
   with sel_thr high (vthr), since neither I_u nor the resistor shows in the
   bias signatures.

@@ -903,10 +903,9 @@ does not.
   high-impedance currents meet a diode that carries little at -40 C. B's PMOS
   pair at 8u/2u instead of 32u/8u converged (14,564 iterations, through the
   transient fallback, with the input held).
-- **Fix:** open. Directions not yet tried: B pulling from o1 again with A's
-  pull on dio limited by the pair's own dio current; the two outputs netted
-  before they reach dio; seeding the benches' first searches as the tester's
-  are seeded.
+- **Fix:** the leaf's own gate line (next section). The search above was
+  a sweep point near the trip that lost its Newton iterations at node ibias;
+  taking the leaf off dio only moved the trip between the sweep's points.
 - **In the clean-clone CI run of d712175** (rc 2 after 2,716 s, `make test`
   stopped at lonknob's `signoff run`, so threshold.toml's run and `make demo`
   did not run): lonknob 18 of 25 rows; clamp_settles (48 of 48), offset_sigma
@@ -919,3 +918,97 @@ does not.
   the run's folders. The leaf's step reference (35 units of 0.5u/32u) and
   replica tails hang about 2 pF and three keepers on the bias line, which is
   where the transients lost their step; not yet tried without them.
+
+## The leaf's own gate line
+
+- **Failed:** with the leaf's 35 long units, its replica tails and their three
+  keepers on ibias, transients lost their time step a few nanoseconds after a
+  code edge ("Timestep too small ... trouble with node ibias" in the logs of
+  16 of the 30 held-out sweeps in the CI run of d712175, 12 of which stopped
+  with no figures), and a cold trip sweep lost a
+  point near its trip to the same node.
+- **Runs, by hand, on the netlists of that CI run:** held-out die tt sample 5,
+  its current transient cut at 1.6 us (it collapsed at 1.204 us, 3 ns after
+  the s0 edge), and the chosen bench's coarse sweep of code (3,3) at tt,
+  -40 C, 2.5 V, vcm 0. Both pass without the leaf, and with every leaf device
+  that sat on ibias fed instead from an ideal copy of it (a VCVS). Both fail
+  with the leaf's outputs taken off dio, and with the keepers removed; the
+  transient fails with either group alone (step reference, replica tails,
+  keepers) moved to the copy. A 5 pF capacitor from ibias to vdd, trtol 7 or
+  the trapezoidal rule each let that one transient pass, and a 1 pF capacitor
+  did not: a marginal step, not a fault of one device.
+- **Fix:** the leaf takes 2 uA from ibias (two 2u/4u units, drawn 4u/4u
+  ng=2), turns it in an NMOS mirror and gives it to a PMOS diode of the unit's
+  W/L, ibt; all the leaf's units and keepers hang on ibt. The same two runs
+  pass with it (the sweep without a single fallback past its first point).
+  The supply current rises by the 4 uA of the two branches: chosen at tt,
+  44.68 uA against 40.34 uA (limit 60).
+- **Left:** the sweep's first point at -40 mV still falls back on ngspice's
+  transient from zero at this condition, and lands on a second DC solution
+  (dio 0.676 V, o1 0.961 V, cs 1.192 V, against 0.775, 0.870 and 1.246 V from
+  plain Newton with gmin stepping), which a transient from it leaves. OUT is
+  low in both, and the sweep's next point is back on the first solution, so
+  the trip search does not see it; the held reads retry it.
+
+## A held-out sweep stopped on its last transient
+
+- **Failed:** with the leaf's own gate line, held-out die tt sample 1
+  (`signoff sim signoff/lonknob.toml heldout --corner tt --samples 10`, by
+  hand) still lost its time step in the hot delay transient at 6.04 us
+  ("trouble with node ibias"), and the sweep stopped with "ngspice exited
+  with 1" instead of continuing from the first unfinished code. ngspice -b
+  exits with 1 when the deck's last analysis stopped short, though its script
+  runs to the end; the hot delays are the deck's last transient, so only a
+  collapse there stopped the sweep (a collapse in the currents or the cold
+  delays had been continued).
+- **Fix:** lonknob.sweep.run_ngspice reads on a code-stepped transient deck
+  that exits with 1 when its last transient record ends before its stop and
+  the log holds the collapse; any other exit status, or 1 with the last
+  transient finished, still fails (tests/test_sweep.py, with a stand-in
+  ngspice).
+- **Failed too:** held-out die tt sample 5 reported a trip point of 343,988 V
+  from the guessed sweep of its first hot code: a bracket in OUT, but the
+  interpolated crossing far outside the sweep.
+- **Fix:** a trip search counts a crossing as found only inside the sweep that
+  measured it (lonknob.deck._inside); otherwise the guess falls through to the
+  coarse sweep, and the fine sweep's stays unbracketed. The sweep's ends are
+  kept as control variables, since a vector of the plot before a sweep is out
+  of reach after it (the first cut compared against such a vector and found
+  no trip point in the ngspice test of a known crossing).
+- **Rerun by hand:** the same 10 tt held-out dies all finished: heldout_delay_rms
+  14.14 %^2, heldout_meets 1, sweep iterations 121,400 to 129,700 a die
+  (pending row sweep_iterations); current_saving 1.30 and its least-current
+  rule 0.90 against the stretch bar of 0.7.
+
+## The model bench at ss with the leaf
+
+- **Failed:** the model bench at ss (`signoff sim signoff/lonknob.toml model
+  --corner ss`, by hand with the leaf's own gate line and its time-out raised
+  to 45 minutes for the run) ran its 32 block runs to the end in under 50
+  minutes on a loaded machine (1,011,146 Newton iterations), past its 20, and
+  its log held unexcused errors: trip searches at -40 C, 2.5 V whose guess,
+  coarse and retried sweeps all lost operating points ("Transient op failed",
+  "trouble with node ibias"). In the CI run of d712175 it ran past its 20
+  minutes.
+- **Runs, by hand** (ss, -40 C, 2.5 V, vcm 0.3 V, codes (5,2) and (6,2), a
+  guess sweep of 0.1 mV steps and a coarse sweep from -40 to 40 mV each):
+  without the leaf 5,339 iterations in all, no fallback; with the leaf's two
+  outputs held off dio 7,029; with either output alone on dio, or both, over
+  100,000 iterations and two sweeps aborted, at the first point past the trip
+  and at the -40 mV start. A fresh operating point at -40 mV fails plain
+  Newton, gmin and source stepping in the same way. Tried without effect: a
+  5 pF capacitor on ibias, and on ibt too (the transient fallback is what
+  fails); coarse steps of 1 and 0.5 mV; itl1 500 and 1,000, gminfactor 2 and
+  3, rshunt 1e8, and nodesets on the leaf's nodes, dio, o1, o2 and cs. The
+  "second solution" that the transient fallback lands on is the input step
+  source at its time-zero value (-100 mV), not a second state of the circuit.
+- **Why, as far as found:** the leaf's output is 16 times a replica's
+  difference current, itself the difference of two currents 10 to 50 times
+  larger, through exponential devices: a Newton step that moves xa or pb by
+  tens of millivolts moves dio's current by microamps.
+- **Open** (signoff/pending, model_agreement). The held-out sweeps, whose
+  searches start from the neighbouring code's solution (lonknob/tester.py),
+  finished at every corner with the same leaf; the model bench's searches
+  start fresh. Directions: seed the model bench's searches as the tester's
+  are, or give the leaf's output mirrors a gain that does not follow an
+  exponential (degeneration, strong inversion).
