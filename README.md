@@ -114,13 +114,19 @@ to a 0.1 ns fixed-step deck than that deck's were (docs/design-notes.md, "The
 sweep spent its time in fresh operating points").
 
 What is still open (signoff/pending, which CI prints):
-- sweep_iterations: about 135,000 Newton iterations a held-out die with the
-  threshold leaf against the budget of 100,000, with three recorded attempts
-  in docs/design-notes.md;
+- sweep_iterations: 120,000 to 138,000 Newton iterations a held-out die with
+  the threshold leaf against the budget of 100,000, with three recorded
+  attempts in docs/design-notes.md;
+- model_agreement: with the threshold leaf's current on dio, the model bench's
+  fresh operating points at ss, -40 C lose their trip searches, and the bench
+  does not finish (docs/design-notes.md, "The model bench at ss with the
+  leaf");
 - the threshold trim's rows that are not met: the 0 mV target at 27 C (half a
-  1.25 mV step is more than 0.5 mV), the 10, 20 and 30 mV targets at 2.5 V,
-  -40 and 125 C (the step moves with temperature), code independence (3.4 to
-  3.8 % against 3 %), the held-out figures and their iteration budget;
+  1.25 mV step is more than 0.5 mV), the 30 mV target at 27 C at tt (the
+  coefficients come from before the leaf's own gate line), the targets at
+  2.5 V, -40 and 125 C on the dies whose runs lost operating points, code
+  independence (3.2 to 4.2 % against 3 %), the held-out figures and their
+  iteration budget;
 - lonknob/coefficients.json still comes from make train on the circuit before
   the threshold leaf;
 - blanking_time, the second trimmed function beyond the specification, is not

@@ -172,20 +172,21 @@ corner tied and crossed, none lost).
 
 | figure | value | view and run |
 |---|---|---|
-| step at the top code, nominal dies | 30.4 to 37.7 mV (rppd at bcs to wcs) | schematic, thr_record_nominal of `make train-threshold` |
+| step at the top code, nominal dies | 30.4 to 37.7 mV (rppd at bcs to wcs) | schematic, thr_record_nominal of `make train-threshold`, before the leaf's own gate line |
 | step at the top code, spread over 3 seeds | sigma 0.35 to 2.2 mV a corner | schematic, thr_record of the same target |
 | vthr, nominal dies | 4.82 to 5.98 mV | same runs |
-| trimmed error at 27 C, 3.3 V, targets 0, 10, 20, 30 mV | 0.55 to 0.85 mV at 0 mV (half a step is 0.625 mV), at most 0.71, 0.93 and 1.02 mV at 10, 20 and 30 mV | extracted core, leaf schematic: threshold bench of `signoff run signoff/threshold.toml`, run by hand on the tree of commit d712175 (stopped once its rows' benches had printed; the clean-clone CI run of d712175 did not reach it) |
-| untrimmed error at 27 C, 3.3 V (nominal code 4 + V_t / 1.25 mV, no V_0 read) | 0.55 to 0.85 mV at 0 mV, up to 1.38, 2.32 and 3.28 mV at 10, 20 and 30 mV; at tt 0.61, 0.38 and 0.19 mV, closer than the trimmed code | same run |
-| trimmed error at 2.5 V, -40 and 125 C, worse of the two | 0.35 to 0.75 mV at 0 mV; up to 1.81, 2.65 and 3.35 mV at 10, 20 and 30 mV (tt) | same run, thr_binding |
-| step at bias codes (0,0) and (7,3) against (4,2), 125 C, 2.5 V | 2.5 to 3.8 % | same run, thr_extras |
+| trimmed error at 27 C, 3.3 V, targets 0, 10, 20, 30 mV | 0.55 to 0.95 mV at 0 mV (half a step is 0.625 mV), at most 0.41, 0.74 and 1.50 mV at 10, 20 and 30 mV (the last at tt, against 1.4 mV) | extracted core, leaf schematic: threshold bench of `signoff run signoff/threshold.toml`, run by hand on the tree of commit 38ac0a1 (coefficients fitted before the leaf's own gate line) |
+| untrimmed error at 27 C, 3.3 V (nominal code 4 + V_t / 1.25 mV, no V_0 read) | 0.55 to 0.95 mV at 0 mV, up to 1.17, 2.97 and 4.62 mV at 10, 20 and 30 mV; at tt the trim chose the nominal codes | same run |
+| trimmed error at 2.5 V, -40 and 125 C, worse of the two | 0.35 to 0.45 mV at 0 mV; up to 1.13, 1.12 and 2.25 mV at 10, 20 and 30 mV (ss, ss_rbcs and ff dies; the tt and ff_rwcs runs lost operating points) | same run, thr_binding |
+| step at bias codes (0,0) and (7,3) against (4,2), 125 C, 2.5 V | 3.2 to 4.2 % | same run, thr_extras |
 | extra supply current at the top code over the reset code | 0.011 to 0.056 uA | same run |
-| delay 10 mV beyond the top code's trip point, chosen bias code, 125 C, 2.5 V | 15.4 to 16.2 ns | same run |
+| delay 10 mV beyond the top code's trip point, chosen bias code, 125 C, 2.5 V | 15.5 to 16.5 ns | same run |
 | offset sigma at the reset codes, 30 seeds, tt | 2.54 mV (1.76 mV without the leaf) | extracted core, `signoff sim signoff/lonknob.toml offset --corner tt` |
 
 The step follows temperature more than the coefficients, fitted at 27 C, can
-know, so the largest targets miss 1 mV + 5 % at -40 and 125 C; these rows and
-the 0 mV row at 27 C are open in signoff/pending with their figures.
+know; the 0 mV and 30 mV rows at 27 C, the rows at -40 and 125 C that lost
+dies, code independence and the held-out rows are open in signoff/pending
+with their figures.
 
 ## Whole circuit with its trim register
 
