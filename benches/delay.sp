@@ -6,12 +6,18 @@ lonknob delay: 10 mV beyond the DC trip point, both edges, through 1 kOhm with 1
 save v(out) v(inp) v(tp) v(half) v(xdut.o2)
 
 * DC TRIP, COARSE THEN FINE
+* gmin stepping in factors of 3, not ngspice's 10: at ss, -40 C, 2.5 V, tail
+* code 7, the coarse sweep's first point past the trip lost its operating
+* point at factor 10, gmin and source stepping and the transient fallback
+* alike (docs/design-notes.md, "The delay bench's cold trip sweeps")
+option gminfactor = 3
 dc vtrip -0.04 0.04 0.001
 meas dc trip_coarse when v(out)=v(half)
 let lo = trip_coarse - 0.0015
 let hi = trip_coarse + 0.0015
 dc vtrip $&lo $&hi 0.00005
 meas dc trip when v(out)=v(half)
+option gminfactor = 10
 let trip_mv = trip * 1000
 echo "trip_mv = $&trip_mv"
 

@@ -1012,3 +1012,20 @@ does not.
   start fresh. Directions: seed the model bench's searches as the tester's
   are, or give the leaf's output mirrors a gain that does not follow an
   exponential (degeneration, strong inversion).
+
+## The delay bench's cold trip sweeps
+
+- **Failed:** in the clean-clone CI run of ba819e0, clamp_settles had no value
+  at 2 of its 48 runs: ss, -40 C, 2.5 V, vcm 0.3 V, tail code 7 with
+  stage-two codes 0 and 3. benches/delay.sp's coarse trip sweep (1 mV steps)
+  lost its operating point at its first point past the trip (vtrip 1 mV):
+  plain Newton, gmin and source stepping and the transient fallback all failed
+  ("trouble with node ibias"), so no trip point and no transient followed.
+- **Runs, by hand, on that run's deck** (code (7,0)): as it stands, 46,656
+  iterations and the sweep aborted; the coarse sweep run downwards from +40 mV,
+  25,612 iterations with two transient fallbacks, trip 0.575 mV; gmin stepping
+  in factors of 3 (ngspice's gminfactor, 10 by default), 8,796 iterations,
+  no fallback, the same trip.
+- **Fix:** the delay deck runs its two DC sweeps at gminfactor 3 and its
+  transient at the default; the benches of lonknob.deck already retry a lost
+  analysis at 3, then 30.
