@@ -1028,4 +1028,8 @@ does not.
   no fallback, the same trip.
 - **Fix:** the delay deck runs its two DC sweeps at gminfactor 3 and its
   transient at the default; the benches of lonknob.deck already retry a lost
-  analysis at 3, then 30.
+  analysis at 3, then 30. The delay bench by hand, all 51 runs: clamp_settles
+  48 of 48 (worst 1.08 mV, at the code that had failed), function_tt 11.40 ns;
+  in the clean-clone CI run of 920b5b6 the same, and lonknob's `signoff run`
+  ended SIGNOFF OPEN (23 of 25 rows; model_agreement and sweep_iterations
+  pending).
