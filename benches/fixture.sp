@@ -5,24 +5,13 @@
 * from it, and the windows of benches/delay.sp must match it.
 .param b_t0={tail_code-2*floor(tail_code/2)} b_t1={floor(tail_code/2)-2*floor(tail_code/4)} b_t2={floor(tail_code/4)}
 .param b_s0={s2_code-2*floor(s2_code/2)} b_s1={floor(s2_code/2)}
-.param thr_code=4
+* the threshold leaf at its reset: enable low, code 10
+.param thr_code=10 thr_en=0
 .param b_n0={thr_code-2*floor(thr_code/2)} b_n1={floor(thr_code/2)-2*floor(thr_code/4)}
-+ b_n2={floor(thr_code/4)-2*floor(thr_code/8)} b_n3={floor(thr_code/8)-2*floor(thr_code/16)} b_n4={floor(thr_code/16)}
++ b_n2={floor(thr_code/4)-2*floor(thr_code/8)} b_n3={floor(thr_code/8)-2*floor(thr_code/16)}
++ b_n4={floor(thr_code/16)-2*floor(thr_code/32)} b_n5={floor(thr_code/32)}
 .include ../ip/lk_core.sp
 .include ../ip/lonknob.sp
-
-* SIMULATOR
-* 10 GOhm from every node to ground (100 pA at 1 V, about 50 nA in all, near
-* the junctions' own leakage at 125 C): with the threshold leaf's mirrors on
-* dio, plain Newton and gmin stepping lost cold operating points with 1 TOhm
-* and without it (docs/design-notes.md, "The threshold leaf's operating points").
-* 200 Newton iterations a DC sweep point (50 by default): at the switching point
-* of a trip sweep 50 were too few on a cold die, and the fallbacks after it failed
-.option rshunt=1e10 itl2=200
-* the threshold leaf's step reference nodes start at their 5 mV: from zero, a
-* cold die's operating point sent them far enough for the kit's polysilicon
-* resistor model to lose its conductance (docs/design-notes.md)
-.nodeset v(xdut.xthr.gd)=0.005 v(xdut.xthr.gf)=0.005
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -58,16 +47,18 @@ Vn1 n1s 0 {vddd*b_n1}
 Vn2 n2s 0 {vddd*b_n2}
 Vn3 n3s 0 {vddd*b_n3}
 Vn4 n4s 0 {vddd*b_n4}
-Vst sts 0 0
+Vn5 n5s 0 {vddd*b_n5}
+Vten tens 0 {vddd*thr_en}
 Rn0 n0s n0 1k
 Rn1 n1s n1 1k
 Rn2 n2s n2 1k
 Rn3 n3s n3 1k
 Rn4 n4s n4 1k
-Rst sts sel_thr 1k
+Rn5 n5s n5 1k
+Rten tens thr_en 1k
 
 * DUT
-Xdut inp inm out test ibias t0 t1 t2 s0 s1 sel_cs sel_dio vddd vdd 0 n0 n1 n2 n3 n4 sel_thr lonknob
+Xdut inp inm out test ibias t0 t1 t2 s0 s1 sel_cs sel_dio vddd vdd 0 n0 n1 n2 n3 n4 n5 thr_en lonknob
 
 * METER ON TEST
 Rmeter test 0 10meg

@@ -1,20 +1,16 @@
-lonknob whole: the trim register (Icarus in d_cosim) loads code (6,1) and threshold code 12 serially, the trip point is searched at that code, then 10 mV of overdrive on both edges, OUT into a driver inverter
+lonknob whole: the trim register (Icarus in d_cosim) loads code (6,1), threshold code 12 and the threshold leaf off serially, the trip point is searched at that code, then 10 mV of overdrive on both edges, OUT into a driver inverter
 .param vdd=3.3 vddd=1.2 vcm=0
-.param word=3086    $ the word in benches/whole.vec: (6,1), n = 12, test mux off
+.param word=1550    $ the word in benches/whole.vec: (6,1), n = 12, thr_en low, test mux off
 .csparam supply={vdd}
 .csparam level={vddd}
 .csparam word_in={word}
 .include ../ip/lk_core.sp
 .include ../ip/lonknob.sp
-* 10 GOhm from every node to ground and 200 iterations a DC sweep point, as in
-* benches/fixture.sp, for the threshold leaf's operating points
-.option rshunt=1e10 itl2=200
-.nodeset v(xdut.xthr.gd)=0.005 v(xdut.xthr.gf)=0.005
 
 * TIMELINE
-* the word is latched at 750 ns (benches/whole.vec); the trip search starts at
+* the word is latched at 800 ns (benches/whole.vec); the trip search starts at
 * t_search and holds each of its n_search steps for t_hold; both edges follow
-.param t_search=900n t_hold=200n n_search=14
+.param t_search=950n t_hold=200n n_search=14
 .param t_found={t_search+n_search*t_hold} t_decide={t_found+100n} edge_window=70n
 .param t_end={t_decide+100n+2*edge_window}
 .csparam search_start={t_search}
@@ -49,13 +45,13 @@ Apattern [rst_n sclk sdi le] pattern
 * TRIM REGISTER
 * Icarus runs build/lk_trim.vvp (make); ports in declaration order, vectors MSB first
 Aregister [rst_n sclk sdi le]
-+ [sdo reg_t2 reg_t1 reg_t0 reg_s1 reg_s0 reg_sel_cs reg_sel_dio reg_sel_thr reg_n4 reg_n3 reg_n2 reg_n1 reg_n0] lk_trim
++ [sdo reg_t2 reg_t1 reg_t0 reg_s1 reg_s0 reg_sel_cs reg_sel_dio reg_n5 reg_n4 reg_n3 reg_n2 reg_n1 reg_n0 reg_thr_en] lk_trim
 .model lk_trim d_cosim simulation="ivlng" sim_args=["$ROOT/build/lk_trim.vvp"] delay=10p
 
-* CODE AND SELECT PINS
+* CODE, SELECT AND ENABLE PINS
 * the register's outputs at VDDD with 1 ns edges, through 1 kOhm as in the fixture
-Abridge [reg_t0 reg_t1 reg_t2 reg_s0 reg_s1 reg_sel_cs reg_sel_dio reg_sel_thr reg_n0 reg_n1 reg_n2 reg_n3 reg_n4]
-+ [t0s t1s t2s s0s s1s scs sds sts n0s n1s n2s n3s n4s] level
+Abridge [reg_t0 reg_t1 reg_t2 reg_s0 reg_s1 reg_sel_cs reg_sel_dio reg_n0 reg_n1 reg_n2 reg_n3 reg_n4 reg_n5 reg_thr_en]
++ [t0s t1s t2s s0s s1s scs sds n0s n1s n2s n3s n4s n5s tens] level
 .model level dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n
 Rt0 t0s t0 1k
 Rt1 t1s t1 1k
@@ -64,15 +60,16 @@ Rs0 s0s s0 1k
 Rs1 s1s s1 1k
 Rsc scs sel_cs 1k
 Rsd sds sel_dio 1k
-Rst sts sel_thr 1k
 Rn0 n0s n0 1k
 Rn1 n1s n1 1k
 Rn2 n2s n2 1k
 Rn3 n3s n3 1k
 Rn4 n4s n4 1k
+Rn5 n5s n5 1k
+Rten tens thr_en 1k
 
 * DUT
-Xdut inp inm out test ibias t0 t1 t2 s0 s1 sel_cs sel_dio vddd vdd 0 n0 n1 n2 n3 n4 sel_thr lonknob
+Xdut inp inm out test ibias t0 t1 t2 s0 s1 sel_cs sel_dio vddd vdd 0 n0 n1 n2 n3 n4 n5 thr_en lonknob
 
 * METER ON TEST
 Rmeter test 0 10meg
@@ -85,7 +82,7 @@ Cdrv drv 0 20f
 
 .control
 save v(out) v(inp) v(tp) v(t0) v(t1) v(t2) v(s0) v(s1) v(sel_cs) v(sel_dio)
-+ v(sel_thr) v(n0) v(n1) v(n2) v(n3) v(n4)
++ v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(thr_en)
 
 * LOAD THE WORD
 * Icarus runs once in an ngspice process: a second analysis, a DC sweep
@@ -147,14 +144,14 @@ meas tran out_low avg v(out) from=$&low_from to=$&decide
 meas tran out_high avg v(out) from=$&high_from to=$&high_to
 
 * CODE READ BACK
-* the word {n4..n0 sel_thr sel_dio sel_cs s1 s0 t2 t1 t0} as a number,
-* t + 8 s + 32 sel_cs + 64 sel_dio + 128 sel_thr + 256 n;
+* the word {thr_en n5..n0 sel_dio sel_cs s1 s0 t2 t1 t0} as a number,
+* t + 8 s + 32 sel_cs + 64 sel_dio + 128 n + 8192 thr_en;
 * each pin must sit within 10 % of a rail at the end of the run, so a register
 * that never ran or an unknown output gives no word
 let word_out = 0
 let weight = 1
 let clean = 1
-foreach pin t0 t1 t2 s0 s1 sel_cs sel_dio sel_thr n0 n1 n2 n3 n4
+foreach pin t0 t1 t2 s0 s1 sel_cs sel_dio n0 n1 n2 n3 n4 n5 thr_en
   let pin_v = v($pin)[length(v($pin)) - 1] / level
   if pin_v > 0.9
     let word_out = word_out + weight
@@ -167,7 +164,8 @@ foreach pin t0 t1 t2 s0 s1 sel_cs sel_dio sel_thr n0 n1 n2 n3 n4
 end
 let whole_tail_code = word_out - 8 * floor(word_out / 8)
 let whole_s2_code = floor(word_out / 8) - 4 * floor(word_out / 32)
-let whole_thr_code = floor(word_out / 256)
+let whole_thr_code = floor(word_out / 128) - 64 * floor(word_out / 8192)
+let whole_thr_en = floor(word_out / 8192)
 let whole_code_error = abs(word_out - word_in)
 
 * FIGURES
@@ -211,6 +209,7 @@ if clean > 0
   echo "whole_tail_code = $&whole_tail_code"
   echo "whole_s2_code = $&whole_s2_code"
   echo "whole_thr_code = $&whole_thr_code"
+  echo "whole_thr_en = $&whole_thr_en"
   echo "whole_code_error = $&whole_code_error"
 end
 .endc

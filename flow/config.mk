@@ -15,7 +15,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
 # The stock power grid needs room for its TopMetal stripes and ring: a 55 um
-# core stopped pdngen (PDN-0185), so the core is about 105 um for 71 cells.
+# core stopped pdngen (PDN-0185), so the core is about 105 um for 80 cells.
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 17.52 17.64 122.4 122.22
 export PLACE_DENSITY = 0.3

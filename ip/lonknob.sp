@@ -1,4 +1,4 @@
-.subckt lonknob inp inm out test ibias t0 t1 t2 s0 s1 sel_cs sel_dio vddd vdd vss n0 n1 n2 n3 n4 sel_thr
+.subckt lonknob inp inm out test ibias t0 t1 t2 s0 s1 sel_cs sel_dio vddd vdd vss n0 n1 n2 n3 n4 n5 thr_en
 
 * LEVEL SHIFTERS
 XLT0 t0 t0h vddd vdd vss lk_lshift
@@ -8,12 +8,6 @@ XLS0 s0 s0h vddd vdd vss lk_lshift
 XLS1 s1 s1h vddd vdd vss lk_lshift
 XLSC sel_cs selch vddd vdd vss lk_lshift
 XLSD sel_dio seldh vddd vdd vss lk_lshift
-XLN0 n0 n0h vddd vdd vss lk_lshift
-XLN1 n1 n1h vddd vdd vss lk_lshift
-XLN2 n2 n2h vddd vdd vss lk_lshift
-XLN3 n3 n3h vddd vdd vss lk_lshift
-XLN4 n4 n4h vddd vdd vss lk_lshift
-XLST sel_thr selth vddd vdd vss lk_lshift
 
 * COMPARATOR
 Xcore inp inm o2 cs dio ibias t0h t1h t2h s0h s1h vdd vss o1 lk_core
@@ -21,7 +15,8 @@ Xbuf o2 out ibias vdd vss lk_outbuf
 Xmux cs dio test selch seldh vdd vss lk_testmux
 
 * THRESHOLD TRIM
-Xthr dio ibias t0h t1h t2h n0h n1h n2h n3h n4h selth test vdd vss lk_thresh
+* off at reset (thr_en low); its code and enable shifters are its own
+Xthr o1 dio ibias t0h t1h t2h n0 n1 n2 n3 n4 n5 thr_en vddd vdd vss lk_thresh
 
 * WIRE LOADS
 * code lines run about 60 um from the shifters to the DAC switches
@@ -33,11 +28,4 @@ XC5 s1h vss cparasitic c=8f
 XC6 selch vss cparasitic c=5f
 XC7 seldh vss cparasitic c=5f
 XC8 out vss cparasitic c=4f
-* threshold code lines, about 40 um to the step reference's switches
-XC9 n0h vss cparasitic c=6f
-XC10 n1h vss cparasitic c=6f
-XC11 n2h vss cparasitic c=6f
-XC12 n3h vss cparasitic c=6f
-XC13 n4h vss cparasitic c=6f
-XC14 selth vss cparasitic c=5f
 .ends lonknob

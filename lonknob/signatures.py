@@ -7,12 +7,8 @@ missing file, an empty file, a missing, extra or duplicated column, a ragged
 row, a non-number and a duplicated die name. Each error is one line that names
 the file, the line and the column.
 
-Two more columns may be given, together or alone: vtrip_0, the die's trip
-point at the reset codes, and vthr, the threshold leaf's step reference, both
-DC reads in volts at 27 C, 3.3 V. They are millivolt reads, so beyond every
-check above each must also lie within +-READ_MAX_V (3 mV written as 3 fails).
-An empty cell in these columns is a read that was not made (NaN); an empty
-cell among the four is an error.
+The threshold trim's trip columns (trip_tail, trip_s2, vtrip_0, vtrip_63) are
+read by lonknob.select, which checks them against the bias code it chooses.
 """
 
 import csv
@@ -25,13 +21,11 @@ from lonknob.codes import SIGNATURES
 
 VMIN = -0.1
 VMAX = 4.0
-READ_MAX_V = 0.05
 COLUMNS = ("die",) + SIGNATURES
-OPTIONAL = ("vtrip_0", "vthr")
 
 
 def value(text, name, where):
-    """One read in volts from its text; OPTIONAL reads are also held to +-READ_MAX_V."""
+    """One read in volts from its text."""
     try:
         volts = float(text)
     except (TypeError, ValueError):
@@ -41,15 +35,11 @@ def value(text, name, where):
     if not VMIN <= volts <= VMAX:
         raise InputError(f"{where}, column {name}: {volts:g} V outside "
                          f"{VMIN:g}..{VMAX:g} V (millivolts given as volts?)")
-    if name in OPTIONAL and abs(volts) > READ_MAX_V:
-        raise InputError(f"{where}, column {name}: {volts:g} V outside "
-                         f"{-READ_MAX_V:g}..{READ_MAX_V:g} V (millivolts given as volts?)")
     return volts
 
 
-def read(path, optional=False):
-    """Return (die names, signatures in volts as an (n, 4) array in SIGNATURES order),
-    and with optional=True also an (n, 2) array of the OPTIONAL reads, NaN where absent."""
+def read(path):
+    """Return (die names, signatures in volts as an (n, 4) array in SIGNATURES order)."""
     try:
         with open(path, newline="", encoding="utf-8") as handle:
             text = handle.read()
@@ -66,10 +56,9 @@ def read(path, optional=False):
     header_line, header = rows[0]
     header = [cell.strip() for cell in header]
     for position, name in enumerate(header, start=1):
-        if name not in COLUMNS + OPTIONAL:
+        if name not in COLUMNS:
             raise InputError(f"{path}, line {header_line}, column {position}: "
-                             f"unexpected column {name!r}; expected {','.join(COLUMNS)}"
-                             f" and optionally {','.join(OPTIONAL)}")
+                             f"unexpected column {name!r}; expected {','.join(COLUMNS)}")
         if header.index(name) != position - 1:
             raise InputError(f"{path}, line {header_line}, column {position}: duplicated column {name!r}")
     for name in COLUMNS:
@@ -79,7 +68,7 @@ def read(path, optional=False):
     if len(rows) == 1:
         raise InputError(f"{path}: no die rows after the header")
 
-    names, values, reads, seen = [], [], [], {}
+    names, values, seen = [], [], {}
     for number, row in rows[1:]:
         if len(row) != len(header):
             raise InputError(f"{path}, line {number}: {len(row)} fields, the header has {len(header)}")
@@ -93,7 +82,4 @@ def read(path, optional=False):
         where = f"{path}, line {number}"
         names.append(die)
         values.append([value(cells[name], name, where) for name in SIGNATURES])
-        reads.append([value(cells[name], name, where) if cells.get(name) else math.nan for name in OPTIONAL])
-    if optional:
-        return names, np.array(values, dtype=float), np.array(reads, dtype=float)
     return names, np.array(values, dtype=float)

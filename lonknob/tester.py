@@ -9,7 +9,6 @@
                    the output state the last code left, -(I(VDD) + I(VDDD)) read, the input stepped
                    to the other state (-100 or +100 mV), settled STATE_SETTLE and read again
                    delays: each condition, codes in Gray order, each settled SETTLE at trip - 100 mV
-                   (TAIL_SETTLE where the tail code changed),
                    then trip + 10 mV, trip + 100 mV for HOLD, trip - 10 mV; each edge's window is
                    WINDOW_FACTOR times the delay the regression predicts, and WINDOW_MARGIN more
 
@@ -56,9 +55,6 @@ FIRST_SPAN = 0.006
 # TRANSIENTS, seconds
 EDGE = 1e-9
 SETTLE = 400e-9
-# after a tail code change: the threshold leaf's replicas follow the tail code, and at
-# the reset threshold code their diodes carry 10 to 40 nA at the low tail codes
-TAIL_SETTLE = 2e-6
 CURRENT_SETTLE = 800e-9
 STATE_SETTLE = 400e-9
 LEAD = 5e-9
@@ -392,11 +388,10 @@ def delay_plan(trips, windows, codes=GRAY):
 
     trips: {k: V}; windows: {k: (rise window, fall window)} in seconds."""
     starts, trip_levels, step_levels, edges = [], [], [], []
-    time, previous = 0.0, None
+    time = 0.0
     for k in codes:
         rise_window, fall_window = windows[k]
-        rise = time + (TAIL_SETTLE if previous is not None and previous >> 2 != k >> 2 else SETTLE)
-        previous = k
+        rise = time + SETTLE
         fall = rise + rise_window + HOLD
         end = fall + fall_window
         starts.append(time)

@@ -1,34 +1,49 @@
-"""Collect the threshold bench's training records into one folder, one file a die.
+"""Gather the threshold bench's records into one folder, one file a die.
 
     python -m lonknob.threshold_records RUNS_DIR OUT_DIR
 
-Every threshold_record.json under RUNS_DIR is copied to OUT_DIR/DIE.json. A run
-folder without its record (a failed run) is listed on stderr and makes the
-command exit 1 after copying the others, so that a missing die is never silent.
+Every threshold_record.json under RUNS_DIR, at any depth, is checked as a
+training record (lonknob.threshold_train.from_dict) and written to
+OUT_DIR/CORNER_seed_SEED.json, named by the corner and seed it holds. A
+garbled or incomplete record, or a die (corner and seed) found twice, fails
+with an error naming the file, and nothing is written. A run folder of a
+thr_record bench (RUNS_DIR/.../spec/thr_record*/RUN) without its record, a
+failed run, is listed on stderr and makes the command exit 1 after writing the
+others, so that a missing die is never silent; so does finding no record.
+Exit 0: every record written; 1: a missing, garbled or doubled record; 2: usage.
 """
 
-import json
 import sys
 from pathlib import Path
 
+from lonknob import InputError, threshold_train
 
-def collect(runs, out):
+RECORD = "threshold_record.json"
+
+
+def run_folders(runs):
+    """Run folders of the thr_record benches under runs: .../spec/thr_record*/RUN."""
+    return sorted(folder for spec in runs.rglob("spec") if spec.is_dir()
+                  for bench in spec.iterdir() if bench.is_dir() and bench.name.startswith("thr_record")
+                  for folder in bench.iterdir() if folder.is_dir())
+
+
+def gather(runs, out):
+    """Write every record under runs into out; returns (dies written, run folders without a record)."""
+    runs, out = Path(runs), Path(out)
+    if not runs.is_dir():
+        raise InputError(f"{runs}: no such folder of runs")
+    found = {}
+    for path in sorted(runs.rglob(RECORD)):
+        record = threshold_train.load(path)
+        if record.die in found:
+            raise InputError(f"{path}: die {record.die} already found in {found[record.die][0]}")
+        found[record.die] = (path, path.read_text(encoding="utf-8"))
+    missing = [folder for folder in run_folders(runs) if not (folder / RECORD).is_file()]
     out.mkdir(parents=True, exist_ok=True)
-    found, missing = [], []
-    for folder in sorted(runs.glob("*/spec/thr_record*/*")):
-        if not folder.is_dir():
-            continue
-        record = folder / "threshold_record.json"
-        if not record.is_file():
-            missing.append(str(folder))
-            continue
-        die = json.loads(record.read_text())["die"]
-        target = out / f"{die}.json"
-        if target.exists():
-            raise SystemExit(f"threshold_records: die {die} twice ({record})")
-        target.write_text(record.read_text())
-        found.append(die)
-    return found, missing
+    for die, (_, text) in found.items():
+        (out / f"{die}.json").write_text(text, encoding="utf-8")
+    return sorted(found), missing
 
 
 def main(argv=None):
@@ -36,11 +51,20 @@ def main(argv=None):
     if len(argv) != 2:
         print("usage: python -m lonknob.threshold_records RUNS_DIR OUT_DIR", file=sys.stderr)
         return 2
-    found, missing = collect(Path(argv[0]), Path(argv[1]))
-    print(f"threshold_records: {len(found)} records")
+    try:
+        dies, missing = gather(argv[0], argv[1])
+    except InputError as error:
+        print(f"lonknob.threshold_records: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"lonknob.threshold_records: cannot write ({error})", file=sys.stderr)
+        return 1
+    print(f"lonknob.threshold_records: {len(dies)} records into {argv[1]}")
     for folder in missing:
-        print(f"threshold_records: no record in {folder}", file=sys.stderr)
-    return 1 if missing or not found else 0
+        print(f"lonknob.threshold_records: no {RECORD} in {folder} (a failed run)", file=sys.stderr)
+    if not dies:
+        print(f"lonknob.threshold_records: no {RECORD} under {argv[0]}", file=sys.stderr)
+    return 1 if missing or not dies else 0
 
 
 if __name__ == "__main__":

@@ -11,22 +11,22 @@ module lk_trim (
     output logic [1:0] s,        // stage-two code
     output logic       sel_cs,
     output logic       sel_dio,
-    output logic       sel_thr,
-    output logic [4:0] n         // threshold code
+    output logic [5:0] n,        // threshold code
+    output logic       thr_en    // threshold leaf on
 );
 
-    // threshold code 4, mux off, stage-two code 2, tail code 4
-    localparam logic [12:0] RESET_WORD = {5'd4, 1'b0, 1'b0, 1'b0, 2'd2, 3'd4};
+    // threshold leaf off with code 10, mux off, stage-two code 2, tail code 4
+    localparam logic [13:0] RESET_WORD = {1'b0, 6'd10, 1'b0, 1'b0, 2'd2, 3'd4};
 
-    logic [12:0] shift;
-    logic [12:0] shadow;
+    logic [13:0] shift;
+    logic [13:0] shadow;
 
     // SHIFT REGISTER
     always_ff @(posedge sclk or negedge rst_n) begin
         if (!rst_n)
             shift <= RESET_WORD;
         else if (!le)
-            shift <= {shift[11:0], sdi};
+            shift <= {shift[12:0], sdi};
     end
 
     // SHADOW REGISTER
@@ -37,7 +37,7 @@ module lk_trim (
             shadow <= shift;
     end
 
-    assign sdo = shift[12];
-    assign {n, sel_thr, sel_dio, sel_cs, s, t} = shadow;
+    assign sdo = shift[13];
+    assign {thr_en, n, sel_dio, sel_cs, s, t} = shadow;
 
 endmodule

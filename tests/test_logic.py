@@ -2,12 +2,13 @@ import pytest
 
 from lonknob import InputError, bench_logic
 
-RUN = "FAIL reset code is (3,2), n = 4, selects 000; expected (4,2), n = 4, selects 000\nchecks = 496\nfailures = 33\n"
+RUN = ("FAIL reset code is (3,2), n = 10, thr_en = 0, selects 00; expected (4,2), n = 10, thr_en = 0, selects 00\n"
+       "checks = 1221\nfailures = 35\n")
 
 
 def test_known_count():
-    assert bench_logic.failures(RUN) == 33
-    assert bench_logic.failures("checks = 496\nfailures = 0\n") == 0
+    assert bench_logic.failures(RUN) == 35
+    assert bench_logic.failures("checks = 1221\nfailures = 0\n") == 0
 
 
 def test_simulator_lines_around_the_counts():
@@ -16,14 +17,14 @@ def test_simulator_lines_around_the_counts():
 
 
 @pytest.mark.parametrize("text", [
-    "checks = 286\n",                              # no failures line
-    "",                                            # no output
-    "checks = 286\nfailures = two\n",              # garbled
-    "checks = 286\nfailures = -1\n",               # not a count
-    "checks = 286\nfailures = 0\nfailures = 0\n",  # twice
-    "checks = 286\nfailures = 3 of 286\n",         # trailing words
-    "failures = 0\n",                              # no checks line
-    "checks = 0\nfailures = 0\n",                  # nothing checked
+    "checks = 1221\n",                              # no failures line
+    "",                                             # no output
+    "checks = 1221\nfailures = two\n",              # garbled
+    "checks = 1221\nfailures = -1\n",               # not a count
+    "checks = 1221\nfailures = 0\nfailures = 0\n",  # twice
+    "checks = 1221\nfailures = 3 of 1221\n",        # trailing words
+    "failures = 0\n",                               # no checks line
+    "checks = 0\nfailures = 0\n",                   # nothing checked
 ])
 def test_missing_or_garbled_output_fails(text):
     with pytest.raises(InputError):

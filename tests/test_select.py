@@ -1,5 +1,6 @@
 import copy
 import csv
+import json
 import subprocess
 import sys
 
@@ -8,7 +9,8 @@ import pytest
 
 from conftest import ROOT, sample_list
 from lonknob import InputError, coefficients as coefficient_file, ranges, select, signatures, threshold
-from lonknob.codes import DELAY_FIGURES, SIGNATURES
+from lonknob import threshold_train
+from lonknob.codes import DELAY_FIGURES
 
 
 def run(capsys, *argv):
@@ -508,15 +510,22 @@ def test_module_exit_codes(cases):
 # THRESHOLD TRIM
 
 THRESHOLD = ROOT / "tests" / "cases" / "threshold"
+TRIPS = select.TRIP_COLUMNS
 
 
 def csv_rows(out):
     return list(csv.DictReader(out.splitlines()))
 
 
-def threshold_run(capsys, cases, table, *extra):
+def threshold_run(capsys, cases, table, *extra, shape=THRESHOLD / "threshold.json"):
     return run(capsys, "--signatures", str(table), "--coefficients", str(cases / "coefficients.json"),
-               "--threshold-coefficients", str(THRESHOLD / "threshold.json"), *extra)
+               "--threshold-coefficients", str(shape), *extra)
+
+
+def file_rows(name):
+    """The die file's rows as {column: text}."""
+    lines = [line for line in (THRESHOLD / name).read_text().splitlines() if not line.startswith("#")]
+    return list(csv.DictReader(lines))
 
 
 @pytest.mark.parametrize("target", ["0", "10", "30"])
@@ -525,22 +534,49 @@ def test_threshold_columns_from_the_command_line(capsys, cases, case_coefficient
     assert code == 0, err
     assert out.splitlines()[0] == ",".join(select.THRESHOLD_COLUMNS)
     assert err.splitlines() == ["rule: margin", f"threshold target: {target} mV"]
-    coefficients = threshold.load(THRESHOLD / "threshold.json")
-    names, values, extra = signatures.read(THRESHOLD / "dies.csv", optional=True)
-    for row, a, (vtrip_0, vthr) in zip(csv_rows(out), values, extra):
-        n, predicted = threshold.choose_threshold(coefficients, list(a) + [vthr], vtrip_0, float(target))
+    shape = threshold.load(THRESHOLD / "threshold.json")
+    names, values, _ = select.read_dies(THRESHOLD / "dies.csv")
+    for row, given, a in zip(csv_rows(out), file_rows("dies.csv"), values):
+        vt0, vt63 = 1e3 * float(given["vtrip_0"]), 1e3 * float(given["vtrip_63"])
+        n, predicted = threshold.choose_threshold(shape, vt0, vt63, float(target))
         assert (int(row["thr_code"]), row["thr_mv"]) == (n, f"{predicted:.2f}")
-        assert abs(predicted - float(target)) < 1.0
+        assert abs(predicted - float(target)) < 0.5
         expected = select.assign(case_coefficients, a)
         assert (int(row["tail_code"]), int(row["s2_code"])) == (expected["tail_code"], expected["s2_code"])
+        assert (row["tail_code"], row["s2_code"]) == (given["trip_tail"], given["trip_s2"])
 
 
-def test_threshold_code_follows_the_offset(capsys, cases):
-    code, out, err = threshold_run(capsys, cases, THRESHOLD / "dies.csv", "--threshold", "0", "--csv")
-    table = csv_rows(out)
-    # vtrip_0: +4.07 mV on tt, -1.47 mV on ss, near 0 on ff
-    assert int(table[0]["thr_code"]) < 4 < int(table[1]["thr_code"])
-    assert int(table[2]["thr_code"]) == 4
+def test_threshold_code_from_the_shape_file(capsys, cases, tmp_path):
+    """The trained shape (bowed above n / 63) moves the codes from those of the nominal shape."""
+    nominal = tmp_path / "nominal.json"
+    nominal.write_text(json.dumps(threshold_train.nominal()))
+    trained = csv_rows(threshold_run(capsys, cases, THRESHOLD / "dies.csv", "--threshold", "20", "--csv")[1])
+    plain = csv_rows(threshold_run(capsys, cases, THRESHOLD / "dies.csv", "--threshold", "20", "--csv",
+                                   shape=nominal)[1])
+    for row, flat, given in zip(trained, plain, file_rows("dies.csv")):
+        vt0, vt63 = 1e3 * float(given["vtrip_0"]), 1e3 * float(given["vtrip_63"])
+        n = int(flat["thr_code"])
+        assert flat["thr_mv"] == f"{vt0 + (vt63 - vt0) * n / 63:.2f}"  # the nominal shape by hand
+        assert abs(vt0 + (vt63 - vt0) * n / 63 - 20) <= (vt63 - vt0) / 63 / 2 + 1e-9
+        assert int(row["thr_code"]) < n
+
+
+def test_threshold_code_follows_the_offset(capsys, cases, tmp_path):
+    """Two dies alike but for V_T(0) and V_T(63), moved by +-1.5 mV, two codes apart at 0.75 mV a step."""
+    given = file_rows("dies.csv")[0]
+    table = tmp_path / "offsets.csv"
+    lines = [",".join(given)]
+    for name, shift in (("low", -1.5e-3), ("high", 1.5e-3)):
+        cells = dict(given, die=name, vtrip_0=f"{-7.5e-3 + shift:.7f}", vtrip_63=f"{39.75e-3 + shift:.7f}")
+        lines.append(",".join(cells.values()))
+    table.write_text("\n".join(lines) + "\n")
+    nominal = tmp_path / "nominal.json"
+    nominal.write_text(json.dumps(threshold_train.nominal()))
+    code, out, err = threshold_run(capsys, cases, table, "--threshold", "0", "--csv", shape=nominal)
+    assert code == 0, err
+    low, high = csv_rows(out)
+    assert (low["thr_code"], low["thr_mv"]) == ("12", "0.00")
+    assert (high["thr_code"], high["thr_mv"]) == ("8", "0.00")
 
 
 def test_threshold_table_printout(capsys, cases):
@@ -552,37 +588,97 @@ def test_threshold_table_printout(capsys, cases):
     assert err == ""
 
 
-def test_dies_without_the_reads_keep_their_bias_code(capsys, cases):
+@pytest.mark.parametrize("name", ["no_trip_columns.csv", "good.csv"])
+def test_dies_without_trip_reads_keep_their_bias_code(capsys, cases, name):
+    table = THRESHOLD / name if name != "good.csv" else cases / name
     plain = csv_rows(run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients",
                          str(cases / "coefficients.json"), "--csv")[1])
-    code, out, err = threshold_run(capsys, cases, cases / "good.csv", "--threshold", "10", "--csv")
+    code, out, err = threshold_run(capsys, cases, table, "--threshold", "10", "--csv")
     assert code == 0, err
-    for before, after in zip(plain, csv_rows(out)):
+    for before, after in zip(plain, csv_rows(out), strict=True):
         assert {key: before[key] for key in select.COLUMNS if key != "note"} == \
             {key: after[key] for key in select.COLUMNS if key != "note"}
         assert after["thr_code"] == "" and after["thr_mv"] == ""
-        assert after["note"] == "no vtrip_0 or vthr read, no threshold code"
+        assert after["note"] == "no trip reads, no threshold code"
 
 
-def test_a_die_with_one_read_missing(capsys, cases):
+def test_partial_trips_reject_that_die_and_empty_ones_get_a_note(capsys, cases):
     code, out, err = threshold_run(capsys, cases, THRESHOLD / "partial.csv", "--threshold", "10", "--csv")
-    assert code == 0, err
+    assert code == 3
+    tt, ss, ff = csv_rows(out)
+    assert tt["status"] == "in_range" and tt["thr_code"] != "" and tt["note"] == ""
+    assert ss["status"] == "reject" and ss["tail_code"] == "" and ss["thr_code"] == ""
+    assert ss["note"].startswith("partial trip reads, trip_s2 empty")
+    assert ff["status"] == "in_range" and ff["tail_code"] != "" and ff["thr_code"] == ""
+    assert ff["note"] == "no trip reads, no threshold code"
+    refused = [line for line in err.splitlines() if "refused" in line]
+    assert len(refused) == 1 and "partial.csv, line 4: die ss_2 refused: partial trip reads" in refused[0]
+
+
+def test_trips_read_at_another_bias_code_are_refused(capsys, cases):
+    given = file_rows("other_bias.csv")[1]
+    chosen = file_rows("dies.csv")[1]
+    assert (given["trip_tail"], given["trip_s2"]) != (chosen["trip_tail"], chosen["trip_s2"])
+    code, out, err = threshold_run(capsys, cases, THRESHOLD / "other_bias.csv", "--threshold", "10", "--csv")
+    assert code == 3
+    tt, ss, ff = csv_rows(out)
+    assert ss["status"] == "reject" and ss["tail_code"] == "" and ss["thr_code"] == ""
+    read_at, chosen_at = f"{given['trip_tail']},{given['trip_s2']}", f"{chosen['trip_tail']},{chosen['trip_s2']}"
+    assert f"trips read at bias code {read_at}" in ss["note"]
+    assert f"the bias code chosen is {chosen_at}" in ss["note"]
+    assert "die ss_2 refused" in err and read_at in err and chosen_at in err
+    assert tt["thr_code"] != "" and ff["thr_code"] != ""  # the others assigned
+
+
+@pytest.mark.parametrize("name, die, words", [
+    ("nan.csv", 0, "column vtrip_63: 'nan' is not finite"),
+    ("millivolts.csv", 2, "column vtrip_0: -11.804 V outside -0.1..0.1 V (millivolts given as volts?)"),
+    ("swapped.csv", 0, "is not above V_T(0)"),
+    ("span_short.csv", 1, "beyond a factor 2 of the nominal 47.25 mV"),
+    ("bias_not_a_code.csv", 0, "column trip_tail: '4.5' is not a bias code 0..7"),
+])
+def test_garbled_trip_reads_reject_that_die(capsys, cases, name, die, words):
+    code, out, err = threshold_run(capsys, cases, THRESHOLD / name, "--threshold", "10", "--csv")
+    assert code == 3
     table = csv_rows(out)
-    assert table[0]["thr_code"] != "" and table[0]["note"] == ""
-    assert table[1]["thr_code"] == "" and table[1]["note"] == "no vtrip_0 read, no threshold code"
-    assert table[2]["thr_code"] == "" and table[2]["note"] == "no vthr read, no threshold code"
-    assert all(row["tail_code"] != "" for row in table)
+    assert len(table) == 3
+    for i, row in enumerate(table):
+        if i == die:
+            assert row["status"] == "reject" and row["thr_code"] == "" and row["tail_code"] == ""
+            assert words in row["note"]
+            assert f"die {row['die']} refused" in err and words in err and name in err
+        else:
+            assert row["status"] == "in_range" and row["thr_code"] != ""
+
+
+@pytest.mark.parametrize("name, words", [
+    ("vthr_column.csv", ["line 2", "column 7", "unexpected column 'vthr'"]),
+    ("duplicated_trip_column.csv", ["line 2", "column 10", "duplicated column 'vtrip_0'"]),
+])
+def test_garbled_trip_columns_fail_the_file(capsys, cases, name, words):
+    for extra in ([], ["--threshold", "10"]):
+        code, out, err = threshold_run(capsys, cases, THRESHOLD / name, *extra)
+        assert code == 1 and out == ""
+        assert name in err and len(err.strip().splitlines()) == 1
+        for word in words:
+            assert word in err
+
+
+def test_reordered_columns(capsys, cases):
+    reference = threshold_run(capsys, cases, THRESHOLD / "dies.csv", "--threshold", "10", "--csv")
+    assert threshold_run(capsys, cases, THRESHOLD / "reordered.csv", "--threshold", "10", "--csv") == reference
 
 
 def test_a_rejected_die_gets_no_threshold_code(capsys, cases, tmp_path):
     table = tmp_path / "rejected.csv"
     bad = (cases / "bad_last.csv").read_text().splitlines()
-    table.write_text("\n".join([bad[1] + ",vtrip_0,vthr"] + [line + ",0.001,0.005" for line in bad[2:]]) + "\n")
+    table.write_text("\n".join([bad[1] + ",trip_tail,trip_s2,vtrip_0,vtrip_63"]
+                               + [line + ",,,," for line in bad[2:]]) + "\n")
     code, out, err = threshold_run(capsys, cases, table, "--threshold", "10", "--csv")
     assert code == 3
     result = csv_rows(out)
     assert [row["status"] for row in result] == ["in_range", "in_range", "reject"]
-    assert result[0]["thr_code"] != "" and result[2]["thr_code"] == "" and result[2]["thr_mv"] == ""
+    assert result[2]["thr_code"] == "" and result[2]["thr_mv"] == "" and "refused" not in err
 
 
 @pytest.mark.parametrize("target", ["-0.5", "30.5", "1e3", "ten", "nan", "inf", "10mV", ""])
@@ -593,8 +689,9 @@ def test_bad_threshold_target_is_a_usage_error(capsys, cases, target):
     assert len(err.strip().splitlines()) == 1 and "--threshold" in err and "threshold target" in err
 
 
-@pytest.mark.parametrize("name", ["threshold_garbled.json", "threshold_wrong_knobs.json", "no_such.json"])
-def test_bad_threshold_coefficients_fail_only_with_a_target(capsys, cases, name):
+@pytest.mark.parametrize("name", ["threshold_garbled.json", "threshold_spread_garbled.json", "threshold_old.json",
+                                  "no_such.json"])
+def test_bad_shape_files_fail_only_with_a_target(capsys, cases, name):
     argv = ["--signatures", str(THRESHOLD / "dies.csv"), "--coefficients", str(cases / "coefficients.json"),
             "--threshold-coefficients", str(THRESHOLD / name)]
     code, out, err = run(capsys, *argv, "--threshold", "10")
@@ -605,13 +702,26 @@ def test_bad_threshold_coefficients_fail_only_with_a_target(capsys, cases, name)
 
 
 def test_without_a_target_the_printout_is_unchanged(capsys, cases):
-    code, out, err = run(capsys, "--signatures", str(THRESHOLD / "dies.csv"), "--coefficients",
-                         str(cases / "coefficients.json"), "--csv")
-    assert code == 0 and err.strip() == "rule: margin"
-    assert out.splitlines()[0] == ",".join(select.COLUMNS)
-    same = run(capsys, "--signatures", str(THRESHOLD / "reordered.csv"), "--coefficients",
-               str(cases / "coefficients.json"), "--csv")
-    assert same == (code, out, err)
+    reference = run(capsys, "--signatures", str(cases / "good.csv"), "--coefficients",
+                    str(cases / "coefficients.json"), "--csv")
+    for name in ("dies.csv", "reordered.csv", "nan.csv", "partial.csv"):  # trip cells are not read
+        same = run(capsys, "--signatures", str(THRESHOLD / name), "--coefficients",
+                   str(cases / "coefficients.json"), "--csv")
+        assert same == reference, name
+    assert reference[1].splitlines()[0] == ",".join(select.COLUMNS)
+
+
+def test_read_dies():
+    names, values, trips = select.read_dies(THRESHOLD / "partial.csv")
+    assert names == ["tt_1", "ss_2", "ff_3"] and values.shape == (3, 4)
+    assert select.trip_reads(trips[0])[0] == (4, 1)
+    assert select.trip_reads(trips[0])[1:] == pytest.approx((-6.1666, 44.0182))
+    assert select.trip_reads(trips[2]) is None
+    with pytest.raises(InputError, match="trip_s2 empty"):
+        select.trip_reads(trips[1])
+    assert trips[1]["where"].endswith("partial.csv, line 4")
+    names, values, trips = select.read_dies(THRESHOLD / "no_trip_columns.csv")
+    assert all(select.trip_reads(cells) is None for cells in trips)
 
 
 def test_demo_table_unchanged():
@@ -625,13 +735,26 @@ def test_demo_table_unchanged():
 
 
 def test_module_threshold_exit_codes(cases):
-    def module(*argv):
-        return subprocess.run([sys.executable, "-m", "lonknob.select", "--signatures", str(THRESHOLD / "dies.csv"),
+    def module(table, *argv):
+        return subprocess.run([sys.executable, "-m", "lonknob.select", "--signatures", str(THRESHOLD / table),
                                "--coefficients", str(cases / "coefficients.json"), *argv],
                               cwd=ROOT, capture_output=True, text=True)
-    usage = module("--threshold", "31")
+    usage = module("dies.csv", "--threshold", "31")
     assert usage.returncode == 2 and usage.stdout == ""
-    missing = module("--threshold", "10", "--threshold-coefficients", str(THRESHOLD / "no_such.json"))
+    missing = module("dies.csv", "--threshold", "10", "--threshold-coefficients", str(THRESHOLD / "no_such.json"))
     assert missing.returncode == 1 and missing.stdout == ""
-    good = module("--threshold", "10", "--threshold-coefficients", str(THRESHOLD / "threshold.json"))
+    good = module("dies.csv", "--threshold", "10", "--threshold-coefficients", str(THRESHOLD / "threshold.json"))
     assert good.returncode == 0 and "thr_code" in good.stdout
+    refused = module("other_bias.csv", "--threshold", "10", "--threshold-coefficients",
+                     str(THRESHOLD / "threshold.json"))
+    assert refused.returncode == 3 and "tt_1" in refused.stdout and "refused" in refused.stderr
+    default = module("dies.csv", "--threshold", "10")  # the committed lonknob/threshold.json
+    assert default.returncode == 0, default.stderr
+
+
+def test_help_names_the_trip_columns():
+    result = subprocess.run([sys.executable, "-m", "lonknob.select", "--help"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    for word in ("trip_tail", "trip_s2", "vtrip_0", "vtrip_63", "threshold shape"):
+        assert word in result.stdout

@@ -147,14 +147,13 @@ def test_delay_plan_steps_and_windows():
     assert starts[1] == pytest.approx(rise + 30e-9 + tester.HOLD + 20e-9)
 
 
-def test_a_tail_code_change_settles_longer():
+def test_every_code_settles_alike():
     trips = {k: 0.0 for k in (1, 5, 4)}
     windows = {k: (30e-9, 20e-9) for k in trips}
     starts, _, step_levels, _, _ = tester.delay_plan(trips, windows, (1, 5, 4))
     rises = [at for at, level in step_levels if level == 0.01]
-    # code 1 starts the transient, 5 changes the tail code, 4 only the stage-two code
-    assert [rise - start for rise, start in zip(rises, starts)] == pytest.approx(
-        [tester.SETTLE, tester.TAIL_SETTLE, tester.SETTLE])
+    # the threshold leaf is off in every delay run: a tail code change settles as long as any
+    assert [rise - start for rise, start in zip(rises, starts)] == pytest.approx([tester.SETTLE] * 3)
 
 
 def test_window_from_the_predicted_delay():

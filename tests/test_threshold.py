@@ -1,6 +1,6 @@
+import copy
 import json
 import math
-import shutil
 import sys
 
 import numpy as np
@@ -14,345 +14,368 @@ sys.path.insert(0, str(CASES))
 
 import threshold_synthetic  # noqa: E402
 
-
-def records(raw):
-    return [threshold_train.from_dict(r, r["die"]) for r in raw]
+LINEAR = threshold.nominal_shape()
 
 
-def nominal_coefficients(gain=1.0, below=1.0):
-    """V_n = gain x V_nom(n) (x below under the reset code) for any reads."""
-    return {"reads": list(threshold.READS), "knobs": threshold.KNOBS, "reset_code": 4, "step_mv": 1.25,
-            "codes": 32, "standardisation": {"mean": [0.0] * 5, "std": [1.0] * 5},
-            "b0": math.log(gain), "ba": [0.0] * 5, "bk": [1.0, math.log(below)], "vthr_span": [0.003, 0.007]}
+def bowed(bow):
+    return threshold_synthetic.true_shape(np.arange(64), bow)
 
 
-READS = [1.52, 1.82, 0.80, 0.80, 0.005]
+# CONSTANTS AND NOMINAL CODE
+
+def test_contract_constants():
+    assert (threshold.CODES, threshold.RESET_CODE, threshold.TOP_CODE, threshold.STEP_MV) == (64, 10, 63, 0.75)
+    assert (threshold.TARGET_MIN_MV, threshold.TARGET_MAX_MV) == (0, 30)
+    assert threshold.RECORD_CODES == (0, 2, 5, 8, 9, 10, 11, 12, 16, 24, 32, 40, 48, 56, 62, 63)
+    assert threshold.RECORD_CODES == threshold_synthetic.RECORD_CODES
+    assert threshold.nominal_mv()[[0, 10, 11, 63]].tolist() == [-7.5, 0.0, 0.75, 39.75]
 
 
-@pytest.fixture(scope="module")
-def linear_fit():
-    return threshold_train.fit_step(records(threshold_synthetic.training("linear")))
+@pytest.mark.parametrize("target, n", [(0, 10), (10, 23), (20, 37), (30, 50), (0.374, 10), (0.375, 11),
+                                       (-0.375, 10), (-100, 0), (100, 63)])
+def test_nominal_code(target, n):
+    assert threshold.nominal_code(target) == n
 
 
-# MODEL
-
-def test_knob_vector_and_nominal_steps():
-    assert threshold.nominal_mv()[[0, 4, 5, 31]].tolist() == [-5.0, 0.0, 1.25, 33.75]
-    knobs = threshold.knob_matrix()
-    assert knobs.shape == (32, 2)
-    assert knobs[0] == pytest.approx([math.log(5.0), 1.0])
-    assert knobs[3] == pytest.approx([math.log(1.25), 1.0])
-    assert knobs[5] == pytest.approx([math.log(1.25), 0.0])
-    assert knobs[31] == pytest.approx([math.log(33.75), 0.0])
+def test_nominal_code_of_nan_fails():
+    with pytest.raises(InputError, match="not a finite number"):
+        threshold.nominal_code(math.nan)
 
 
-def test_prediction_signs_and_sizes():
-    step = threshold.predict_step(nominal_coefficients(gain=2.0, below=0.5), READS)[0]
-    assert step[4] == 0.0
-    assert step[5] == pytest.approx(2.5)
-    assert step[31] == pytest.approx(67.5)
-    assert step[3] == pytest.approx(-1.25)  # 2 x 0.5 x -1.25
-    assert step[0] == pytest.approx(-5.0)
-    assert np.all(np.diff(step) > 0)
+# PREDICTION AND CHOICE
+
+def test_known_answers_with_the_linear_shape():
+    assert threshold.choose_threshold({"shape": LINEAR.tolist()}, -7.5, 39.75, 0) == (10, pytest.approx(0.0, abs=1e-12))
+    assert threshold.choose_threshold(LINEAR, -7.5, 39.75, 30) == (50, pytest.approx(30.0))
+    assert threshold.predict_mv(LINEAR, -7.5, 39.75, [0, 10, 63]).tolist() == pytest.approx([-7.5, 0.0, 39.75])
+    assert threshold.predict_mv(LINEAR, -7.5, 39.75, 50) == pytest.approx(30.0)
 
 
-def test_fit_recovers_the_model_form_exactly():
-    fitted = threshold_train.fit_step(records(threshold_synthetic.training("log")), penalties=(0.0,))
-    std = fitted["standardisation"]["std"][4]
-    mean = fitted["standardisation"]["mean"][4]
-    assert fitted["bk"] == pytest.approx([1.0, math.log(threshold_synthetic.BELOW)], abs=2e-4)
-    assert fitted["ba"][4] == pytest.approx(threshold_synthetic.GAIN_PER_MV * std / 1e-3, rel=2e-3)
-    assert fitted["ba"][:4] == pytest.approx([0.0] * 4, abs=5e-4)
-    assert fitted["b0"] == pytest.approx(threshold_synthetic.GAIN_PER_MV * (mean - 5e-3) / 1e-3, abs=2e-4)
-    assert fitted["points"] == 100 * 31
-    assert fitted["trained_on"] == {"dies": 100, "corners": {"tt": 60, "ss": 20, "ff": 20},
-                                    "res": {"typ": 20, "bcs": 40, "wcs": 40}}
+@pytest.mark.parametrize("vt0, vt63", [(39.75, -7.5), (10.0, 10.0)])
+def test_swapped_or_equal_reads_fail(vt0, vt63):
+    with pytest.raises(InputError, match="not above"):
+        threshold.choose_threshold(LINEAR, vt0, vt63, 10)
 
 
-def test_fit_recovers_a_linear_gain_law_within_one_percent(linear_fit):
-    assert linear_fit["penalty"] in threshold_train.fit.PENALTIES
-    for raw in threshold_synthetic.heldout("linear"):
-        record = threshold_train.from_dict(raw, raw["die"])
-        predicted = threshold.predict_step(linear_fit, record.reads)[0]
-        measured = record.step_mv
-        others = np.arange(32) != 4
-        assert np.all(np.abs(predicted[others] / measured[others] - 1.0) < 0.01), record.die
-        assert predicted[4] == 0.0
+@pytest.mark.parametrize("vt0, vt63", [(math.nan, 39.75), (-7.5, math.inf), (None, 39.75), ("-7.5 mV", 39.75)])
+def test_non_finite_reads_fail(vt0, vt63):
+    with pytest.raises(InputError, match="trip read"):
+        threshold.choose_threshold(LINEAR, vt0, vt63, 10)
 
 
-def test_fit_follows_the_resistor_corner_through_vthr(linear_fit):
-    low, high = (threshold_synthetic.record("tt", res, 1) for res in ("bcs", "wcs"))
-    predicted = [threshold.predict_step(linear_fit, r["signatures"])[0][31] for r in (low, high)]
-    measured = [r["trip_mv"][31] - r["trip_mv"][4] for r in (low, high)]
-    assert predicted[1] / predicted[0] == pytest.approx(measured[1] / measured[0], rel=0.01)
-    assert predicted[1] / predicted[0] > 1.2  # the same MOS die, a step 1.28 times larger
+@pytest.mark.parametrize("target", [-0.5, 30.5, math.nan, math.inf, "ten", None])
+def test_target_out_of_range_fails(target):
+    with pytest.raises(InputError, match="threshold target"):
+        threshold.choose_threshold(LINEAR, -7.5, 39.75, target)
 
 
-def test_unresolved_points_are_left_out():
-    raw = threshold_synthetic.training("log")
-    raw[0]["trip_mv"][20] = None
-    raw[7]["trip_mv"][0] = None
-    fitted = threshold_train.fit_step(records(raw), penalties=(0.0,))
-    assert fitted["points"] == 100 * 31 - 2
-    assert fitted["bk"][0] == pytest.approx(1.0, abs=2e-4)
+@pytest.mark.parametrize("offset, n, predicted", [(1.0, 9, 0.25), (-1.0, 11, -0.25)])
+def test_target_zero_trims_either_offset(offset, n, predicted):
+    assert threshold.choose_threshold(LINEAR, -7.5 + offset, 39.75 + offset, 0) == (n, pytest.approx(predicted))
 
 
-def test_too_few_dies_fail():
-    with pytest.raises(ValueError, match="fewer than 5 folds"):
-        threshold_train.fit_step(records(threshold_synthetic.training(seeds=range(11, 12))[:4]))
+def test_a_doubled_span_halves_the_code_step():
+    # step 1.5 mV: 30 mV at code 10 + 20; with the nominal span it would be code 50
+    assert threshold.choose_threshold(LINEAR, -15.0, 79.5, 30) == (30, pytest.approx(30.0))
+    assert threshold.choose_threshold(LINEAR, -3.75, 19.875, 10)[0] == 10 + round(10 / 0.375)
 
 
-# CHOICE OF CODE
+def test_the_shape_is_used_between_the_reads():
+    shape = bowed(0.03)
+    assert threshold.predict_mv(shape, 0.0, 63.0, 32) == pytest.approx(32 + 63 * 0.03 * math.sin(math.pi * 32 / 63))
+    # linear: code 50 gives 30 mV; bowed, 30 mV falls at a lower code, since g lies above n / 63
+    n, predicted = threshold.choose_threshold(shape, -7.5, 39.75, 30)
+    expected = -7.5 + 47.25 * shape
+    assert n == int(np.argmin(np.abs(expected - 30))) and n < 50
+    assert predicted == pytest.approx(expected[n])
 
-@pytest.mark.parametrize("values, expected", [
-    ({9: 9.8, 10: 10.5}, 9),  # 0.2 and 0.5 from 10
-    ({9: 9.5, 10: 10.2}, 10),
-])
+
+def test_tie_goes_to_the_lower_code():
+    # 0.375 mV lies halfway between code 10 (0 mV) and code 11 (0.75 mV)
+    assert threshold.choose_threshold(LINEAR, -7.5, 39.75, 0.375)[0] == 10
+
+
+@pytest.mark.parametrize("values, expected", [({9: 9.8, 10: 10.5}, 9), ({9: 9.5, 10: 10.2}, 10)])
 def test_nearest_code_both_orders(values, expected):
-    thresholds = np.arange(32) * 100.0
+    thresholds = np.arange(64) * 100.0
     for n, value in values.items():
         thresholds[n] = value
     assert threshold.nearest(thresholds, 10.0) == expected
 
 
 @pytest.mark.parametrize("low, high", [(9, 10), (10, 9)])
-def test_tie_goes_to_the_lower_code(low, high):
-    thresholds = np.arange(32) * 100.0
+def test_nearest_tie_in_both_orders(low, high):
+    thresholds = np.arange(64) * 100.0
     thresholds[low], thresholds[high] = 9.5, 10.5
     assert threshold.nearest(thresholds, 10.0) == 9
 
 
-def test_target_zero_trims_either_offset():
-    coefficients = nominal_coefficients()
-    assert threshold.choose_threshold(coefficients, READS, 2.6e-3, 0.0) == (2, pytest.approx(0.1))
-    assert threshold.choose_threshold(coefficients, READS, -2.6e-3, 0.0) == (6, pytest.approx(-0.1))
-    assert threshold.choose_threshold(coefficients, READS, 0.0, 0.0) == (4, 0.0)
+def test_beyond_the_trims_reach_is_noted():
+    n, predicted = threshold.choose_threshold(LINEAR, 1.0, 48.25, 0)
+    assert (n, predicted) == (0, 1.0)
+    assert "beyond the trim's reach" in threshold.notes(n, predicted, 0)[0]
+    n, predicted = threshold.choose_threshold(LINEAR, -30.0, 17.25, 30)
+    assert n == 63 and "beyond" in threshold.notes(n, predicted, 30)[0]
+    assert threshold.notes(*threshold.choose_threshold(LINEAR, -7.5, 39.75, 10), 10) == []
 
 
-def test_target_with_offset_and_gain():
-    coefficients = nominal_coefficients(gain=2.0)
-    n, predicted = threshold.choose_threshold(coefficients, READS, 1.0e-3, 10.0)
-    assert (n, predicted) == (8, pytest.approx(11.0))  # 1 + 2 x 5; code 7 gives 8.5
-    n, predicted = threshold.choose_threshold(coefficients, READS, -1.0e-3, 10.0)
-    assert (n, predicted) == (8, pytest.approx(9.0))  # code 9 gives 11.5
-    n, _ = threshold.choose_threshold(nominal_coefficients(), READS, 1.0e-3, 10.0)
-    assert n == 11  # 9.75 against 11.0
+@pytest.mark.parametrize("vt0, vt63, words", [
+    (-7.5, 39.75, None),
+    (-7.5, -7.5 + 47.25 / 2.01, "beyond a factor 2"),
+    (-7.5, -7.5 + 47.25 * 2.01, "beyond a factor 2"),
+    (-7500.0, 39750.0, r"beyond \+-100 mV"),
+    (39.75, -7.5, "not above"),
+])
+def test_plausible_reads(vt0, vt63, words):
+    if words is None:
+        assert threshold.plausible_reads(vt0, vt63) == (vt0, vt63)
+    else:
+        with pytest.raises(InputError, match=words):
+            threshold.plausible_reads(vt0, vt63)
 
 
-def test_reads_by_name():
-    by_name = dict(zip(threshold.READS, READS))
-    assert (threshold.choose_threshold(nominal_coefficients(), by_name, 0.0, 20.0)
-            == threshold.choose_threshold(nominal_coefficients(), READS, 0.0, 20.0))
-    del by_name["vthr"]
-    with pytest.raises(ValueError, match="vthr"):
-        threshold.choose_threshold(nominal_coefficients(), by_name, 0.0, 20.0)
+def test_interpolation_between_record_codes():
+    values = threshold.interpolate([0, 16, 24, 63], [0.0, 0.2, 0.4, 1.0])
+    assert values[[0, 8, 16, 20, 24, 63]].tolist() == pytest.approx([0.0, 0.1, 0.2, 0.3, 0.4, 1.0])
+    with pytest.raises(InputError, match="not increasing from 0 to 63"):
+        threshold.interpolate([0, 24, 16, 63], [0.0, 0.4, 0.2, 1.0])
+    with pytest.raises(InputError, match="not increasing from 0 to 63"):
+        threshold.interpolate([2, 63], [0.0, 1.0])
 
 
-@pytest.mark.parametrize("value", [-0.01, 30.01, 100, "abc", "", None, math.nan, math.inf, "10 mV"])
-def test_target_out_of_range_or_not_a_number(value):
-    with pytest.raises(ValueError, match="threshold target"):
-        threshold.target(value)
-    with pytest.raises(ValueError, match="threshold target"):
-        threshold.choose_threshold(nominal_coefficients(), READS, 0.0, value)
+# SHAPE FILE
+
+def test_committed_shape_file_loads():
+    data = threshold.load()
+    assert data["codes"] == 64
+    if data["records"] == 0:
+        assert data["source"].startswith("nominal, not trained")
+        assert data["shape"] == pytest.approx(LINEAR.tolist())
+        assert "--nominal" in data["generated_by"]
+    else:
+        assert "make train-threshold" in data["generated_by"]
 
 
-@pytest.mark.parametrize("value", [0, 0.0, "30", 12.5])
-def test_target_ends_accepted(value):
-    assert threshold.target(value) == float(value)
+def test_nominal_placeholder():
+    data = threshold_train.nominal()
+    assert data["shape"] == pytest.approx((np.arange(64) / 63).tolist())
+    assert data["shape_spread"] == [0.0] * 64 and data["records"] == 0
+    assert data["source"].startswith("nominal, not trained")
+    assert threshold.check(data) is data
 
 
-@pytest.mark.parametrize("reads, vtrip_0", [(READS[:4], 0.0), (READS + [0.1], 0.0),
-                                            (READS[:4] + [math.nan], 0.0), (READS, math.nan)])
-def test_bad_reads_fail(reads, vtrip_0):
-    with pytest.raises(ValueError):
-        threshold.choose_threshold(nominal_coefficients(), reads, vtrip_0, 10.0)
-
-
-def test_notes_at_the_ends_of_the_range():
-    coefficients = nominal_coefficients()
-    n, predicted = threshold.choose_threshold(coefficients, READS, 8e-3, 0.0)
-    assert (n, predicted) == (0, pytest.approx(3.0))
-    assert "beyond the trim's reach" in threshold.notes(coefficients, READS, n, predicted, 0.0)[0]
-    n, predicted = threshold.choose_threshold(coefficients, READS, -5e-3, 30.0)
-    assert (n, predicted) == (31, pytest.approx(28.75))
-    assert "beyond the trim's reach" in threshold.notes(coefficients, READS, n, predicted, 30.0)[0]
-    n, predicted = threshold.choose_threshold(coefficients, READS, 0.0, 30.0)
-    assert threshold.notes(coefficients, READS, n, predicted, 30.0) == []
-    outside = READS[:4] + [0.008]
-    assert "outside the training span" in threshold.notes(coefficients, outside, n, predicted, 30.0)[0]
-
-
-# COEFFICIENTS FILE
-
-def test_case_coefficients_load():
+def test_case_shape_file_loads():
     data = threshold.load(CASES / "threshold.json")
-    assert "generated by tests/cases/threshold/make_cases.py" in data["generated_by"]
+    assert data["records"] == len(threshold_synthetic.training())
+    assert data["record_codes"] == list(threshold.RECORD_CODES)
 
 
-@pytest.mark.parametrize("name, words", [("threshold_garbled.json", "not JSON"),
-                                         ("threshold_wrong_knobs.json", "knobs"),
-                                         ("no_such.json", "no such threshold coefficients file")])
-def test_bad_coefficients_fail(name, words):
+@pytest.mark.parametrize("name, words", [
+    ("threshold_garbled.json", "not JSON"),
+    ("threshold_spread_garbled.json", "shape_spread: expected a list of 64 finite numbers"),
+    ("threshold_spread_negative.json", "shape_spread at code 20 is negative"),
+    ("threshold_not_linear.json", "shape at code 20 is not linear"),
+    ("threshold_old.json", "missing field 'record_codes'"),
+    ("no_such.json", "no such threshold shape file"),
+])
+def test_bad_shape_files_fail(name, words):
     with pytest.raises(InputError, match=words) as error:
         threshold.load(CASES / name)
     assert name in str(error.value)
 
 
-@pytest.mark.parametrize("key, value", [("b0", "1"), ("ba", [0.0] * 4), ("bk", [1.0, None]),
-                                        ("reset_code", 5), ("step_mv", 2.5), ("vthr_span", [0.007, 0.003])])
-def test_garbled_coefficient_fields_fail(key, value):
-    data = dict(nominal_coefficients(), **{key: value})
-    with pytest.raises(InputError, match=key):
-        threshold.check(data)
+def mutated(change):
+    data = copy.deepcopy(threshold.load(CASES / "threshold.json"))
+    change(data)
+    return data
 
 
-# RECORDS
+@pytest.mark.parametrize("change, words", [
+    (lambda d: d.update(codes=32), "codes is 32"),
+    (lambda d: d.update(reset_code=4), "reset_code is 4"),
+    (lambda d: d.update(step_mv=1.25), "step_mv is 1.25"),
+    (lambda d: d.update(records=1), "records is 1"),
+    (lambda d: d.update(records="20"), "records is '20'"),
+    (lambda d: d.update(source=""), "source"),
+    (lambda d: d.update(record_codes=[0, 16, 8, 63]), "record_codes"),
+    (lambda d: d.update(record_codes=[0, 32]), "record_codes"),
+    (lambda d: d["shape"].pop(), "shape: expected a list of 64"),
+    (lambda d: d["shape"].__setitem__(30, math.nan), "shape: expected a list of 64 finite"),
+    (lambda d: d["shape"].__setitem__(0, 0.01), "expected 0 and 1"),
+    (lambda d: d["shape"].__setitem__(63, 2.0), "expected 0 and 1"),
+    (lambda d: d.update(shape=list(reversed(d["shape"]))), "expected 0 and 1"),
+    (lambda d: d["shape"].__setitem__(24, d["shape"][16]), "does not increase from code 16 to code 24"),
+    (lambda d: d["shape_spread"].__setitem__(5, None), "shape_spread"),
+    (lambda d: d.pop("shape_spread"), "missing field 'shape_spread'"),
+])
+def test_garbled_shape_fields_fail(change, words):
+    with pytest.raises(InputError, match=words):
+        threshold.check(mutated(change))
+
+
+def test_shape_file_as_written_is_json_without_nan():
+    text = (CASES / "threshold.json").read_text()
+    assert "NaN" not in text and json.loads(text)["generated_by"].startswith("generated by")
+
+
+# TRAINING
+
+def raw(corner="tt", seed=11, v0=-7.5, span=47.25, bow=0.0, codes=threshold.RECORD_CODES):
+    trips = [None] * 64
+    for n in codes:
+        trips[n] = v0 + span * float(bowed(bow)[n])
+    return {"corner": corner, "seed": seed, "bias_code": [4, 2], "thr_en": 1, "temp": 27, "vdd": 3.3, "vcm": 0,
+            "record_codes": list(codes), "trips_mv": trips}
+
+
+def records(*raws):
+    return [threshold_train.from_dict(r, f"record {i}") for i, r in enumerate(raws)]
+
+
+def test_shape_is_the_mean_and_spread_the_std_of_the_normalised_trips():
+    # offsets and spans differ: normalisation takes both out; the bows are 0 and 0.04
+    data = threshold_train.train(records(raw(seed=1, v0=-7.5, span=47.25, bow=0.0),
+                                         raw(seed=2, v0=-4.0, span=56.7, bow=0.04)))
+    sine = np.sin(np.pi * np.array(threshold.RECORD_CODES) / 63)
+    codes = list(threshold.RECORD_CODES)
+    assert np.array(data["shape"])[codes] == pytest.approx(np.array(codes) / 63 + 0.02 * sine, abs=1e-12)
+    assert np.array(data["shape_spread"])[codes] == pytest.approx(0.02 * sine, abs=1e-12)  # ddof 0, not 0.028
+    # between the record codes 16 and 24, linear
+    assert data["shape"][20] == pytest.approx((data["shape"][16] + data["shape"][24]) / 2)
+    assert data["shape_spread"][20] == pytest.approx((data["shape_spread"][16] + data["shape_spread"][24]) / 2)
+    assert data["shape"][0] == 0.0 and data["shape"][63] == 1.0
+    assert data["records"] == 2 and data["record_codes"] == codes
+
+
+def test_training_on_the_synthetic_set_recovers_the_bow():
+    training = records(*threshold_synthetic.training())
+    data = threshold_train.train(training)
+    shape = np.array(data["shape"])
+    codes = list(threshold.RECORD_CODES)
+    expected = np.mean([r.normalised for r in training], axis=0)
+    assert shape[codes] == pytest.approx(expected, abs=1e-12)
+    assert shape[32] == pytest.approx(float(bowed(threshold_synthetic.BOW)[32]), abs=0.01)
+    assert max(data["shape_spread"]) == pytest.approx(threshold_synthetic.BOW_SIGMA, rel=0.5)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_summary_worst_and_rms_in_both_orders(order):
+    given = [raw(seed=1, bow=0.0), raw(seed=2, bow=0.04), raw(seed=3, bow=0.01)]
+    group = records(*[given[i] for i in order])
+    data = threshold_train.train(group)
+    figures = threshold_train.summary(group, data)
+    # mean bow 0.05 / 3; the die of bow 0.04 errs most, negative, at the code of largest sin
+    inner = np.array(threshold.RECORD_CODES[1:-1])
+    sine = np.sin(np.pi * inner / 63)
+    errors = np.concatenate([47.25 * (0.05 / 3 - bow) * sine for bow in (0.0, 0.04, 0.01)])
+    assert figures["worst_mv"] == pytest.approx(47.25 * (0.05 / 3 - 0.04) * math.sin(math.pi * 32 / 63))
+    assert figures["worst_mv"] < 0 and figures["worst_code"] == 32
+    assert figures["rms_mv"] == pytest.approx(float(np.sqrt(np.mean(errors ** 2))))
+    assert figures["spread_code"] == 32 and figures["span_mv"] == pytest.approx(47.25)
+
+
+def test_prediction_error_is_zero_for_a_record_of_the_trained_shape():
+    group = records(raw(seed=1, bow=0.02), raw(seed=2, bow=0.02, v0=-3.0, span=50.0))
+    data = threshold_train.train(group)
+    assert np.abs(threshold_train.prediction_errors(data, group[1])).max() < 1e-9
+
+
+def test_records_of_other_codes_fail():
+    with pytest.raises(InputError, match="record_codes .* differ"):
+        threshold_train.train(records(raw(seed=1), raw(seed=2, codes=(0, 10, 32, 63))))
+
+
+def test_fewer_than_two_records_fail():
+    with pytest.raises(InputError, match="at least 2"):
+        threshold_train.train(records(raw(seed=1)))
+
+
+def test_a_die_twice_fails():
+    with pytest.raises(InputError, match="tt_seed_1 already given"):
+        threshold_train.train(records(raw(seed=1), raw(seed=1, bow=0.01)))
+
 
 @pytest.mark.parametrize("name, words", [
-    ("missing_vtrip_0", "missing field 'vtrip_0'"),
-    ("missing_vthr", "signatures must hold exactly"),
-    ("unexpected_field", "unexpected field 'vtrip_300'"),
-    ("unknown_res", "res 'rppd'"),
-    ("unknown_corner", "corner 'nokit_tt'"),
-    ("trip_short", "not a list of 32"),
-    ("trip_string", "trip_mv[7]"),
-    ("reset_null", "trip_mv[4]"),
-    ("wrong_sign", "trip_mv[5] - trip_mv[4]"),
-    ("trip_in_volts", "volts given as millivolts"),
-    ("vthr_millivolts", "signatures.vthr"),
-    ("vtrip_0_string", "vtrip_0 = '0.0021'"),
-    ("vtrip_0_bool", "vtrip_0 = True"),
-    ("empty_die", "die ' '"),
+    ("missing_trips_mv", "missing field 'trips_mv'"),
+    ("missing_bias_code", "missing field 'bias_code'"),
+    ("null_at_read_code", "trips_mv[16] is null"),
+    ("number_at_unread_code", "trips_mv[20] = 8.0 at a code not in record_codes"),
+    ("trips_short", "not a list of 64"),
+    ("trip_string", "trips_mv[24] = '8.1' is not a finite number"),
+    ("trip_nan", "trips_mv[32] = nan is not a finite number"),
+    ("trips_decreasing", "trips not increasing from 0 to 63"),
+    ("trips_in_volts", "beyond a factor 2 of the nominal 47.25 mV"),
+    ("thr_en_low", "thr_en is 0"),
+    ("bias_code_out_of_range", "bias_code [8, 2]"),
+    ("no_top_code", "record_codes"),
+    ("seed_string", "seed '11'"),
     ("not_json", "not JSON"),
 ])
 def test_garbled_records_fail(name, words):
     path = CASES / "garbled" / f"{name}.json"
     with pytest.raises(InputError) as error:
         threshold_train.load(path)
-    message = str(error.value)
-    assert str(path) in message and words in message and "\n" not in message
+    assert words in str(error.value) and str(path) in str(error.value)
 
 
-def test_good_case_record():
+def test_good_record_loads():
     record = threshold_train.load(CASES / "good_record.json")
-    assert record.reads.shape == (5,)
-    assert record.step_mv[4] == 0.0 and record.step_mv[5] > 1.0 and record.step_mv[3] < -1.0
-    assert record.vtrip_0 * 1e3 == pytest.approx(record.trip_mv[4], abs=1e-3)
+    assert (record.die, record.bias_code, record.codes) == ("tt_seed_11", (4, 2), threshold.RECORD_CODES)
 
 
-def test_a_negative_offset_is_a_good_record():
-    raw = threshold_synthetic.record("tt", "typ", 1, offset_mv=-3.0)
-    assert threshold_train.from_dict(raw).vtrip_0 == pytest.approx(-3e-3)
-
-
-# COMMAND LINE
-
-def write_records(folder, raw):
-    folder.mkdir(parents=True)
-    for record in raw:
-        (folder / f"{record['die']}.json").write_text(json.dumps(record))
+def write_folder(folder, raws):
+    folder.mkdir()
+    for r in raws:
+        (folder / f"{r['corner']}_seed_{r['seed']}.json").write_text(json.dumps(r))
     return folder
 
 
-@pytest.fixture(scope="module")
-def record_folders(tmp_path_factory):
-    root = tmp_path_factory.mktemp("threshold")
-    return (write_records(root / "train_tt", [r for r in threshold_synthetic.training() if r["corner"] == "tt"]),
-            write_records(root / "train_line", [r for r in threshold_synthetic.training() if r["corner"] != "tt"]),
-            write_records(root / "heldout", threshold_synthetic.heldout()))
-
-
-def train(tmp_path, *folders, heldout=None):
+def test_command_writes_the_shape_and_the_report(tmp_path, capsys):
+    folder = write_folder(tmp_path / "records", [raw("tt", 0, bow=0.0), raw("tt", 11, bow=0.04),
+                                                 raw("ss", 0, bow=0.01)])
     out, report = tmp_path / "threshold.json", tmp_path / "threshold-train.md"
-    argv = [str(folder) for folder in folders] + ["--out", str(out), "--report", str(report)]
-    code = threshold_train.main(argv + (["--heldout", str(heldout)] if heldout else []))
-    return code, out, report
-
-
-def test_training_writes_coefficients_and_report(tmp_path, record_folders, capsys):
-    code, out, report = train(tmp_path, *record_folders[:2], heldout=record_folders[2])
-    assert code == 0, capsys.readouterr().err
+    assert threshold_train.main([str(folder), "--out", str(out), "--report", str(report)]) == 0
     data = threshold.load(out)
-    assert "python -m lonknob.threshold_train" in data["generated_by"]
-    assert data["trained_on"]["dies"] == 100
+    assert data["records"] == 3 and "make train-threshold" in data["generated_by"]
+    assert "at ss, tt" in data["source"]  # in the order of the file names
     text = report.read_text()
-    assert "Generated by `python -m lonknob.threshold_train`" in text
-    assert "| tt | 20 | 20 | 20 | 60 |" in text and "| ss | 0 | 0 | 20 | 20 |" in text
-    assert "| all | 40 | 20 | 40 | 100 |" in text
-    assert f"{data['penalty']:g}" in text
-    assert "| tt_wcs_seed_2 | tt | wcs |" in text
-    rms = float(text.split("RMS over every held-out point")[1].split(":")[1].split("mV")[0])
-    assert 0.0 < rms < 0.2
-    assert "| 0 |" in text and "| 30 |" in text
+    assert "Generated by `python -m lonknob.threshold_train` (`make train-threshold`)" in text
+    assert "this is the training set, not held out" in text
+    rows = {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| ")}
+    assert set(rows) >= {"tt", "ss", "all"}
+    assert "| 2 | 0, 11 | 0.0200 | 32 |" in rows["tt"]  # bows 0 and 0.04: spread 0.02 sin(pi 32/63)
+    assert "| 1 | 0 | 0.0000 |" in rows["ss"]
+    assert "(code 32)" in rows["all"]
 
 
-def test_held_out_error_is_measured_against_the_records(tmp_path, record_folders):
-    coefficients = threshold.load(CASES / "threshold.json")
-    record = threshold_train.load(CASES / "good_record.json")
-    shifted = threshold_train.Record(**{**record.__dict__, "trip_mv": record.trip_mv + np.where(
-        np.arange(32) == 20, 0.5, 0.0)})
-    before, after = (threshold_train.step_errors(coefficients, r) for r in (record, shifted))
-    assert after[20] - before[20] == pytest.approx(-0.5)
-    assert np.isnan(before[4]) and np.allclose(np.delete(after - before, [4, 20]), 0.0)
-
-
-def test_threshold_error_at_the_chosen_and_the_nominal_code():
-    coefficients = nominal_coefficients()
-    raw = threshold_synthetic.record("tt", "typ", 0, offset_mv=2.6)
-    record = threshold_train.from_dict(raw)
-    trimmed, nominal = threshold_train.threshold_error(coefficients, record, 10.0)
-    assert trimmed == pytest.approx(0.1, abs=1e-3)  # code 10: 2.6 + 7.5; code 9 gives 8.85
-    assert nominal == pytest.approx(2.6, abs=1e-3)  # code 12: 2.6 + 10
-    assert threshold_train.nominal_code(30.0) == 28 and threshold_train.nominal_code(0.0) == 4
-
-
-def test_report_without_held_out_records(tmp_path, record_folders):
-    code, out, report = train(tmp_path, *record_folders[:2])
-    assert code == 0
-    assert "No held-out records were given" in report.read_text()
-
-
-@pytest.mark.parametrize("garbled", ["wrong_sign", "missing_vtrip_0", "not_json"])
-def test_a_garbled_record_writes_nothing(tmp_path, record_folders, capsys, garbled):
-    folder = tmp_path / "mixed"
-    shutil.copytree(record_folders[0], folder)
-    shutil.copy(CASES / "garbled" / f"{garbled}.json", folder)
-    code, out, report = train(tmp_path, folder, record_folders[1])
+def test_command_refuses_a_garbled_record_and_writes_nothing(tmp_path, capsys):
+    folder = write_folder(tmp_path / "records", [raw("tt", 0), raw("tt", 11, bow=0.01)])
+    bad = raw("ss", 0)
+    bad["trips_mv"][5] = math.nan
+    (folder / "ss_seed_0.json").write_text(json.dumps(bad))
+    out, report = tmp_path / "threshold.json", tmp_path / "threshold-train.md"
+    assert threshold_train.main([str(folder), "--out", str(out), "--report", str(report)]) == 1
     err = capsys.readouterr().err
-    assert code == 1
-    assert f"{garbled}.json" in err and len(err.strip().splitlines()) == 1
+    assert "ss_seed_0.json" in err and "trips_mv[5] = nan" in err
     assert not out.exists() and not report.exists()
 
 
-def test_a_garbled_held_out_record_writes_nothing(tmp_path, record_folders, capsys):
-    folder = tmp_path / "heldout"
-    shutil.copytree(record_folders[2], folder)
-    shutil.copy(CASES / "garbled" / "reset_null.json", folder)
-    code, out, report = train(tmp_path, *record_folders[:2], heldout=folder)
-    assert code == 1 and "reset_null.json" in capsys.readouterr().err
-    assert not out.exists() and not report.exists()
+def test_command_refuses_one_record(tmp_path, capsys):
+    folder = write_folder(tmp_path / "records", [raw("tt", 0)])
+    out = tmp_path / "threshold.json"
+    assert threshold_train.main([str(folder), "--out", str(out), "--report", str(tmp_path / "r.md")]) == 1
+    assert "at least 2" in capsys.readouterr().err and not out.exists()
 
 
-def test_a_die_given_twice_fails(tmp_path, record_folders, capsys):
-    code, out, report = train(tmp_path, record_folders[0], record_folders[0])
-    err = capsys.readouterr().err
-    assert code == 1 and "already given by" in err and "tt_" in err
-    assert not out.exists()
-
-
-@pytest.mark.parametrize("make", ["empty", "missing"])
-def test_an_empty_or_missing_folder_fails(tmp_path, record_folders, capsys, make):
-    folder = tmp_path / "records"
-    if make == "empty":
-        folder.mkdir()
-    code, out, report = train(tmp_path, record_folders[0], folder)
-    err = capsys.readouterr().err
-    assert code == 1 and str(folder) in err
-    assert not out.exists()
-
-
-def test_too_few_dies_write_nothing(tmp_path, capsys):
-    folder = write_records(tmp_path / "few", threshold_synthetic.training(seeds=range(11, 12))[:4])
-    code, out, report = train(tmp_path, folder)
-    assert code == 1 and "fewer than 5" in capsys.readouterr().err
-    assert not out.exists() and not report.exists()
+def test_nominal_command(tmp_path, capsys):
+    out = tmp_path / "threshold.json"
+    assert threshold_train.main(["--nominal", "--out", str(out)]) == 0
+    data = threshold.load(out)
+    assert data == json.loads(json.dumps(threshold_train.nominal()))
+    assert threshold.choose_threshold(data, -7.5, 39.75, 0) == (10, pytest.approx(0.0, abs=1e-12))
+    with pytest.raises(SystemExit) as stop:
+        threshold_train.main(["--nominal", str(tmp_path), "--out", str(out)])
+    assert stop.value.code == 2
+    with pytest.raises(SystemExit) as stop:
+        threshold_train.main(["--out", str(out)])
+    assert stop.value.code == 2

@@ -1,18 +1,18 @@
 """Synthetic threshold records for the threshold trim tests (no simulator involved).
 
-The four signatures are those of tests/cases/trim/synthetic.py for the same
-corner and seed, so that the bias coefficients of the trim cases take them.
-The step reference follows the resistor corner (rhigh +-25 %) with 2 % of
-unit-current mismatch, and the steps follow a known gain law of it:
+Each die's trips follow a known bowed shape, with a known offset and step gain:
 
-    vthr = 5 mV x R x (1 + N(0, 2 %)),   R = 0.75, 1, 1.25 at res bcs, typ, wcs
-    z    = (vthr - 5 mV) / 1 mV
-    V_n  = (n - 4) 1.25 mV x gain(z) x (BELOW if n < 4)
-    gain = 1 + 0.1 z  (law "linear", as on silicon)  or  exp(0.1 z)  (law "log", the model's own form)
-    V_0  = N(0, 1.8 mV)  (seed 0: none),  trip_mv[n] = V_0 + V_n,  vtrip_0 = V_0
+    g_true(n) = n / 63 + bow sin(pi n / 63)        increasing for bow < 1 / pi
+    V(n)      = V(0) + span g_true(n)              mV, at the record codes
+    V(0)      = -7.5 mV + N(0, 2.5 mV)             the comparator's offset
+    span      = 47.25 mV x (1 + N(0, 5 %))         the step's gain
+    bow       = BOW + N(0, BOW_SIGMA)              the leaf's non-linearity
 
-Every draw comes from numpy's default_rng with a seed made of the corner's,
-the resistor corner's and the die's index.
+Seed 0 is the nominal die: no offset, gain 1, bow BOW. Every draw comes from
+numpy's default_rng with a seed made of the corner's index and the die's seed.
+The four signatures of a die are those of tests/cases/trim/synthetic.py for the
+same MOS corner and seed, so that the bias coefficients of the trim cases take
+them.
 """
 
 import sys
@@ -24,42 +24,45 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "trim"))
 
 import synthetic  # noqa: E402
 
-RESISTOR = {"bcs": 0.75, "typ": 1.0, "wcs": 1.25}
-RESISTOR_INDEX = {"bcs": 1, "typ": 2, "wcs": 3}
-VTHR_V = 5e-3
-GAIN_PER_MV = 0.1
-BELOW = 0.96
-OFFSET_SIGMA_MV = 1.8
+RECORD_CODES = (0, 2, 5, 8, 9, 10, 11, 12, 16, 24, 32, 40, 48, 56, 62, 63)
+CORNER_INDEX = {"tt": 1, "ss": 2, "ff": 3, "tt_rwcs": 4, "tt_rbcs": 5, "ss_rbcs": 6, "ff_rwcs": 7}
+BOW = 0.03
+BOW_SIGMA = 0.01
+OFFSET_SIGMA_MV = 2.5
+GAIN_SIGMA = 0.05
+NOMINAL_V0_MV = -7.5
+NOMINAL_SPAN_MV = 47.25
 
 
-def gain(vthr, law):
-    z = (vthr - VTHR_V) / 1e-3
-    return 1.0 + GAIN_PER_MV * z if law == "linear" else np.exp(GAIN_PER_MV * z)
+def true_shape(n, bow=BOW):
+    n = np.asarray(n, dtype=float)
+    return n / 63 + bow * np.sin(np.pi * n / 63)
 
 
-def step_mv(vthr, law="linear"):
-    n = np.arange(32)
-    return (n - 4) * 1.25 * gain(vthr, law) * np.where(n < 4, BELOW, 1.0)
+def draw(corner, seed):
+    """(V(0) mV, span mV, bow) of one die."""
+    if seed == 0:
+        return NOMINAL_V0_MV, NOMINAL_SPAN_MV, BOW
+    rng = np.random.default_rng([CORNER_INDEX[corner], seed])
+    return (NOMINAL_V0_MV + OFFSET_SIGMA_MV * rng.normal(), NOMINAL_SPAN_MV * (1 + GAIN_SIGMA * rng.normal()),
+            BOW + BOW_SIGMA * rng.normal())
 
 
-def record(corner, res, seed, law="linear", offset_mv=None, null=()):
-    rng = np.random.default_rng([synthetic.CORNER_INDEX[corner], RESISTOR_INDEX[res], seed])
-    vthr = VTHR_V * RESISTOR[res] * (1.0 + (0.02 * rng.normal() if seed else 0.0))
-    v0 = (OFFSET_SIGMA_MV * rng.normal() if seed else 0.0) if offset_mv is None else offset_mv
-    trip = [round(float(v), 4) for v in v0 + step_mv(vthr, law)]
-    for n in null:
-        trip[n] = None
-    reads = dict(synthetic.record(corner, seed)["signatures"], vthr=round(float(vthr), 7))
-    return {"die": f"{corner}_{res}_seed_{seed}", "corner": corner, "res": res, "signatures": reads,
-            "vtrip_0": round(float(v0) * 1e-3, 7), "trip_mv": trip}
+def record(corner, seed, bias_code=(4, 2), codes=RECORD_CODES):
+    """One die's threshold_record.json object."""
+    v0, span, bow = draw(corner, seed)
+    trips = [None] * 64
+    for n in codes:
+        trips[n] = round(float(v0 + span * true_shape(n, bow)), 4)
+    return {"corner": corner, "seed": seed, "bias_code": list(bias_code), "thr_en": 1, "temp": 27, "vdd": 3.3,
+            "vcm": 0, "record_codes": list(codes), "trips_mv": trips}
 
 
-def training(law="linear", seeds=range(11, 31)):
-    """tt at every resistor corner, ss with wcs and ff with bcs (the MOS corner's own)."""
-    pairs = [("tt", "typ"), ("tt", "bcs"), ("tt", "wcs"), ("ss", "wcs"), ("ff", "bcs")]
-    return [record(corner, res, seed, law) for corner, res in pairs for seed in seeds]
+def training(corners=tuple(CORNER_INDEX), seeds=(0, 11, 12, 13)):
+    """The records of make train-threshold's set: the nominal die and three seeds a corner."""
+    return [record(corner, seed) for corner in corners for seed in seeds]
 
 
-def heldout(law="linear", seeds=range(1, 4)):
-    pairs = [("tt", "typ"), ("tt", "bcs"), ("tt", "wcs"), ("ss", "wcs"), ("ff", "bcs")]
-    return [record(corner, res, seed, law) for corner, res in pairs for seed in seeds]
+def signatures(corner, seed):
+    """The four signatures (V) of the trim cases' synthetic die of that MOS corner and seed."""
+    return synthetic.record(corner, seed)["signatures"]

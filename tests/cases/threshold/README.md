@@ -5,17 +5,27 @@ Every file here except this README, `threshold_synthetic.py` and
 (run from the repository root) from the synthetic dies of
 `threshold_synthetic.py`; regenerate, do not edit. The CSV files carry a `#`
 comment line saying so, the JSON files a `generated_by` field;
-`garbled/not_json.json` carries no mark, since it is cut short.
-tests/test_threshold.py writes its training and held-out record folders from
-the same module at run time.
+`threshold_garbled.json` and `garbled/not_json.json` carry no mark, since they
+are cut short. tests/test_threshold.py and tests/test_threshold_records.py
+write their record folders from the same module at run time.
+
+The synthetic dies follow a known bowed shape g(n) = n / 63 + bow sin(pi n / 63)
+with a drawn offset, span and bow (threshold_synthetic.py); their signatures
+are those of tests/cases/trim/synthetic.py, and their trips are read at the
+bias code lonknob.select chooses for them with tests/cases/trim/coefficients.json.
 
 | file | what it is |
 |---|---|
-| threshold.json | threshold coefficients fitted by lonknob.threshold_train on the synthetic training dies (law "linear") |
-| threshold_garbled.json, threshold_wrong_knobs.json | cut short; a third knob term |
-| dies.csv, reordered.csv | three dies with vtrip_0 and vthr (offsets +4.07, -1.47 and -0.01 mV); the same with the columns reversed |
-| partial.csv | dies.csv with the ss die's vtrip_0 and the ff die's vthr left empty |
-| vtrip_only.csv | the vtrip_0 column alone |
-| vtrip_millivolts.csv, vtrip_below_vmin.csv, vthr_not_a_number.csv, vthr_nan.csv, vthr_duplicated.csv | garbled reads |
-| good_record.json | one synthetic record, tt with res typ, seed 1 |
-| garbled/*.json | that record with one field missing, garbled or out of range, each named for its fault |
+| threshold.json | the shape trained by lonknob.threshold_train on the synthetic training records (7 corners x seeds 0, 11, 12, 13) |
+| threshold_garbled.json | that file cut short |
+| threshold_spread_garbled.json, threshold_spread_negative.json | shape_spread[20] a string; negative |
+| threshold_not_linear.json | shape[20] off the line between the record codes 16 and 24 |
+| threshold_old.json | the old step regression's fields (32 codes, reset 4, vthr): no record_codes |
+| dies.csv, reordered.csv | three dies (tt_1, ss_2, ff_3) with their trip reads at the chosen bias code; the same with the columns reversed |
+| partial.csv | dies.csv with the ss die's trip_s2 empty and the ff die's four trip cells empty |
+| no_trip_columns.csv | the four signatures alone |
+| other_bias.csv | the ss die's trips read one tail code above the one select chooses |
+| nan.csv, millivolts.csv, swapped.csv, span_short.csv, bias_not_a_code.csv | one die's trip reads garbled: vtrip_63 nan; the ff die's reads in millivolts; vtrip_0 and vtrip_63 swapped; a span of 0.4 x the die's; trip_tail 4.5 |
+| vthr_column.csv, duplicated_trip_column.csv | the old vthr column; vtrip_0 twice |
+| good_record.json | one synthetic record, tt seed 11 |
+| garbled/*.json | that record with one field missing, garbled or out of range, each named for its fault (trip_nan.json holds a JSON NaN) |
