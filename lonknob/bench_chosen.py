@@ -2,7 +2,7 @@
 
     python -m lonknob.bench_chosen              the chosen bench
     python -m lonknob.bench_chosen --supply     the supply bench: the supply order at the chosen code
-    python -m lonknob.bench_chosen --signatures the signatures bench: the four signatures alone
+    python -m lonknob.bench_chosen --signatures the signatures bench: the four signatures and the trip reads
 
 Signatures are read at 27 C, 3.3 V whatever the corner, the code is chosen by
 lonknob.select from the committed coefficients, and a second ngspice process
@@ -15,9 +15,15 @@ edges at input common mode 0 and 0.3 V at the chosen code:
              supply_ratio = delay_ns at 3.6 V / delay_ns at 2.5 V
 
 The trim times every code at 2.5 V only, so a supply ratio above 1 means the
-trim's figures miss the slower supply. The signatures bench writes signatures.json
-in SIGNOFF_DIR, with the view of lk_core that it read them on, for the example
-die file (lonknob.demo_dies).
+trim's figures miss the slower supply. The signatures bench reads what the tester
+reads before it stores a code: the four signatures, then, at the bias code that
+lonknob.select chooses from them (as the chosen bench does) with thr_en high, the
+trip points at threshold codes 0 and 63, 27 C, 3.3 V, vcm 0
+(lonknob.bench_threshold.read_trips). It writes signatures.json in SIGNOFF_DIR,
+with the view of lk_core that it read them on and the trip reads (trip_tail,
+trip_s2: the bias code they were read at; vtrip_0, vtrip_63 in volts), for the
+example die file (lonknob.demo_dies). A die that select rejects has no bias code
+and so no trip reads: its record holds the signatures alone.
 """
 
 import argparse
@@ -29,7 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lonknob import InputError, deck, select, sweep
+from lonknob import InputError, bench_threshold, deck, select, sweep
 from lonknob import coefficients as coefficient_file
 from lonknob.codes import SIGNATURES, code_index
 
@@ -121,19 +127,33 @@ def report(name, delays):
 
 
 def signatures_bench(start):
-    """Print the four signatures and write signatures.json in SIGNOFF_DIR."""
+    """Print the four signatures and the trip reads at the chosen bias code, and write
+    signatures.json in SIGNOFF_DIR."""
     try:
         env = sweep.environment()
         signatures = read_signatures(env)
         view = core_view(env["SIGNOFF_NETLIST"])
+        row = select.assign(coefficient_file.load(), np.array([signatures[name] for name in SIGNATURES]))
+        trips = None
+        if row["code"] is not None:
+            vtrip_0, vtrip_63, _ = bench_threshold.read_trips(env, row["tail_code"], row["s2_code"])
+            trips = {"trip_tail": row["tail_code"], "trip_s2": row["s2_code"],
+                     "vtrip_0": round(vtrip_0, 7), "vtrip_63": round(vtrip_63, 7)}
     except (sweep.SimulationError, InputError) as error:
         print(f"signatures failed: {error}", file=sys.stderr)
         return 1
     record = {"corner": env["SIGNOFF_CORNER"], "seed": env["seed"], "view": view,
-              "signatures": {name: round(value, 6) for name, value in signatures.items()}}
+              "signatures": {name: round(value, 6) for name, value in signatures.items()}, **(trips or {})}
     Path(env["SIGNOFF_DIR"], "signatures.json").write_text(json.dumps(record, indent=1) + "\n")
     for name, value in signatures.items():
         print(f"{name} = {value:.6g}")
+    if trips is None:
+        print(f"signatures: die rejected ({row['note']}), so no bias code and no trip reads", file=sys.stderr)
+    else:
+        print(f"tail_code = {trips['trip_tail']}")
+        print(f"s2_code = {trips['trip_s2']}")
+        print(f"vtrip_0_mv = {1e3 * trips['vtrip_0']:.5g}")
+        print(f"vtrip_63_mv = {1e3 * trips['vtrip_63']:.5g}")
     print(f"signatures_seconds = {time.monotonic() - start:.4g}")
     return 0
 

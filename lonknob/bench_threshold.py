@@ -1,33 +1,48 @@
 """The threshold benches: the step's training record, and the trimmed threshold of one die.
 
-    python -m lonknob.bench_threshold --record   training record: the reads, then the trip point
-                                                 at every threshold code, 27 C, 3.3 V, vcm 0, code (4,2)
-    python -m lonknob.bench_threshold            the trim: the reads at 27 C, 3.3 V, the bias code and,
-                                                 for each target, the threshold code from the
-                                                 committed coefficients; then at the run's temperature,
-                                                 supply and vcm the trip point at each chosen code and
-                                                 at the nominal code 4 + V_t / 1.25 mV
-    python -m lonknob.bench_threshold --binding  the same at 2.5 V, -40 and 125 C, vcm 0, in one run
-                                                 (held-out dies: the worst error of both, and the mean
-                                                 square over both and every target)
+    python -m lonknob.bench_threshold --record   training record: bias code (4,2), thr_en high, the trip
+                                                 point at each of threshold.RECORD_CODES, 27 C, 3.3 V,
+                                                 vcm 0; writes threshold_record.json in SIGNOFF_DIR
+                                                 (every code read, or no record)
+    python -m lonknob.bench_threshold            the trim: the tester's reads, then at the run's
+                                                 temperature, supply and vcm the trip point at the code
+                                                 chosen for each target and at its nominal code
+    python -m lonknob.bench_threshold --binding  the same at 2.5 V, -40 and 125 C, vcm 0, in one run:
+                                                 the worse error of both, and the mean square over both
+                                                 and every target (--heldout: the chosen codes only)
     python -m lonknob.bench_threshold --extras   the step at bias codes (0,0) and (7,3) against (4,2),
-                                                 the supply current at the top code against the reset
-                                                 code, and the delay 10 mV beyond the top code's trip
-                                                 point, at the chosen bias code
+                                                 the supply current that the leaf adds at the top code,
+                                                 and the delay 10 mV beyond the top code's trip point
 
-The reads are the four signatures, vthr (the step reference on the test pin with
-sel_thr high) and vtrip_0 (the trip point at the reset code, OUT read as a logic
-level by a DC search of the input). Every figure comes from ngspice in one
-process a run, so one mismatch draw. Trip points are DC searches (lonknob.deck);
-the trim's searches start with a fine sweep around the die's predicted trip point
-(V_0 plus the predicted step), and fall back to the coarse sweep when it misses.
+The tester's reads, in order, as signoff/threshold.toml runs them:
 
-Figures, mV: thr_err_T_mv = |V_0 + V_n - T| at the chosen code for target T;
-thr_untrimmed_T_mv the same at the nominal code without the V_0 read.
+    1. the four signatures at bias code (4,2), thr_en low, 27 C, 3.3 V (lonknob.deck.signatures)
+    2. the bias code that lonknob.select chooses from them with the committed coefficients
+    3. that code loaded and thr_en high
+    4. the trip points V_T(0) and V_T(63) at threshold codes 0 and 63, 27 C, 3.3 V, vcm 0:
+       DC searches of the input with OUT read as a logic level (lonknob.deck.trip_search)
+
+and for each target V_t the code n of threshold.choose_threshold. Each step is
+an ngspice process of its own (steps 1 and 4, then the trims): the header's seed
+and the instances are the same, so the die keeps one mismatch draw.
+
+A search near the top code starts from the input stepped by TOP_OFFSET_V (the
+fixture's step source at a DC value), so that its coarse sweep covers 0 to
+80 mV, where the top code's trip point lies; its trip point is the sweep's
+crossing plus that offset. Every search starts with a fine sweep around the
+trip point that the reads predict for its code, which usually spares it the
+coarse sweep.
+
+Figures, mV: thr_err_T_mv = |V_T(n) - T| at the code chosen for target T;
+thr_untrimmed_T_mv the same at nominal_code(T), without the trip reads. Newton
+iterations from ngspice's `rusage totiter`: thr_iterations counts the reads and
+the chosen codes' searches (the die's threshold figures), thr_untrimmed_iterations
+the nominal codes' searches.
 """
 
 import argparse
 import json
+import math
 import re
 import sys
 import time
@@ -35,89 +50,556 @@ from pathlib import Path
 
 import numpy as np
 
-from lonknob import InputError, deck, select, sweep
+from lonknob import InputError, deck, select, sweep, tester
 from lonknob import coefficients as coefficient_file
 from lonknob import threshold
-from lonknob.bench_chosen import worst
 from lonknob.codes import SIGNATURES
 
 TARGETS_MV = (0, 10, 20, 30)
-STEP_MV = 1.25
-RESET_CODE = 4
-TOP_CODE = 31
-# the record's codes: each leg alone and with its neighbours, both ends, the reset code
-RECORD_CODES = (0, 1, 2, 3, 4, 5, 6, 8, 12, 16, 20, 24, 28, 31)
+READ_CODE = deck.MIDPOINT
+READ_CONDITION = (deck.SIGNATURE_TEMP, deck.SIGNATURE_VDD, 0.0)
+BINDING = ((-40, 2.5, 0.0), (125, 2.5, 0.0))
 INDEPENDENCE_CODES = ((0, 0), (7, 3))
-# the resistor corner of each corner of signoff/threshold.toml
-RES = {"ss": "wcs", "ff": "bcs", "tt_rwcs": "wcs", "tt_rbcs": "bcs", "ss_rbcs": "bcs", "ff_rwcs": "wcs"}
+# the delay at the top code: both temperatures at 2.5 V, both common modes; tail codes 0 and 1
+DELAY_CONDITIONS = (("cold_vcm0", -40, 2.5, 0.0), ("cold_vcm300", -40, 2.5, 0.3),
+                    ("hot_vcm0", 125, 2.5, 0.0), ("hot_vcm300", 125, 2.5, 0.3))
+DELAY_TAILS = (0, 1)
+# volts: the input's offset for a search whose trip point lies above OFFSET_ABOVE_V
+TOP_OFFSET_V = 0.04
+OFFSET_ABOVE_V = 0.03
+NOMINAL_SPAN_V = threshold.TOP_CODE * threshold.STEP_MV * 1e-3
+# the first read, V_T(0), is searched +-FIRST_SPAN_V around its nominal -7.5 mV (a die's offset
+# is about 2.5 mV sigma), so that it seldom needs the coarse sweep
+NOMINAL_VT0_V = -threshold.RESET_CODE * threshold.STEP_MV * 1e-3
+FIRST_SPAN_V = 0.006
+# the step source's DC line in lonknob.deck.trip_search
+STEP_LINE = "alter vstep dc = 0"
 
 
-def nominal_code(target_mv):
-    """The untrimmed code: 4 + V_t / 1.25 mV, rounded."""
-    return RESET_CODE + int(round(target_mv / STEP_MV))
-
+# DECK LINES
 
 def n_lines(n, vddd):
-    return [f"alter vn{bit} dc = {vddd * (n >> bit & 1):g}" for bit in range(5)]
+    """The threshold code n on pins n0..n5 (n5 the msb)."""
+    if not 0 <= n < threshold.CODES:
+        raise ValueError(f"threshold code {n} outside 0..{threshold.CODES - 1}")
+    return [f"alter vn{bit} dc = {vddd * (n >> bit & 1):g}" for bit in range(6)]
 
 
-def guess_lines(predicted_mv):
-    """The next search starts with a fine sweep around this die's predicted trip point (V_0 at
-    27 C plus the predicted step), so that it needs no coarse sweep."""
-    return [f'set guess = "{predicted_mv * 1e-3:.7g}"', "set guessed = 1"]
+def enable_lines(vddd, on=True):
+    return [f"alter vten dc = {vddd if on else 0:g}"]
 
 
-def trip(tag):
-    """A DC trip search whose point is echoed as 'rec thr TAG trip=V' (or bracket=0)."""
-    return [*deck.trip_search(tag, [], records=False),
-            "if $found = 1", f'echo "rec thr {tag} trip=$&trip_{tag}"', "else", f'echo "rec thr {tag} bracket=0"', "end"]
+def offset_for(predicted_v):
+    """The input offset of a search whose trip point is predicted at predicted_v (V)."""
+    return TOP_OFFSET_V if predicted_v is not None and predicted_v > OFFSET_ABOVE_V else 0.0
 
 
-def reads(vddd):
-    """The four signatures, vthr and vtrip_0 at 27 C, 3.3 V, the reset codes."""
-    return [*deck.signatures(vddd), *n_lines(RESET_CODE, vddd), "alter vcm dc = 0",
-            f"alter vst dc = {vddd:g}", *deck.attempt("op", "sig_vthr", held=True), *deck.held_read("vthr"),
-            "alter vst dc = 0", *trip("v0")]
+def trip(tag, guess=None, offset=0.0, keep=None, guess_span=deck.GUESS_SPAN):
+    """One trip search (lonknob.deck.trip_search) echoed as 'rec thr TAG trip=V' or 'bracket=0'.
+
+    guess: the predicted trip point in V, a number or a control-language expression (which needs a
+    plot: after the run's first analysis); offset: the
+    input's DC step during the search (TOP_OFFSET_V near the top code); keep: a control variable
+    that takes the trip point when found, for the guesses of later searches."""
+    lines = deck.trip_search(tag, [], guess_span=guess_span, records=False)
+    if lines.count(STEP_LINE) != 1:
+        raise ValueError(f"lonknob.deck.trip_search no longer sets the step source by {STEP_LINE!r}")
+    lines[lines.index(STEP_LINE)] = f"alter vstep dc = {offset:g}"
+    if guess is None:
+        head = ["set guessed = 0"]
+    elif isinstance(guess, str):
+        head = [f"let guess_{tag} = {guess} - {offset:g}", f'set guess = "$&guess_{tag}"', "set guessed = 1"]
+    else:
+        head = [f'set guess = "{guess - offset:.7g}"', "set guessed = 1"]
+    found = [f"let thr_{tag} = trip_{tag} + {offset:g}", f'echo "rec thr {tag} trip=$&thr_{tag}"']
+    if keep:
+        found.append(f'set {keep} = "$&thr_{tag}"')
+    return [*head, *lines, STEP_LINE, "if $found = 1", *found, "else", f'echo "rec thr {tag} bracket=0"', "end"]
 
 
-THR_RECORD = re.compile(r"^rec (signature|thr) (\S+) (value|trip|bracket)=(\S+)$", re.M)
+# SEEDED SEARCHES
+# A fresh operating point of the die with the leaf on takes 600 to 2,300 Newton iterations
+# of gmin stepping, one from a nearby solution a few tens (lonknob.tester): each search of
+# a trim starts from nodesets, as the tester's do. At each condition two states (STATES,
+# input 100 mV below, OUT low) are read first; a search at code n starts from the nearest
+# solution in code (either state or the last search's first point), but takes the nets of
+# each threshold bit that differs there (found from the netlist,
+# lonknob.tester.code_groups) from the state that has that bit as n has it, so that no
+# level shifter is seeded in a state it is leaving; the shifted code lines are recorded
+# after every search and checked (checked_states).
+
+THR_PINS = {f"n{bit}": bit for bit in range(6)}
 
 
-def lenient(log):
-    """The records of a log whose failed analyses leave only their own searches unresolved
-    (a training record: a search that did not bracket its trip point is null there)."""
-    if "rec done" not in log:
-        raise sweep.SimulationError("the run ended before its last record")
-    found = {}
-    for kind, tag, name, value in THR_RECORD.findall(log):
-        found.setdefault((kind, tag), {})[name] = value
-    return found
+def circuit(netlist, fixture=deck.FIXTURE):
+    """(nets that carry a nodeset, {net: threshold bit}) of the die in the fixture."""
+    root = Path(fixture).parent
+    fixture_text = Path(fixture).read_text()
+    texts = [Path(netlist).read_text()]
+    for include in re.findall(r"^\.include\s+(\S+)", fixture_text, re.M | re.I):
+        texts.append((root / include.strip('"')).read_text())
+    subckts, top = tester.read_subckts(*texts, fixture_text)
+    devices, instances = tester.flatten(subckts, top)
+    groups = tester.code_groups(devices, instances, THR_PINS)
+    nets = sorted({net for _, _, nets in devices for net in nets} - tester.source_nets(top) - tester.SUPPLY_NETS)
+    for pin, bit in THR_PINS.items():
+        if not any(group == bit and net != pin for net, group in groups.items()):
+            raise ValueError(f"threshold pin {pin} drives no gate of the die in {fixture}")
+    shifted = [f"xdut.xthr.n{bit}h" for bit in range(6)]
+    if any(net not in nets for net in shifted):
+        raise ValueError(f"the threshold leaf's shifted code lines {shifted[0]}.. are not nets of the die")
+    return nets, {net: bit for net, bit in groups.items() if net in nets}
 
 
-def parse(log, strict=True):
-    """(signatures incl. vthr, {tag: trip in V or None}, Newton iterations) of a log; strict: any
-    ngspice error fails the run (lonknob.sweep.records), else only the searches it hit are lost."""
-    found = sweep.records(log) if strict else lenient(log)
-    signatures, trips = {}, {}
+# the two states of a condition: every threshold bit is high in one and low in the other, and
+# neither is an end code (the top code's cold state from the 27 C one lost gmin stepping and took
+# 81,000 iterations of retries on a tt sample)
+STATES = (("a", 0b010101), ("b", 0b101010))
+
+
+def base_store(n, label, previous):
+    """(store, code) of the solution nearest code n: one of the condition's STATES, or previous =
+    (store, code) of the last search (ties to the last search)."""
+    candidates = [(f"{state}_{label}", code) for state, code in STATES]
+    if previous is not None:
+        candidates.insert(0, previous)
+    return min(candidates, key=lambda candidate: abs(candidate[1] - n))
+
+
+def state_seed(nets, groups, n, label, previous=None):
+    """alterparam lines for a search at code n: every net from the nearest solution (base_store),
+    but the nets of a threshold bit that it has otherwise than n from the condition's state that
+    has that bit as n has it."""
+    store, code = base_store(n, label, previous)
+
+    def source(net):
+        bit = groups.get(net)
+        if bit is None or (n >> bit & 1) == (code >> bit & 1):
+            return store
+        return next(f"{state}_{label}" for state, k in STATES if (k >> bit & 1) == (n >> bit & 1))
+    return [f"alterparam ns{i}=${source(net)}{i}" for i, net in enumerate(nets)]
+
+
+def copy_seed(nets, store):
+    return [f"alterparam ns{i}=${store}{i}" for i, net in enumerate(nets)]
+
+
+def block(name, condition, bias, n, seed_lines, saves):
+    """Count the iterations so far (reset zeroes them), set every parameter and reset: after reset
+    the circuit takes its sources from the parameters (thr_code, thr_en high, the bias code)."""
+    temp, vdd, vcm = condition
+    return [f"* {name}", "rusage totiter", *seed_lines, f"alterparam vdd={vdd:g}", f"alterparam vcm={vcm:g}",
+            f"alterparam tail_code={bias[0]}", f"alterparam s2_code={bias[1]}", f"alterparam thr_code={n}",
+            "alterparam thr_en=1", "reset", f"option temp = {temp:g}", saves]
+
+
+def level_records(tag):
+    """The shifted code lines at the search's first point, as fractions of VDD."""
+    return [line for bit in range(6) for line in (f"let lvl = v(xdut.xthr.n{bit}h)[0] / v(half)[0] / 2",
+                                                  f'echo "rec thr lvl_{tag}_b{bit} value=$&lvl"')]
+
+
+def checked_states(values, searches):
+    """SimulationError unless every search's shifted code lines sit within 10 % of the rail its
+    code bit asks for; searches: {tag: n}."""
+    for tag, n in searches.items():
+        for bit in range(6):
+            name = f"lvl_{tag}_b{bit}"
+            if name not in values:
+                raise sweep.SimulationError(f"search {tag}: no level of code line n{bit}")
+            level, want = values[name], n >> bit & 1
+            if not (level > 0.9 if want else level < 0.1):
+                raise sweep.SimulationError(f"search {tag}: shifted code line n{bit} at {level:.2f} VDD, "
+                                            f"its bit of code {n} is {want}")
+
+
+def seeded_body(circuit_nets, bias, conditions, searches):
+    """The states and searches of one die: conditions [(temp, vdd, vcm)], searches [[(tag, n, guess,
+    keep, offset[, guess span])] a condition] (as for trip). The states are read first at 27 C,
+    3.3 V, vcm 0, where they start from nothing (a cold state from nothing took 82,000 iterations
+    of retried gmin stepping on a tt sample), and each condition's start from the last's."""
+    nets, groups = circuit_nets
+    saves = " ".join(["save", *(f"v({net})" for net in nets), "v(half)"])
+    body = []
+    ladder = list(conditions) if conditions[0] == READ_CONDITION else [READ_CONDITION, *conditions]
+    first = len(ladder) - len(conditions)
+    for c, condition in enumerate(ladder):
+        label = f"s{c}"
+        for state, n in STATES:
+            seeds = copy_seed(nets, f"{state}_s{c - 1}") if c else []
+            body += block(f"{state.upper()} STATE, {condition}", condition, bias, n, seeds, saves)
+            body += ["alter vtrip dc = 0", "alter vstep dc = -0.1", *deck.attempt("op", f"{state}_{label}"),
+                     "alter vstep dc = 0", *tester.capture(nets, f"{state}_{label}", scalar=True)]
+        if c < first:
+            continue
+        previous = None
+        for tag, n, guess, keep, offset, *span in searches[c - first]:
+            body += block(f"SEARCH {tag}", condition, bias, n, state_seed(nets, groups, n, label, previous), saves)
+            if keep:
+                body.append(f"set {keep} = {guess if isinstance(guess, float) else 0:.7g}")
+            body += [*trip(tag, guess=guess, offset=offset, keep=keep, guess_span=span[0] if span else deck.GUESS_SPAN),
+                     *level_records(tag),
+                     *tester.capture(nets, "prev")]
+            previous = ("prev", n)
+    return body
+
+
+# RECORDS
+
+THR_RECORD = re.compile(r"^rec thr (\S+) (trip|bracket|value)=(\S+)$", re.M)
+
+
+def _value(fields, name, where):
+    try:
+        value = float(fields[name])
+    except (KeyError, ValueError):
+        raise sweep.SimulationError(f"{where}: {name} is not a number ({fields.get(name)!r})") from None
+    if not math.isfinite(value):
+        raise sweep.SimulationError(f"{where}: {name} is {value}")
+    return value
+
+
+def parse(log):
+    """({tag: trip point in V, or None where the search did not bracket}, {tag: value}, Newton
+    iterations) of a log's 'rec thr' records. Any ngspice error but those that the deck's searches
+    recover from fails the run, and so does a log without its last record (lonknob.sweep.records)."""
+    found = sweep.records(log)
+    trips, values = {}, {}
     for (kind, tag), fields in found.items():
-        if kind == "signature":
-            signatures[tag] = float(fields["value"])
-        elif kind == "thr":
-            trips[tag] = float(fields["trip"]) if "trip" in fields else None
+        if kind != "thr":
+            continue
+        where = f"thr {tag}"
+        if "value" in fields:
+            values[tag] = _value(fields, "value", where)
+        elif "trip" in fields:
+            trips[tag] = _value(fields, "trip", where)
+        elif fields.get("bracket") == "0":
+            trips[tag] = None
+        else:
+            raise sweep.SimulationError(f"{where}: neither a trip point nor bracket=0")
     iterations, _ = sweep.counts(log)
-    return signatures, trips, iterations
-
-
-def run(env, body, name, strict=True):
-    text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], body + ["rusage totiter"],
-                     title=f"lonknob threshold {name}")
-    return parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], name), strict)
+    return trips, values, iterations
 
 
 def needed(trips, tag):
-    if trips.get(tag) is None:
+    """A trip point that a figure needs, in V; SimulationError if its search did not give one."""
+    if tag not in trips:
+        raise sweep.SimulationError(f"trip search {tag} printed no record")
+    if trips[tag] is None:
         raise sweep.SimulationError(f"trip search {tag} did not bracket the trip point")
     return trips[tag]
+
+
+def run(env, body, name, nets=None):
+    """One deck's parsed records; nets: the seeded nets, whose nodeset lines it carries."""
+    text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"], body + ["rusage totiter"],
+                     title=f"lonknob threshold {name}",
+                     netlist_lines=tester.nodeset_lines(nets) if nets is not None else ())
+    return parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], f"thr_{name}"))
+
+
+# FIGURES
+
+def worst_abs(values, what):
+    """Largest |value| of a list; SimulationError if it is empty or holds None (a figure missing)."""
+    if not values or any(value is None for value in values):
+        raise sweep.SimulationError(f"{what}: a figure is missing")
+    return max(abs(value) for value in values)
+
+
+def errors_at(trips, codes, conditions, label):
+    """{target: [V_T(n) - target in mV at each condition]} of the searches LABEL{c}_n{n}; codes:
+    {target mV: n}. A search that a target needs and that gave no trip point fails."""
+    return {t: [needed(trips, f"{label}{c}_n{n}") * 1e3 - t for c in range(conditions)] for t, n in codes.items()}
+
+
+def mean_square(errors):
+    """Mean of the squares of every error of {target: [mV, ...]}; SimulationError if one is missing."""
+    flat = [value for values in errors.values() for value in values]
+    if not flat or any(value is None for value in flat):
+        raise sweep.SimulationError("mean square: an error is missing")
+    return sum(value * value for value in flat) / len(flat)
+
+
+def step(trips, label):
+    """V_T(63) - V_T(0) in V of the searches LABEL_n0 and LABEL_n63."""
+    return needed(trips, f"{label}_n{threshold.TOP_CODE}") - needed(trips, f"{label}_n0")
+
+
+def code_dependence(steps, reference):
+    """Largest |step / reference step - 1| in % over the steps {code: V}; reference: the key of (4,2)."""
+    base = steps[reference]
+    if not base > 0:
+        raise sweep.SimulationError(f"the step at {reference} is {base:g} V, not positive")
+    others = [value for code, value in steps.items() if code != reference]
+    if not others:
+        raise sweep.SimulationError("no step to compare with the reference")
+    return 100 * max(abs(value / base - 1) for value in others)
+
+
+def worst_delay(delays):
+    """Largest of {case: ns or None}; SimulationError naming the first case that did not resolve."""
+    if not delays:
+        raise sweep.SimulationError("no delay was timed")
+    unresolved = [case for case, value in delays.items() if value is None]
+    if unresolved:
+        raise sweep.SimulationError(f"delay {unresolved[0]} did not resolve in its window")
+    return max(delays.values())
+
+
+# THE TESTER'S READS
+
+def read_signatures(env):
+    """Step 1: the four signatures {name: V} at (4,2), thr_en low, 27 C, 3.3 V."""
+    text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vddd"],
+                     deck.signatures(env["vddd"]) + ["rusage totiter"], title="lonknob threshold signatures")
+    log = sweep.run_ngspice(text, env["SIGNOFF_DIR"], "thr_signatures")
+    signatures = sweep.parse(log)[0]
+    missing = [name for name in SIGNATURES if name not in signatures]
+    if missing:
+        raise sweep.SimulationError(f"signature {missing[0]} missing")
+    return {name: signatures[name] for name in SIGNATURES}, sweep.counts(log)[0]
+
+
+def bias_code(signatures):
+    """Step 2: (tail, s2) from the signatures with the committed coefficients, as the chosen bench."""
+    row = select.assign(coefficient_file.load(), np.array([signatures[name] for name in SIGNATURES]))
+    if row["code"] is None:
+        raise sweep.SimulationError(f"die rejected ({row['note']}): no bias code to read the trips at")
+    return row["tail_code"], row["s2_code"]
+
+
+def read_trips(env, tail_code, s2_code):
+    """Steps 3 and 4: (V_T(0), V_T(63)) in V and the Newton iterations; V_T(63) is searched around
+    V_T(0) + 63 nominal steps, with the input offset."""
+    nets = circuit(env["SIGNOFF_NETLIST"])
+    top = threshold.TOP_CODE
+    searches = [[("read_n0", 0, NOMINAL_VT0_V, "read_0", 0.0, FIRST_SPAN_V),
+                 (f"read_n{top}", top, f"($read_0) + {NOMINAL_SPAN_V:.7g}", None, TOP_OFFSET_V)]]
+    trips, values, iterations = run(env, seeded_body(nets, (tail_code, s2_code), [READ_CONDITION], searches),
+                                    "reads", nets[0])
+    checked_states(values, {"read_n0": 0, f"read_n{top}": top})
+    return needed(trips, "read_n0"), needed(trips, f"read_n{top}"), iterations
+
+
+def reads(env):
+    """The tester's reads: {tail_code, s2_code, vt0, vt63 (V), iterations}, printed as figures."""
+    signatures, first = read_signatures(env)
+    tail_code, s2_code = bias_code(signatures)
+    vt0, vt63, second = read_trips(env, tail_code, s2_code)
+    print(f"tail_code = {tail_code}")
+    print(f"s2_code = {s2_code}")
+    print(f"vtrip_0_mv = {vt0 * 1e3:.5g}")
+    print(f"vtrip_63_mv = {vt63 * 1e3:.5g}")
+    return {"tail_code": tail_code, "s2_code": s2_code, "vt0": vt0, "vt63": vt63, "iterations": first + second}
+
+
+# MODES
+
+def record_bench(env, start):
+    vddd = env["vddd"]
+    body = [*deck.conditions(*READ_CONDITION), *deck._code_lines(*READ_CODE, vddd), *enable_lines(vddd),
+            "set rec_0 = 0", "set rec_63 = 0", *n_lines(0, vddd), *trip("n0", keep="rec_0"),
+            *n_lines(threshold.TOP_CODE, vddd),
+            *trip(f"n{threshold.TOP_CODE}", guess=f"($rec_0) + {NOMINAL_SPAN_V:.7g}", offset=TOP_OFFSET_V,
+                  keep="rec_63")]
+    for n in threshold.RECORD_CODES:
+        if n in (0, threshold.TOP_CODE):
+            continue
+        nominal = n / threshold.TOP_CODE
+        body += n_lines(n, vddd) + trip(f"n{n}", guess=f"($rec_0) + (($rec_63) - ($rec_0)) * {nominal:.7g}",
+                                        offset=offset_for(nominal * NOMINAL_SPAN_V - 0.0075))
+    trips, _, iterations = run(env, body, "record")
+    # lonknob.threshold_train takes records of one set of codes: a code not read fails the record
+    vt0, vt63 = needed(trips, "n0"), needed(trips, f"n{threshold.TOP_CODE}")
+    read = list(threshold.RECORD_CODES)
+    for n in read:
+        needed(trips, f"n{n}")
+    record = {"corner": env["SIGNOFF_CORNER"], "seed": env["seed"], "bias_code": list(READ_CODE), "thr_en": 1,
+              "temp": READ_CONDITION[0], "vdd": READ_CONDITION[1], "vcm": 0,
+              "record_codes": read,
+              "trips_mv": [round(trips[f"n{n}"] * 1e3, 5) if n in read else None for n in range(threshold.CODES)]}
+    Path(env["SIGNOFF_DIR"], "threshold_record.json").write_text(json.dumps(record, indent=1) + "\n")
+    g = [(trips[f"n{n}"] - vt0) / (vt63 - vt0) - n / threshold.TOP_CODE for n in read]
+    print(f"vtrip_0_mv = {vt0 * 1e3:.5g}")
+    print(f"vtrip_63_mv = {vt63 * 1e3:.5g}")
+    print(f"step_top_mv = {(vt63 - vt0) * 1e3:.5g}")
+    print(f"shape_from_nominal_max = {max(abs(value) for value in g):.4g}")
+    print(f"record_codes_read = {len(read)}")
+    print(f"record_iterations = {iterations}")
+    print(f"record_seconds = {time.monotonic() - start:.4g}")
+    return 0
+
+
+def chosen_codes(die):
+    """{target: (n, predicted mV)} of threshold.choose_threshold from the die's trip reads."""
+    data = threshold.load()
+    return {t: threshold.choose_threshold(data, die["vt0"] * 1e3, die["vt63"] * 1e3, t) for t in TARGETS_MV}, data
+
+
+def trim_searches(codes, conditions, label):
+    """[[(tag, n, guess, keep, offset)] a condition] for codes [(n, predicted V)]: the first search of a
+    condition starts around its prediction from the reads, the later ones around theirs moved by
+    what the first found."""
+    result = []
+    for c in range(len(conditions)):
+        first_n, first_v = codes[0]
+        keep = f"first_{label}{c}"
+        result.append([(f"{label}{c}_n{n}", n,
+                        predicted if n == first_n else f"{predicted:.7g} + (${keep}) - {first_v:.7g}",
+                        keep if n == first_n else None, offset_for(predicted)) for n, predicted in codes])
+    return result
+
+
+def condition(env):
+    temp = float(sweep.required("SIGNOFF_TEMP"))
+    vdd = float(sweep.required("SIGNOFF_VDD"))
+    vcm = float(env.get("vcm", 0.0))
+    return temp, vdd, vcm
+
+
+def trim_bench(env, start, binding=False, heldout=False):
+    die = reads(env)
+    chosen, data = chosen_codes(die)
+    for target, (n, predicted) in chosen.items():
+        print(f"thr_code_{target} = {n}")
+        print(f"thr_predicted_{target}_mv = {predicted:.4g}")
+    conditions = BINDING if binding else (condition(env),)
+    vt0_mv, vt63_mv = die["vt0"] * 1e3, die["vt63"] * 1e3
+
+    def searches(code_list):
+        unique = sorted(set(code_list))
+        return [(n, threshold.predict_mv(data, vt0_mv, vt63_mv, n) * 1e-3) for n in unique]
+
+    nets = circuit(env["SIGNOFF_NETLIST"])
+    bias = (die["tail_code"], die["s2_code"])
+
+    def trim(codes, label, name):
+        plan = trim_searches(searches(codes.values()), conditions, label)
+        trips, values, iterations = run(env, seeded_body(nets, bias, conditions, plan), name, nets[0])
+        checked_states(values, {tag: n for searched in plan for tag, n, *_ in searched})
+        return errors_at(trips, codes, len(conditions), label), iterations
+
+    errors, trim_iterations = trim({t: n for t, (n, _) in chosen.items()}, "c", "trim")
+    for target in TARGETS_MV:
+        print(f"thr_err_{target}_mv = {worst_abs(errors[target], f'target {target} mV'):.4g}")
+    if binding:
+        ms = mean_square(errors)
+        print(f"thr_ms_mv2 = {ms:.4g}")
+        print(f"thr_rms_mv = {math.sqrt(ms):.4g}")
+    print(f"thr_iterations = {die['iterations'] + trim_iterations}")
+    if not heldout:
+        nominal = {t: threshold.nominal_code(t) for t in TARGETS_MV}
+        untrimmed, untrimmed_iterations = trim(nominal, "u", "untrimmed")
+        for target in TARGETS_MV:
+            print(f"thr_untrimmed_{target}_mv = {worst_abs(untrimmed[target], f'untrimmed {target} mV'):.4g}")
+        print(f"thr_untrimmed_iterations = {untrimmed_iterations}")
+    print(f"thr_seconds = {time.monotonic() - start:.4g}")
+    return 0
+
+
+def independence(env):
+    """The step V_T(63) - V_T(0) at bias codes (0,0), (7,3) and (4,2), thr_en high, at the run's
+    conditions; prints each and the largest relative difference against (4,2)."""
+    vddd = env["vddd"]
+    body = [*deck.conditions(*condition(env)), *enable_lines(vddd)]
+    labels = {code: f"k{code[0]}{code[1]}" for code in (READ_CODE, *INDEPENDENCE_CODES)}
+    for code, label in labels.items():
+        body += [*deck._code_lines(*code, vddd), f"set {label}_0 = 0", *n_lines(0, vddd),
+                 *trip(f"{label}_n0", keep=f"{label}_0"), *n_lines(threshold.TOP_CODE, vddd),
+                 *trip(f"{label}_n{threshold.TOP_CODE}", guess=f"(${label}_0) + {NOMINAL_SPAN_V:.7g}",
+                       offset=TOP_OFFSET_V)]
+    trips, _, iterations = run(env, body, "independence")
+    steps = {code: step(trips, label) for code, label in labels.items()}
+    for code, value in steps.items():
+        print(f"thr_step_{code[0]}{code[1]}_mv = {value * 1e3:.4g}")
+    print(f"thr_code_dependence_pct = {code_dependence(steps, READ_CODE):.4g}")
+    return iterations
+
+
+def current(env, tail_code, s2_code):
+    """Supply current from VDD at the top code with thr_en high less that with thr_en low, the same
+    bias code, operating points at the run's conditions in both output states; the larger prints."""
+    vddd = env["vddd"]
+    body = [*deck.conditions(*condition(env)), *deck._code_lines(tail_code, s2_code, vddd),
+            *n_lines(threshold.TOP_CODE, vddd), "alter vstep dc = -0.1"]
+    for state, vtrip in (("low", 0.0), ("high", 0.2)):
+        body.append(f"alter vtrip dc = {vtrip:g}")
+        for enable in ("off", "on"):
+            name = f"idd_{enable}_{state}"
+            body += [*enable_lines(vddd, enable == "on"), *deck.attempt("op", name),
+                     f"let {name} = -i(vdd)", f'echo "rec thr {name} value=$&{name}"']
+    body += ["alter vtrip dc = 0", "alter vstep dc = 0"]
+    _, values, iterations = run(env, body, "current")
+    extra = {}
+    for state in ("low", "high"):
+        for enable in ("off", "on"):
+            if f"idd_{enable}_{state}" not in values:
+                raise sweep.SimulationError(f"supply current {enable} in the {state} state missing")
+        extra[state] = (values[f"idd_on_{state}"] - values[f"idd_off_{state}"]) * 1e6
+        print(f"idd_thr_off_{state}_ua = {values[f'idd_off_{state}'] * 1e6:.4g}")
+        print(f"idd_thr_on_{state}_ua = {values[f'idd_on_{state}'] * 1e6:.4g}")
+    print(f"thr_extra_idd_ua = {max(extra.values()):.4g}")
+    return iterations
+
+
+def delay_cases(tail_code, s2_code):
+    """{case name: (tail, s2)}: the chosen bias code and tail codes 0 and 1 at its stage-two code."""
+    return {"chosen": (tail_code, s2_code), **{f"t{tail}": (tail, s2_code) for tail in DELAY_TAILS}}
+
+
+def delays(env, tail_code, s2_code):
+    """The delay 10 mV beyond the top code's trip point (searched first at each condition), worse edge
+    at each of DELAY_CONDITIONS, thr_en high, at each case of delay_cases; one figure a case."""
+    vddd = env["vddd"]
+    cases = delay_cases(tail_code, s2_code)
+    body = [*enable_lines(vddd), *n_lines(threshold.TOP_CODE, vddd)]
+    for code in sorted(set(cases.values())):
+        for name, temp, vdd, vcm in DELAY_CONDITIONS:
+            lines = deck.delay(*code, vddd, f"top_{name}", before=[
+                f"let trip_k{4 * code[0] + code[1]}_top_{name} = trip_k{4 * code[0] + code[1]}_top_{name}"
+                f" + {TOP_OFFSET_V:g}"])
+            if lines.count(STEP_LINE) != 1:
+                raise ValueError(f"lonknob.deck.delay no longer sets the step source by {STEP_LINE!r}")
+            lines[lines.index(STEP_LINE)] = f"alter vstep dc = {TOP_OFFSET_V:g}"
+            body += [*deck.conditions(temp, vdd, vcm), *lines, STEP_LINE]
+    text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddd, body + ["rusage totiter"],
+                     title="lonknob threshold delay at the top code")
+    log = sweep.run_ngspice(text, env["SIGNOFF_DIR"], "thr_delay")
+    timed = sweep.parse(log)[2]
+    worst = {}
+    for case, code in cases.items():
+        k = 4 * code[0] + code[1]
+        edges = {}
+        for name, *_ in DELAY_CONDITIONS:
+            record = timed.get(f"k{k}_top_{name}")
+            if record is None:
+                raise sweep.SimulationError(f"delay at code {code}, {name} printed no record")
+            edges[f"rise_{name}"], edges[f"fall_{name}"] = record["rise"], record["fall"]
+            print(f"thr_trip_{case}_{name}_mv = {record['trip_mv'] + TOP_OFFSET_V * 1e3:.4g}")
+        try:
+            worst[case] = worst_delay(edges)
+        except sweep.SimulationError as error:
+            print(f"threshold delay {case} {code}: {error}", file=sys.stderr)
+            continue
+        print(f"thr_delay_{case}_ns = {worst[case]:.4g}")
+    if len(worst) == len(cases):
+        print(f"thr_delay_ns = {max(worst.values()):.4g}")
+    return sweep.counts(log)[0]
+
+
+def extras_bench(env, start):
+    signatures, first = read_signatures(env)
+    tail_code, s2_code = bias_code(signatures)
+    print(f"tail_code = {tail_code}")
+    print(f"s2_code = {s2_code}")
+    counts = {"independence": independence(env), "current": current(env, tail_code, s2_code),
+              "delay": delays(env, tail_code, s2_code)}
+    for name, count in counts.items():
+        print(f"thr_{name}_iterations = {count}")
+    print(f"extras_iterations = {first + sum(counts.values())}")
+    print(f"extras_seconds = {time.monotonic() - start:.4g}")
+    return 0
 
 
 def shifted_header(env, offset):
@@ -133,153 +615,29 @@ def shifted_header(env, offset):
     env["seed"] = env["seed"] + offset if env["seed"] else 0
 
 
-def record_bench(env, start):
-    body = reads(env["vddd"])
-    for n in RECORD_CODES:
-        body += n_lines(n, env["vddd"]) + trip(f"n{n}")
-    signatures, trips, iterations = run(env, body, "record", strict=False)
-    missing = [name for name in SIGNATURES + ("vthr",) if name not in signatures]
-    if missing:
-        raise sweep.SimulationError(f"read {missing[0]} missing")
-    record = {"die": f"{env['SIGNOFF_CORNER']}_seed_{env['seed']}", "corner": sweep.required("SIGNOFF_PROCESS"),
-              "res": env["res"], "signatures": {name: round(signatures[name], 7) for name in SIGNATURES + ("vthr",)},
-              "vtrip_0": round(needed(trips, "v0"), 7),
-              "trip_mv": [None if trips.get(f"n{n}") is None else round(trips[f"n{n}"] * 1e3, 5) for n in range(32)],
-              "codes": list(RECORD_CODES),
-              "newton_iterations": iterations, "seconds": round(time.monotonic() - start, 1)}
-    Path(env["SIGNOFF_DIR"], "threshold_record.json").write_text(json.dumps(record, indent=1) + "\n")
-    steps = [value - record["trip_mv"][RESET_CODE] for value in record["trip_mv"] if value is not None]
-    print(f"vthr_mv = {signatures['vthr'] * 1e3:.5g}")
-    print(f"vtrip_0_mv = {record['vtrip_0'] * 1e3:.5g}")
-    print(f"step_top_mv = {steps[-1]:.5g}")
-    print(f"record_iterations = {iterations}")
-    return 0
-
-
-def choose(env, signatures):
-    """Bias row and {target: (n, predicted mV)} from the reads."""
-    coefficients = coefficient_file.load()
-    row = select.assign(coefficients, np.array([signatures[name] for name in SIGNATURES]))
-    if row["code"] is None:
-        raise sweep.SimulationError(f"die rejected ({row['note']})")
-    thr = threshold.load()
-    a = [signatures[name] for name in SIGNATURES + ("vthr",)]
-    chosen = {target: threshold.choose_threshold(thr, a, signatures["vtrip_0"], target) for target in TARGETS_MV}
-    return row, chosen, 1e3 * signatures["vtrip_0"] + threshold.predict_step(thr, [a])[0]
-
-
-def read_and_choose(env):
-    signatures, trips, iterations = run(env, reads(env["vddd"]), "reads")
-    signatures["vtrip_0"] = needed(trips, "v0")
-    row, chosen, predicted = choose(env, signatures)
-    print(f"tail_code = {row['tail_code']}")
-    print(f"s2_code = {row['s2_code']}")
-    for target, (n, _) in chosen.items():
-        print(f"thr_code_{target} = {n}")
-    return signatures, row, chosen, predicted, iterations
-
-
-def condition(env):
-    temp = float(sweep.required("SIGNOFF_TEMP"))
-    vdd = float(sweep.required("SIGNOFF_VDD"))
-    vcm = float(env.get("vcm", 0.0))
-    return temp, vdd, vcm
-
-
-BINDING = ((-40, 2.5, 0.0), (125, 2.5, 0.0))
-
-
-def trim_bench(env, start, binding=False):
-    signatures, row, chosen, predicted, first = read_and_choose(env)
-    conditions = BINDING if binding else (condition(env),)
-    codes = sorted({n for n, _ in chosen.values()} | {nominal_code(t) for t in TARGETS_MV})
-    body = deck._code_lines(row["tail_code"], row["s2_code"], env["vddd"])
-    for c, (temp, vdd, vcm) in enumerate(conditions):
-        body += deck.conditions(temp, vdd, vcm)
-        for n in codes:
-            body += n_lines(n, env["vddd"]) + guess_lines(predicted[n]) + trip(f"c{c}_n{n}")
-    _, trips, second = run(env, body, "trim")
-    errors, untrimmed = {t: [] for t in TARGETS_MV}, {t: [] for t in TARGETS_MV}
-    for c in range(len(conditions)):
-        for target, (n, _) in chosen.items():
-            errors[target].append(needed(trips, f"c{c}_n{n}") * 1e3 - target)
-            untrimmed[target].append(needed(trips, f"c{c}_n{nominal_code(target)}") * 1e3 - target)
-    for target in TARGETS_MV:
-        print(f"thr_err_{target}_mv = {max(abs(e) for e in errors[target]):.4g}")
-        print(f"thr_untrimmed_{target}_mv = {max(abs(e) for e in untrimmed[target]):.4g}")
-    squares = [e * e for values in errors.values() for e in values]
-    print(f"thr_ms_mv2 = {sum(squares) / len(squares):.4g}")
-    print(f"thr_iterations = {first + second}")
-    print(f"thr_seconds = {time.monotonic() - start:.4g}")
-    return 0
-
-
-def extras_bench(env, start):
-    signatures, row, chosen, _, first = read_and_choose(env)
-    temp, vdd, vcm = condition(env)
-    vddd = env["vddd"]
-    body = deck.conditions(temp, vdd, vcm)
-    for tail, s2 in INDEPENDENCE_CODES + ((4, 2),):
-        body += deck._code_lines(tail, s2, vddd)
-        for n in (RESET_CODE, TOP_CODE):
-            body += n_lines(n, vddd) + trip(f"k{tail}{s2}_n{n}")
-    _, trips, second = run(env, body, "independence")
-    step = {code: needed(trips, f"k{code[0]}{code[1]}_n{TOP_CODE}") - needed(trips, f"k{code[0]}{code[1]}_n{RESET_CODE}")
-            for code in INDEPENDENCE_CODES + ((4, 2),)}
-    for code in INDEPENDENCE_CODES + ((4, 2),):
-        print(f"thr_step_{code[0]}{code[1]}_mv = {step[code] * 1e3:.4g}")
-    spread = max(abs(step[code] / step[(4, 2)] - 1) for code in INDEPENDENCE_CODES) * 100
-    print(f"thr_code_dependence_pct = {spread:.4g}")
-
-    tail, s2 = row["tail_code"], row["s2_code"]
-    k = 4 * tail + s2
-    currents = {}
-    for n in (RESET_CODE, TOP_CODE):
-        body = deck.conditions(temp, vdd, vcm) + n_lines(n, vddd) + deck.current(tail, s2, vddd)
-        text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddd, body + ["rusage totiter"],
-                         title="lonknob threshold current")
-        log = sweep.run_ngspice(text, env["SIGNOFF_DIR"], f"current_n{n}")
-        currents[n] = sweep.parse(log)[1][f"k{k}"]
-    print(f"idd_reset_ua = {currents[RESET_CODE]:.4g}")
-    print(f"idd_top_ua = {currents[TOP_CODE]:.4g}")
-    print(f"thr_extra_idd_ua = {currents[TOP_CODE] - currents[RESET_CODE]:.4g}")
-
-    body = deck.conditions(temp, vdd, vcm) + n_lines(TOP_CODE, vddd) + deck.delay(tail, s2, vddd, "top")
-    text = deck.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddd, body + ["rusage totiter"],
-                     title="lonknob threshold delay")
-    delays = sweep.parse(sweep.run_ngspice(text, env["SIGNOFF_DIR"], "delay_top"))[2][f"k{k}_top"]
-    edges = {"rise": delays["rise"], "fall": delays["fall"]}
-    print(f"thr_top_trip_mv = {delays['trip_mv']:.4g}")
-    for edge, value in edges.items():
-        if value is not None:
-            print(f"thr_delay_{edge}_ns = {value:.4g}")
-    if worst(edges) is None:
-        print("threshold: an edge at the top code did not resolve in its window", file=sys.stderr)
-    else:
-        print(f"thr_delay_ns = {worst(edges):.4g}")
-    print(f"extras_seconds = {time.monotonic() - start:.4g}")
-    return 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lonknob.bench_threshold", description=__doc__.splitlines()[0])
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--record", action="store_true", help="the step's training record")
     mode.add_argument("--binding", action="store_true", help="the trim at 2.5 V, -40 and 125 C, vcm 0, in one run")
     mode.add_argument("--extras", action="store_true", help="code independence, current and delay at the top code")
+    parser.add_argument("--heldout", action="store_true", help="with --binding: the chosen codes only")
     parser.add_argument("--seed-offset", type=int, default=0, help="draw seed + OFFSET (training records)")
     args = parser.parse_args(argv)
+    if args.heldout and not args.binding:
+        parser.error("--heldout goes with --binding")
     start = time.monotonic()
     try:
         env = sweep.environment()
-        env["res"] = RES.get(env["SIGNOFF_CORNER"], "typ")
         if sweep.os.environ.get("SIGNOFF_VCM"):
             env["vcm"] = float(sweep.os.environ["SIGNOFF_VCM"])
         if args.seed_offset:
             shifted_header(env, args.seed_offset)
         if args.record:
             return record_bench(env, start)
-        return extras_bench(env, start) if args.extras else trim_bench(env, start, args.binding)
+        if args.extras:
+            return extras_bench(env, start)
+        return trim_bench(env, start, args.binding, args.heldout)
     except (sweep.SimulationError, InputError, KeyError, ValueError) as error:
         print(f"threshold failed: {error}", file=sys.stderr)
         return 1
