@@ -135,60 +135,13 @@ def rule_line(coefficients, rule):
 
 # DIE FILE
 
-def _rows(path):
-    """(line number, cells) of the file's non-comment, non-blank lines."""
-    try:
-        with open(path, newline="", encoding="utf-8") as handle:
-            text = handle.read()
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{path}: cannot read ({error})") from None
-    return [(number, row) for number, row in enumerate(csv.reader(text.splitlines()), start=1)
-            if row and not row[0].lstrip().startswith("#") and any(cell.strip() for cell in row)]
-
-
 def read_dies(path):
-    """(die names, signatures (n, 4) V in SIGNATURES order, trip cells) of a die file.
-
-    The file is the signature table of lonknob.signatures (its checks and messages)
-    with the optional TRIP_COLUMNS; trip cells is one {column: text} a die, empty
-    when the file has none of them, and 'where' (file and line). The trip cells
-    are checked per die by trip_reads, so that one die's bad reads reject that die."""
-    rows = _rows(path)
-    if not rows:
-        raise InputError(f"{path}: empty file, expected the header {','.join(signatures.COLUMNS)}")
-    header_line, header = rows[0]
-    header = [cell.strip() for cell in header]
-    for position, name in enumerate(header, start=1):
-        if name not in signatures.COLUMNS + TRIP_COLUMNS:
-            raise InputError(f"{path}, line {header_line}, column {position}: "
-                             f"unexpected column {name!r}; expected {','.join(signatures.COLUMNS)}"
-                             f" and optionally {','.join(TRIP_COLUMNS)}")
-        if header.index(name) != position - 1:
-            raise InputError(f"{path}, line {header_line}, column {position}: duplicated column {name!r}")
-    for name in signatures.COLUMNS:
-        if name not in header:
-            raise InputError(f"{path}, line {header_line}: missing column {name!r}; "
-                             f"expected {','.join(signatures.COLUMNS)}")
-    if len(rows) == 1:
-        raise InputError(f"{path}: no die rows after the header")
-    names, values, trips, seen = [], [], [], {}
-    for number, row in rows[1:]:
-        if len(row) != len(header):
-            raise InputError(f"{path}, line {number}: {len(row)} fields, the header has {len(header)}")
-        cells = dict(zip(header, (cell.strip() for cell in row)))
-        die = cells["die"]
-        if not die:
-            raise InputError(f"{path}, line {number}, column die: empty die name")
-        if die in seen:
-            raise InputError(f"{path}, line {number}, column die: die {die!r} already on line {seen[die]}")
-        seen[die] = number
-        names.append(die)
-        values.append([signatures.value(cells[name], name, f"{path}, line {number}") for name in SIGNATURES])
-        trip_cells = {name: cells[name] for name in TRIP_COLUMNS if name in cells}
-        trips.append(trip_cells | {"where": f"{path}, line {number}"})
-    return names, np.array(values, dtype=float), trips
+    """(die names, signatures (n, 4) V in SIGNATURES order, trip cells) of a die file: the
+    signature table of lonknob.signatures (its checks and messages) with the optional
+    TRIP_COLUMNS; trip cells is one {column: text} a die, with 'where' (file and line).
+    The trip cells are checked per die by trip_reads, so that one die's bad reads
+    reject that die only."""
+    return signatures.read(path, extra=TRIP_COLUMNS)
 
 
 def trip_reads(cells):

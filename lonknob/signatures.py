@@ -38,8 +38,13 @@ def value(text, name, where):
     return volts
 
 
-def read(path):
-    """Return (die names, signatures in volts as an (n, 4) array in SIGNATURES order)."""
+def read(path, extra=()):
+    """Return (die names, signatures in volts as an (n, 4) array in SIGNATURES order).
+
+    extra names columns a caller also accepts (lonknob.select's trip reads): they
+    may be absent, and with extra given a third item is returned, one
+    {column: text} a die of those columns it holds, with 'where' (file and line),
+    for the caller to check."""
     try:
         with open(path, newline="", encoding="utf-8") as handle:
             text = handle.read()
@@ -56,9 +61,10 @@ def read(path):
     header_line, header = rows[0]
     header = [cell.strip() for cell in header]
     for position, name in enumerate(header, start=1):
-        if name not in COLUMNS:
+        if name not in COLUMNS + tuple(extra):
+            optional = f" and optionally {','.join(extra)}" if extra else ""
             raise InputError(f"{path}, line {header_line}, column {position}: "
-                             f"unexpected column {name!r}; expected {','.join(COLUMNS)}")
+                             f"unexpected column {name!r}; expected {','.join(COLUMNS)}{optional}")
         if header.index(name) != position - 1:
             raise InputError(f"{path}, line {header_line}, column {position}: duplicated column {name!r}")
     for name in COLUMNS:
@@ -68,7 +74,7 @@ def read(path):
     if len(rows) == 1:
         raise InputError(f"{path}: no die rows after the header")
 
-    names, values, seen = [], [], {}
+    names, values, extras, seen = [], [], [], {}
     for number, row in rows[1:]:
         if len(row) != len(header):
             raise InputError(f"{path}, line {number}: {len(row)} fields, the header has {len(header)}")
@@ -82,4 +88,7 @@ def read(path):
         where = f"{path}, line {number}"
         names.append(die)
         values.append([value(cells[name], name, where) for name in SIGNATURES])
+        extras.append({name: cells[name] for name in extra if name in cells} | {"where": where})
+    if extra:
+        return names, np.array(values, dtype=float), extras
     return names, np.array(values, dtype=float)
