@@ -24,7 +24,8 @@ The tester's reads, in order, as signoff/threshold.toml runs them:
 
 and for each target V_t the code n of threshold.choose_threshold. Each step is
 an ngspice process of its own (steps 1 and 4, then the trims): the header's seed
-and the instances are the same, so the die keeps one mismatch draw.
+and the instances are the same, so the die keeps one mismatch draw, and the
+trims start from the solutions that the reads found at 27 C, 3.3 V (seeded_body).
 
 A search near the top code starts from the input stepped by TOP_OFFSET_V (the
 fixture's step source at a DC value), so that its coarse sweep covers 0 to
@@ -37,7 +38,7 @@ Figures, mV: thr_err_T_mv = |V_T(n) - T| at the code chosen for target T;
 thr_untrimmed_T_mv the same at nominal_code(T), without the trip reads. Newton
 iterations from ngspice's `rusage totiter`: thr_iterations counts the reads and
 the chosen codes' searches (the die's threshold figures), thr_untrimmed_iterations
-the nominal codes' searches.
+the nominal codes' searches; --extras prints each part's and thr_extras_iterations.
 """
 
 import argparse
@@ -213,31 +214,169 @@ def checked_states(values, searches):
                                             f"its bit of code {n} is {want}")
 
 
-def seeded_body(circuit_nets, bias, conditions, searches):
+# A state at a binding condition is reached from the last condition's by continuation: a DC sweep
+# of the supply at the last temperature in steps of at most VDD_STEP_V, one of the temperature in
+# steps of at most TEMP_STEP, each from the last's end point, then the operating point at the
+# condition from the sweep's last point (an operating point at -40 C, 2.5 V from the state at
+# 27 C, 3.3 V took 1,100 to 2,800 iterations of gmin stepping, and one at 27 C, 2.5 V 1,900 to
+# 3,000). Beside the two states, a third, W, holds the code of the first search (the smallest
+# chosen code), continued in the same way: at -40 C a seed that takes a 16-unit leg's nets from
+# the other state took 900 to 2,700 iterations of gmin stepping. At 27 C, W starts from the reads'
+# solution of code 0 (READ_SOLUTION; from state a, with the 16-unit leg's nets from b, it took 740
+# to 980 iterations of gmin stepping, and by DC sweeps of the code bits from a 2,800, the bit's
+# level shifter flipping in the sweep). A condition's first search then
+# starts from a walk: a DC sweep of the input from the state's -100 mV up to the search's first
+# point in steps of at most WALK_STEP_V.
+TEMP_STEP = 10.0
+VDD_STEP_V = 0.1
+WALK_STEP_V = 0.005
+STATE_INPUT_V = -0.1
+
+
+# the solution that the reads hand on beside their STATES: the end of the first read's walk, code
+# 0 a few mV below its trip point, the nearest solution in code to the smallest chosen code
+READ_SOLUTION = ("z", 0)
+
+
+def given_states(nets, states, label):
+    """set lines that hold the condition's STATES and READ_SOLUTION from values read in an earlier
+    run: states {state: [V a net]}, as state_values returns them."""
+    lines = []
+    for state, _ in (*STATES, READ_SOLUTION):
+        values = states.get(state)
+        if values is None or len(values) != len(nets):
+            raise ValueError(f"state {state}: {0 if values is None else len(values)} values for {len(nets)} nets")
+        lines += [f'set {state}_{label}{i} = "{value:.9g}"' for i, value in enumerate(values)]
+    return lines
+
+
+def state_records(nets, store, state):
+    """Echo every net's value of a captured state as 'rec thr st_STATE_I value=V' (state_values)."""
+    return [f'echo "rec thr st_{state}_{i} value=${store}{i}"' for i in range(len(nets))]
+
+
+def state_values(values, nets):
+    """{state: [V a net]} of the STATES and READ_SOLUTION that a run echoed (state_records);
+    SimulationError if a net's value is missing."""
+    result = {}
+    for state, _ in (*STATES, READ_SOLUTION):
+        missing = [i for i in range(len(nets)) if f"st_{state}_{i}" not in values]
+        if missing:
+            raise sweep.SimulationError(f"state {state}: no value of net {nets[missing[0]]}")
+        result[state] = [values[f"st_{state}_{i}"] for i in range(len(nets))]
+    return result
+
+
+def sweep_steps(start, stop, largest):
+    """(points - 1, step) of a sweep from start to stop in equal steps of at most |largest|."""
+    count = max(1, math.ceil(abs(stop - start) / largest - 1e-9))
+    return count, (stop - start) / count
+
+
+def last_capture(nets, store):
+    """Keep every net's value at a DC sweep's last point in shell variables STORE_i."""
+    lines = []
+    for i, net in enumerate(nets):
+        lines += [f"let seed_value = v({net})[length(v({net})) - 1]", f'set {store}{i} = "$&seed_value"']
+    return lines
+
+
+def state_lines(nets, store):
+    """The operating point of a state (input STATE_INPUT_V, OUT low), kept in STORE_i."""
+    return ["alter vtrip dc = 0", f"alter vstep dc = {STATE_INPUT_V:g}", *deck.attempt("op", store),
+            "alter vstep dc = 0", *tester.capture(nets, store, scalar=True)]
+
+
+def continued_state(nets, bias, n, previous, condition, store, saves):
+    """The state of code n at condition from the state previous = (store, (temp, vdd, vcm)) of the
+    last condition: the supply sweep, the temperature sweep (each where it changes), then the
+    operating point (see TEMP_STEP)."""
+    source, (old_temp, old_vdd, _) = previous
+    temp, vdd, vcm = condition
+    lines = []
+    for kind, old, new, largest, at, sweep_name in (
+            ("SUPPLY", old_vdd, vdd, VDD_STEP_V, (old_temp, old_vdd, vcm), "vdd"),
+            ("TEMPERATURE", old_temp, temp, TEMP_STEP, (old_temp, vdd, vcm), "temp")):
+        if new == old:
+            continue
+        _, step_size = sweep_steps(old, new, largest)
+        kept = f"{sweep_name[0]}_{store}"
+        lines += [*block(f"{store.upper()} {kind} SWEEP, {old:g} to {new:g}", at, bias, n, copy_seed(nets, source), saves),
+                  "alter vtrip dc = 0", f"alter vstep dc = {STATE_INPUT_V:g}",
+                  *deck.attempt(f"dc {sweep_name} {old:g} {new:g} {step_size:.9g}", f"{sweep_name}sweep_{store}"),
+                  "alter vstep dc = 0", *last_capture(nets, kept)]
+        source = kept
+    return [*lines, *block(f"{store.upper()} STATE, {condition}", condition, bias, n, copy_seed(nets, source), saves),
+            *state_lines(nets, store)]
+
+
+def walk(nets, bias, condition, tag, n, start, offset, label, seeds, saves):
+    """The walk of a condition's first search at code n: the input from STATE_INPUT_V to start (V,
+    the search's first point, the true input), from the seed lines given; the last point lands in
+    store walk_LABEL."""
+    begin = STATE_INPUT_V
+    _, step_size = sweep_steps(begin, start, WALK_STEP_V)
+    return [*block(f"WALK {tag}", condition, bias, n, seeds, saves),
+            f"alter vstep dc = {offset:g}",
+            *deck.attempt(f"dc vtrip {begin - offset:.7g} {start - offset:.7g} {step_size:.7g}", f"walk_{tag}"),
+            "alter vstep dc = 0", *last_capture(nets, f"walk_{label}")]
+
+
+def seeded_body(circuit_nets, bias, conditions, searches, vddd, given=None, echo=False):
     """The states and searches of one die: conditions [(temp, vdd, vcm)], searches [[(tag, n, guess,
     keep, offset[, guess span])] a condition] (as for trip). The states are read first at 27 C,
     3.3 V, vcm 0, where they start from nothing (a cold state from nothing took 82,000 iterations
-    of retried gmin stepping on a tt sample), and each condition's start from the last's."""
+    of retried gmin stepping on a tt sample), or are given: {state: [V a net]} read by an earlier
+    run of the same die with READ_SOLUTION (echo: this run echoes them, state_records); each later condition's
+    states, and state W at the first search's code, are continued from the last's
+    (continued_state; at 27 C from READ_SOLUTION where given). A condition's first search with a numeric guess starts from its walk (from
+    W where it has W's code), the others from the nearest solution in code (state_seed)."""
     nets, groups = circuit_nets
     saves = " ".join(["save", *(f"v({net})" for net in nets), "v(half)"])
     body = []
     ladder = list(conditions) if conditions[0] == READ_CONDITION else [READ_CONDITION, *conditions]
     first = len(ladder) - len(conditions)
+    w_code = searches[0][0][1] if len(ladder) > 1 and searches and searches[0] else None
     for c, condition in enumerate(ladder):
         label = f"s{c}"
+        if c == 0 and given is not None:
+            body += given_states(nets, given, label)
         for state, n in STATES:
-            seeds = copy_seed(nets, f"{state}_s{c - 1}") if c else []
-            body += block(f"{state.upper()} STATE, {condition}", condition, bias, n, seeds, saves)
-            body += ["alter vtrip dc = 0", "alter vstep dc = -0.1", *deck.attempt("op", f"{state}_{label}"),
-                     "alter vstep dc = 0", *tester.capture(nets, f"{state}_{label}", scalar=True)]
+            store = f"{state}_{label}"
+            if c == 0 and given is None:
+                body += [*block(f"{state.upper()} STATE, {condition}", condition, bias, n, [], saves),
+                         *state_lines(nets, store)]
+            elif c:
+                body += continued_state(nets, bias, n, (f"{state}_s{c - 1}", ladder[c - 1]), condition, store, saves)
+            if c == 0 and echo:
+                body += state_records(nets, store, state)
+        if w_code is not None:
+            if c == 0:
+                near = (f"{READ_SOLUTION[0]}_{label}", READ_SOLUTION[1]) if given is not None else None
+                body += [*block(f"W STATE, CODE {w_code}, {condition}", condition, bias, w_code,
+                                state_seed(nets, groups, w_code, label, near), saves),
+                         "alter vtrip dc = 0", f"alter vstep dc = {STATE_INPUT_V:g}",
+                         *deck.attempt("dc vtrip 0 0.0001 0.0001", f"w_{label}"),
+                         "alter vstep dc = 0", *last_capture(nets, f"w_{label}")]
+            else:
+                body += continued_state(nets, bias, w_code, (f"w_s{c - 1}", ladder[c - 1]), condition, f"w_{label}", saves)
         if c < first:
             continue
         previous = None
         for tag, n, guess, keep, offset, *span in searches[c - first]:
-            body += block(f"SEARCH {tag}", condition, bias, n, state_seed(nets, groups, n, label, previous), saves)
+            guess_span = span[0] if span else deck.GUESS_SPAN
+            if previous is None and isinstance(guess, float):
+                start = copy_seed(nets, f"w_{label}") if n == w_code else state_seed(nets, groups, n, label)
+                body += walk(nets, bias, condition, tag, n, guess - guess_span, offset, label, start, saves)
+                if c == 0 and echo:
+                    body += state_records(nets, f"walk_{label}", READ_SOLUTION[0])
+                seeds = copy_seed(nets, f"walk_{label}")
+            else:
+                seeds = state_seed(nets, groups, n, label, previous)
+            body += block(f"SEARCH {tag}", condition, bias, n, seeds, saves)
             if keep:
                 body.append(f"set {keep} = {guess if isinstance(guess, float) else 0:.7g}")
-            body += [*trip(tag, guess=guess, offset=offset, keep=keep, guess_span=span[0] if span else deck.GUESS_SPAN),
+            body += [*trip(tag, guess=guess, offset=offset, keep=keep, guess_span=guess_span),
                      *level_records(tag),
                      *tester.capture(nets, "prev")]
             previous = ("prev", n)
@@ -369,29 +508,32 @@ def bias_code(signatures):
     return row["tail_code"], row["s2_code"]
 
 
-def read_trips(env, tail_code, s2_code):
+def read_trips(env, tail_code, s2_code, states=False):
     """Steps 3 and 4: (V_T(0), V_T(63)) in V and the Newton iterations; V_T(63) is searched around
-    V_T(0) + 63 nominal steps, with the input offset."""
+    V_T(0) + 63 nominal steps, with the input offset. states: also the run's 27 C states
+    {state: [V a net]}, for the trim of the same die (seeded_body's given)."""
     nets = circuit(env["SIGNOFF_NETLIST"])
     top = threshold.TOP_CODE
     searches = [[("read_n0", 0, NOMINAL_VT0_V, "read_0", 0.0, FIRST_SPAN_V),
                  (f"read_n{top}", top, f"($read_0) + {NOMINAL_SPAN_V:.7g}", None, TOP_OFFSET_V)]]
-    trips, values, iterations = run(env, seeded_body(nets, (tail_code, s2_code), [READ_CONDITION], searches),
-                                    "reads", nets[0])
+    trips, values, iterations = run(env, seeded_body(nets, (tail_code, s2_code), [READ_CONDITION], searches,
+                                                     env["vddd"], echo=states), "reads", nets[0])
     checked_states(values, {"read_n0": 0, f"read_n{top}": top})
-    return needed(trips, "read_n0"), needed(trips, f"read_n{top}"), iterations
+    found = needed(trips, "read_n0"), needed(trips, f"read_n{top}"), iterations
+    return (*found, state_values(values, nets[0])) if states else found
 
 
 def reads(env):
     """The tester's reads: {tail_code, s2_code, vt0, vt63 (V), iterations}, printed as figures."""
     signatures, first = read_signatures(env)
     tail_code, s2_code = bias_code(signatures)
-    vt0, vt63, second = read_trips(env, tail_code, s2_code)
+    vt0, vt63, second, states = read_trips(env, tail_code, s2_code, states=True)
     print(f"tail_code = {tail_code}")
     print(f"s2_code = {s2_code}")
     print(f"vtrip_0_mv = {vt0 * 1e3:.5g}")
     print(f"vtrip_63_mv = {vt63 * 1e3:.5g}")
-    return {"tail_code": tail_code, "s2_code": s2_code, "vt0": vt0, "vt63": vt63, "iterations": first + second}
+    return {"tail_code": tail_code, "s2_code": s2_code, "vt0": vt0, "vt63": vt63, "iterations": first + second,
+            "states": states}
 
 
 # MODES
@@ -476,7 +618,9 @@ def trim_bench(env, start, binding=False, heldout=False):
 
     def trim(codes, label, name):
         plan = trim_searches(searches(codes.values()), conditions, label)
-        trips, values, iterations = run(env, seeded_body(nets, bias, conditions, plan), name, nets[0])
+        trips, values, iterations = run(env, seeded_body(nets, bias, conditions, plan, env["vddd"],
+                                                         given=die["states"]),
+                                        name, nets[0])
         checked_states(values, {tag: n for searched in plan for tag, n, *_ in searched})
         return errors_at(trips, codes, len(conditions), label), iterations
 
@@ -545,12 +689,13 @@ def current(env, tail_code, s2_code):
 
 def delay_cases(tail_code, s2_code):
     """{case name: (tail, s2)}: the chosen bias code and tail codes 0 and 1 at its stage-two code."""
-    return {"chosen": (tail_code, s2_code), **{f"t{tail}": (tail, s2_code) for tail in DELAY_TAILS}}
+    return {"chosen": (tail_code, s2_code), **{f"tail{tail}": (tail, s2_code) for tail in DELAY_TAILS}}
 
 
 def delays(env, tail_code, s2_code):
     """The delay 10 mV beyond the top code's trip point (searched first at each condition), worse edge
-    at each of DELAY_CONDITIONS, thr_en high, at each case of delay_cases; one figure a case."""
+    at each of DELAY_CONDITIONS, thr_en high, at each case of delay_cases; one figure a case
+    (thr_delay_CASE_ns), and none for a case with an edge that did not resolve."""
     vddd = env["vddd"]
     cases = delay_cases(tail_code, s2_code)
     body = [*enable_lines(vddd), *n_lines(threshold.TOP_CODE, vddd)]
@@ -583,8 +728,6 @@ def delays(env, tail_code, s2_code):
             print(f"threshold delay {case} {code}: {error}", file=sys.stderr)
             continue
         print(f"thr_delay_{case}_ns = {worst[case]:.4g}")
-    if len(worst) == len(cases):
-        print(f"thr_delay_ns = {max(worst.values()):.4g}")
     return sweep.counts(log)[0]
 
 
@@ -597,8 +740,9 @@ def extras_bench(env, start):
               "delay": delays(env, tail_code, s2_code)}
     for name, count in counts.items():
         print(f"thr_{name}_iterations = {count}")
-    print(f"extras_iterations = {first + sum(counts.values())}")
-    print(f"extras_seconds = {time.monotonic() - start:.4g}")
+    print(f"thr_signatures_iterations = {first}")
+    print(f"thr_extras_iterations = {first + sum(counts.values())}")
+    print(f"thr_extras_seconds = {time.monotonic() - start:.4g}")
     return 0
 
 

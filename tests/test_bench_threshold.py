@@ -71,7 +71,7 @@ def test_the_offset_goes_only_to_searches_above_30_mv():
 
 
 def test_delay_cases_are_the_chosen_code_and_tail_codes_0_and_1_at_its_stage_two_code():
-    assert bench_threshold.delay_cases(3, 2) == {"chosen": (3, 2), "t0": (0, 2), "t1": (1, 2)}
+    assert bench_threshold.delay_cases(3, 2) == {"chosen": (3, 2), "tail0": (0, 2), "tail1": (1, 2)}
 
 
 # FIGURES
@@ -208,3 +208,88 @@ def test_a_shifted_code_line_off_its_rail_fails_the_run():
         bench_threshold.checked_states(values | {"lvl_t_b0": 0.5}, {"t": 37})
     with pytest.raises(sweep.SimulationError, match="no level of code line n3"):
         bench_threshold.checked_states({k: v for k, v in values.items() if k != "lvl_t_b3"}, {"t": 37})
+
+
+def test_sweeps_end_on_their_stop_in_steps_no_larger_than_asked():
+    assert bench_threshold.sweep_steps(27, -40, 10) == (7, pytest.approx(-67 / 7))
+    assert bench_threshold.sweep_steps(-40, 125, 10) == (17, pytest.approx(165 / 17))
+    assert bench_threshold.sweep_steps(-0.1, -0.0022, 0.005) == (20, pytest.approx(0.0978 / 20))
+    assert bench_threshold.sweep_steps(0.0, 0.002, 0.005) == (1, pytest.approx(0.002))
+
+
+def test_the_states_echoed_by_the_reads_come_back_net_by_net_and_a_missing_one_fails():
+    nets = ["gd", "xdut.xthr.n0h", "xdut.o1"]
+    lines = bench_threshold.state_records(nets, "a_s0", "a")
+    assert lines[1] == 'echo "rec thr st_a_1 value=$a_s01"'
+    values = {f"st_{state}_{i}": 0.1 * i + "abz".index(state) for state in "abz" for i in range(3)}
+    states = bench_threshold.state_values(values, nets)
+    assert states["a"] == pytest.approx([0.0, 0.1, 0.2]) and states["b"] == pytest.approx([1.0, 1.1, 1.2])
+    assert states["z"] == pytest.approx([2.0, 2.1, 2.2])
+    given = bench_threshold.given_states(nets, states, "s0")
+    assert given[2] == 'set a_s02 = "0.2"' and given[3] == 'set b_s00 = "1"' and given[8] == 'set z_s02 = "2.2"'
+    for name in ("st_b_2", "st_z_0"):
+        with pytest.raises(sweep.SimulationError, match=f"state {name[3]}: no value of net {nets[int(name[-1])]}"):
+            bench_threshold.state_values({k: v for k, v in values.items() if k != name}, nets)
+    with pytest.raises(ValueError, match="state a: 2 values for 3 nets"):
+        bench_threshold.given_states(nets, {"a": [0.0, 0.1], "b": [1.0, 1.1, 1.2], "z": [0, 0, 0]}, "s0")
+    with pytest.raises(ValueError, match="state z: 0 values for 3 nets"):
+        bench_threshold.given_states(nets, {"a": [0.0, 0.1, 0.2], "b": [1.0, 1.1, 1.2]}, "s0")
+
+
+def body_of(given=None):
+    nets = (["gd", "xdut.xthr.n0h"], {"xdut.xthr.n0h": 0})
+    searches = [[("c0_n5", 5, -0.0002, "first_c0", 0.0), ("c0_n19", 19, "0.0101 + ($first_c0) - -0.0002", None, 0.0)],
+                [("c1_n5", 5, -0.0003, "first_c1", 0.0)]]
+    return bench_threshold.seeded_body(nets, (3, 2), bench_threshold.BINDING, searches, 1.2, given=given)
+
+
+def test_given_states_replace_the_27_c_operating_points_and_the_cold_ones_are_continued():
+    body = body_of()
+    assert body.count("* A STATE, (27, 3.3, 0.0)") == 1
+    given = body_of({"a": [0.1, 0.0], "b": [0.2, 1.2], "z": [0.3, 0.0]})
+    assert "* A STATE, (27, 3.3, 0.0)" not in given and 'set b_s01 = "1.2"' in given
+    # -40 C, 2.5 V from 27 C, 3.3 V: the supply swept at 27 C from the 27 C state, then the
+    # temperature at 2.5 V from the supply sweep's end, then the operating point from the latter's
+    at = given.index("* A_S1 SUPPLY SWEEP, 3.3 to 2.5")
+    assert "alterparam ns1=$a_s01" in given[at:at + 5] and "option temp = 27" in given[at:at + 14]
+    assert "alterparam vdd=3.3" in given[at:at + 14] and "dc vdd 3.3 2.5 -0.1" in given
+    at = given.index("* A_S1 TEMPERATURE SWEEP, 27 to -40")
+    assert "alterparam ns1=$v_a_s11" in given[at:at + 5] and "alterparam vdd=2.5" in given[at:at + 14]
+    assert f"dc temp 27 -40 {-67 / 7:.9g}" in given
+    state = given.index("* A_S1 STATE, (-40, 2.5, 0.0)")
+    assert "alterparam ns0=$t_a_s10" in given[state:state + 4] and "option temp = -40" in given[state:state + 14]
+    # 125 C from -40 C at the same supply: the temperature alone
+    assert "* A_S2 SUPPLY SWEEP, 2.5 to 2.5" not in given and "* B_S2 TEMPERATURE SWEEP, -40 to 125" in given
+
+
+def test_a_conditions_first_search_starts_from_its_walk_and_the_next_from_the_last_search():
+    body = body_of()
+    # state W at the first search's code 5 (000101): from state a (010101), its n4 nets from b
+    w = body.index("* W STATE, CODE 5, (27, 3.3, 0.0)")
+    assert body[w + 2:w + 4] == ["alterparam ns0=$a_s00", "alterparam ns1=$a_s01"] and "alterparam thr_code=5" in body[w:w + 12]
+    # given the reads' solution of code 0, from it, its n0 nets from a (bit 0 of 5 is high)
+    given = body_of({"a": [0.1, 0.0], "b": [0.2, 1.2], "z": [0.3, 0.0]})
+    w = given.index("* W STATE, CODE 5, (27, 3.3, 0.0)")
+    assert given[w + 2:w + 4] == ["alterparam ns0=$z_s00", "alterparam ns1=$a_s01"]
+    assert "* W_S1 TEMPERATURE SWEEP, 27 to -40" in body and "* W_S2 STATE, (125, 2.5, 0.0)" in body
+    walk = body.index("* WALK c0_n5")
+    search = body.index("* SEARCH c0_n5")
+    assert walk < search and "alterparam ns0=$w_s10" in body[walk:walk + 3]
+    assert "alterparam ns0=$walk_s10" in body[search:search + 3]
+    # from -100 mV to the guess less its span, in steps of at most 5 mV
+    assert f"dc vtrip -0.1 {-0.0002 - 0.00205:.7g} {0.09775 / 20:.7g}" in body[walk:search]
+    later = body.index("* SEARCH c0_n19")
+    assert "alterparam ns0=$a_s10" in body[later:later + 3] and "* WALK c0_n19" not in body  # state a, code 21
+    assert body.index("* WALK c1_n5") > body.index("* W_S2 STATE, (125, 2.5, 0.0)")
+
+
+def test_a_run_at_the_read_condition_alone_has_no_third_state():
+    nets = (["gd", "xdut.xthr.n0h"], {"xdut.xthr.n0h": 0})
+    body = bench_threshold.seeded_body(nets, (3, 2), [bench_threshold.READ_CONDITION],
+                                       [[("read_n0", 0, -0.0075, "read_0", 0.0, 0.006)]], 1.2, echo=True)
+    assert not any(line.startswith("* W") and "STATE" in line for line in body)
+    walk = body.index("* WALK read_n0")
+    assert "alterparam ns1=$b_s01" in body[walk:walk + 4]  # code 0: its bit-0 line from state b
+    assert 'echo "rec thr st_b_1 value=$b_s01"' in body
+    # the end of the walk, code 0, handed on as the reads' solution
+    assert body.index('echo "rec thr st_z_1 value=$walk_s01"') < body.index("* SEARCH read_n0")
