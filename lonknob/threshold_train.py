@@ -24,7 +24,10 @@ A record is refused, naming its file, for a missing or garbled field, a
 number that is not finite (NaN included), a null at a read code or a number at
 a code not read, read codes without 0 and 63 or other than every other
 record's, conditions other than the tester's (thr_en 1, 27 C, 3.3 V, vcm 0),
-trips not increasing over the read codes from 0 to 63, a trip beyond
+trips that fall by more than FALL_SLACK_MV from one read code to the next
+(the trip search's fine step, lonknob.deck.TRIP_STEP: a die whose replicas'
+offsets leave a dead band around code 10 reads a flat run of trips there,
+within that step of each other), a trip beyond
 +-TRIP_MAX_MV, or a span V(63) - V(0) beyond a factor SPAN_FACTOR of the
 nominal 63 x 0.75 mV (volts written as millivolts, say). A die (corner and
 seed) given twice, or fewer than 2 records, is refused too. Nothing is
@@ -49,8 +52,12 @@ from pathlib import Path
 
 import numpy as np
 
-from lonknob import InputError, threshold
+from lonknob import InputError, deck, threshold
 from lonknob.codes import S2_CODES, TAIL_CODES
+
+# a record's trips may fall by up to the trip search's fine step (0.1 mV) from one read code
+# to the next: within it two trips are equal as the search reads them
+FALL_SLACK_MV = 1e3 * deck.TRIP_STEP
 
 KEYS = ("corner", "seed", "bias_code", "thr_en", "temp", "vdd", "vcm", "record_codes", "trips_mv")
 CONDITIONS = {"thr_en": 1, "temp": 27, "vdd": 3.3, "vcm": 0}
@@ -132,9 +139,10 @@ def from_dict(record, name="record"):
         if n in read and abs(value) > TRIP_MAX_MV:
             raise InputError(f"{name}: trips_mv[{n}] = {value:g} mV beyond +-{TRIP_MAX_MV:g} mV")
     values = np.array([trips[n] for n in codes], dtype=float)
-    for k in np.flatnonzero(np.diff(values) <= 0):
+    for k in np.flatnonzero(np.diff(values) < -FALL_SLACK_MV):
         raise InputError(f"{name}: trips not increasing from 0 to {threshold.TOP_CODE}: "
-                         f"{values[k]:g} mV at code {codes[k]}, {values[k + 1]:g} mV at code {codes[k + 1]}")
+                         f"{values[k]:g} mV at code {codes[k]}, {values[k + 1]:g} mV at code {codes[k + 1]} "
+                         f"(a fall of more than {FALL_SLACK_MV:g} mV)")
     span = values[-1] - values[0]
     if not NOMINAL_SPAN_MV / SPAN_FACTOR <= span <= NOMINAL_SPAN_MV * SPAN_FACTOR:
         raise InputError(f"{name}: V(63) - V(0) = {span:.4g} mV, beyond a factor {SPAN_FACTOR:g} of the nominal "

@@ -379,3 +379,24 @@ def test_nominal_command(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         threshold_train.main(["--out", str(out)])
     assert stop.value.code == 2
+
+
+def _record_with_fall(tmp_path, fall_mv):
+    raw = json.loads((CASES / "good_record.json").read_text())
+    trips = list(raw["trips_mv"])
+    trips[10] = trips[9] - fall_mv  # code 10 reads below code 9 by fall_mv
+    path = tmp_path / f"fall_{fall_mv:g}.json"
+    path.write_text(json.dumps(dict(raw, trips_mv=trips)))
+    return path
+
+
+def test_a_flat_run_within_the_search_step_loads(tmp_path):
+    # a dead band around code 10 reads flat trips, up to the search's 0.1 mV apart
+    record = threshold_train.load(_record_with_fall(tmp_path, 0.06))
+    assert record.codes == threshold.RECORD_CODES
+
+
+def test_a_fall_beyond_the_search_step_fails(tmp_path):
+    path = _record_with_fall(tmp_path, 0.2)
+    with pytest.raises(InputError, match="a fall of more than 0.1 mV"):
+        threshold_train.load(path)

@@ -854,6 +854,10 @@ does not.
   Back to 1u/2u.
 - **Fix:** the tester settles 2 us (TAIL_SETTLE) after a tail code change,
   400 ns after a stage-two code change as before (lonknob/tester.py).
+- **Since:** the leaf now has an enable (thr_en, reset 0) and is off in every
+  run of the specification's rows, so nothing follows the tail code slowly;
+  TAIL_SETTLE is gone and every code settles 400 ns (SETTLE), as before the
+  leaf (see "The leaf live at its reset code").
 
 
 ## A signature read off a transient operating point
@@ -1033,3 +1037,159 @@ does not.
   in the clean-clone CI run of 920b5b6 the same, and lonknob's `signoff run`
   ended SIGNOFF OPEN (23 of 25 rows; model_agreement and sweep_iterations
   pending).
+
+## The leaf live at its reset code
+
+- **Failed:** in the clean-clone CI run of d016870 the leaf, live at its reset
+  code, made the signed-off comparator worse against the run of 3a4a929:
+  current_chosen 44.68 uA (32.18), offset_sigma 2.72 mV (1.76), function_tt
+  11.40 ns (10.82), heldout_delay_rms 15.9 %^2 (2.08), and model_agreement lost
+  (the model bench at ss ran past its 20 minutes).
+- **Why:** at its reset code the leaf still drew its gate line, its replica
+  tails and its step reference (about 9.4 uA at tail code 3), and its
+  replicas' outputs, small differences of large currents, sat on o1 and dio:
+  an offset, a slower dio, and operating points that Newton could not hold
+  without `.option rshunt` and nodesets.
+- **Fix:** an enable, thr_en (pin, level shifter, register bit, reset 0). With
+  it low the gate line is cut from ibias and held at VDD, the replica tails and
+  the push mirrors are held off, the outputs are cut from o1 and dio by
+  switches, and the code shifters' inputs are held low (next entry). The
+  specification's rows all run with thr_en low; benches/fixture.sp and
+  benches/whole.sp lost their `.option rshunt` and nodesets. The delay bench
+  at tt by hand (`signoff sim signoff/lonknob.toml delay --corner tt`):
+  function_tt 10.85 ns, against 10.82 ns before the leaf.
+- **Also changed in the same cut:** the code is 6 bits of 0.75 mV, reset 10
+  (review finding T4), and a raised threshold pushes into o1 instead of pulling
+  from dio (T5).
+
+## The off leaf's code shifters drew their leakers' current
+
+- **Failed (by reading, before a run):** the leaf's first off state held every
+  current source off, but its code shifters still followed n. A level shifter
+  with its input high draws its leaker chain's current from VDD, 28 nA at
+  typical and 95 nA at most (ip/lk_lshift.sp), and the reset code 10 has two
+  bits high: up to 190 nA, against the 50 nA that the leaf may draw off.
+- **Fix:** each code bit is ANDed with thr_en at VDDD (a NAND and an inverter,
+  thin oxide) before its shifter, so with thr_en low every shifter's input is
+  low. The leaf alone with thr_en low at code 10, 125 C (`signoff sim
+  signoff/lonknob.toml thr_off --corner CORNER`, schematic): 5.2 nA at tt,
+  2.7 nA at ss, 13.8 nA at ff from VDD and ibias together.
+
+## The step reference's resistors were long
+
+- **Failed:** with 91 squares of rppd (24 kOhm) each, the leaf's trip point at
+  code 63 read 44.75 mV at tt, 27 C (schematic, a trip sweep by hand), so
+  I_u R was 0.84 mV against 0.75 mV.
+- **Fix:** 81 squares. By hand at tt, 27 C, 3.3 V, code (4,2), thr_en high
+  (DC sweeps of 0.2 mV steps): the trip point at codes 0, 10, 11, 20, 40, 63
+  read -7.3, 0.3, 1.3, 7.9, 22.9 and 39.9 mV; with thr_en low 0.3 mV at every
+  code.
+
+## The leaf's current at the top code (threshold_current)
+
+- **Failed:** threshold_current, the supply current with thr_en high at code 63
+  less that with thr_en low at the same bias code, is far over its 3 uA. By
+  hand at tt, 27 C, 3.3 V, the input 50 mV above the trip point (operating
+  points on the fixture, schematic): 7.16 uA at tail code 0, 12.6 uA at tail
+  code 4 and 15.9 uA at tail code 7.
+- **Why:** two parts. The leaf's standing current with thr_en high, its gate
+  line (two 1 uA branches), its replica tails (2 x I1 / 16) and its step
+  reference (73 units of 31 nA): 5.3 uA at tail code 0 and 7.5 uA at tail code
+  4 (code 10 against thr_en low). And the push itself: to move the pair's
+  balance by V_n the leaf must give o1 the pair's own difference current at
+  V_n, I1 f(V_n); at code 63 (39.75 mV) that is 1.8 uA at tail code 0 and
+  5.1 uA at tail code 4, about 0.25 I1.
+- **Attempt 1**, the leaf as built: the figures above.
+- **Attempt 2**, the gate line at a quarter (0.5u/4u unit and diode), the
+  replica tails halved and the push mirrors at 32 units (a scratch copy of the
+  leaf, the same runs by hand): 3.87, 9.84 and 13.2 uA at tail codes 0, 4 and
+  7. The replicas then run at half the pair's current density, so their
+  transfer is no longer the pair's: the trip points at codes 0 and 63 read
+  -10.5 and 56.5 mV against -7.3 and 39.9 mV, a step that would no longer
+  follow the pair over temperature and tail code. Not kept.
+- **Attempt 3**, by analysis: the push alone, I1 f(V_n), is about 4 uA at tail
+  code 3, where most dies' chosen codes lie, so no leaf that moves the trip
+  point by adding current at the pair's output meets 3 uA at the top code,
+  whatever its standing current. A trip shift that costs no current must
+  unbalance the pair or its mirror from inside lk_core (a steered share of
+  the pair's own tail, or a trimmed mirror), which the drawn core, kept
+  LVS-clean and signed off, does not have.
+- **Stands:** open in signoff/pending with its figure.
+
+## The top code's delay at tail code 0 (threshold_delay_tail0)
+
+- **Failed:** at threshold code 63 the delay 10 mV beyond the trip point took
+  29.19 ns at tail code 0 against 25 ns, worst of 2.5 V at -40 and 125 C, vcm 0
+  and 0.3 V (`signoff sim signoff/threshold.toml thr_extras --corner tt`, the
+  drawn core extracted, the leaf schematic); 20.64 ns at tail code 1 and
+  15.31 ns at the chosen code (3,2).
+- **Why:** at code 63 the pair balances 39.75 mV off its centre, where its
+  transfer has flattened, so 10 mV more buys less difference current than at
+  the centre; at tail code 0 (I1 = 4 uA) the rising edge takes 21.4 ns even at
+  the reset code (review finding T5, ss, -40 C). The leaf's push into o1
+  takes no current from dio: the loss is the pair's own.
+- **Attempt 1**, A pulling from dio for a raised threshold (d016870, review
+  finding T5): at ss, -40 C, 2.5 V, vcm 0.3 V, code 31 of the old 5-bit
+  leaf, tail code 0, OUT did not rise inside the 70 ns window.
+- **Attempt 2**, a series NMOS diode in A's pull (W/L 32 to 256, "The leaf
+  starved dio at a large input"): 35.0 to 52.1 ns at tail code 0, 125 C.
+- **Attempt 3**, the present leaf, pushing into o1 and never pulling from
+  dio: 29.19 ns at tt, the best of the three.
+- **Stands:** open in signoff/pending with its figure; at the chosen code,
+  the code a die runs, threshold_delay_chosen judges code 63.
+
+## The step at tail code 0 (threshold_code_independence)
+
+- **Failed:** the step V_T(63) - V_T(0) at bias code (0,0) is 45.85 mV against
+  44.1 mV at (4,2), 3.97 % against 3 % (44.3 mV at (7,3)), 125 C, 2.5 V
+  (`signoff sim signoff/threshold.toml thr_extras --corner tt`).
+- **Why:** not run down on this leaf. A likely part, by reading only: the
+  replica tails scale with the tail code from their own units, so any density
+  mismatch between replica and pair weighs most at tail code 0, and code 63
+  runs the pair furthest into its flat region, where such a mismatch shows
+  most.
+- **Attempts** on the old leaf (5 bits, "The leaf starved dio at a large
+  input"): a series diode at W/L 32, 128 and 256: 11.5, 3.6 and 0.65 %, the
+  last slowing tail code 0 by half; the old leaf as landed: 3.2 to 4.2 %.
+  On this leaf one run, the figure above.
+- **Stands:** open in signoff/pending with its figure. The tester reads both
+  trip points at the chosen bias code, so the step's dependence on the bias
+  code does not reach the trimmed threshold.
+
+## Held-out threshold searches on the new leaf
+
+- **Failed:** one held-out die's threshold figures (its reads and both binding
+  conditions) took 12,063 and 20,605 Newton iterations on two tt seeds against
+  10,000 (`signoff sim signoff/threshold.toml thr_heldout --corner tt
+  --samples 2`); a cold operating point at code 63 failed gmin stepping, and
+  its retries alone took 82,000 on the first cut (97,652 in all).
+- **Tried** (seed 1): the reads' 27 C states passed to the trim run, a
+  temperature sweep to each condition and an input sweep for the first
+  search, 14,877; with a supply sweep and a third state seeded from the
+  first, 10,446; that state reached by sweeping its code bits, 12,321 (a
+  bit's level shifter flips mid-sweep; dropped); from a 2-point DC sweep,
+  10,209.
+- **Fix:** the third state is seeded from the reads' solution at code 0:
+  9,485 and 6,645 iterations on the two seeds, the same errors (0.05 to
+  2.36 mV, mean square 1.43 mV^2).
+
+## A dead band around code 10 on some dies
+
+- **Failed:** in `make train-threshold` the record of seed 11 (every corner)
+  read nearly the same trip point from code 8 to code 11 (4.15 to 4.45 mV),
+  where the step is 0.75 mV a code, and at ff_rwcs, ss and tt_rbcs it fell by
+  0.03 to 0.06 mV from one code to the next there; the training refused the
+  ff_rwcs record ("trips not increasing"). Seeds 12 and 13 read even steps.
+  Over the 28 records the two-read prediction with the trained shape errs by
+  up to 2.75 mV at code 12 (RMS 0.95 mV; runs/threshold-train.md, training
+  set).
+- **Why:** each replica's output is rectified, so A gives nothing until its
+  difference current is above zero and B nothing until its own is; the
+  replicas' and their mirrors' offsets move those two zeros apart, and on
+  seed 11 they leave a band of about 3 mV in which neither pushes.
+- **Done:** the training accepts a fall within the trip search's fine step
+  (0.1 mV), within which two trips are equal as the search reads them, and
+  refuses a larger one. The band itself is not fixed: a small standing
+  current in both rectifiers, so that A and B overlap around code 10, would
+  close it at the cost of supply current (threshold_current is already over
+  its limit). The held-out threshold rows judge what it costs.
