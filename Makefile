@@ -88,9 +88,11 @@ flow:
 
 # trim one simulated typical die (the chosen bench at tt, on the extracted core),
 # then the example dies of tests/cases/demo/dies.csv
+# the example dies' bias codes, and their threshold codes for a 10 mV target
+DEMO_THRESHOLD_MV := 10
 demo: build/lk_comparator.osdi layout
 	$(SIGNOFF) sim $(CONFIG) chosen --corner tt -j 2
-	$(PYTHON) -m lonknob.select --signatures tests/cases/demo/dies.csv
+	$(PYTHON) -m lonknob.select --signatures tests/cases/demo/dies.csv --threshold $(DEMO_THRESHOLD_MV)
 
 # the example dies: each process corner's nominal die, read on the extracted core by the
 # signatures bench as the tester reads it (the four signatures, then, at the bias code

@@ -1193,3 +1193,18 @@ does not.
   current in both rectifiers, so that A and B overlap around code 10, would
   close it at the cost of supply current (threshold_current is already over
   its limit). The held-out threshold rows judge what it costs.
+
+## The mean shape missed the nominal dies
+
+- **Failed:** with the shape trained as the mean of the 28 records, the
+  threshold bench at 27 C, 3.3 V (`signoff run signoff/threshold.toml` by
+  hand, before CI) gave 0.90 mV at tt and 1.00 mV at ss for the 10 mV target
+  against 0.8 mV; the two-read prediction erred by up to 0.98 mV on the
+  nominal dies' own records at the read codes.
+- **Why:** seed 11's records (one in four a corner) carry the dead band of
+  the entry above, and the mean of the two groups bends below both near code
+  12 (g 0.1813 against 0.1905 for equal steps).
+- **Fix:** the shape is the median of the records, code by code, which
+  follows the larger group: on the training records the nominal dies' worst
+  prediction error falls from 0.98 to 0.50 mV and seeds 12 and 13's from 1.31
+  to 0.75 mV, while seed 11's rises from 2.75 to 3.61 mV (runs/threshold-train.md).
