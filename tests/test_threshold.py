@@ -232,9 +232,8 @@ def records(*raws):
     return [threshold_train.from_dict(r, f"record {i}") for i, r in enumerate(raws)]
 
 
-def test_shape_is_the_median_and_spread_the_std_of_the_normalised_trips():
-    # offsets and spans differ: normalisation takes both out; the bows are 0 and 0.04 (of two, the
-    # median is the mean)
+def test_shape_is_the_mean_and_spread_the_std_of_the_normalised_trips():
+    # offsets and spans differ: normalisation takes both out; the bows are 0 and 0.04
     data = threshold_train.train(records(raw(seed=1, v0=-7.5, span=47.25, bow=0.0),
                                          raw(seed=2, v0=-4.0, span=56.7, bow=0.04)))
     sine = np.sin(np.pi * np.array(threshold.RECORD_CODES) / 63)
@@ -253,7 +252,7 @@ def test_training_on_the_synthetic_set_recovers_the_bow():
     data = threshold_train.train(training)
     shape = np.array(data["shape"])
     codes = list(threshold.RECORD_CODES)
-    expected = np.median([r.normalised for r in training], axis=0)
+    expected = np.mean([r.normalised for r in training], axis=0)
     assert shape[codes] == pytest.approx(expected, abs=1e-12)
     assert shape[32] == pytest.approx(float(bowed(threshold_synthetic.BOW)[32]), abs=0.01)
     assert max(data["shape_spread"]) == pytest.approx(threshold_synthetic.BOW_SIGMA, rel=0.5)
@@ -265,11 +264,11 @@ def test_summary_worst_and_rms_in_both_orders(order):
     group = records(*[given[i] for i in order])
     data = threshold_train.train(group)
     figures = threshold_train.summary(group, data)
-    # median bow 0.01; the die of bow 0.04 errs most, negative, at the code of largest sin
+    # mean bow 0.05 / 3; the die of bow 0.04 errs most, negative, at the code of largest sin
     inner = np.array(threshold.RECORD_CODES[1:-1])
     sine = np.sin(np.pi * inner / 63)
-    errors = np.concatenate([47.25 * (0.01 - bow) * sine for bow in (0.0, 0.04, 0.01)])
-    assert figures["worst_mv"] == pytest.approx(47.25 * (0.01 - 0.04) * math.sin(math.pi * 32 / 63))
+    errors = np.concatenate([47.25 * (0.05 / 3 - bow) * sine for bow in (0.0, 0.04, 0.01)])
+    assert figures["worst_mv"] == pytest.approx(47.25 * (0.05 / 3 - 0.04) * math.sin(math.pi * 32 / 63))
     assert figures["worst_mv"] < 0 and figures["worst_code"] == 32
     assert figures["rms_mv"] == pytest.approx(float(np.sqrt(np.mean(errors ** 2))))
     assert figures["spread_code"] == 32 and figures["span_mv"] == pytest.approx(47.25)
@@ -401,12 +400,3 @@ def test_a_fall_beyond_the_search_step_fails(tmp_path):
     path = _record_with_fall(tmp_path, 0.2)
     with pytest.raises(InputError, match="a fall of more than 0.1 mV"):
         threshold_train.load(path)
-
-
-def test_one_bowed_record_among_three_straight_ones_leaves_the_shape_straight():
-    # the median follows the larger group; the mean would move by a quarter of the bow
-    data = threshold_train.train(records(raw(seed=1, bow=0.0), raw(seed=2, bow=0.0, v0=-5.0),
-                                         raw(seed=3, bow=0.0, span=50.0), raw(seed=4, bow=0.08)))
-    codes = list(threshold.RECORD_CODES)
-    assert np.array(data["shape"])[codes] == pytest.approx(np.array(codes) / 63, abs=1e-12)
-    assert max(data["shape_spread"]) > 0.03  # the bowed record shows in the spread

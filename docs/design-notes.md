@@ -1194,17 +1194,24 @@ does not.
   close it at the cost of supply current (threshold_current is already over
   its limit). The held-out threshold rows judge what it costs.
 
-## The mean shape missed the nominal dies
+## The mean shape misses the 10 mV target on the nominal dies
 
 - **Failed:** with the shape trained as the mean of the 28 records, the
   threshold bench at 27 C, 3.3 V (`signoff run signoff/threshold.toml` by
   hand, before CI) gave 0.90 mV at tt and 1.00 mV at ss for the 10 mV target
-  against 0.8 mV; the two-read prediction erred by up to 0.98 mV on the
-  nominal dies' own records at the read codes.
-- **Why:** seed 11's records (one in four a corner) carry the dead band of
-  the entry above, and the mean of the two groups bends below both near code
-  12 (g 0.1813 against 0.1905 for equal steps).
-- **Fix:** the shape is the median of the records, code by code, which
-  follows the larger group: on the training records the nominal dies' worst
-  prediction error falls from 0.98 to 0.50 mV and seeds 12 and 13's from 1.31
-  to 0.75 mV, while seed 11's rises from 2.75 to 3.61 mV (runs/threshold-train.md).
+  against 0.8 mV; the two-read prediction errs by up to 0.98 mV on the
+  nominal dies' own records (runs/threshold-train.md).
+- **Why:** the records fall in three groups near code 10: seed 11 with the
+  dead band of the entry above (g(10) about 0.12), seeds 12 and 13 whose
+  replicas overlap there (about 0.174), and the nominal dies between
+  (about 0.161). One shape fits one group; two reads cannot tell them apart.
+- **Tried:** the median of the records, code by code. On the training
+  records it cut the nominal dies' worst error from 0.98 to 0.50 mV but raised
+  the RMS over all records from 0.95 to 1.02 mV (mismatch seeds 1.05 to
+  1.18 mV), and at 27 C the ss die then chose code 9 for the 0 mV target and
+  missed by 0.95 mV (`signoff sim signoff/threshold.toml threshold --corner
+  ss`). The mean, the least-squares shape over the records, stays.
+- **Open:** the cause is in the circuit: both rectifiers need a small
+  standing current so that A and B overlap by design around code 10 and the
+  step is continuous whatever the replicas' offsets. The rows stand in
+  signoff/pending with their figures.
