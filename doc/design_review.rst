@@ -330,3 +330,76 @@ reviewer's own.
      - The tester reads the die's trip point as a fifth DC read and trims
        V_0 + V_n; a bipolar range so that target 0 trims the offset.
      - the threshold rows on V_0 + V_n (not built; signoff/pending).
+
+Review of the threshold leaf
+----------------------------
+
+Held on the leaf as it stood at d016870, by reading the leaf, its tester side
+and its design notes, with one short run of the reviewer's own (the input pair
+and one replica at ideal tails), a clean-clone CI run and the delay deck rerun
+by hand at the top threshold code. The findings replace Z2's threshold step
+and Z5's fifth read; the status of each is in docs/review.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - T1
+     - The leaf is live at its reset code, so the signed-off comparator got
+       worse: current_chosen 44.68 against 32.18 uA, offset_sigma 2.72
+       against 1.76 mV, function_tt 11.40 against 10.82 ns,
+       heldout_delay_rms 15.9 against 2.08 %^2, model_agreement lost.
+     - high
+     - An enable bit thr_en (pin, shifter, register bit, reset 0); with it
+       low the leaf draws no current and moves no node; every locked row
+       runs with it low.
+     - the locked rows; thr_leaf_off_current (signoff/lonknob.toml); the
+       planted fault thr_en_shifter_tied_high.
+   * - T2
+     - V_0 is read at the midpoint bias code while the die runs at its
+       chosen code (0.95 against 0.5 mV at target 0 on the nominal tt die).
+     - high
+     - Choose the bias code first, then read the trip points at it.
+     - threshold_trimmed_T_27c on the nominal dies; select refusing trips
+       read at another bias code (tests/test_select.py).
+   * - T3
+     - The step's gain predicted from signatures that cannot see it, by an
+       ill-conditioned fit.
+     - high
+     - Two trip reads with the leaf on, at codes 0 and 63, and a trained
+       shape g(n) between them; no signature in the step model.
+     - threshold_trimmed_T, the held-out threshold rows, runs/threshold-train.md.
+   * - T4
+     - Half a 1.25 mV step exceeds the 0.5 mV limit at 27 C, and the range
+       is short for a 30 mV target at rppd bcs.
+     - high
+     - Six bits of 0.75 mV, code 10 the zero step: -7.5 to +39.75 mV.
+     - threshold_trimmed_0_27c; targets 0 and 30 mV on the crossed-resistor
+       dies.
+   * - T5
+     - A raised threshold pulled from dio starves the mirror at low tail
+       codes, cold.
+     - high
+     - A raised threshold pushes into o1; a lowered one pushes into dio.
+     - threshold_delay at -40 and 125 C, vcm 0 and 0.3 V, at the chosen
+       bias code and at tail codes 0 and 1.
+   * - T6
+     - The leaf's output is a small difference of large currents through
+       tiny mirrors, which Newton cannot hold.
+     - high
+     - With T1 the locked rows no longer see it; with the leaf on, 16-um^2
+       mirror units and rectified replicas.
+     - threshold_heldout_iterations (at most 10,000 a held-out die).
+   * - T7
+     - threshold_current compared two codes that both paid the leaf's
+       standing current.
+     - medium
+     - threshold_current = supply current with thr_en high at the top code
+       less that with thr_en low at the same bias code.
+     - threshold_current; docs/design-notes.md, "The leaf's current at the
+       top code".

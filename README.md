@@ -24,14 +24,14 @@ INM ---> o1 --+--------------------> lk_stage2 -----------> o2       |
    |          +-- lk_clamp: o1 held at stage two's switching point   |
    +-------------------------------------------------------------+---+
                                                                  |
- T0-T2, S0-S1, SEL_CS, SEL_DIO, N0-N4, SEL_THR (VDDD) -> lk_lshift x13   v
+ T0-T2, S0-S1, SEL_CS, SEL_DIO (VDDD) -> lk_lshift x7              v
         sel -> lk_testmux (cs, dio) -> TEST     lk_outbuf (threshold stage) -> OUT
 
- lk_thresh (outside the drawn core): replicas A and B of the input pair, each at
- I1 / 16; A sees n I_u R and pulls 16 x its difference current from dio, B sees
- 4 I_u R and pushes 16 x its own into dio, so the trip point moves by
- (n - 4) I_u R (1.25 mV a code) and at reset dio sees no net current; its
- reference gf (4 I_u R) goes to TEST with SEL_THR
+ lk_thresh (outside the drawn core; off at reset, THR_EN low): N0-N5 gated by
+ THR_EN and shifted there; replicas A and B of the input pair, each at I1 / 16,
+ see (n - 10) I_u R from a current-steering DAC into polysilicon; A pushes 16 x
+ its rectified difference current into o1 (n > 10), B into dio (n < 10), so
+ the trip point moves by (n - 10) x 0.75 mV, -7.5 to +39.75 mV
 ```
 
 The blocks are hand-written SPICE subcircuits in ip/, one a file. The benches in
@@ -114,21 +114,18 @@ to a 0.1 ns fixed-step deck than that deck's were (docs/design-notes.md, "The
 sweep spent its time in fresh operating points").
 
 What is still open (signoff/pending, which CI prints):
-- sweep_iterations: 120,000 to 138,000 Newton iterations a held-out die with
-  the threshold leaf against the budget of 100,000, with three recorded
-  attempts in docs/design-notes.md;
-- model_agreement: with the threshold leaf's current on dio, the model bench's
-  fresh operating points at ss, -40 C lose their trip searches, and the bench
-  does not finish (docs/design-notes.md, "The model bench at ss with the
-  leaf");
-- the threshold trim's rows that are not met: the 0 mV target at 27 C (half a
-  1.25 mV step is more than 0.5 mV), the 30 mV target at 27 C at tt (the
-  coefficients come from before the leaf's own gate line), the targets at
-  2.5 V, -40 and 125 C on the dies whose runs lost operating points, code
-  independence (3.2 to 4.2 % against 3 %), the held-out figures and their
-  iteration budget;
-- lonknob/coefficients.json still comes from make train on the circuit before
-  the threshold leaf;
+- sweep_iterations: about 110,000 Newton iterations a held-out die against
+  the budget of 100,000, with three recorded attempts in docs/design-notes.md;
+- the threshold trim's rows that are not met: the 10 mV target at 27 C on the
+  tt and ss nominal dies (the step near code 10 differs from die to die:
+  docs/design-notes.md, "A dead band around code 10 on some dies"), the tt
+  die's binding run and three of the nine held-out dies, which lose an
+  operating point in their searches, the held-out mean square and iteration
+  count, code independence (3.5 to 4.7 % against 3 %), the leaf's current at
+  the top code (about 10 uA against 3 uA: the push itself is about 4 uA at
+  tail code 3) and the top code's delay at tail code 0 (28 to 31 ns against
+  25 ns), each with its attempts in docs/design-notes.md;
+- the held-out threshold rows run 3 seeds a corner in CI, not the 30 samples;
 - blanking_time, the second trimmed function beyond the specification, is not
   built yet.
 
@@ -144,7 +141,7 @@ and fs dies to codes (3,3) and (3,2), 14.0 ns at most at -40 and 125 C, 2.5 and
 Two commands set it up and run it:
 
     make demo    # builds the model and the drawn core, trims and times the nominal tt die, then trims the example dies
-    make test    # pytest, make layout, then `signoff run` on signoff/lk_core.toml and signoff/lonknob.toml
+    make test    # pytest, make layout, then `signoff run` on signoff/lk_core.toml, signoff/lonknob.toml and signoff/threshold.toml
 
 `make demo` runs the chosen bench at tt on the extracted core: the die's four
 signatures are read, its code is chosen from them, and it is timed at -40 and
@@ -177,24 +174,29 @@ count. The rule is printed above the table (on stderr with `--csv`), and the
 heldout bench prints each rule's meets and current ratio.
 
 `--threshold MV` (0 to 30 mV) also chooses each die's threshold code n, for
-which the predicted threshold V_0 + V_n is nearest the target (ties go to the
-lower code). It needs two more columns in the signature file, `vtrip_0` (the
-die's trip point at the reset codes) and `vthr` (the threshold leaf's step
-reference through the test pin), both in volts, and the threshold coefficients
-(`--threshold-coefficients`, default lonknob/threshold.json). The code and the
-predicted threshold are printed as thr_code and thr_mv after the bias code. A die
-without those reads keeps its bias code, with a note. A target outside 0 to
-30 mV is a usage error (exit 2), and a missing or garbled threshold
-coefficients file exits with 1, as for the bias coefficients. Without
-`--threshold` the printout is as before.
+which the predicted threshold V_T(0) + (V_T(63) - V_T(0)) g(n) is nearest the
+target (ties go to the lower code), g being the step's trained shape
+(lonknob/threshold.json). The tester's reads come in this order: the four
+signatures at code (4,2) with the leaf off (thr_en low); the bias code chosen
+from them; that code loaded with thr_en high; then the trip points V_T(0) and
+V_T(63) at threshold codes 0 and 63 (DC searches with OUT read as a logic
+level), all at 27 C, 3.3 V, vcm 0. The signature file then has four more
+columns, `trip_tail,trip_s2,vtrip_0,vtrip_63`: the bias code the trips were
+read at, and the trips in volts. A die whose trips were read at a bias code
+other than the one select chooses is refused with an error naming both (exit
+3, the other dies printed); a die without the trip columns keeps its bias code,
+with a note. The code and the predicted threshold are printed as thr_code and
+thr_mv after the bias code. A target outside 0 to 30 mV is a usage error (exit
+2), and a missing or garbled shape file (`--threshold-coefficients`) exits
+with 1, as for the bias coefficients. Without `--threshold` the printout is as
+before.
 
-`python -m lonknob.threshold_train RECORDS_DIR... --out lonknob/threshold.json
---report runs/threshold-train.md [--heldout DIR]` fits the step regression,
-ln|V_n| = b0 + A'ba + K'bk with the four signatures and vthr in A and
-K = (ln|V_nom(n)|, [n < 4]), from one JSON record a die (lonknob/threshold_train.py
-gives the format). `make train-threshold` simulates the records (the nominal
-die and 3 seeds at each of tt, ss and ff with the resistor corner tied and
-crossed) and writes lonknob/threshold.json and runs/threshold-train.md.
+`python -m lonknob.threshold_train RECORDS --out lonknob/threshold.json
+--report runs/threshold-train.md` trains the shape g(n) (the records' mean
+normalised trips, with their spread) from one JSON record a die, each the trip
+points at a set of codes with the leaf on at code (4,2). `make train-threshold`
+simulates the records (the nominal die and 3 seeds at each of tt, ss and ff
+with the resistor corner tied and crossed) and writes both files.
 
 Longer runs are make targets whose results are committed in runs/ and lonknob/:
 - `make train`: 120 mismatch samples and 3 nominal dies at tt, ss and ff, and the

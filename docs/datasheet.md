@@ -29,8 +29,8 @@ from the drawn core's extraction) in ngspice 45.
 | s1, s0 | digital in (0/VDDD) | stage-two code, msb s1; I2 = 3 + 3 s uA |
 | sel_cs | digital in (0/VDDD) | puts the pair's common source (cs) on test |
 | sel_dio | digital in (0/VDDD) | puts the load mirror's diode node (dio) on test |
-| n4 .. n0 | digital in (0/VDDD) | threshold code, msb n4, reset 4; moves the trip point by (n - 4) x 1.25 mV, -5 to +33.75 mV |
-| sel_thr | digital in (0/VDDD) | puts the threshold step reference gf (4 I_u R, about 5 mV) on test |
+| n5 .. n0 | digital in (0/VDDD) | threshold code, msb n5, reset 10; with thr_en high moves the trip point by (n - 10) x 0.75 mV, -7.5 to +39.75 mV |
+| thr_en | digital in (0/VDDD) | threshold leaf on; reset 0: off, the leaf draws no current and moves no node of the comparator |
 | vddd | supply | trim logic supply, 1.08 to 1.32 V; with vddd at 0 V all code and select lines read low |
 | vdd | supply | 2.5 to 3.6 V; may rise before vddd |
 | vss | supply | ground |
@@ -137,70 +137,62 @@ code").
 
 ## Threshold trim
 
-Threshold code n (pins n4..n0, reset 4) moves the trip point by
-V_n = (n - 4) I_u R, nominally 1.25 mV a code from -5 to +33.75 mV, for a
-zero-current detector that must trip at a small negative current. The leaf
-ip/lk_thresh.sp sits outside the drawn core and meets it at dio only:
+With thr_en high, threshold code n (pins n5..n0, reset 10) moves the trip
+point by V_n = (n - 10) I_u R, nominally 0.75 mV a code from -7.5 to
++39.75 mV, for a zero-current detector that must trip at a small negative
+current. With thr_en low (its reset) the leaf ip/lk_thresh.sp is off: its
+gate line is cut from ibias, every current source in it is held off, its
+outputs are cut from o1 and dio by switches, and its code shifters' inputs are
+held low, so it draws no current and moves no node of the comparator. Every
+row of the specification runs with it off. The leaf sits outside the drawn
+core and meets it at o1 and dio:
 
 - replicas A and B of the input pair, each at I1 / 16 and at the pair's
   current density, so that their difference currents follow the tail code
   and temperature as the pair's transconductance does;
-- A sees n I_u R between its gates and pulls 16 times its difference current
-  from dio; B sees a fixed 4 I_u R and pushes 16 times its own into dio
-  through a PMOS mirror. At reset the two cancel at dio, so the signatures see
-  no net current of the leaf (vdio_0 0.79324 V against 0.79176 V without it,
-  nominal tt, signatures bench by hand, before the leaf's own gate line);
-- a gate line of its own, ibt: 2 uA taken from ibias, turned in an NMOS
-  mirror and given to a PMOS diode of the units' W/L, so that the leaf's 35
-  long units and its keepers load ibias with one 4u/4u gate (on ibias they
-  collapsed transients' time steps at code edges: docs/design-notes.md, "The
-  leaf's own gate line"); the two branches add 4 uA of supply current;
-- I_u = 31 nA from ibt, steered unit by unit to gd (n units) or to
-  vss, into 40 kOhm of rppd: gd = n I_u R, gf = 4 I_u R. gf is read on TEST
-  with sel_thr high (vthr), since neither I_u nor the resistor shows in the
-  bias signatures.
+- the step reference: I_u = 31 nA a unit from the leaf's own gate line,
+  n units steered to gd and 10 to gr, each into 81 squares of rppd, so
+  gd - gr = (n - 10) I_u R;
+- A sees gd - gr and B sees gr - gd; each one's mirror output rectifies, so A
+  carries a current only for n > 10 and B only for n < 10; 16 times that
+  current is pushed into o1 (A, raising the trip point) or into dio (B,
+  lowering it). A raised threshold never pulls from dio, so dio cannot starve
+  at a large input;
+- its own gate line, ibt: 1 uA taken from ibias's gate through a switch, turned
+  in an NMOS mirror and given to a PMOS diode of the units' W/L, so that the
+  leaf's long units load ibt, not ibias.
 
-The tester's five reads, all at 27 C, 3.3 V, code (4,2), threshold code 4:
-vcs and vdio at vcm 0 and 0.3 V (the bias signatures), vthr (gf on TEST), and
-V_0, the die's trip point, from a DC search of the input with OUT read as a
-logic level at vcm 0. One regression gives the step,
-ln|V_n| = b0 + A'ba + K'bk, A the five reads standardised and
-K = (ln|V_nom(n)|, [n < 4]); `python -m lonknob.select --threshold MV` picks the
-code whose V_0 + V_n is nearest the target (runs/threshold-train.md: 28
-training dies, the nominal die and 3 seeds at tt, ss and ff with the resistor
-corner tied and crossed, none lost).
+The tester reads, in this order, all at 27 C, 3.3 V, vcm 0:
 
-| figure | value | view and run |
-|---|---|---|
-| step at the top code, nominal dies | 30.4 to 37.7 mV (rppd at bcs to wcs) | schematic, thr_record_nominal of `make train-threshold`, before the leaf's own gate line |
-| step at the top code, spread over 3 seeds | sigma 0.35 to 2.2 mV a corner | schematic, thr_record of the same target |
-| vthr, nominal dies | 4.82 to 5.98 mV | same runs |
-| trimmed error at 27 C, 3.3 V, targets 0, 10, 20, 30 mV | 0.55 to 0.95 mV at 0 mV (half a step is 0.625 mV), at most 0.41, 0.74 and 1.50 mV at 10, 20 and 30 mV (the last at tt, against 1.4 mV) | extracted core, leaf schematic: threshold bench of `signoff run signoff/threshold.toml`, run by hand on the tree of commit 38ac0a1 (coefficients fitted before the leaf's own gate line) |
-| untrimmed error at 27 C, 3.3 V (nominal code 4 + V_t / 1.25 mV, no V_0 read) | 0.55 to 0.95 mV at 0 mV, up to 1.17, 2.97 and 4.62 mV at 10, 20 and 30 mV; at tt the trim chose the nominal codes | same run |
-| trimmed error at 2.5 V, -40 and 125 C, worse of the two | 0.35 to 0.45 mV at 0 mV; up to 1.13, 1.12 and 2.25 mV at 10, 20 and 30 mV (ss, ss_rbcs and ff dies; the tt and ff_rwcs runs lost operating points) | same run, thr_binding |
-| step at bias codes (0,0) and (7,3) against (4,2), 125 C, 2.5 V | 3.2 to 4.2 % | same run, thr_extras |
-| extra supply current at the top code over the reset code | 0.011 to 0.056 uA | same run |
-| delay 10 mV beyond the top code's trip point, chosen bias code, 125 C, 2.5 V | 15.5 to 16.5 ns | same run |
-| offset sigma at the reset codes, 30 seeds, tt | 2.54 mV (1.76 mV without the leaf) | extracted core, `signoff sim signoff/lonknob.toml offset --corner tt` |
+1. the four signatures (vcs and vdio at vcm 0 and 0.3 V) at code (4,2),
+   thr_en low;
+2. the bias code, chosen from them by lonknob.select;
+3. that code loaded with thr_en high;
+4. the trip points V_T(0) and V_T(63) at threshold codes 0 and 63, DC
+   searches of the input with OUT read as a logic level.
 
-The step follows temperature more than the coefficients, fitted at 27 C, can
-know; the 0 mV and 30 mV rows at 27 C, the rows at -40 and 125 C that lost
-dies, code independence and the held-out rows are open in signoff/pending
-with their figures.
+The threshold at code n is then V_T(0) + (V_T(63) - V_T(0)) g(n), with g the
+step's shape trained from the records of `make train-threshold`
+(runs/threshold-train.md gives its spread); no signature enters it.
+`python -m lonknob.select --threshold MV` picks the code whose predicted
+threshold is nearest the target, and refuses trips read at a bias code other
+than the one it chooses.
+
+THRESHOLD_FIGURES
 
 ## Whole circuit with its trim register
 
 One ngspice run holds lonknob on transistors and lk_trim in d_cosim (Icarus):
-the register is reset, a word with code (6,1) is shifted in and latched, the
-code pins are read back, the trip point at that code is found by bisection
+the register is reset, a word with code (6,1), threshold code 12 and thr_en
+low is shifted in and latched, the code, select and enable pins are read back, the trip point at that code is found by bisection
 while the register holds the code, and the comparator then decides 10 mV
 beyond it on both edges (benches/whole.sp, tt, 27 C, 3.3 V, vcm 0).
 
-| figure | extracted core | schematic | run |
-|---|---|---|---|
-| code read back from the pins (t + 8 s) | 14 (14 shifted in) | 14 | `signoff sim signoff/lonknob.toml whole --corner tt`, with and without `--schematic` |
-| trip point at (6,1) | 0.833 mV | 0.833 mV | same |
-| delay, rising and falling | 10.68, 7.63 ns | 8.76, 7.13 ns | same |
+| figure | extracted core | run |
+|---|---|---|
+| word read back from the pins (t + 8 s + 32 sel_cs + 64 sel_dio + 128 n + 8192 thr_en) | 1550 (1550 shifted in) | `signoff sim signoff/lonknob.toml whole --corner tt`, extracted core, run by hand on the tree of this change |
+| trip point at (6,1) | 0.83 mV | same |
+| delay, rising and falling | 10.71, 7.64 ns | same |
 
 ## Blocks
 
@@ -213,8 +205,9 @@ beyond it on both edges (benches/whole.sp, tt, 27 C, 3.3 V, vcm 0).
 | lk_s2_dac | ip/lk_s2_dac.sp | stage-two load of 3 + 3 s uA from the same units and gate line, with keepers |
 | lk_outbuf | ip/lk_outbuf.sp | threshold stage (NMOS against 2 uA), skewed inverter, buffer and output inverter |
 | lk_testmux | ip/lk_testmux.sp | two transmission gates that put cs or dio on TEST |
-| lk_lshift | ip/lk_lshift.sp | VDDD-to-VDD level shifter, seven in lonknob, low while VDDD is 0 V |
-| lk_trim | rtl/lk_trim.sv | 13-bit serial trim register with a shadow copy, on the 1.2 V standard cells; drives the thirteen code and select pins |
+| lk_lshift | ip/lk_lshift.sp | VDDD-to-VDD level shifter, seven in lonknob and seven in lk_thresh, low while VDDD is 0 V |
+| lk_trim | rtl/lk_trim.sv | 14-bit serial trim register with a shadow copy, on the 1.2 V standard cells; drives the fourteen code, select and enable pins |
+| lk_thresh | ip/lk_thresh.sp | threshold leaf, outside the drawn core: enable, code gates and shifters, gate line, replicas A and B, step reference, push mirrors into o1 and dio |
 | lk_core | ip/lk_core.sp | preamp, clamps, stage two and both DACs: the drawn core (layout/lk_core.py) |
 | lonknob | ip/lonknob.sp | the whole comparator |
 
@@ -390,17 +383,18 @@ reach lonknob's code and select pins, whose level shifters take them to VDD.
 | sdi | in | serial data, most significant bit first |
 | le | in | high: the next rising sclk edge copies the shift register into the shadow and does not shift |
 | sdo | out | most significant bit of the shift register, for a chain |
-| t[2:0], s[1:0], sel_cs, sel_dio, sel_thr, n[4:0] | out | the shadow register, to lonknob's t2..t0, s1..s0, sel_cs, sel_dio, sel_thr and n4..n0 |
+| t[2:0], s[1:0], sel_cs, sel_dio, n[5:0], thr_en | out | the shadow register, to lonknob's t2..t0, s1..s0, sel_cs, sel_dio, n5..n0 and thr_en |
 
-| bit | 12..8 | 7 | 6 | 5 | 4..3 | 2..0 |
+| bit | 13 | 12..7 | 6 | 5 | 4..3 | 2..0 |
 |---|---|---|---|---|---|---|
-| field | n | sel_thr | sel_dio | sel_cs | s | t |
-| after reset | 4 | 0 | 0 | 0 | 2 | 4 |
+| field | thr_en | n | sel_dio | sel_cs | s | t |
+| after reset | 0 | 10 | 0 | 0 | 2 | 4 |
 
-After reset the die sits at the midpoint code (4,2) and threshold code 4 with
-the mux off, so the first signatures can be read without loading a word. A load
-is thirteen rising sclk edges with le low, then one with le high. A word shifted
-through lk_trim leaves sdo thirteen edges later.
+After reset the die sits at the midpoint code (4,2) with the threshold leaf
+off (thr_en 0, code 10) and the mux off, so the first signatures can be read
+without loading a word, on the comparator as signed off. A load is fourteen
+rising sclk edges with le low, then one with le high. A word shifted through
+lk_trim leaves sdo fourteen edges later.
 
 | figure | value | view and run |
 |---|---|---|

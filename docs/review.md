@@ -41,3 +41,10 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 | Z3 | passive corners tied to the MOS corner in training | training records at tt, ss and ff with the resistor corner tied and crossed (signoff/threshold.toml corners tt_rwcs, tt_rbcs, ss_rbcs, ff_rwcs); the threshold rows run on ss_rbcs and ff_rwcs too | threshold: trained on 28 records, 12 at res bcs, 4 typ, 12 wcs, none lost (runs/threshold-train.md); vthr follows the resistor corner (4.82 to 5.98 mV) and the step with it; the crossed dies ss_rbcs and ff_rwcs are judged with the rest |
 | Z4 | the new functions' held-out checks not in the CI budget | threshold_heldout_iterations (project row, at most 10,000); the held-out dies at the binding conditions only in CI; `make threshold-full` for the rest | missed: 98,000 to 168,000 iterations for one held-out die's threshold figures against 10,000, one attempt recorded (searches around the predicted trip point; docs/design-notes.md, "Held-out threshold searches"); CI runs 3 held-out seeds a corner; make threshold-full not run (signoff/pending) |
 | Z5 | a threshold target without the die's offset | the tester's fifth read vtrip_0 and `select --threshold`; the rows on V_0 + V_n, the untrimmed code printed beside them | built: V_0 read at reset and the chosen code's V_0 + V_n within 0.55 to 1.02 mV of targets 0 to 30 mV at 27 C on the five nominal dies, against 0.19 to 3.28 mV untrimmed at the nominal code 4 + V_t / 1.25 mV (threshold bench, by hand before CI; at tt the untrimmed code is closer at 20 and 30 mV, 0.38 and 0.19 mV); at 2.5 V, -40 and 125 C up to 3.35 mV (signoff/pending) |
+| T1 | the leaf live at its reset code made the signed-off comparator worse | thr_en (pin, shifter, register bit, reset 0); every locked row runs with it low; thr_leaf_off_current (the leaf alone with thr_en low, every corner, 125 C, at most 50 nA); the planted fault thr_en_shifter_tied_high | CI_T1 |
+| T2 | V_0 read at the midpoint bias code, the die runs at its chosen code | the tester's reads in order (signatures, bias code, thr_en high, trips at codes 0 and 63 at that code); `select --threshold` refuses trips read at another bias code (tests/test_select.py); threshold_trimmed_T_27c on the nominal dies | CI_T2 |
+| T3 | the step's gain predicted from signatures that cannot see it | two trip reads and a trained shape g(n) (lonknob/threshold.py, runs/threshold-train.md); threshold_trimmed_T and the held-out threshold rows | CI_T3 |
+| T4 | rounding exceeds the 27 C limit and the range is short | six bits of 0.75 mV, code 10 the zero step (ip/lk_thresh.sp); threshold_trimmed_0_27c and the 30 mV rows on the crossed-resistor dies | CI_T4 |
+| T5 | a raised threshold pulled from dio starved the mirror | the leaf pushes into o1 (n > 10) or dio (n < 10), never pulls; threshold_delay_chosen, threshold_delay_tail0, threshold_delay_tail1 at -40 and 125 C, vcm 0 and 0.3 V, 2.5 V, code 63 | CI_T5 |
+| T6 | a small difference of large currents that Newton cannot hold | with the leaf off the locked rows never see it (fixture.sp and whole.sp without rshunt and nodesets); threshold_heldout_iterations (at most 10,000) | CI_T6 |
+| T7 | the leaf's current counted against itself | threshold_current = thr_en high at code 63 less thr_en low, same bias code; docs/design-notes.md, "The leaf's current at the top code" (three attempts) | CI_T7 |
