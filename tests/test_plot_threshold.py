@@ -50,3 +50,10 @@ def test_command_fails_before_plotting(tmp_path, capsys):
     err = capsys.readouterr().err
     assert "no such file" in err and len(err.strip().splitlines()) == 1
     assert not out.exists()
+
+
+def test_room_reads_the_27c_rows_only(tmp_path):
+    found, _ = plot_threshold.read(written(tmp_path, CSV), "room")
+    assert found == {("trimmed", "ss"): {10: 0.1}}
+    with pytest.raises(InputError, match="no threshold_trimmed_T_27c"):
+        plot_threshold.read(written(tmp_path, "row,where,value,unit,netlist\nthreshold_trimmed_10,ss,0.4,mV,x\n"), "room")

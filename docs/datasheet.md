@@ -178,7 +178,30 @@ step's shape trained from the records of `make train-threshold`
 threshold is nearest the target, and refuses trips read at a bias code other
 than the one it chooses.
 
-THRESHOLD_FIGURES
+| figure | value | view and run |
+|---|---|---|
+| trip points at codes 0, 10, 11, 20, 40, 63, nominal tt, 27 C, 3.3 V, code (4,2) | -7.3, 0.3, 1.3, 7.9, 22.9, 39.9 mV (0.3 mV at every code with thr_en low) | schematic, DC sweeps of 0.2 mV by hand on the fixture |
+| step V_T(63) - V_T(0), nominal dies, 27 C, 3.3 V, code (4,2) | 42.5 to 51.9 mV (rppd at bcs to wcs; 47.25 mV at tt) | schematic, thr_record_nominal of `make train-threshold` (runs/threshold-train.md) |
+| shape g(n): largest spread over the 28 training records | 0.036 at code 12 (1.7 mV) | same runs |
+| leaf's current with thr_en low, the leaf alone, 125 C | 2.7 to 13.8 nA from VDD and ibias (at most 50) | schematic, `signoff sim signoff/lonknob.toml thr_off` at tt, ss, ff |
+| trimmed error at 27 C, 3.3 V, targets 0, 10, 20, 30 mV, nominal dies | at most 0.22, 1.00, 0.79 and 0.61 mV (limits 0.5, 0.8, 1.1, 1.4; the 10 mV target misses at tt and ss) | extracted core, leaf schematic: threshold bench, `signoff run signoff/threshold.toml` by hand on the tree before CI |
+| untrimmed error at 27 C, 3.3 V (nominal code 10 + V_t / 0.75 mV, no trip reads) | at most 0.22, 1.25, 2.76 and 3.56 mV | same run |
+| trimmed error at 2.5 V, -40 and 125 C, worse of the two | at most 0.39, 1.40, 1.52 and 2.05 mV (limits 1, 1.5, 2, 2.5) on four dies; the tt die's run lost an operating point | same run, thr_binding |
+| step at bias codes (0,0) and (7,3) against (4,2), 125 C, 2.5 V | 3.53 to 4.65 % (limit 3) | same run, thr_extras |
+| supply current, thr_en high at code 63, less thr_en low, chosen bias code | 9.77 to 11.36 uA (limit 3) | same run |
+| delay 10 mV beyond the trip point of code 63, 2.5 V, -40 and 125 C, vcm 0 and 0.3 V | chosen code 14.4 to 15.3 ns, tail code 1 19.5 to 21.9 ns, tail code 0 27.7 to 30.9 ns (limit 25) | same run |
+| held-out dies (seeds 1-3 at tt, ss, ff, schematic): mean square of the trimmed error at the binding conditions | 1.26 to 2.81 mV^2 on six dies (limit 2.25 as a corner mean); three lost an operating point | same run, thr_heldout |
+| Newton iterations of one held-out die's threshold figures | 9,462 to 19,505 (budget 10,000) | same run |
+| offset sigma at code (4,2), thr_en low, 30 seeds, tt | 1.76 mV (2.72 mV with the leaf live at reset) | extracted core, `signoff sim signoff/lonknob.toml offset --corner tt` by hand |
+
+![threshold error against target](threshold-error.png)
+
+Trimmed and untrimmed threshold error against target on the five nominal
+dies at 27 C, 3.3 V (docs/threshold-error.png, `python -m
+lonknob.plot_threshold --room` on the values of the by-hand signoff run
+above; the drawn core extracted and the other blocks schematic, which signoff
+labels "schematic"). What is not met stands in signoff/pending with its
+figures and attempts (docs/design-notes.md).
 
 ## Whole circuit with its trim register
 

@@ -37,14 +37,14 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 | Q6 | the fault stage takes 798 s, most of it fault A's 32-code model bench | fault A on the short bench model_order (`make model-order`, two codes at tt); CI prints the fault stage's wall time | holds: fault A caught by model_order in 34 s, the fault stage 35 s of wall time in the clean-clone CI run of 3a4a929 (798 s before); model_order took 9,267 Newton iterations (its printout in a `make model-order` run by hand on the same commit), 0.28 % of the held-out bench's 3.34 million over its 30 dies in that CI run; fault B and the logic fault took 3 s and 1 s |
 | Q7 | `make demo` fails in a clean clone | `make demo` builds the model and the drawn core first; `make demo-dies` regenerates tests/cases/demo/dies.csv (the file says it is generated); tests/test_demo_dies.py; CI runs `make demo` | holds: `make demo` passed in the clean-clone CI run of 3a4a929 (45 s), every example die in range |
 | Z1 | a code change kicks the DAC gate line by 135 mV and settles in about 300 ns; about 125,000 iterations done plainly | Gray-order code steps, 800 ns settle after a code change and 400 ns after an output flip, the gear rule with a free step in the current transient; sweep_iterations | counted: each of the 96 code changes, 32 output flips and 128 delay edges costs 300 to 400 iterations; the budget is missed by about 10 % (see Q2) |
-| Z2 | steps coarser than the new functions' targets | threshold code of 1.25 mV (ip/lk_thresh.sp); threshold_trimmed_T rows (signoff/threshold.toml); blanking not built | threshold built: nominal dies step 30.4 to 37.7 mV at n = 31 (rppd bcs to wcs), about 1.25 mV a code (schematic, `make train-threshold`); trimmed within 0.55 to 1.02 mV of targets 0 to 30 mV at 27 C on the nominal dies (signoff run signoff/threshold.toml, by hand before CI); the 0 mV row misses 0.5 mV, half a step being 0.625 mV (signoff/pending); blanking open (signoff/pending, blanking_time) |
-| Z3 | passive corners tied to the MOS corner in training | training records at tt, ss and ff with the resistor corner tied and crossed (signoff/threshold.toml corners tt_rwcs, tt_rbcs, ss_rbcs, ff_rwcs); the threshold rows run on ss_rbcs and ff_rwcs too | threshold: trained on 28 records, 12 at res bcs, 4 typ, 12 wcs, none lost (runs/threshold-train.md); vthr follows the resistor corner (4.82 to 5.98 mV) and the step with it; the crossed dies ss_rbcs and ff_rwcs are judged with the rest |
-| Z4 | the new functions' held-out checks not in the CI budget | threshold_heldout_iterations (project row, at most 10,000); the held-out dies at the binding conditions only in CI; `make threshold-full` for the rest | missed: 98,000 to 168,000 iterations for one held-out die's threshold figures against 10,000, one attempt recorded (searches around the predicted trip point; docs/design-notes.md, "Held-out threshold searches"); CI runs 3 held-out seeds a corner; make threshold-full not run (signoff/pending) |
-| Z5 | a threshold target without the die's offset | the tester's fifth read vtrip_0 and `select --threshold`; the rows on V_0 + V_n, the untrimmed code printed beside them | built: V_0 read at reset and the chosen code's V_0 + V_n within 0.55 to 1.02 mV of targets 0 to 30 mV at 27 C on the five nominal dies, against 0.19 to 3.28 mV untrimmed at the nominal code 4 + V_t / 1.25 mV (threshold bench, by hand before CI; at tt the untrimmed code is closer at 20 and 30 mV, 0.38 and 0.19 mV); at 2.5 V, -40 and 125 C up to 3.35 mV (signoff/pending) |
-| T1 | the leaf live at its reset code made the signed-off comparator worse | thr_en (pin, shifter, register bit, reset 0); every locked row runs with it low; thr_leaf_off_current (the leaf alone with thr_en low, every corner, 125 C, at most 50 nA); the planted fault thr_en_shifter_tied_high | CI_T1 |
-| T2 | V_0 read at the midpoint bias code, the die runs at its chosen code | the tester's reads in order (signatures, bias code, thr_en high, trips at codes 0 and 63 at that code); `select --threshold` refuses trips read at another bias code (tests/test_select.py); threshold_trimmed_T_27c on the nominal dies | CI_T2 |
-| T3 | the step's gain predicted from signatures that cannot see it | two trip reads and a trained shape g(n) (lonknob/threshold.py, runs/threshold-train.md); threshold_trimmed_T and the held-out threshold rows | CI_T3 |
-| T4 | rounding exceeds the 27 C limit and the range is short | six bits of 0.75 mV, code 10 the zero step (ip/lk_thresh.sp); threshold_trimmed_0_27c and the 30 mV rows on the crossed-resistor dies | CI_T4 |
-| T5 | a raised threshold pulled from dio starved the mirror | the leaf pushes into o1 (n > 10) or dio (n < 10), never pulls; threshold_delay_chosen, threshold_delay_tail0, threshold_delay_tail1 at -40 and 125 C, vcm 0 and 0.3 V, 2.5 V, code 63 | CI_T5 |
-| T6 | a small difference of large currents that Newton cannot hold | with the leaf off the locked rows never see it (fixture.sp and whole.sp without rshunt and nodesets); threshold_heldout_iterations (at most 10,000) | CI_T6 |
-| T7 | the leaf's current counted against itself | threshold_current = thr_en high at code 63 less thr_en low, same bias code; docs/design-notes.md, "The leaf's current at the top code" (three attempts) | CI_T7 |
+| Z2 | steps coarser than the new functions' targets | threshold code of 0.75 mV over 6 bits (ip/lk_thresh.sp, review finding T4); threshold_trimmed_T rows (signoff/threshold.toml); blanking not built | threshold: replaced by T4 (below); blanking open (signoff/pending, blanking_time) |
+| Z3 | passive corners tied to the MOS corner in training | training records at tt, ss and ff with the resistor corner tied and crossed (signoff/threshold.toml corners tt_rwcs, tt_rbcs, ss_rbcs, ff_rwcs); the threshold rows run on ss_rbcs and ff_rwcs too | threshold: trained on 28 records, 12 at res bcs, 4 typ, 12 wcs, none lost (runs/threshold-train.md); the two trip reads see the resistor corner (step 42.5 to 51.9 mV on the nominal dies), and the crossed dies ss_rbcs and ff_rwcs are judged with the rest |
+| Z4 | the new functions' held-out checks not in the CI budget | threshold_heldout_iterations (project row, at most 10,000); the held-out dies at the binding conditions only in CI; `make threshold-full` for the rest | see T6: 9,462 to 19,505 iterations a held-out die, three of nine lost an operating point (signoff/pending); CI runs 3 held-out seeds a corner; make threshold-full not run (signoff/pending, threshold_heldout_30) |
+| Z5 | a threshold target without the die's offset | replaced by T2 and T3: the trip points at codes 0 and 63 read at the chosen bias code, so the offset is in both reads | see T2 and T3 |
+| T1 | the leaf live at its reset code made the signed-off comparator worse | thr_en (pin, shifter, register bit, reset 0); every locked row runs with it low; thr_leaf_off_current (the leaf alone with thr_en low, every corner, 125 C, at most 50 nA); the planted fault thr_en_shifter_tied_high | holds by hand: thr_leaf_off_current 2.7 to 13.8 nA at 125 C (tt, ss, ff); the fault raises it to 7,812 nA at tt; offset_sigma 1.76 mV at tt, model_agreement 13.43 % at ss (`signoff sim` by hand, the same as before the leaf within 0.3 %); the locked rows in CI: see the README |
+| T2 | V_0 read at the midpoint bias code, the die runs at its chosen code | the tester's reads in order (signatures, bias code, thr_en high, trips at codes 0 and 63 at that code); `select --threshold` refuses trips read at another bias code (tests/test_select.py); threshold_trimmed_T_27c on the nominal dies | holds: the tester's reads in that order (lonknob/bench_threshold.py, lonknob/bench_chosen.py --signatures); the 0, 20 and 30 mV targets met at 27 C on the five nominal dies (by-hand signoff run before CI); the 10 mV target open (signoff/pending) |
+| T3 | the step's gain predicted from signatures that cannot see it | two trip reads and a trained shape g(n) (lonknob/threshold.py, runs/threshold-train.md); threshold_trimmed_T and the held-out threshold rows | partly: the two-read prediction errs by up to 0.98 mV on the nominal dies' records and 2.75 mV on seed 11's (runs/threshold-train.md): a dead band or an overlap of the rectified replicas near code 10 that one shape cannot follow (docs/design-notes.md); open in signoff/pending |
+| T4 | rounding exceeds the 27 C limit and the range is short | six bits of 0.75 mV, code 10 the zero step (ip/lk_thresh.sp); threshold_trimmed_0_27c and the 30 mV rows on the crossed-resistor dies | holds: threshold_trimmed_0_27c at most 0.22 mV on the five nominal dies, 30 mV met on the crossed-resistor dies (by-hand signoff run) |
+| T5 | a raised threshold pulled from dio starved the mirror | the leaf pushes into o1 (n > 10) or dio (n < 10), never pulls; threshold_delay_chosen, threshold_delay_tail0, threshold_delay_tail1 at -40 and 125 C, vcm 0 and 0.3 V, 2.5 V, code 63 | partly: threshold_delay_chosen 14.4 to 15.3 ns and threshold_delay_tail1 19.5 to 21.9 ns met; threshold_delay_tail0 27.7 to 30.9 ns open with three attempts (signoff/pending) |
+| T6 | a small difference of large currents that Newton cannot hold | with the leaf off the locked rows never see it (fixture.sp and whole.sp without rshunt and nodesets); threshold_heldout_iterations (at most 10,000) | partly: the locked rows run without rshunt or nodesets (model_agreement met at ss by hand); one held-out die's threshold figures 9,462 to 19,505 iterations, and three of nine lost an operating point (signoff/pending) |
+| T7 | the leaf's current counted against itself | threshold_current = thr_en high at code 63 less thr_en low, same bias code; docs/design-notes.md, "The leaf's current at the top code" (three attempts) | open: 9.77 to 11.36 uA against 3 uA, three attempts in docs/design-notes.md (signoff/pending) |
