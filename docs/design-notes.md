@@ -1215,3 +1215,24 @@ does not.
   standing current so that A and B overlap by design around code 10 and the
   step is continuous whatever the replicas' offsets. The rows stand in
   signoff/pending with their figures.
+
+## make train lost the skewed dies
+
+- **Failed:** the first `make train` on the deck with the leaf off lost every
+  sf and fs die at once: "unknown subckt ... lk_thresh" (ngspice), since
+  signoff/crossings.toml's benches did not list the leaf among their cells.
+- **Fix:** crossings.toml lists lk_thresh with the other leaves; the sf and
+  fs sweeps were run again by the make target's own commands (the sweep macro
+  of the Makefile), and their records joined the others'.
+
+## A held-out training die ran past its time-out
+
+- **Failed:** in the same `make train`, ss seed 3 (a held-out seed) had not
+  finished its sweep after the bench's 20 minutes; runs/train.md lists it.
+- **Why:** the machine ran about three simulations a core at the time (the
+  training's two configurations, the threshold records and runs by hand),
+  and an ss die takes about 8 minutes of one core alone (1,168 s of wall time
+  for seed 1 in the same batch).
+- **Done:** nothing in the circuit; the coefficients come from seeds 11 to 40
+  and are not touched by a held-out seed. The ff sweeps of the same training
+  were run by the target's commands with the cores to themselves.
