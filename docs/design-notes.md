@@ -1235,4 +1235,5 @@ does not.
   for seed 1 in the same batch).
 - **Done:** nothing in the circuit; the coefficients come from seeds 11 to 40
   and are not touched by a held-out seed. The ff sweeps of the same training
-  were run by the target's commands with the cores to themselves.
+  were run by the target's own signoff commands in a run folder of their own,
+  so that they could start before the ss sweeps had finished.
