@@ -129,10 +129,11 @@ What is still open (signoff/pending, which CI prints):
 - blanking_time, the second trimmed function beyond the specification, is not
   built yet.
 
-runs/train.md (`make train`, 120 line-corner and 22 skewed training dies, no
-die failed, 3,624 s on 8 cores) gives a held-out RMS delay error of 1.37 %, and
-every held-out die meets both limits at its chosen code under each of the three
-rules. runs/crossings.md (`make crossings`, drawn core) trims the nominal sf
+runs/train.md (`make train` on the deck with the threshold leaf off, 120
+line-corner and 22 skewed training dies, none lost; one held-out ss die ran
+past its time-out on a loaded machine and is listed there) gives a held-out RMS
+delay error of 1.37 %, as before the leaf, and every held-out die meets both
+limits at its chosen code under each of the three rules. runs/crossings.md (`make crossings`, drawn core) trims the nominal sf
 and fs dies to codes (3,3) and (3,2), 14.0 ns at most at -40 and 125 C, 2.5 and
 3.6 V.
 
@@ -147,20 +148,24 @@ Two commands set it up and run it:
 signatures are read, its code is chosen from them, and it is timed at -40 and
 125 C, 2.5 and 3.6 V, with its supply current at 27 C, 3.3 V (five runs of about
 15 s, two at a time). It then prints the codes of tests/cases/demo/dies.csv,
-which holds the nominal die of each process corner (tt, ss, ff, sf and fs). In
+which holds the nominal die of each process corner (tt, ss, ff, sf and fs),
+with each die's threshold code for a 10 mV target from its two trip reads. In
 the clean-clone CI run of 3a4a929 above it took 45 s (73 core-seconds): code
 (3,2) for the tt die, 14.22 ns worst at 125 C, 2.5 V and 32.18 uA, and every
 example die in range (codes (3,2) at tt, ff and fs, (4,2) at ss, (3,3) at sf).
 CI runs it after `make test`. `make demo-dies` writes that file again from the present
-circuit (the signatures bench on the extracted core, about 20 s), and must be
-run whenever the circuit changes.
+circuit (the signatures bench on the extracted core: the four signatures, the
+bias code chosen from them, then thr_en high and the trips at codes 0 and 63 at
+that code; about 2 minutes), and must be run whenever the circuit or the
+coefficients change.
 
 `python -m lonknob.select --signatures die.csv` prints, for each die, its status
 (in range, extrapolated or reject), the chosen tail and stage-two codes, and
 the predicted worst delay and current. It exits with 0 when every die got a
 code, 1 for a missing or garbled file (nothing is printed), 2 for a usage error
 and 3 when some dies were rejected (the others are still printed). The
-signature file has the columns `die,vcs_0,vcs_300,vdio_0,vdio_300`, in volts.
+signature file has the columns `die,vcs_0,vcs_300,vdio_0,vdio_300`, in volts,
+and may add the trip columns below.
 
 `--rule` picks one of the three rankings of "Postproduction Performance
 Calibration" (section "Knob-setting selection") among the codes predicted to
@@ -203,9 +208,11 @@ Longer runs are make targets whose results are committed in runs/ and lonknob/:
   nominal die and seeds 11-20 at sf and fs; writes lonknob/coefficients.json and
   runs/train.md. A die whose sweep fails (an operating point or a
   transient that ngspice cannot finish, after the sweep's own reruns) is left
-  out and listed in runs/train.md with ngspice's error; none failed in the
-  committed run. About an hour on 8 cores (3,624 s for the committed
-  records).
+  out and listed in runs/train.md with ngspice's error; in the committed
+  run one held-out ss die ran past its 20 minutes (the machine was running
+  about three simulations a core). About an hour on 8 cores with nothing else
+  running (3,624 s for the records before the leaf); the committed records
+  took about 3 hours beside other runs.
 - `make train-reduced`: the nominal die at all five corners and seeds 1-3 at sf
   and fs, with no held-out dies, for a quick check of the fit.
 - `make ratios`, after either: the drawn core's delay ratios into the
