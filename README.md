@@ -49,40 +49,49 @@ rows judge schematic dies, as the specification says. The Verilog-A model
 (model/lk_comparator.va) is fitted per code and corner to the extracted core at
 20 mV of overdrive and judged at 10 mV. Unless another run is named, each
 figure is from `signoff run signoff/lonknob.toml` as `.ci/run` ran it in a
-clean clone of commit 3a4a929 with an empty HOME on 8 cores: rc 0 in 907 s for
-the whole of `.ci/run` (`make test` 860 s, `make demo` 45 s), SIGNOFF PASS for
-lk_core and SIGNOFF OPEN for lonknob, whose one failed row, sweep_iterations,
-is on the list in signoff/pending. The benches of that run took 6,197
-core-seconds (6,121 in lonknob's `signoff run`, 4,433 of them the 30 held-out
-dies, 73 in `make demo`, 3 in lk_core's). The trim's coefficients come from
-`make train` (runs/train.md).
+clean clone of commit 65ef7d5 with an empty HOME on 8 cores: rc 0 in 2,692 s
+for the whole of `.ci/run` (`make test` 2,606 s, `make demo` 84 s), SIGNOFF
+PASS for lk_core, SIGNOFF OPEN for lonknob, whose one failed row,
+sweep_iterations, is on the list in signoff/pending, and SIGNOFF OPEN for the
+threshold trim (signoff/threshold.toml), whose failed rows are all on that
+list. The benches of that run took 17,241 core-seconds (12,903 in lonknob's
+`signoff run`, 9,656 of them the 30 held-out dies; 4,198 in threshold's, 2,439
+of them thr_extras; 138 in `make demo`; 2 in lk_core's). Every row of the
+specification runs with the threshold leaf off (thr_en low), and the figures
+are back near those from before the leaf (the CI run of 3a4a929):
+function_tt 10.85 against 10.82 ns, current_chosen 32.18 against 32.18 uA,
+offset_sigma 1.76 against 1.76 mV, heldout_delay_rms 2.04 against 2.08 %^2,
+model_agreement 13.43 against 13.16 % at ss. The trim's coefficients come from
+`make train` (runs/train.md), the threshold's shape from `make
+train-threshold` (runs/threshold-train.md).
 
 | row | limit | value | view | run |
 |---|---|---|---|---|
-| function_tt: delay at code (4,2), tt, 27 C, 3.3 V, vcm 0 and 0.3 V | <= 25 ns | 10.82 ns (vcm 0) | extracted core | CI |
-| delay_chosen: delay at the chosen code, every corner, -40 and 125 C, 2.5 and 3.6 V | <= 25 ns | 14.22 ns worst of 12 runs (tt, 125 C, 2.5 V) | extracted core | CI |
+| function_tt: delay at code (4,2), tt, 27 C, 3.3 V, vcm 0 and 0.3 V | <= 25 ns | 10.85 ns (vcm 0) | extracted core | CI |
+| delay_chosen: delay at the chosen code, every corner, -40 and 125 C, 2.5 and 3.6 V | <= 25 ns | 14.27 ns worst of 12 runs (tt, 125 C, 2.5 V) | extracted core | CI |
 | current_chosen: supply current at the chosen code, tt | <= 60 uA | 32.18 uA (code (3,2)) | extracted core | CI |
 | offset_sigma: input offset sigma, code (4,2), 30 seeds | <= 4 mV | 1.76 mV | extracted core | CI |
 | pair_saturation: pair margin, ss, -40 C, 2.5 V, vcm 0 | >= 0 mV | 344.5 mV | extracted core | CI |
-| heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 2.08 %^2 (1.44 % RMS), worst corner mean (ff) | schematic | CI |
+| heldout_delay_rms: held-out error of predicted delay | <= 100 %^2 (10 % RMS) | 2.04 %^2 (1.43 % RMS), worst corner mean (ss) | schematic | CI |
 | heldout_meets: held-out dies whose chosen code meets both limits | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
-| model_agreement: model at 10 mV, fitted at 20 mV, against extracted transistors at 10 mV, 32 codes, both edges, vcm 0.3 V | <= 15 % | 13.16 % worst (ss); 9.61 % tt, 4.18 % ff | model against extracted core | CI; per code in runs/model-sweep.md (`make model-sweep`) |
-| logic_bench: failed checks of the trim register's Icarus testbench, reset test included | 0 | 0 of 286 | RTL (Icarus) | CI |
-| logic_slack: worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.175 ns (hold, fast) | routed flow | CI |
+| model_agreement: model at 10 mV, fitted at 20 mV, against extracted transistors at 10 mV, 32 codes, both edges, vcm 0.3 V | <= 15 % | 13.43 % worst (ss), 4.18 % the least of the three corners | model against extracted core | CI; per code in runs/model-sweep.md (`make model-sweep`) |
+| logic_bench: failed checks of the trim register's Icarus testbench, reset test included | 0 | 0 of 1221 | RTL (Icarus) | CI |
+| logic_slack: worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.165 ns (hold, fast) | routed flow | CI |
 | logic_violations: routing DRC and antenna violations | 0 | 0 | routed flow | CI |
-| stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 and 0.3 V | <= 15 ns | 11.14 ns (vcm 0.3 V) | extracted core | CI |
-| stretch current_saving: held-out current over the fixed code, max-margin rule | <= 0.70 | 1.486 worst corner mean (ss; 1.358 tt, 1.333 ff), missed | schematic | CI |
+| stretch delay_top_codes: code (7,3), ss, 125 C, 2.5 V, vcm 0 and 0.3 V | <= 15 ns | 11.18 ns | extracted core | CI |
+| stretch current_saving: held-out current over the fixed code, max-margin rule | <= 0.70 | 1.494 worst corner mean, missed | schematic | CI |
 | heldout_meets_least_current: held-out dies meeting both limits under the least-current rule | >= 0.95 | 1.0 (30 of 30) | schematic | CI |
-| stretch current_saving_least_current: the same ratio under the least-current rule | <= 0.70 | 1.000 worst corner mean (ss; 0.875 tt and ff), missed | schematic | CI |
-| sweep_iterations: Newton iterations of one held-out die's sweep | <= 100,000 | 116,830 worst (ff seed 2); 109,121 to 116,830 on the 30 dies, 75 to 77 operating points a die; missed, in signoff/pending | schematic | CI |
+| stretch current_saving_least_current: the same ratio under the least-current rule | <= 0.70 | 1.000 worst corner mean, missed | schematic | CI |
+| sweep_iterations: Newton iterations of one held-out die's sweep | <= 100,000 | 193,693 worst (ff seed 5); 109,970 to 193,693 on the 30 dies; missed, in signoff/pending | schematic | CI |
 | trip_code_shift: every code's trip point against code (4,2)'s, tt | <= 2 mV | 1.05 mV | extracted core | CI |
-| supply_order: worst delay at 3.6 V over that at 2.5 V, chosen code, every corner, -40 and 125 C | <= 1 | 0.988 worst | extracted core | CI |
-| clamp_settles: o2 peak to peak while the input is held, every corner, codes (0,0) to (7,3), 2.5 and 3.6 V, -40 and 125 C | <= 5 mV | 1.06 mV | extracted core | CI |
+| supply_order: worst delay at 3.6 V over that at 2.5 V, chosen code, every corner, -40 and 125 C | <= 1 | 0.9885 worst | extracted core | CI |
+| clamp_settles: o2 peak to peak while the input is held, every corner, codes (0,0) to (7,3), 2.5 and 3.6 V, -40 and 125 C | <= 5 mV | 1.07 mV | extracted core | CI |
 | lshift_switches, lshift_returns: shifter edges, every corner, VDD 2.5 and 3.6 V | <= 50 ns | 7.23 ns, 1.12 ns | schematic | CI |
 | powerup_out_low: shifter output during a VDD ramp with VDDD at 0 V | <= 0.1 VDD | 0.033 VDD | schematic | CI |
 | powerup_idle_current: VDD current with VDDD at 0 V | <= 100 nA | 2.5 nA | schematic | CI |
 | mux_reading: TEST against the selected node | <= 1 mV | 0.26 mV | schematic | CI |
-| whole_code_loaded, whole_decision: the trim register in Icarus (d_cosim) loads code (6,1), then a decision 10 mV beyond the trip point searched at that code, tt, vcm 0 | word read back equal, <= 25 ns | 14 for 14 shifted in; 10.68 ns rise, 7.63 ns fall | extracted core | CI |
+| whole_code_loaded, whole_decision: the trim register in Icarus (d_cosim) loads code (6,1), threshold code 12 and thr_en low, then a decision 10 mV beyond the trip point searched at that code, tt, vcm 0 | word read back equal, <= 25 ns | 1550 for 1550 shifted in; 10.71 ns worse edge | extracted core | CI |
+| thr_leaf_off_current: the threshold leaf alone with thr_en low, code 10, 125 C, every corner: current from VDD and ibias | <= 50 nA | 13.77 nA worst (ff) | schematic | CI |
 | lk_core: DRC, LVS, pair_headroom (signoff/lk_core.toml) | 0 errors, match, >= 300 mV | clean, 83 devices matched, 450 mV at ss | extracted core | CI |
 
 The held-out rows score each die at the code that its rule chooses from its
@@ -94,32 +103,38 @@ they are judged on are schematic. The median rule, which no row holds, gave
 heldout bench's printout in the same run).
 
 The planted faults are caught in the same CI run, and the fault stage of
-lonknob's `signoff run` took 35 s of wall time (lk_core's 3 s): fault B (pair
+lonknob's `signoff run` took 55 s of wall time (lk_core's 3 s): fault B (pair
 bodies on their common source, in the schematic and the layout script) fails
 pair_saturation (-43.3 mV at ss) and pair_headroom (34.2 mV at ff) on the
 extracted core; the layout fault (one pair unit's gate on the other input)
 fails LVS (29 sg13_hv_pmos in the layout against 28); fault A (tail legs t0 and
 t2 swapped, tests/faults/tail_legs_swapped.patch, rebuilt by `make layout`)
 makes `make model-order` print "is not monotonic in tail code" and exit
-non-zero in 34 s; and the logic fault (the tail code resets to 3) fails
-logic_bench with 21 failed checks.
+non-zero; the logic fault (the tail code resets to 3) fails logic_bench with
+35 failed checks; and the threshold leaf's enable tied high after its shifter
+(tests/faults/thr_en_shifter_tied_high.patch) fails thr_leaf_off_current on
+its short bench (7,696 to 7,836 nA against 50 nA). In threshold's `signoff run`, one threshold leg's steering switch stuck on
+(tests/faults/threshold_leg_stuck_on.patch) fails threshold_trimmed_20_27c
+(2.45 to 3.75 mV against 1.1 mV), in 82 s.
 
 The sweep of one die steps the codes as a tester does (lonknob/tester.py): a DC
 run reads the signatures and every code's trip point, each search starting
 from the neighbouring code's solution, and one transient a condition steps all
 32 codes in Gray order for the currents and for the cold and hot delays. It
-takes about 110,000 Newton iterations a die against 231,419 on the deck that
+takes 109,970 to 193,693 Newton iterations a die in CI (most dies about
+110,000, as before the threshold leaf) against 231,419 on the deck that
 started a fresh operating point for every analysis, and its delays are closer
 to a 0.1 ns fixed-step deck than that deck's were (docs/design-notes.md, "The
 sweep spent its time in fresh operating points").
 
 What is still open (signoff/pending, which CI prints):
-- sweep_iterations: about 110,000 Newton iterations a held-out die against
-  the budget of 100,000, with three recorded attempts in docs/design-notes.md;
+- sweep_iterations: 109,970 to 193,693 Newton iterations a held-out die
+  against the budget of 100,000 (most about 110,000), with three recorded
+  attempts in docs/design-notes.md;
 - the threshold trim's rows that are not met: the 10 mV target at 27 C on the
   tt and ss nominal dies (the step near code 10 differs from die to die:
   docs/design-notes.md, "A dead band around code 10 on some dies"), the tt
-  die's binding run and three of the nine held-out dies, which lose an
+  die's binding run and five of the nine held-out dies, which lose an
   operating point in their searches, the held-out mean square and iteration
   count, code independence (3.5 to 4.7 % against 3 %), the leaf's current at
   the top code (about 10 uA against 3 uA: the push itself is about 4 uA at
@@ -150,9 +165,10 @@ signatures are read, its code is chosen from them, and it is timed at -40 and
 15 s, two at a time). It then prints the codes of tests/cases/demo/dies.csv,
 which holds the nominal die of each process corner (tt, ss, ff, sf and fs),
 with each die's threshold code for a 10 mV target from its two trip reads. In
-the clean-clone CI run of 3a4a929 above it took 45 s (73 core-seconds): code
-(3,2) for the tt die, 14.22 ns worst at 125 C, 2.5 V and 32.18 uA, and every
-example die in range (codes (3,2) at tt, ff and fs, (4,2) at ss, (3,3) at sf).
+the clean-clone CI run of 65ef7d5 above it took 84 s (138 core-seconds): code
+(3,2) for the tt die, 14.27 ns worst at 125 C, 2.5 V and 32.18 uA, and every
+example die in range (codes (3,2) at tt, ff and fs, (4,2) at ss, (3,3) at sf),
+with threshold codes 23 to 25 for 10 mV (predicted 9.85 to 10.30 mV).
 CI runs it after `make test`. `make demo-dies` writes that file again from the present
 circuit (the signatures bench on the extracted core: the four signatures, the
 bias code chosen from them, then thr_en high and the trips at codes 0 and 63 at

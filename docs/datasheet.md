@@ -184,14 +184,14 @@ than the one it chooses.
 | step V_T(63) - V_T(0), nominal dies, 27 C, 3.3 V, code (4,2) | 42.5 to 51.9 mV (rppd at bcs to wcs; 47.25 mV at tt) | schematic, thr_record_nominal of `make train-threshold` (runs/threshold-train.md) |
 | shape g(n): largest spread over the 28 training records | 0.036 at code 12 (1.7 mV) | same runs |
 | leaf's current with thr_en low, the leaf alone, 125 C | 2.7 to 13.8 nA from VDD and ibias (at most 50) | schematic, `signoff sim signoff/lonknob.toml thr_off` at tt, ss, ff |
-| trimmed error at 27 C, 3.3 V, targets 0, 10, 20, 30 mV, nominal dies | at most 0.22, 1.00, 0.79 and 0.61 mV (limits 0.5, 0.8, 1.1, 1.4; the 10 mV target misses at tt and ss) | extracted core, leaf schematic: threshold bench, `signoff run signoff/threshold.toml` by hand on the tree before CI |
+| trimmed error at 27 C, 3.3 V, targets 0, 10, 20, 30 mV, nominal dies | at most 0.22, 1.00, 0.79 and 0.61 mV (limits 0.5, 0.8, 1.1, 1.4; the 10 mV target misses at tt and ss) | extracted core, leaf schematic: threshold bench, `signoff run signoff/threshold.toml` by hand on the tree before CI (the clean-clone CI run of 65ef7d5 gave the same figures) |
 | untrimmed error at 27 C, 3.3 V (nominal code 10 + V_t / 0.75 mV, no trip reads) | at most 0.22, 1.25, 2.76 and 3.56 mV | same run |
 | trimmed error at 2.5 V, -40 and 125 C, worse of the two | at most 0.39, 1.40, 1.52 and 2.05 mV (limits 1, 1.5, 2, 2.5) on four dies; the tt die's run lost an operating point | same run, thr_binding |
 | step at bias codes (0,0) and (7,3) against (4,2), 125 C, 2.5 V | 3.53 to 4.65 % (limit 3) | same run, thr_extras |
 | supply current, thr_en high at code 63, less thr_en low, chosen bias code | 9.77 to 11.36 uA (limit 3) | same run |
 | delay 10 mV beyond the trip point of code 63, 2.5 V, -40 and 125 C, vcm 0 and 0.3 V | chosen code 14.4 to 15.3 ns, tail code 1 19.5 to 21.9 ns, tail code 0 27.7 to 30.9 ns (limit 25) | same run |
-| held-out dies (seeds 1-3 at tt, ss, ff, schematic): mean square of the trimmed error at the binding conditions | 1.26 to 2.81 mV^2 on six dies (limit 2.25 as a corner mean); three lost an operating point | same run, thr_heldout |
-| Newton iterations of one held-out die's threshold figures | 9,462 to 19,505 (budget 10,000) | same run |
+| held-out dies (seeds 1-3 at tt, ss, ff, schematic): mean square of the trimmed error at the binding conditions | 1.26 to 2.70 mV^2 on four dies (limit 2.25 as a corner mean); five lost an operating point | schematic, thr_heldout of the clean-clone CI run of 65ef7d5 |
+| Newton iterations of one held-out die's threshold figures | 9,496 to 19,505 on the four that finished (budget 10,000) | same CI run |
 | offset sigma at code (4,2), thr_en low, 30 seeds, tt | 1.76 mV (2.72 mV with the leaf live at reset) | extracted core, `signoff sim signoff/lonknob.toml offset --corner tt` by hand |
 
 ![threshold error against target](threshold-error.png)

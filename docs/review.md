@@ -39,12 +39,12 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 | Z1 | a code change kicks the DAC gate line by 135 mV and settles in about 300 ns; about 125,000 iterations done plainly | Gray-order code steps, 800 ns settle after a code change and 400 ns after an output flip, the gear rule with a free step in the current transient; sweep_iterations | counted: each of the 96 code changes, 32 output flips and 128 delay edges costs 300 to 400 iterations; the budget is missed by about 10 % (see Q2) |
 | Z2 | steps coarser than the new functions' targets | threshold code of 0.75 mV over 6 bits (ip/lk_thresh.sp, review finding T4); threshold_trimmed_T rows (signoff/threshold.toml); blanking not built | threshold: replaced by T4 (below); blanking open (signoff/pending, blanking_time) |
 | Z3 | passive corners tied to the MOS corner in training | training records at tt, ss and ff with the resistor corner tied and crossed (signoff/threshold.toml corners tt_rwcs, tt_rbcs, ss_rbcs, ff_rwcs); the threshold rows run on ss_rbcs and ff_rwcs too | threshold: trained on 28 records, 12 at res bcs, 4 typ, 12 wcs, none lost (runs/threshold-train.md); the two trip reads see the resistor corner (step 42.5 to 51.9 mV on the nominal dies), and the crossed dies ss_rbcs and ff_rwcs are judged with the rest |
-| Z4 | the new functions' held-out checks not in the CI budget | threshold_heldout_iterations (project row, at most 10,000); the held-out dies at the binding conditions only in CI; `make threshold-full` for the rest | see T6: 9,462 to 19,505 iterations a held-out die, three of nine lost an operating point (signoff/pending); CI runs 3 held-out seeds a corner; make threshold-full not run (signoff/pending, threshold_heldout_30) |
+| Z4 | the new functions' held-out checks not in the CI budget | threshold_heldout_iterations (project row, at most 10,000); the held-out dies at the binding conditions only in CI; `make threshold-full` for the rest | see T6: 9,496 to 19,505 iterations a held-out die, five of nine lost an operating point (signoff/pending); CI runs 3 held-out seeds a corner; make threshold-full not run (signoff/pending, threshold_heldout_30) |
 | Z5 | a threshold target without the die's offset | replaced by T2 and T3: the trip points at codes 0 and 63 read at the chosen bias code, so the offset is in both reads | see T2 and T3 |
-| T1 | the leaf live at its reset code made the signed-off comparator worse | thr_en (pin, shifter, register bit, reset 0); every locked row runs with it low; thr_leaf_off_current (the leaf alone with thr_en low, every corner, 125 C, at most 50 nA); the planted fault thr_en_shifter_tied_high | holds by hand: thr_leaf_off_current 2.7 to 13.8 nA at 125 C (tt, ss, ff); the fault raises it to 7,812 nA at tt; offset_sigma 1.76 mV at tt, model_agreement 13.43 % at ss (`signoff sim` by hand, the same as before the leaf within 0.3 %); the locked rows in CI: see the README |
+| T1 | the leaf live at its reset code made the signed-off comparator worse | thr_en (pin, shifter, register bit, reset 0); every locked row runs with it low; thr_leaf_off_current (the leaf alone with thr_en low, every corner, 125 C, at most 50 nA); the planted fault thr_en_shifter_tied_high | holds by hand: thr_leaf_off_current 2.7 to 13.8 nA at 125 C (tt, ss, ff); the fault raises it to 7,812 nA at tt; offset_sigma 1.76 mV at tt, model_agreement 13.43 % at ss (`signoff sim` by hand; 1.76 mV and 13.16 % before the leaf); in the clean-clone CI run of 65ef7d5 every locked row of lonknob is met (current_chosen 32.18 uA, offset_sigma 1.76 mV, function_tt 10.85 ns, heldout_delay_rms 2.04 %^2, model_agreement 13.43 % at ss) and thr_en_shifter_tied_high is caught (7,836 nA) |
 | T2 | V_0 read at the midpoint bias code, the die runs at its chosen code | the tester's reads in order (signatures, bias code, thr_en high, trips at codes 0 and 63 at that code); `select --threshold` refuses trips read at another bias code (tests/test_select.py); threshold_trimmed_T_27c on the nominal dies | holds: the tester's reads in that order (lonknob/bench_threshold.py, lonknob/bench_chosen.py --signatures); the 0, 20 and 30 mV targets met at 27 C on the five nominal dies (by-hand signoff run before CI); the 10 mV target open (signoff/pending) |
 | T3 | the step's gain predicted from signatures that cannot see it | two trip reads and a trained shape g(n) (lonknob/threshold.py, runs/threshold-train.md); threshold_trimmed_T and the held-out threshold rows | partly: the two-read prediction errs by up to 0.98 mV on the nominal dies' records and 2.75 mV on seed 11's (runs/threshold-train.md): a dead band or an overlap of the rectified replicas near code 10 that one shape cannot follow (docs/design-notes.md); open in signoff/pending |
 | T4 | rounding exceeds the 27 C limit and the range is short | six bits of 0.75 mV, code 10 the zero step (ip/lk_thresh.sp); threshold_trimmed_0_27c and the 30 mV rows on the crossed-resistor dies | holds: threshold_trimmed_0_27c at most 0.22 mV on the five nominal dies, 30 mV met on the crossed-resistor dies (by-hand signoff run) |
 | T5 | a raised threshold pulled from dio starved the mirror | the leaf pushes into o1 (n > 10) or dio (n < 10), never pulls; threshold_delay_chosen, threshold_delay_tail0, threshold_delay_tail1 at -40 and 125 C, vcm 0 and 0.3 V, 2.5 V, code 63 | partly: threshold_delay_chosen 14.4 to 15.3 ns and threshold_delay_tail1 19.5 to 21.9 ns met; threshold_delay_tail0 27.7 to 30.9 ns open with three attempts (signoff/pending) |
-| T6 | a small difference of large currents that Newton cannot hold | with the leaf off the locked rows never see it (fixture.sp and whole.sp without rshunt and nodesets); threshold_heldout_iterations (at most 10,000) | partly: the locked rows run without rshunt or nodesets (model_agreement met at ss by hand); one held-out die's threshold figures 9,462 to 19,505 iterations, and three of nine lost an operating point (signoff/pending) |
+| T6 | a small difference of large currents that Newton cannot hold | with the leaf off the locked rows never see it (fixture.sp and whole.sp without rshunt and nodesets); threshold_heldout_iterations (at most 10,000) | partly: the locked rows run without rshunt or nodesets (model_agreement met at ss by hand); one held-out die's threshold figures 9,496 to 19,505 iterations, and five of nine lost an operating point in the clean-clone CI run of 65ef7d5 (signoff/pending) |
 | T7 | the leaf's current counted against itself | threshold_current = thr_en high at code 63 less thr_en low, same bias code; docs/design-notes.md, "The leaf's current at the top code" (three attempts) | open: 9.77 to 11.36 uA against 3 uA, three attempts in docs/design-notes.md (signoff/pending) |
