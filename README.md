@@ -56,7 +56,10 @@ sweep_iterations, is on the list in signoff/pending, and SIGNOFF OPEN for the
 threshold trim (signoff/threshold.toml), whose failed rows are all on that
 list. The benches of that run took 17,241 core-seconds (12,903 in lonknob's
 `signoff run`, 9,656 of them the 30 held-out dies; 4,198 in threshold's, 2,439
-of them thr_extras; 138 in `make demo`; 2 in lk_core's). Every row of the
+of them thr_extras; 138 in `make demo`; 2 in lk_core's). On a 2-core machine
+that would be about 2.4 hours of benches alone, over CI's 120 minutes (an
+estimate from the core-seconds, not a run): the held-out sweeps' and the
+threshold figures' iteration counts, which set it, are open in signoff/pending. Every row of the
 specification runs with the threshold leaf off (thr_en low), and the figures
 are back near those from before the leaf (the CI run of 3a4a929):
 function_tt 10.85 against 10.82 ns, current_chosen 32.18 against 32.18 uA,

@@ -29,7 +29,7 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 | P1 | low-gain first stage moves the trip point | project row trip_code_shift (trip bench) | holds: 1.05 mV (at most 2) on the schematic and on the extracted core |
 | P2 | drawing breaks pair_saturation and fault B | margin from V(cs) - V(dio) against a bench device's Vdsat; fault B patches the schematic and layout/lk_core.py | holds: 344.5 mV at ss on the extracted core; fault B fails pair_saturation there (-43 mV) and pair_headroom in signoff/lk_core.toml |
 | P4 | windows cut off slow dies | every delay window sized to that code's predicted delay (1.5 times it and 5 ns, at least 20 ns); an edge that does not cross inside its window is unresolved | holds: sweep_unresolved = 0 on the 145 records of `make train` and the 30 held-out dies of the clean-clone CI run of 3a4a929 |
-| Q1 | one CI run 19,614 core-seconds, about 2.7 hours on two cores | sweep_iterations (project row) on the heldout bench; CI's table of runs, core-seconds and wall time per bench | the count missed (see F9, P3); the seconds fell to 6,197 core-seconds in the clean-clone CI run of 3a4a929 on 8 cores, 907 s of wall time; on two such cores the benches' core-seconds alone would take about 52 minutes (an estimate, not a run) |
+| Q1 | one CI run 19,614 core-seconds, about 2.7 hours on two cores | sweep_iterations (project row) on the heldout bench; CI's table of runs, core-seconds and wall time per bench | the count missed (see F9, P3); the seconds fell to 6,197 core-seconds in the clean-clone CI run of 3a4a929 on 8 cores, 907 s of wall time; on two such cores the benches' core-seconds alone would take about 52 minutes (an estimate, not a run). Open again: the clean-clone CI run of 65ef7d5 took 17,241 core-seconds on 8 cores (2,692 s of wall time; 9,656 the 30 held-out dies, 4,198 the threshold trim, 2,439 of it thr_extras), which on two cores would be about 2.4 hours of benches alone, over CI's 120 minutes (an estimate, not a run); the counts that set it, sweep_iterations and threshold_heldout_iterations, are in signoff/pending |
 | Q2 | 231,419 Newton iterations a die in about 190 fresh operating points | the tester's order (lonknob/tester.py): DC searches seeded from the neighbouring code, one code-stepped transient a condition; sweep_iterations and sweep_op_points on every held-out die; tests/test_tester.py, tests/test_sweep.py | done, by count missed: about 110,000 iterations and 75 to 77 operating points a die (231,419 and about 190 before); the new deck's delays are closer to a 0.1 ns fixed-step deck than the old deck's on the nominal tt, ss, ff dies and tt seeds 1 and 2 (1.91 / 0.79 % against 2.66 / 1.40 %, largest / RMS), its signatures equal and its currents within 0.006 % with the old deck's rshunt put back (docs/design-notes.md); signoff/pending, sweep_iterations |
 | Q3 | held-out dies draw 1.33 to 1.50 times the fixed code, against the README's claim | selection modes; heldout_meets_least_current; current_saving_least_current (stretch); docs/design-notes.md, "The trim draws more current than the fixed code" | told as measured: README and datasheet give each rule's ratio (1.33 to 1.49 max margin in CI, 0.917 least current, 1.471 median); heldout_meets_least_current met (1.0) and the stretch rows printed as missed in the clean-clone CI run of 3a4a929 |
 | Q4 | the high clamp holds o1 above stage two's switching point, so code (7,0) at ss, 125 C still slews | delay rows; the model's fit at stage-two code 0 | open: not changed here; the delay rows hold (delay_top_codes, delay_chosen) |
