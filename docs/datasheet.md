@@ -213,7 +213,7 @@ beyond it on both edges (benches/whole.sp, tt, 27 C, 3.3 V, vcm 0).
 
 | figure | extracted core | run |
 |---|---|---|
-| word read back from the pins (t + 8 s + 32 sel_cs + 64 sel_dio + 128 n + 8192 thr_en) | 1550 (1550 shifted in) | `signoff sim signoff/lonknob.toml whole --corner tt`, extracted core, run by hand on the tree of this change |
+| word read back from the pins (t + 8 s + 32 sel_cs + 64 sel_dio + 128 n + 8192 thr_en) | 1550 (1550 shifted in) | extracted core, whole bench of the clean-clone CI run of 65ef7d5 |
 | trip point at (6,1) | 0.83 mV | same |
 | delay, rising and falling | 10.71, 7.64 ns | same |
 
