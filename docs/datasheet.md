@@ -171,6 +171,19 @@ The tester reads, in this order, all at 27 C, 3.3 V, vcm 0:
 4. the trip points V_T(0) and V_T(63) at threshold codes 0 and 63, DC
    searches of the input with OUT read as a logic level.
 
+Each signature must be read to within 20 uV (sigma), with both inputs tied to
+a common mode within 100 uV of 0 V and of 0.3 V and VDD within 5 mV of 3.3 V:
+the reads then move the predicted delay at the die's code by 1.5 % RMS, and
+the common mode or the supply at its limit by at most 1.2 %, near the fit's
+own held-out error of 1.37 % RMS (runs/train.md), whereas with 1 mV (sigma) of
+independent error on each read about one die in eight gets no code (11 to 15 %
+of the draws on each example die), since vdio_0 and vdio_300 differ by only
+about 50 uV (lonknob.select's arithmetic with the committed coefficients on
+tests/cases/demo/dies.csv, the extracted core's nominal dies, 20,000 draws a
+die; the supply figure scales an operating-point run of the signatures bench
+on the extracted tt core at 3.27 V, by hand and not in CI, which moved the
+prediction by about 7 %).
+
 The threshold at code n is then V_T(0) + (V_T(63) - V_T(0)) g(n), with g the
 step's shape trained from the records of `make train-threshold`
 (runs/threshold-train.md gives its spread); no signature enters it.

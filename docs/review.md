@@ -10,6 +10,7 @@ keeps, for each finding, the test or run that covers it now and whether it holds
 | R3 | held-out rows on extracted dies | heldout rows judge schematic samples (the heldout bench lists the leaves); the other rows judge the extracted core; layout ratios from make ratios scale the prediction (runs/layout-ratio.md) | holds for the split; the held-out figures are CI's (the clean-clone run of 3a4a929) and runs/train.md's (`make train`) |
 | R4 | ordinary dies rejected outside the training range | tests/test_select.py: just past the span (extrapolated), far past (reject), a bad die among good ones in both orders, garbled and missing columns | holds (pytest) |
 | R5 | crossed process, ill-conditioned fit | tests/test_select.py: 1 mV on each signature, crossed die | holds in the tests; runs/crossings.md (`make crossings` on the drawn core): the nominal sf and fs dies get codes (3,3) and (3,2) and take 10.0 to 14.0 ns at -40 and 125 C, 2.5 and 3.6 V; sf and fs at -40 C, 2.5 V, ff at 125 C, 2.5 V and ss at 125 C, 3.6 V are trimmed and take at most 13.4 ns |
+| R5a | signature reads: vdio_0 and vdio_300 differ by about 50 uV | docs/datasheet.md, "Threshold trim": reads to 20 uV, common mode 100 uV, VDD 5 mV | documented only: runs read exact simulated signatures; R5's 1 mV test uses synthetic coefficients |
 | R6 | maximum-margin rule buys delay margin with current | current_saving and current_saving_least_current (stretch); heldout_meets_least_current; runs/train.md per rule | rule kept as the default; in the clean-clone CI run of 3a4a929: current_saving 1.486 (ss; missed stretch), least-current 1.000 at ss and 0.875 at tt and ff (missed stretch) with 30 of 30 dies meeting both limits (heldout_meets_least_current met), median 1.471; the ceiling and three attempts in docs/design-notes.md, "The trim draws more current than the fixed code" |
 | R7 | DAC-leg fault escapes model_agreement | fault A (tests/faults/tail_legs_swapped.patch) with the model's own test on the short bench model_order (`make model-order`: delay falling and o1's slew rising with tail code) | holds: caught in the clean-clone CI run of 3a4a929 ("is not monotonic in tail code", 34 s); in a patched copy run by hand before the model's fit changed, 36 steps against the order |
 | R8 | held-out runs overrun CI | sweep_iterations on the heldout bench (a budget by count); each command bench prints its time; CI log | see F9, P3 and Q1 |
