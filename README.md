@@ -185,9 +185,9 @@ code, 1 for a missing or garbled file (nothing is printed), 2 for a usage error
 and 3 when some dies were rejected (the others are still printed). The
 signature file has the columns `die,vcs_0,vcs_300,vdio_0,vdio_300`, in volts,
 and may add the trip columns below. Each read must be good to 20 uV (sigma),
-with the common mode within 100 uV and VDD within 5 mV of 3.3 V; with 1 mV of
-error on each read about one die in eight gets no code (docs/datasheet.md,
-"Threshold trim").
+with the common mode within 100 uV of 0 and 0.3 V and VDD within 5 mV of
+3.3 V; with 1 mV of error on each read about one die in eight gets no code
+(docs/datasheet.md, "Threshold trim").
 
 `--rule` picks one of the three rankings of "Postproduction Performance
 Calibration" (section "Knob-setting selection") among the codes predicted to

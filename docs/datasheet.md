@@ -175,14 +175,14 @@ Each signature must be read to within 20 uV (sigma), with both inputs tied to
 a common mode within 100 uV of 0 V and of 0.3 V and VDD within 5 mV of 3.3 V:
 the reads then move the predicted delay at the die's code by 1.5 % RMS, and
 the common mode or the supply at its limit by at most 1.2 %, near the fit's
-own held-out error of 1.37 % RMS (runs/train.md), whereas with 1 mV (sigma) of
-independent error on each read about one die in eight gets no code (11 to 15 %
-of the draws on each example die), since vdio_0 and vdio_300 differ by only
-about 50 uV (lonknob.select's arithmetic with the committed coefficients on
-tests/cases/demo/dies.csv, the extracted core's nominal dies, 20,000 draws a
-die; the supply figure scales an operating-point run of the signatures bench
-on the extracted tt core at 3.27 V, by hand and not in CI, which moved the
-prediction by about 7 %).
+own held-out error of 1.37 % RMS (schematic, `make train`, runs/train.md),
+whereas with 1 mV (sigma) of independent error on each read about one die in
+eight gets no code (11 to 15 % of the draws on each example die), since vdio_0
+and vdio_300 differ by only about 50 uV (lonknob.select's arithmetic with the
+committed coefficients on tests/cases/demo/dies.csv, the extracted core's
+nominal dies, 20,000 draws a die; the supply figure scales an operating-point
+run of the signatures bench on the extracted tt core at 3.27 V, by hand and
+not in CI, which moved the prediction by about 7 %).
 
 The threshold at code n is then V_T(0) + (V_T(63) - V_T(0)) g(n), with g the
 step's shape trained from the records of `make train-threshold`
